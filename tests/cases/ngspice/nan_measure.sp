@@ -1,0 +1,11 @@
+* measure line that holds nan
+.lib cornerRES.lib res_typ
+
+V1 in 0 1.0
+XR1 in 0 0 rppd w=1e-6 l=10e-6
+
+.control
+op
+echo "resistance = nan"
+.endc
+.end

@@ -1,0 +1,125 @@
+# Filter invariants against ngspice
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require gomid
+
+set spec [gomid::spec::read [file join $root specs xband.tcl]]
+set sizing [gomid::filter::size $spec]
+set folder [file normalize [file join [gomid::ngspice::root] .. tests invariants]]
+file mkdir $folder
+lassign [dict get $spec spiral_q] q qfrequency qtemp
+set model [gomid::spiral::write_model [file join $folder spiral.lib] $q $qfrequency $qtemp test]
+set netlist [gomid::netlist::quad_filter $sizing test]
+
+# Equation (1) of the reference paper (section III-A): VI+/Vin = Ls(1 - RCs)/(LCRs^2 + Ls + 2R), Vin = Vin+
+proc equation1 {r c l f} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    set numerator [list [expr {$w * $w * $l * $r * $c}] [expr {$w * $l}]]
+    set denominator [list [expr {2.0 * $r - $w * $w * $l * $c * $r}] [expr {$w * $l}]]
+    return [gomid::filter::cdiv $numerator $denominator]
+}
+
+# Largest magnitude (dB) and phase (deg) difference between a wrdata table of h and a model
+proc compare_table {path model} {
+    set table [gomid::ngspice::read_table $path]
+    set worst_db 0.0
+    set worst_deg 0.0
+    foreach row $table {
+        lassign $row f re im
+        set expected [{*}$model $f]
+        set ratio [gomid::filter::cdiv [list $re $im] $expected]
+        set db [expr {abs(20.0 * log10(hypot([lindex $ratio 0], [lindex $ratio 1])))}]
+        set deg [expr {abs([gomid::measure::wrap [expr {[gomid::filter::carg $ratio] * 180.0 / acos(-1)}]])}]
+        set worst_db [expr {max($worst_db, $db)}]
+        set worst_deg [expr {max($worst_deg, $deg)}]
+    }
+    return [list $worst_db $worst_deg]
+}
+
+# One stage of the filter with a spiral across each output pair, ideal or of kit devices
+proc one_stage {kind sizing model} {
+    set r [dict get $sizing stage1 r]
+    set c [dict get $sizing stage1 c]
+    set spiral [dict get $sizing spiral]
+    set lines [list "* invariant 1, one-stage filter with shunt L, $kind" \
+        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" \
+        "Vp inp 0 dc 0 ac 1" "Vn inn 0 dc 0 ac 1 180"]
+    set inputs {inp inp inn inn}
+    foreach k {0 1 2 3} {
+        set previous [lindex $inputs [expr {($k + 3) % 4}]]
+        if {$kind eq "ideal"} {
+            lappend lines "R$k [lindex $inputs $k] a$k [dict get $r ohm]"
+            lappend lines "C$k a$k $previous [dict get $c farad]"
+        } else {
+            lappend lines "XR$k [lindex $inputs $k] a$k 0 rppd w=[dict get $r w_um]u l=[dict get $r l_um]u b=0"
+            lappend lines "XC$k a$k $previous cap_cmim w=[dict get $c w_um]u l=[dict get $c l_um]u"
+        }
+    }
+    if {$kind eq "ideal"} {
+        lappend lines "L0 a0 a2 [dict get $spiral inductance]" "L1 a1 a3 [dict get $spiral inductance]"
+    } else {
+        set geometry "w=[dict get $spiral w]u s=[dict get $spiral s]u d=[dict get $spiral d]u nr_r=[dict get $spiral nr_r]"
+        lappend lines "XL0 a0 0 a2 0 inductor3 $geometry" "XL1 a1 0 a3 0 inductor3 $geometry"
+    }
+    lappend lines ".control" "ac lin 41 8e9 12e9" "let h = v(a0) / v(inp)" \
+        "set wr_singlescale" "wrdata one_stage.txt h" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The whole filter in the bench's set-up, with or without its spirals
+proc two_stage {kind netlist model} {
+    if {$kind eq "conventional"} {
+        regsub -all -line {^XL[IQ] .*\n} $netlist {} netlist
+    }
+    set lines [list "* invariant 2, two-stage filter, $kind" \
+        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" $netlist \
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
+        "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
+        "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
+        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" \
+        ".control" "ac lin 41 8e9 12e9" "let h = (v(qp) - v(qn)) / (v(ip) - v(in))" "let vi = v(ip) - v(in)" \
+        "set wr_singlescale" "wrdata two_stage.txt h vi" ".endc" ".end"]
+    return [join $lines \n]
+}
+
+set model1 [list equation1 [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] \
+    [dict get $sizing spiral inductance]]
+set results [gomid::ngspice::run [list \
+    [dict create name invariants/one_stage_ideal deck [one_stage ideal $sizing $model] outputs one_stage.txt] \
+    [dict create name invariants/one_stage_kit deck [one_stage kit $sizing $model] outputs one_stage.txt] \
+    [dict create name invariants/two_stage_boosted deck [two_stage boosted $netlist $model] outputs two_stage.txt] \
+    [dict create name invariants/two_stage_conventional deck [two_stage conventional $netlist $model] outputs two_stage.txt]]]
+
+test invariant-1-ideal {equation (1) against an AC run, ideal R, C and L: 0.2 dB and 1 deg} -body {
+    lassign [compare_table [dict get $results invariants/one_stage_ideal outputs one_stage.txt] $model1] db deg
+    puts [format "    one stage, ideal: %.4f dB, %.4f deg" $db $deg]
+    list [expr {$db <= 0.2}] [expr {$deg <= 1.0}]
+} -result {1 1}
+
+test invariant-1-kit {equation (1) against an AC run, kit devices and the spiral model: 0.2 dB and 1 deg} -body {
+    lassign [compare_table [dict get $results invariants/one_stage_kit outputs one_stage.txt] $model1] db deg
+    puts [format "    one stage, kit devices: %.4f dB, %.4f deg" $db $deg]
+    list [expr {$db <= 0.2}] [expr {$deg <= 1.0}]
+} -result {1 1}
+
+test invariant-2 {equation (2): the boosted filter keeps the conventional I/Q phase within 0.5 deg} -body {
+    set boosted [gomid::ngspice::read_table [dict get $results invariants/two_stage_boosted outputs two_stage.txt]]
+    set conventional [gomid::ngspice::read_table [dict get $results invariants/two_stage_conventional outputs two_stage.txt]]
+    set worst 0.0
+    set boost -Inf
+    foreach a $boosted b $conventional {
+        set ratio [gomid::filter::cdiv [lrange $a 1 2] [lrange $b 1 2]]
+        set worst [expr {max($worst, abs([gomid::filter::carg $ratio] * 180.0 / acos(-1)))}]
+        set gain [expr {20.0 * log10(hypot([lindex $a 3], [lindex $a 4]) / hypot([lindex $b 3], [lindex $b 4]))}]
+        set boost [expr {max($boost, $gain)}]
+    }
+    puts [format "    boosted against conventional: %.4f deg apart, I boosted by up to %.2f dB" $worst $boost]
+
+    # The spirals must change the gain, or the two runs compared the same circuit
+    list [expr {$worst <= 0.5}] [expr {$boost > 1.0}]
+} -result {1 1}
+
+cleanupTests
