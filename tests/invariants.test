@@ -85,13 +85,28 @@ proc two_stage {kind netlist model} {
     return [join $lines \n]
 }
 
+# The bench's set-up at tt with extra capacitance on the I+ output alone
+proc unequal_load {netlist model extra} {
+    set lines [list "* I-versus-Q load sensitivity, $extra more on ip" \
+        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" $netlist \
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
+        "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
+        "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
+        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" "Cextra ip 0 $extra" \
+        ".control" "ac lin 41 8e9 12e9" "let vi = v(ip) - v(in)" "let vq = v(qp) - v(qn)" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata filter_iq.txt vi vq" ".endc" ".end"]
+    return [join $lines \n]
+}
+
 set model1 [list equation1 [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] \
     [dict get $sizing spiral inductance]]
 set results [gomid::ngspice::run [list \
     [dict create name invariants/one_stage_ideal deck [one_stage ideal $sizing $model] outputs one_stage.txt] \
     [dict create name invariants/one_stage_kit deck [one_stage kit $sizing $model] outputs one_stage.txt] \
     [dict create name invariants/two_stage_boosted deck [two_stage boosted $netlist $model] outputs two_stage.txt] \
-    [dict create name invariants/two_stage_conventional deck [two_stage conventional $netlist $model] outputs two_stage.txt]]]
+    [dict create name invariants/two_stage_conventional deck [two_stage conventional $netlist $model] outputs two_stage.txt] \
+    [dict create name invariants/load_balanced deck [unequal_load $netlist $model 1e-18]] \
+    [dict create name invariants/load_5ff deck [unequal_load $netlist $model 5f]]]]
 
 test invariant-1-ideal {equation (1) against an AC run, ideal R, C and L: 0.2 dB and 1 deg} -body {
     lassign [compare_table [dict get $results invariants/one_stage_ideal outputs one_stage.txt] $model1] db deg
@@ -121,5 +136,16 @@ test invariant-2 {equation (2): the boosted filter keeps the conventional I/Q ph
     # The spirals must change the gain, or the two runs compared the same circuit
     list [expr {$worst <= 0.5}] [expr {$boost > 1.0}]
 } -result {1 1}
+
+# The plan expects 0.39 deg per fF of I-versus-Q load at 100 ohm and less at the 50 to 70 ohm used here
+test filter-load-study {I-versus-Q load sensitivity at tt, 5 fF more on I+} -body {
+    set table [file join [dict get $results invariants/load_balanced folder] filter_iq.txt]
+    set balanced [dict get [gomid::measure::iq_balance [gomid::measure::read_iq $table] 8e9 12e9] phase_error_deg]
+    set table [file join [dict get $results invariants/load_5ff folder] filter_iq.txt]
+    set loaded [dict get [gomid::measure::iq_balance [gomid::measure::read_iq $table] 8e9 12e9] phase_error_deg]
+    set slope [expr {($loaded - $balanced) / 5.0}]
+    puts [format "    quadrature error %.3f deg balanced, %.3f deg with 5 fF on I+: %.3f deg/fF" $balanced $loaded $slope]
+    expr {$slope > 0.0 && $slope < 0.39}
+} -result 1
 
 cleanupTests
