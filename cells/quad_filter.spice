@@ -17,6 +17,6 @@ XR2C a2 in vss rppd w=4u l=0.81u b=0
 XC2C in a1 cap_cmim w=10.705u l=10.705u
 XR2D a3 qn vss rppd w=4u l=0.81u b=0
 XC2D qn a2 cap_cmim w=10.705u l=10.705u
-XLI ip bias_i in vss inductor3 w=4u s=2.1u d=85.17u nr_r=3
-XLQ qp bias_q qn vss inductor3 w=4u s=2.1u d=85.17u nr_r=3
+XLI ip bias_i in vss inductor3 w=4u s=2.1u d=156.46u nr_r=2
+XLQ qp bias_q qn vss inductor3 w=4u s=2.1u d=156.46u nr_r=2
 .ends quad_filter

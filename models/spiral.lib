@@ -5,7 +5,7 @@
 * temperature coefficient, and C to substrate from the metal area and edges. cpar = 0 leaves the
 * capacitance out where an extraction lists it as explicit capacitors. R scales from 27 C (TNOM).
 
-.subckt inductor3 a c b sub w=6u s=2.1u d=100u nr_r=3 cpar=1
+.subckt inductor3 a c b sub w=6u s=2.1u d=100u nr_r=2 cpar=1
 .param wu = {w*1e6} su = {s*1e6} du = {d*1e6}
 .param dout = {du + 2*nr_r*wu + 2*(nr_r-1)*su}
 .param fill = {(dout-du)/(dout+du)}

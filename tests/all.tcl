@@ -109,7 +109,7 @@ if {[llength $broken]} {
 }
 puts "listed misses, not counted as failures: [llength $listed_missed] ($listed_missed)"
 foreach name [dict keys $misses] {
-    if {$name ni $listed_missed && $name ni $listed_passed} {
+    if {$name ni $listed_missed && $name ni $listed_passed && [llength $argv] == 0} {
         puts "listed miss $name did not run"
         incr failed
     }

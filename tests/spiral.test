@@ -24,12 +24,17 @@ test spiral-pcell-2 {inductor3 default against the PCell's estimate, within 10 %
     set d [gomid::spiral::min_diameter 2.0 2.1 2]
     set ratio [expr {[gomid::spiral::inductance 2.0 2.1 $d 2] / 221.5e-12}]
     list [format %.3f $ratio] [expr {abs($ratio - 1.0) < 0.1}]
-} -result {0.967 1}
+} -result {0.966 1}
 
-# A first look saw the deck read d = 25.866 um where 25.35 um was asked: the PCell's floor
+# A first look saw the deck read d = 25.866 um where 25.35 um was asked: the PCell draws its floor of 25.84 um
+# instead, and the deck reads about 0.03 um more because it measures the space between turns a little under s
 test spiral-floor-1 {the PCell's floor for two turns of w 2 and s 2.1} -body {
-    format %.2f [gomid::spiral::min_diameter 2.0 2.1 2]
-} -result {25.87}
+    format %.3f [gomid::spiral::min_diameter 2.0 2.1 2]
+} -result {25.840}
+
+test spiral-floor-2 {the PCell's floor for four turns of w 6 and s 2.1, as its drawing gave} -body {
+    format %.3f [gomid::spiral::min_diameter 6.0 2.1 4]
+} -result {97.820}
 
 test spiral-r-1 {series R from Q by hand: 2 pi 10 GHz x 1 nH / 10} -body {
     format %.4f [gomid::spiral::series_r 1e-9 10.0 10e9]

@@ -4,6 +4,7 @@ namespace eval gomid::flow {
     namespace export main size netlist layout extract
 
     variable start [pwd]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
 steps:
   size      size the filter and its spirals, write build/design/
@@ -14,7 +15,8 @@ steps:
 
 # Paths relative to the project's root
 proc gomid::flow::root {} {
-    return [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root
+    return $root
 }
 
 proc gomid::flow::design_folder {} {

@@ -1,5 +1,7 @@
 # Netlists and design files
 
+package require json::write
+
 namespace eval gomid::netlist {
     namespace export quad_filter sizing_json write_design write_file
 

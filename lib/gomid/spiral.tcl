@@ -13,13 +13,14 @@ namespace eval gomid::spiral {
     # Drawing grid of the kit's inductor PCells (um)
     variable grid 0.01
     variable space 2.1
+    # Odd turns of inductor3 draw a coil that breaks TM2.b and that the kit's LVS deck reads with s = 0
     variable widths {4 5 6}
-    variable turns {2 3 4}
+    variable turns {2 4}
 }
 
-# Round to the PCell grid the way its GridFix does
-proc gomid::spiral::snap {value {grid 0.005}} {
-    return [expr {round($value / $grid) * $grid}]
+# Truncate to the 5 nm grid the way the PCells' GridFix does, with its epsilon of 0.001 grid steps
+proc gomid::spiral::snap {value} {
+    return [expr {int($value / 0.005 + 0.001) * 0.005}]
 }
 
 # Smallest inner diameter that the inductor PCells draw (um); a smaller d is raised to this silently
@@ -133,7 +134,7 @@ proc gomid::spiral::write_model {path q frequency qtemp source} {
         "* temperature coefficient, and C to substrate from the metal area and edges. cpar = 0 leaves the" \
         "* capacitance out where an extraction lists it as explicit capacitors. R scales from 27 C (TNOM)." \
         "" \
-        ".subckt inductor3 a c b sub w=6u s=2.1u d=100u nr_r=3 cpar=1" \
+        ".subckt inductor3 a c b sub w=6u s=2.1u d=100u nr_r=2 cpar=1" \
         ".param wu = {w*1e6} su = {s*1e6} du = {d*1e6}" \
         ".param dout = {du + 2*nr_r*wu + 2*(nr_r-1)*su}" \
         ".param fill = {(dout-du)/(dout+du)}" \
