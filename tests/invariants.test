@@ -58,7 +58,7 @@ proc one_stage {kind sizing model} {
             lappend lines "XC$k a$k $previous cap_cmim w=[dict get $c w_um]u l=[dict get $c l_um]u"
         }
     }
-    if {$kind eq "ideal"} {
+    if {$kind ne "kit"} {
         lappend lines "L0 a0 a2 [dict get $spiral inductance]" "L1 a1 a3 [dict get $spiral inductance]"
     } else {
         set geometry "w=[dict get $spiral w]u s=[dict get $spiral s]u d=[dict get $spiral d]u nr_r=[dict get $spiral nr_r]"
@@ -103,6 +103,7 @@ set model1 [list equation1 [dict get $sizing stage1 r ohm] [dict get $sizing sta
 set results [gomid::ngspice::run [list \
     [dict create name invariants/one_stage_ideal deck [one_stage ideal $sizing $model] outputs one_stage.txt] \
     [dict create name invariants/one_stage_kit deck [one_stage kit $sizing $model] outputs one_stage.txt] \
+    [dict create name invariants/one_stage_kit_rc deck [one_stage kit_rc $sizing $model] outputs one_stage.txt] \
     [dict create name invariants/two_stage_boosted deck [two_stage boosted $netlist $model] outputs two_stage.txt] \
     [dict create name invariants/two_stage_conventional deck [two_stage conventional $netlist $model] outputs two_stage.txt] \
     [dict create name invariants/load_balanced deck [unequal_load $netlist $model 1e-18]] \
@@ -135,6 +136,13 @@ test invariant-2 {equation (2): the boosted filter keeps the conventional I/Q ph
 
     # The spirals must change the gain, or the two runs compared the same circuit
     list [expr {$worst <= 0.5}] [expr {$boost > 1.0}]
+} -result {1 1}
+
+# Where the kit's case departs: the kit's rppd and cmim with an ideal L
+test invariant-1-kit-rc {equation (1) against an AC run, kit rppd and cmim with an ideal L: 0.2 dB and 1 deg} -body {
+    lassign [compare_table [dict get $results invariants/one_stage_kit_rc outputs one_stage.txt] $model1] db deg
+    puts [format "    one stage, kit rppd and cmim, ideal L: %.4f dB, %.4f deg" $db $deg]
+    list [expr {$db <= 0.2}] [expr {$deg <= 1.0}]
 } -result {1 1}
 
 # The plan expects 0.39 deg per fF of I-versus-Q load at 100 ohm and less at the 50 to 70 ohm used here

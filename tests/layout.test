@@ -5,6 +5,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases layout]
 package require json
+lappend auto_path [file join $root lib]
+package require gomid
 
 # Run a tool from a folder, its output kept; a missing tool is an error, never a skip
 proc run_tool {folder args} {
@@ -39,31 +41,19 @@ proc extract {folder sizing} {
         $sizing [file join $folder build extract quad_filter.spice]
 }
 
-proc um {value} {
-    return "[format %g $value]u"
-}
-
-# The schematic in the form that gomid writes, from the same sizing
+# The schematic as gomid writes it, from the same sizing
 proc schematic {sizing path} {
     set channel [open $sizing]
     set data [json::json2dict [read $channel]]
     close $channel
-    set res1 "rppd w=[um [dict get $data stage1 r w_um]] l=[um [dict get $data stage1 r l_um]] b=0"
-    set res2 "rppd w=[um [dict get $data stage2 r w_um]] l=[um [dict get $data stage2 r l_um]] b=0"
-    set cap1 "cap_cmim w=[um [dict get $data stage1 c w_um]] l=[um [dict get $data stage1 c l_um]]"
-    set cap2 "cap_cmim w=[um [dict get $data stage2 c w_um]] l=[um [dict get $data stage2 c l_um]]"
     set spiral [dict get $data spiral]
-    set coil "inductor3 w=[um [dict get $spiral w_um]] s=[um [dict get $spiral s_um]] d=[um [dict get $spiral d_um]] nr_r=[dict get $spiral nr_r]"
-    set lines [list "* quad_filter" ".subckt quad_filter inp inn ip qp in qn bias_i bias_q vss"]
-    foreach k {0 1 2 3} letter {A B C D} input {inp inp inn inn} previous {inn inp inp inn} middle {a0 a1 a2 a3} {
-        lappend lines "XR1$letter $input $middle vss $res1" "XC1$letter $middle $previous $cap1"
-    }
-    foreach letter {A B C D} middle {a0 a1 a2 a3} before {a3 a0 a1 a2} output {ip qp in qn} {
-        lappend lines "XR2$letter $middle $output vss $res2" "XC2$letter $output $before $cap2"
-    }
-    lappend lines "XLI ip bias_i in vss $coil" "XLQ qp bias_q qn vss $coil" ".ends quad_filter" ""
+    set design [dict create \
+        stage1 [dict get $data stage1] \
+        stage2 [dict get $data stage2] \
+        spiral [dict create w [dict get $spiral w_um] s [dict get $spiral s_um] d [dict get $spiral d_um] \
+            nr_r [dict get $spiral nr_r]]]
     set channel [open $path w]
-    puts -nonewline $channel [join $lines \n]
+    puts -nonewline $channel [gomid::netlist::quad_filter $design [file tail $sizing]]
     close $channel
     return $data
 }
@@ -101,6 +91,20 @@ test layout-extract-1 {the own extraction holds Magic's devices and each spiral 
         [regexp -all -line {^CL[IQ][AB] \S+ vss 15\.2f$} $text] \
         [regexp -all -line {^CL[IQ]C bias_[iq] vss 30\.4f$} $text]
 } -result {1 8 8 1 1 4 2}
+
+test layout-extract-2 {the extraction of a missing layout fails} -body {
+    set empty [makeDirectory layout_missing]
+    lassign [extract $empty $legal] status output
+    list $status [file exists [file join $empty build extract quad_filter.spice]]
+} -result {1 0}
+
+test layout-extract-3 {the extraction with a garbled sizing fails} -body {
+    set garbled [makeDirectory layout_garbled]
+    file mkdir [file join $garbled build gds]
+    file copy -force [file join $folder build gds quad_filter.gds] [file join $garbled build gds quad_filter.gds]
+    lassign [extract $garbled [file join $cases garbled.json]] status output
+    list $status [file exists [file join $garbled build extract quad_filter.spice]]
+} -result {1 0}
 
 test layout-signoff-1 {the machine's drc, lvs and pex pass} -body {
     puts "layout: signoff drc, lvs and pex"
