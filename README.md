@@ -1,6 +1,6 @@
 # gomid
 
-gomid is a Tcl tool that turns a specification into a sized, drawn and verified 5-bit active
+gomid is a Tcl tool that turns a specification into a sized, drawn and signed-off 5-bit active
 vector-sum phase shifter on the IHP SG13G2 1.2 V CMOS kit. The phase shifter is a two-stage
 boosted RC polyphase filter with shunt spirals, capacitor banks, a cascoded vector modulator with
 sign switches and DAC tails, a bias generator and a Verilog decoder. A variable-gain amplifier on

@@ -127,4 +127,4 @@ equal loads on the four outputs leave the I/Q ratio of equation (2) unchanged.
 |---|---|---|
 | sign-off run | about 1 min on 8 cores | `signoff run signoff/phase_shifter.toml` |
 | `make test` | 22 s on 8 cores (2 ngspice processes at once) | `make test` |
-| `.ci/run` | given in the closing note of each change | `.ci/run` on a clean clone |
+| `.ci/run` | 67 s on 2 cores (taskset -c 0,1), 51 s on 8 cores | `.ci/run` on a clean clone, empty HOME |
