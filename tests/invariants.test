@@ -69,33 +69,31 @@ proc one_stage {kind sizing model} {
     return [join $lines \n]
 }
 
-# The whole filter in the bench's set-up, with or without its spirals
+# The whole filter in the bench's set-up at tt, with extra cards and its own analysis
+proc filter_bench {title netlist model extra control} {
+    set lines [list "* $title" \
+        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" $netlist \
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
+        "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
+        "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
+        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" {*}$extra \
+        ".control" "ac lin 41 8e9 12e9" {*}$control ".endc" ".end"]
+    return [join $lines \n]
+}
+
+# With or without its spirals
 proc two_stage {kind netlist model} {
     if {$kind eq "conventional"} {
         regsub -all -line {^XL[IQ] .*\n} $netlist {} netlist
     }
-    set lines [list "* invariant 2, two-stage filter, $kind" \
-        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" $netlist \
-        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
-        "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
-        "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
-        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" \
-        ".control" "ac lin 41 8e9 12e9" "let h = (v(qp) - v(qn)) / (v(ip) - v(in))" "let vi = v(ip) - v(in)" \
-        "set wr_singlescale" "wrdata two_stage.txt h vi" ".endc" ".end"]
-    return [join $lines \n]
+    filter_bench "invariant 2, two-stage filter, $kind" $netlist $model {} \
+        {"let h = (v(qp) - v(qn)) / (v(ip) - v(in))" "let vi = v(ip) - v(in)" "set wr_singlescale" "wrdata two_stage.txt h vi"}
 }
 
-# The bench's set-up at tt with extra capacitance on the I+ output alone
+# With extra capacitance on the I+ output alone
 proc unequal_load {netlist model extra} {
-    set lines [list "* I-versus-Q load sensitivity, $extra more on ip" \
-        ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" ".include $model" $netlist \
-        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
-        "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
-        "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
-        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" "Cextra ip 0 $extra" \
-        ".control" "ac lin 41 8e9 12e9" "let vi = v(ip) - v(in)" "let vq = v(qp) - v(qn)" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata filter_iq.txt vi vq" ".endc" ".end"]
-    return [join $lines \n]
+    filter_bench "I-versus-Q load sensitivity, $extra more on ip" $netlist $model [list "Cextra ip 0 $extra"] \
+        {"let vi = v(ip) - v(in)" "let vq = v(qp) - v(qn)" "set wr_singlescale" "set wr_vecnames" "wrdata filter_iq.txt vi vq"}
 }
 
 set model1 [list equation1 [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] \

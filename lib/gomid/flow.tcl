@@ -36,21 +36,14 @@ proc gomid::flow::size {specfile} {
     gomid::netlist::write_file [file join $folder sizing.tcl] \
         "# Filter sizing, written by gomid size from $specfile. Do not edit.\n[list set sizing $design]\n"
     gomid::netlist::write_file [file join $folder quad_filter.json] [gomid::netlist::sizing_json $design]
-    return $design
+    return [list $spec $design]
 }
 
 proc gomid::flow::netlist {specfile} {
-    set design [size $specfile]
-    set spec [gomid::spec::read $specfile]
+    lassign [size $specfile] spec design
     lassign [dict get $spec spiral_q] q frequency qtemp
     gomid::netlist::write_file cells/quad_filter.spice [gomid::netlist::quad_filter $design $specfile]
-    set model [file join build design spiral.lib]
-    file mkdir [file dirname $model]
-    gomid::spiral::write_model $model $q $frequency $qtemp $specfile
-    set channel [open $model]
-    set text [read $channel]
-    close $channel
-    gomid::netlist::write_file models/spiral.lib $text
+    gomid::netlist::write_file models/spiral.lib [gomid::spiral::model_text $q $frequency $qtemp $specfile]
     puts "wrote cells/quad_filter.spice and models/spiral.lib"
 }
 

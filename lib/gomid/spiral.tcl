@@ -1,7 +1,7 @@
 # Spiral geometry and lumped model
 
 namespace eval gomid::spiral {
-    namespace export inductance min_diameter metal_length capacitance series_r solve_geometry write_model
+    namespace export inductance min_diameter metal_length capacitance series_r solve_geometry model_text write_model
 
     # TopMetal2 to substrate, the figures of the kit's Magic extraction rules (aF/um2 and aF/um)
     variable area_cap 3.233
@@ -120,7 +120,7 @@ proc gomid::spiral::solve_geometry {target} {
 }
 
 # The lumped model, with L, R and C as expressions of the drawn geometry
-proc gomid::spiral::write_model {path q frequency qtemp source} {
+proc gomid::spiral::model_text {q frequency qtemp source} {
     variable area_cap
     variable fringe_cap
     variable metal_tc
@@ -151,8 +151,12 @@ proc gomid::spiral::write_model {path q frequency qtemp source} {
         "C3 c sub {cpar*ctot/2}" \
         ".ends inductor3" \
         ]
+    return "[join $lines \n]\n"
+}
+
+proc gomid::spiral::write_model {path q frequency qtemp source} {
     set channel [open $path w]
-    puts $channel [join $lines \n]
+    puts -nonewline $channel [model_text $q $frequency $qtemp $source]
     close $channel
     return $path
 }
