@@ -30,6 +30,25 @@ namespace eval ::gomid::test::ngspice {
         return [contents [file join $cases $name]]
     }
 
+    # Replace text in a file in place
+    proc rewrite {path from to} {
+        set text [contents $path]
+        set channel [open $path w]
+        puts -nonewline $channel [string map [list $from $to] $text]
+        close $channel
+    }
+
+    # Names of the files that a run folder's inputs.key lists
+    proc keyFiles {folder} {
+        set files {}
+        foreach line [split [contents [file join $folder inputs.key]] \n] {
+            if {[lindex $line 0] eq "file"} {
+                lappend files [file tail [lindex $line 2]]
+            }
+        }
+        return $files
+    }
+
     # Run jobs and return the error code and message, or the results
     proc outcome {jobs args} {
         if {[catch {gomid::ngspice::run $jobs {*}$args} message options]} {
@@ -257,6 +276,138 @@ apply {{} {
     test ngspice-5.6 {clean ngspice 45 logs show no error lines} -body {
         gomid::ngspice::log_errors [file join $cases clean_log.txt]
     } -result {}
+
+    # Reuse key: files outside the run folder and the ngspice version
+
+    # Copy the reuse inputs into a kit folder of the test's own, where they can be changed
+    set kit [file join $runs kit]
+    file mkdir $kit
+    foreach file {outer.inc inner.inc parts.lib leaf.inc} {
+        file copy -force [file join $cases reuse $file] $kit
+    }
+    set divider [string map [list KIT $kit] [deck reuse/divider.sp]]
+    set dividerJob [dict create name reuse/divider deck $divider measures ratio]
+
+    test ngspice-6.1 {the key lists the nested include, the library section's include and the kit, not an uncalled section} -body {
+        set results [gomid::ngspice::run [list $dividerJob] -jobs 1]
+        set folder [file join $runs reuse divider]
+        set files [keyFiles $folder]
+        puts "    inputs.key: $files"
+        list [format %.3f [dict get $results reuse/divider measures ratio]] \
+            [lmap file {outer.inc inner.inc parts.lib leaf.inc cornerRES.lib resistors_mod.lib psp103.osdi nowhere.lib} \
+                {expr {$file in $files}}] \
+            [llength [lsearch -all -inline [split [contents [file join $folder inputs.key]] \n] missing*]]
+    } -result {0.500 {1 1 1 1 1 1 1 0} 0}
+
+    test ngspice-6.2 {an unchanged run with its included files unchanged is reused} -body {
+        set marker [file join $runs reuse divider marker]
+        close [open $marker w]
+        gomid::ngspice::run [list $dividerJob] -jobs 1
+        file exists $marker
+    } -result 1
+
+    test ngspice-6.3 {a file included by an included file, changed at the same size and mtime, runs again} -body {
+        set marker [file join $runs reuse divider marker]
+        set inner [file join $kit inner.inc]
+        set before [list [file size $inner] [file mtime $inner]]
+        rewrite $inner {XR1 top mid 0 rppd w=1e-6 l=10e-6} {XR1 top mid 0 rppd w=1e-6 l=30e-6}
+        file mtime $inner [lindex $before 1]
+        set results [gomid::ngspice::run [list $dividerJob] -jobs 1]
+        set ratio [dict get $results reuse/divider measures ratio]
+        puts "    upper leg made three times longer: ratio $ratio"
+        list [expr {[list [file size $inner] [file mtime $inner]] eq $before}] [file exists $marker] \
+            [expr {$ratio > 0.24 && $ratio < 0.26}]
+    } -result {1 0 1}
+
+    test ngspice-6.4 {a file included in the called library section, when changed, runs again} -body {
+        set marker [file join $runs reuse divider marker]
+        close [open $marker w]
+        rewrite [file join $kit leaf.inc] {lower = 10e-6} {lower = 30e-6}
+        set results [gomid::ngspice::run [list $dividerJob] -jobs 1]
+        set ratio [dict get $results reuse/divider measures ratio]
+        list [file exists $marker] [expr {$ratio > 0.49 && $ratio < 0.51}]
+    } -result {0 1}
+
+    test ngspice-6.5 {a changed ngspice version line runs again, and the real one runs again after it} -body {
+        set marker [file join $runs reuse divider marker]
+        close [open $marker w]
+        set wrapper [file join $runs wrapper ngspice]
+        file mkdir [file dirname $wrapper]
+        set channel [open $wrapper w]
+        puts $channel "#!/bin/sh"
+        puts $channel {if [ "$1" = "--version" ]; then echo "** ngspice-0 : gomid test wrapper"; fi}
+        puts $channel "exec [list [lindex [auto_execok ngspice] 0]] \"\$@\""
+        close $channel
+        file attributes $wrapper -permissions 0755
+        set saved $gomid::ngspice::program
+        set gomid::ngspice::program $wrapper
+        try {
+            gomid::ngspice::run [list $dividerJob] -jobs 1
+            set wrapped [lindex [split [contents [file join $runs reuse divider inputs.key]] \n] 2]
+        } finally {
+            set gomid::ngspice::program $saved
+        }
+        set first [file exists $marker]
+        close [open $marker w]
+        gomid::ngspice::run [list $dividerJob] -jobs 1
+        list $first [file exists $marker] $wrapped
+    } -result {0 0 {version {** ngspice-0 : gomid test wrapper}}}
+
+    test ngspice-6.6 {a garbled key file is not reused and is written again} -body {
+        set folder [file join $runs reuse divider]
+        set marker [file join $folder marker]
+        close [open $marker w]
+        set good [contents [file join $folder inputs.key]]
+        set channel [open [file join $folder inputs.key] w]
+        puts -nonewline $channel [string map {0 1} $good]
+        close $channel
+        gomid::ngspice::run [list $dividerJob] -jobs 1
+        list [file exists $marker] [expr {[contents [file join $folder inputs.key]] eq $good}]
+    } -result {0 1}
+
+    test ngspice-6.7 {a file beside the deck shadows the same name beside the including file, as ngspice reads it} -body {
+        set results [gomid::ngspice::run [list [dict merge $dividerJob [dict create name reuse/shadow \
+            files [list inner.inc [deck reuse/shadow.inc]]]]] -jobs 1]
+        set ratio [dict get $results reuse/shadow measures ratio]
+        set files [keyFiles [file join $runs reuse shadow]]
+        list [expr {$ratio > 0.74 && $ratio < 0.76}] [expr {"inner.inc" in $files}] [expr {"outer.inc" in $files}]
+    } -result {1 0 1}
+
+    test ngspice-6.8 {a missing included file fails as a run, is keyed as missing and runs again} -body {
+        set job [dict create name reuse/missing deck [string map [list KIT $kit] [deck reuse/missing.sp]]]
+        lassign [outcome [list $job] -jobs 1] code message
+        set folder [file join $runs reuse missing]
+        close [open [file join $folder marker] w]
+        lassign [outcome [list $job] -jobs 1] again
+        set missing [lsearch -all -inline [split [contents [file join $folder inputs.key]] \n] missing*]
+        list $code [string match "*$folder*nothere.inc*" $message] $again [file exists [file join $folder marker]] \
+            $missing
+    } -result [list {GOMID NGSPICE reuse/missing} 1 {GOMID NGSPICE reuse/missing} 0 \
+        [list [list missing "include [file join $runs kit nothere.inc]"]]]
+
+    test ngspice-6.9 {the key of a deck with a missing name is incomplete} -body {
+        set inputs [dict create deck.sp [string map [list KIT $kit] [deck reuse/missing.sp]] \
+            .spiceinit [contents [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]]
+        dict get [gomid::ngspice::inputs_key [file join $runs reuse keyonly] $inputs] complete
+    } -result 0
+
+    test ngspice-6.10 {a program whose --version shows no version line stops before any folder is written} -body {
+        set fake [file join $runs wrapper silent]
+        set channel [open $fake w]
+        puts $channel "#!/bin/sh"
+        puts $channel "echo not a simulator"
+        close $channel
+        file attributes $fake -permissions 0755
+        set saved $gomid::ngspice::program
+        set gomid::ngspice::program $fake
+        try {
+            lassign [outcome [list [dict create name setup/silent deck [deck rppd_op.sp]]]] code message
+        } finally {
+            set gomid::ngspice::program $saved
+        }
+        list $code [string match "*silent --version' printed no ngspice-N version line*" $message] \
+            [file exists [file join $runs setup]]
+    } -result {{GOMID NGSPICE setup} 1 0}
 
     gomid::ngspice::root $savedRoot
     cleanupTests

@@ -49,6 +49,148 @@ test spiral-solve-2 {an inductance below every legal drawing fails} -body {
     gomid::spiral::solve_geometry 1e-12
 } -returnCodes error -match glob -result {no inductor3 drawing*}
 
+# Metal-only series R and Q of the default drawing, w 4, s 2.1, d 156.46, two turns, by hand:
+#   TopMetal2 turns: centre line 8 tan(22.5 deg) x (160.46 + 172.66) = 1103.86 um, less one crossing span of
+#   2 x 4.765 + 4 = 13.53 um plus its 45 degree jog of 0.4142 x 6.1 = 2.53 um, so 1092.86 um x 11 mohm / 4 um = 3.0054 ohm
+#   TopMetal1 leads 2 x (30 + 1.5 x 4 + 2.1) = 76.2 um and underpass 13.53 + 2.53 = 16.06 um: 92.26 um x 18 mohm / 4 um = 0.4152 ohm
+#   TopVia2: four arrays of 2 x 2 vias of 1.1 ohm = 1.1 ohm
+proc near {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) < $tolerance}
+}
+
+test spiral-metal-1 {DC resistance of the default drawing at 27 C against the hand values} -body {
+    set parts [gomid::spiral::metal_parts 4 2.1 156.46 2 0 27]
+    puts "    DC at 27 C: turns [format %.4f [dict get $parts turns]] ohm, leads and underpass\
+        [format %.4f [expr {[dict get $parts leads] + [dict get $parts underpasses]}]] ohm, vias [dict get $parts vias] ohm"
+    list [near [dict get $parts turns] [expr {1092.86 * 0.011 / 4.0}] 1e-4] \
+        [near [expr {[dict get $parts leads] + [dict get $parts underpasses]}] [expr {92.26 * 0.018 / 4.0}] 1e-3] \
+        [near [dict get $parts vias] 1.1 1e-9] \
+        [near [gomid::spiral::metal_r 4 2.1 156.46 2 0 27] 4.5205 1e-3]
+} -result {1 1 1 1}
+
+# By hand: rho = 11 mohm x 3 um = 3.3e-8 ohm m, delta = sqrt(rho / (pi 10 GHz mu0)) = 0.9143 um,
+# area 12 - (4 - 1.8286)(3 - 1.8286) = 9.4563 um2, so 12 / 9.4563 = 1.2690
+test spiral-skin-1 {skin factor of a 4 x 3 um TopMetal2 strip at 10 GHz against the hand value} -body {
+    format %.4f [gomid::spiral::skin_factor 4.0 3.0 3.3e-8 10e9]
+} -result 1.2690
+
+test spiral-skin-2 {no skin effect where the skin is deeper than half the thickness, 1 GHz gives 2.89 um} -body {
+    list [gomid::spiral::skin_factor 4.0 3.0 3.3e-8 1e9] [gomid::spiral::skin_factor 4.0 3.0 3.3e-8 0]
+} -result {1.0 1.0}
+
+test spiral-metal-2 {the metal's R rises by the kit's 3800 ppm/K from 27 to 125 C} -body {
+    set cold [dict get [gomid::spiral::metal_parts 4 2.1 156.46 2 0 27] turns]
+    set hot [dict get [gomid::spiral::metal_parts 4 2.1 156.46 2 0 125] turns]
+    format %.4f [expr {$hot / $cold}]
+} -result 1.3724
+
+# By hand at 10 GHz: 3.0054 x 1.2690 + 0.4152 x 1.0241 + 1.1 = 5.339 ohm, and 2 pi 10 GHz x 1.6269 nH = 102.22 ohm
+test spiral-q-1 {metal-only Q of the default drawing at 10 GHz and 27 C against the hand value} -body {
+    set r [gomid::spiral::metal_r 4 2.1 156.46 2 10e9 27]
+    set q [gomid::spiral::metal_q 4 2.1 156.46 2 10e9 27]
+    puts "    default drawing at 10 GHz and 27 C: metal-only R [format %.3f $r] ohm, Q [format %.2f $q] (stated Q 10)"
+    list [near $r 5.339 1e-3] [near $q [expr {102.22 / 5.339}] 2e-3]
+} -result {1 1}
+
+test spiral-q-2 {a stated Q just above the metal-only Q is refused and the key named} -body {
+    set geometry {w 4 s 2.1 d 156.46 nr_r 2 outer 176.66}
+    set metal [gomid::spiral::metal_q 4 2.1 156.46 2 10e9 27]
+    set stated [format %.4f [expr {$metal * 1.001}]]
+    catch {gomid::spiral::check_q $stated 10e9 27 $geometry} message options
+    list [dict get $options -errorcode] [string match "spec key 'spiral_q': *$stated* is above [format %.2f $metal],*" $message]
+} -result {{GOMID SPEC spiral_q} 1}
+
+test spiral-q-3 {a stated Q just below the metal-only Q is taken, and check_q returns the metal-only Q} -body {
+    set metal [gomid::spiral::metal_q 4 2.1 156.46 2 10e9 27]
+    set returned [gomid::spiral::check_q [expr {$metal * 0.999}] 10e9 27 {w 4 s 2.1 d 156.46 nr_r 2}]
+    expr {$returned == $metal}
+} -result 1
+
+test spiral-q-4 {the default spec's Q of 10 is taken for the default drawing, also at 125 C} -body {
+    list [expr {[gomid::spiral::check_q 10 10e9 27 {w 4 s 2.1 d 156.46 nr_r 2}] > 10}] \
+        [expr {[gomid::spiral::check_q 10 10e9 125 {w 4 s 2.1 d 156.46 nr_r 2}] > 10}]
+} -result {1 1}
+
+# The kit's PCell drawn by KLayout: TopMetal2 area / w less the centre tap's 31 um stub against the turns, TopMetal1
+# area / w against the leads and underpasses with their ends past the via centres (1 + w/2 and w/2), and the cuts
+test spiral-drawing-1 {the lengths and via arrays of metal_parts against the kit's drawing of two and four turns} -body {
+    if {[auto_execok klayout] eq ""} {
+        error "klayout is not installed"
+    }
+    set folder [file normalize [file join [gomid::ngspice::root] .. tests spiral drawing]]
+    file mkdir [file join $folder tmp]
+    set found {}
+    foreach {w s d turns} {4 2.1 156.46 2 6 2.1 120.0 4} {
+        # The kit's PyCell library writes its preprocessed sources to the temporary folder, so the run gets its own
+        set saved [array get ::env]
+        try {
+            set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+            set ::env(TMPDIR) [file join $folder tmp]
+            set output [exec klayout -zz -r [file join $root tests cases spiral coil_metal.py] \
+                -rd w=$w -rd s=$s -rd d=$d -rd turns=$turns 2>@1]
+        } finally {
+            foreach name {KLAYOUT_PATH TMPDIR} {
+                if {[dict exists $saved $name]} {
+                    set ::env($name) [dict get $saved $name]
+                } else {
+                    unset -nocomplain ::env($name)
+                }
+            }
+        }
+        set metal {}
+        foreach line [split $output \n] {
+            if {[regexp {^(TopMetal2|TopMetal1|TopVia2) (\S+) (\d+)$} $line -> layer area count]} {
+                dict set metal $layer [list $area $count]
+            }
+        }
+        if {[dict size $metal] != 3} {
+            error "klayout printed no areas for inductor3 w $w s $s d $d nr_r $turns: $output"
+        }
+        set parts [gomid::spiral::metal_parts $w $s $d $turns 0 27]
+        set lengths [dict get $parts lengths]
+        set top2 [expr {[lindex [dict get $metal TopMetal2] 0] / $w - 31.0}]
+        set top1 [expr {[lindex [dict get $metal TopMetal1] 0] / $w}]
+        set drawn1 [expr {2.0 * ([dict get $lengths lead] + 1.0 + $w / 2.0) + ($turns - 1) * ([dict get $lengths underpass] + $w)}]
+        puts "    inductor3 w $w nr_r $turns: TopMetal2 [format %.1f $top2] um drawn, [format %.1f [dict get $lengths turns]] um\
+            modelled; TopMetal1 [format %.1f $top1] um drawn, [format %.1f $drawn1] um modelled"
+        lappend found [near $top2 [dict get $lengths turns] 0.01] [near $top1 $drawn1 0.02] \
+            [expr {[lindex [dict get $metal TopVia2] 1] == 2 * $turns * [dict get $parts vias_per_array]}]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+# Garbled inputs
+test spiral-input-1 {a width of 0 is refused} -body {
+    gomid::spiral::metal_r 0 2.1 156.46 2 10e9 27
+} -returnCodes error -result {spiral: w '0' is not a size in um above zero}
+
+test spiral-input-2 {a negative frequency is refused} -body {
+    catch {gomid::spiral::metal_q 4 2.1 156.46 2 -10e9 27} message options
+    list [dict get $options -errorcode] $message
+} -result {{GOMID SPIRAL input} {spiral: Q needs a frequency in Hz above zero, not '-10e9'}}
+
+test spiral-input-3 {a negative frequency is refused for R as well} -body {
+    gomid::spiral::metal_r 4 2.1 156.46 2 -1 27
+} -returnCodes error -result {spiral: frequency '-1' is not a frequency in Hz of zero or more}
+
+test spiral-input-4 {odd turns, a text width and a temperature just past 150 C are refused} -body {
+    lmap call {
+        {gomid::spiral::metal_r 4 2.1 156.46 3 10e9 27}
+        {gomid::spiral::metal_r four 2.1 156.46 2 10e9 27}
+        {gomid::spiral::metal_r 4 2.1 156.46 2 10e9 150.1}
+        {gomid::spiral::metal_r 4 2.1 156.46 2 10e9 -55.1}
+    } {expr {[catch $call message options] ? [lindex [dict get $options -errorcode] 1] : "taken"}}
+} -result {SPIRAL SPIRAL SPIRAL SPIRAL}
+
+test spiral-input-5 {the limits themselves are taken} -body {
+    expr {[gomid::spiral::metal_r 4 2.1 156.46 2 10e9 150] > [gomid::spiral::metal_r 4 2.1 156.46 2 10e9 -55]}
+} -result 1
+
+test spiral-input-6 {a stated Q that is no number and a geometry without nr_r are refused} -body {
+    list [catch {gomid::spiral::check_q ten 10e9 27 {w 4 s 2.1 d 156.46 nr_r 2}} message] $message \
+        [catch {gomid::spiral::check_q 10 10e9 27 {w 4 s 2.1 d 156.46}} message] $message
+} -result {1 {spec key 'spiral_q': Q 'ten' is not a number above zero} 1 {spiral: geometry 'w 4 s 2.1 d 156.46' has no nr_r}}
+
 # The model in ngspice: L and R from the impedance between a and b with the tap open, C with the ends shorted
 proc model_runs {spec geometry temps} {
     set folder [file join [gomid::ngspice::root] .. tests spiral]
@@ -90,7 +232,7 @@ test spiral-model-1 {the model's L and C in ngspice equal the Tcl expressions} -
         [expr {abs([dict get $measured farad] / $farad - 1.0) < 0.01}]
 } -result {1 1}
 
-test spiral-model-2 {Q is the stated 10 at 27 C and the metal's R rises 0.35 %/K} -constraints ngspice -body {
+test spiral-model-2 {Q is the stated 10 at 27 C and the metal's R rises by TopMetal2's 3800 ppm/K} -constraints ngspice -body {
     set spec [gomid::spec::read [file join $root specs xband.tcl]]
     set geometry [dict create w 4.0 s 2.1 d 85.17 nr_r 3]
     set results [model_runs $spec $geometry {-40 27 125}]
@@ -99,6 +241,6 @@ test spiral-model-2 {Q is the stated 10 at 27 C and the metal's R rises 0.35 %/K
     set cold [expr {[dict get $results spiral_model_-40 measures ohm] / [dict get $results spiral_model_27 measures ohm]}]
     set hot [expr {[dict get $results spiral_model_125 measures ohm] / [dict get $results spiral_model_27 measures ohm]}]
     list [format %.2f $q27] [format %.4f $cold] [format %.4f $hot]
-} -result {10.00 0.7655 1.3430}
+} -result {10.00 0.7454 1.3724}
 
 cleanupTests

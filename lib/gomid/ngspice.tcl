@@ -6,9 +6,15 @@ namespace eval ::gomid::ngspice {
     variable jobs ""
     variable peak 0
     variable buildRoot ""
-    variable reserved {deck.sp .spiceinit run.log console.log rc}
+    variable reserved {deck.sp .spiceinit inputs.key run.log console.log rc}
     variable pools
     variable poolCount 0
+
+    # Per process caches of the reuse key, by path and file identity
+    variable hasher ""
+    variable versions
+    variable digests
+    variable cardCache
 
     # Log lines that mean the run went wrong, as ngspice 45 words them
     variable errorPatterns {
@@ -194,7 +200,7 @@ proc ::gomid::ngspice::Inputs {job spiceinit} {
     return $inputs
 }
 
-# A finished folder is kept when every input is byte-identical and ngspice exited 0
+# A finished folder is kept when every input, inputs.key among them, is byte-identical and ngspice exited 0
 proc ::gomid::ngspice::Reusable {folder inputs} {
     set rcFile [file join $folder rc]
     if {![file isfile $rcFile] || [string trim [ReadBytes $rcFile]] ne "0"} {
@@ -210,6 +216,387 @@ proc ::gomid::ngspice::Reusable {folder inputs} {
         }
     }
     return 1
+}
+
+# Reuse key
+
+# Use coreutils sha256sum, because tcllib's sha256 runs in pure Tcl here and was fifty times slower on
+# the kit's largest model file
+proc ::gomid::ngspice::Hasher {} {
+    variable hasher
+    if {$hasher eq ""} {
+        set found [auto_execok sha256sum]
+        if {$found eq ""} {
+            Fail setup "ngspice: no sha256sum on PATH, so run folders cannot be keyed"
+        }
+        set hasher [lindex $found 0]
+    }
+    return $hasher
+}
+
+# Cache by inode and ctime as well, because a copy that keeps mtime and size still changes ctime
+proc ::gomid::ngspice::Identity {path} {
+    if {[catch {file stat $path info}]} {
+        return ""
+    }
+    return [list $info(dev) $info(ino) $info(size) $info(mtime) $info(ctime)]
+}
+
+# Cache only files last changed before the previous second, because a second write within the same
+# second leaves the times as they were
+proc ::gomid::ngspice::Settled {identity} {
+    lassign $identity dev ino size mtime ctime
+    return [expr {max($mtime, $ctime) < [clock seconds] - 1}]
+}
+
+proc ::gomid::ngspice::version {executable} {
+    variable versions
+    set identity [Identity $executable]
+    if {[info exists versions($executable)] && [lindex $versions($executable) 0] eq $identity} {
+        return [lindex $versions($executable) 1]
+    }
+    if {[catch {exec $executable --version < /dev/null 2>@1} output]} {
+        Fail setup "ngspice: '$executable --version' failed, so run folders cannot be keyed: [string range $output 0 199]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {ngspice-[0-9]} $line]} {
+            if {[Settled $identity]} {
+                set versions($executable) [list $identity [string trim $line]]
+            }
+            return [string trim $line]
+        }
+    }
+    Fail setup "ngspice: '$executable --version' printed no ngspice-N version line: [string range $output 0 199]"
+}
+
+# SHA-256 of a file, or "" when it cannot be read
+proc ::gomid::ngspice::Digest {path} {
+    variable digests
+    set identity [Identity $path]
+    if {$identity eq ""} {
+        return ""
+    }
+    if {[info exists digests($path)] && [lindex $digests($path) 0] eq $identity} {
+        return [lindex $digests($path) 1]
+    }
+    if {[catch {exec [Hasher] -- $path 2>@1} output]} {
+        return ""
+    }
+    if {![regexp {^\\?([0-9a-f]{64}) } $output -> digest]} {
+        Fail setup "ngspice: sha256sum printed '[string range $output 0 99]' for $path"
+    }
+    if {[Settled $identity]} {
+        set digests($path) [list $identity $digest]
+    }
+    return $digest
+}
+
+# The .include and .lib cards of a deck or library, in order
+proc ::gomid::ngspice::Cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trimleft $line " \t"]
+        if {[regexp -nocase {^\.inc\S*(.*)$} $line -> rest]} {
+            # Quoted names may hold spaces, bare ones end at blanks or a ; comment
+            set rest [string trimleft $rest " \t"]
+            if {[regexp {^(["'])(.*?)\1} $rest -> quote name] || [regexp {^[^\s;]+} $rest name]} {
+                lappend cards [list include $name]
+            } else {
+                lappend cards [list include ""]
+            }
+        } elseif {[regexp -nocase {^\.endl} $line]} {
+            lappend cards [list endl]
+        } elseif {[regexp -nocase {^\.lib\S*(.*)$} $line -> rest]} {
+            # Blanks and quotes separate the words, as ngspice reads a .lib card
+            set words [regexp -all -inline {[^\s"']+} $rest]
+            if {[llength $words] == 1} {
+                lappend cards [list section [lindex $words 0]]
+            } elseif {[llength $words] > 1} {
+                lappend cards [list call {*}[lrange $words 0 1]]
+            }
+        }
+    }
+    return $cards
+}
+
+proc ::gomid::ngspice::FileCards {path} {
+    variable cardCache
+    set identity [Identity $path]
+    if {[info exists cardCache($path)] && [lindex $cardCache($path) 0] eq $identity} {
+        return [lindex $cardCache($path) 1]
+    }
+    set channel [open $path rb]
+    set cards [Cards [read $channel]]
+    close $channel
+    if {[Settled $identity]} {
+        set cardCache($path) [list $identity $cards]
+    }
+    return $cards
+}
+
+# Drop . and resolve .. by the text alone
+proc ::gomid::ngspice::Lexical {path} {
+    set parts {}
+    foreach part [file split $path] {
+        if {$part eq "."} {
+            continue
+        }
+        if {$part eq ".." && [llength $parts] > 1} {
+            set parts [lrange $parts 0 end-1]
+            continue
+        }
+        lappend parts $part
+    }
+    return [file join {*}$parts]
+}
+
+proc ::gomid::ngspice::Realpath {path} {
+    set path [file normalize $path]
+    for {set hop 0} {$hop < 40 && [file type $path] eq "link"} {incr hop} {
+        set path [file normalize [file join [file dirname $path] [file readlink $path]]]
+    }
+    return $path
+}
+
+# $NAME and ${NAME} from the environment, with PDK set to the kit as the runner sets it
+proc ::gomid::ngspice::Expand {word} {
+    variable kit
+    set word [string trim $word "'\""]
+    set result ""
+    while {[regexp -indices {\$(\{[A-Za-z_][A-Za-z0-9_]*\}|[A-Za-z_][A-Za-z0-9_]*)} $word span]} {
+        lassign $span first last
+        set name [string trim [string range $word [expr {$first + 1}] $last] "{}"]
+        if {$name eq "PDK"} {
+            set value $kit
+        } elseif {[info exists ::env($name)]} {
+            set value $::env($name)
+        } else {
+            return ""
+        }
+        append result [string range $word 0 [expr {$first - 1}]] $value
+        set word [string range $word [expr {$last + 1}] end]
+    }
+    return $result$word
+}
+
+# Folders ngspice searches for a relative name: its built-in list, then the .spiceinit settings
+proc ::gomid::ngspice::SourcePath {spiceinit executable} {
+    if {[info exists ::env(SPICE_LIB_DIR)] && $::env(SPICE_LIB_DIR) ne ""} {
+        set library $::env(SPICE_LIB_DIR)
+    } else {
+        set library [file join [file dirname [file dirname [Realpath $executable]]] share ngspice]
+    }
+    set folders [list . [file join $library scripts]]
+    foreach line [split $spiceinit \n] {
+        if {![regexp -nocase {^\s*(?:set|setcs)\s+sourcepath\s*=\s*\((.*)\)} $line -> inner]} {
+            continue
+        }
+        set next {}
+        foreach word [regexp -all -inline {\S+} $inner] {
+            if {[string equal -nocase $word {$sourcepath}]} {
+                lappend next {*}$folders
+            } elseif {[set folder [Expand $word]] ne ""} {
+                lappend next $folder
+            }
+        }
+        set folders $next
+    }
+    return $folders
+}
+
+# A path as ngspice would stat it in the run folder: {job NAME PATH}, {disk REALPATH PATH} or ""
+proc ::gomid::ngspice::Locate {scanVar path} {
+    upvar 1 $scanVar scan
+    if {[file pathtype $path] eq "absolute"} {
+        if {[file isfile $path]} {
+            return [list disk [Realpath $path] $path]
+        }
+        return ""
+    }
+    set folder [dict get $scan folder]
+    set full [Lexical [file join $folder $path]]
+    if {[string first $folder/ $full] == 0} {
+        set name [string range $full [string length $folder/] end]
+        if {[dict exists $scan inputs $name]} {
+            return [list job $name $path]
+        }
+        return ""
+    }
+    if {[file isfile $full]} {
+        return [list disk [Realpath $full] $path]
+    }
+    return ""
+}
+
+# The file ngspice opens for a name found in a file of folder dir: the run folder and the source path
+# first, then dir (inp_pathresolve_at of ngspice 45)
+proc ::gomid::ngspice::Resolve {scanVar name dir} {
+    upvar 1 $scanVar scan
+    if {[string match ~/* $name] && [info exists ::env(HOME)]} {
+        set name [file join $::env(HOME) [string range $name 2 end]]
+    }
+    if {[file pathtype $name] eq "absolute" || $dir eq ""} {
+        return [SearchFor scan $name]
+    }
+    set found [SearchFor scan ./$name]
+    if {$found eq ""} {
+        set found [SearchFor scan $dir/$name]
+    }
+    return $found
+}
+
+proc ::gomid::ngspice::SearchFor {scanVar path} {
+    upvar 1 $scanVar scan
+    set found [Locate scan $path]
+    if {$found ne "" || [file pathtype $path] eq "absolute"} {
+        return $found
+    }
+    foreach folder [dict get $scan sourcepath] {
+        set found [Locate scan $folder/$path]
+        if {$found ne ""} {
+            return $found
+        }
+    }
+    return ""
+}
+
+proc ::gomid::ngspice::Record {scanVar found} {
+    upvar 1 $scanVar scan
+    lassign $found kind name
+    if {$kind ne "disk" || [dict exists $scan files $name]} {
+        return 1
+    }
+    set digest [Digest $name]
+    if {$digest eq ""} {
+        dict lappend scan missing "unreadable $name"
+        return 0
+    }
+    dict set scan files $name $digest
+    return 1
+}
+
+# The cards of a file with every .include read in place, as inp_read does
+proc ::gomid::ngspice::Flatten {scanVar found dir depth} {
+    upvar 1 $scanVar scan
+    lassign $found kind name
+    if {$kind eq "job"} {
+        set cards [Cards [dict get $scan inputs $name]]
+    } elseif {[catch {FileCards $name} cards]} {
+        dict lappend scan missing "unreadable $name"
+        return {}
+    }
+    set flat {}
+    foreach card $cards {
+        if {[lindex $card 0] ne "include"} {
+            lappend flat $card
+            continue
+        }
+        set included [lindex $card 1]
+        if {$depth >= 64} {
+            dict lappend scan missing "include $included nested more than 64 deep"
+            continue
+        }
+        set inner [Resolve scan $included $dir]
+        if {$inner eq ""} {
+            dict lappend scan missing "include $included"
+            continue
+        }
+        if {[Record scan $inner]} {
+            lappend flat {*}[Flatten scan $inner [file dirname [lindex $inner 2]] [expr {$depth + 1}]]
+        }
+    }
+    return $flat
+}
+
+# A .lib call reads the whole library file, then only the named section's own .lib calls
+proc ::gomid::ngspice::Section {scanVar library section dir depth} {
+    upvar 1 $scanVar scan
+    set found [Resolve scan $library $dir]
+    if {$found eq ""} {
+        dict lappend scan missing "library $library"
+        return
+    }
+    if {![Record scan $found]} {
+        return
+    }
+    lassign $found kind name path
+    set habitat [expr {$kind eq "disk" ? [file dirname $name] : [file dirname $path]}]
+    set visit [list $kind $name [string tolower $section]]
+    if {[dict exists $scan sections $visit]} {
+        return
+    }
+    dict set scan sections $visit 1
+    if {$depth >= 64} {
+        dict lappend scan missing "library $library nested more than 64 deep"
+        return
+    }
+
+    set inside 0
+    set seen 0
+    foreach card [Flatten scan $found $habitat [expr {$depth + 1}]] {
+        lassign $card type first second
+        if {!$inside} {
+            if {$type eq "section" && [string equal -nocase $first $section]} {
+                set inside 1
+                set seen 1
+            }
+        } elseif {$type eq "endl"} {
+            break
+        } elseif {$type eq "call"} {
+            Section scan $first $second $habitat [expr {$depth + 1}]
+        }
+    }
+    if {!$seen} {
+        dict lappend scan missing "section $section of $library"
+    }
+}
+
+# The key of a run folder: ngspice's version line and the SHA-256 of every file outside the folder that
+# the deck reads through .include and .lib, or that the .spiceinit loads with osdi. Complete is 0 when a
+# name cannot be found, so the folder is never reused and ngspice reports the name itself.
+proc ::gomid::ngspice::inputs_key {folder inputs} {
+    variable program
+    set executable [Executable]
+    if {$executable eq ""} {
+        Fail setup "ngspice: no executable '$program' on PATH"
+    }
+    set version [version $executable]
+    set spiceinit [expr {[dict exists $inputs .spiceinit] ? [dict get $inputs .spiceinit] : ""}]
+    set scan [dict create folder [Lexical [file normalize $folder]] inputs $inputs \
+        sourcepath [SourcePath $spiceinit $executable] files {} missing {} sections {}]
+
+    # Follow the deck's cards
+    foreach card [Flatten scan {job deck.sp deck.sp} . 0] {
+        if {[lindex $card 0] eq "call"} {
+            Section scan [lindex $card 1] [lindex $card 2] . 0
+        }
+    }
+
+    # Add the OSDI models that the .spiceinit loads
+    foreach line [split $spiceinit \n] {
+        if {![regexp -nocase {^\s*(?:pre_)?osdi\s+(.+?)\s*$} $line -> word]} {
+            continue
+        }
+        set path [Expand $word]
+        set found [expr {$path eq "" ? "" : [SearchFor scan $path]}]
+        if {$found eq ""} {
+            dict lappend scan missing "osdi $word"
+        } else {
+            Record scan $found
+        }
+    }
+
+    set lines [list \
+        "* Generated by gomid::ngspice::run (lib/gomid/ngspice.tcl), the key of this run folder." \
+        "* The folder is reused only while this file is written again byte for byte." \
+        [list version $version]]
+    foreach path [lsort [dict keys [dict get $scan files]]] {
+        lappend lines [list file [dict get $scan files $path] $path]
+    }
+    foreach what [lsort -unique [dict get $scan missing]] {
+        lappend lines [list missing $what]
+    }
+    return [dict create text "[join $lines \n]\n" complete [expr {[llength [dict get $scan missing]] == 0}]]
 }
 
 # Pool
@@ -244,6 +631,8 @@ proc ::gomid::ngspice::run {jobs args} {
         Fail setup "ngspice: no executable '$program' on PATH"
     }
     set spiceinit [KitInit]
+    Hasher
+    version $executable
     set jobs [CheckJobs $jobs]
     set base [root]
 
@@ -266,7 +655,9 @@ proc ::gomid::ngspice::run {jobs args} {
         set folder [file join $base $name]
         set inputs [Inputs $job $spiceinit]
         set pools($pool,problem,$name) ""
-        if {[Reusable $folder $inputs]} {
+        set key [inputs_key $folder $inputs]
+        dict set inputs inputs.key [dict get $key text]
+        if {[dict get $key complete] && [Reusable $folder $inputs]} {
             continue
         }
         set scratch $folder.tmp

@@ -1,14 +1,22 @@
 # Spiral geometry and lumped model
 
 namespace eval gomid::spiral {
-    namespace export inductance min_diameter metal_length capacitance series_r solve_geometry model_text write_model
+    namespace export inductance min_diameter metal_length capacitance series_r solve_geometry model_text write_model \
+        skin_factor metal_parts metal_r metal_q check_q
 
     # TopMetal2 to substrate, the figures of the kit's Magic extraction rules (aF/um2 and aF/um)
     variable area_cap 3.233
     variable fringe_cap 31.175
 
-    # Aluminium top metal, resistance rise per kelvin
-    variable metal_tc 3.5e-3
+    # Typical sheet resistance (ohm/sq) at 27 C, thickness (um) and temperature coefficient (1/K) of the
+    # top metals, and TopVia2 per via, from the SG13G2 Process Specification Rev. 1.2, sections 2.13, 2.14
+    # and 2.16. The via figure comes from a via chain, so it holds some link metal as well.
+    variable top2 {sheet 11e-3 thickness 3.0 tc 3.8e-3}
+    variable top1 {sheet 18e-3 thickness 2.0 tc 3.7e-3}
+    variable via_r 1.1
+
+    # TopMetal2's rise per kelvin, which the lumped model's series R follows
+    variable metal_tc [dict get $top2 tc]
 
     # Drawing grid of the kit's inductor PCells (um)
     variable grid 0.01
@@ -159,4 +167,121 @@ proc gomid::spiral::write_model {path q frequency qtemp source} {
     puts -nonewline $channel [model_text $q $frequency $qtemp $source]
     close $channel
     return $path
+}
+
+# Metal-only series resistance
+
+proc gomid::spiral::Refuse {message} {
+    return -code error -level 2 -errorcode {GOMID SPIRAL input} $message
+}
+
+proc gomid::spiral::CheckDrawing {w s d turns} {
+    foreach {name value} [list w $w s $s d $d] {
+        if {![string is double -strict $value] || !($value > 0.0) || $value > 1e4} {
+            Refuse "spiral: $name '$value' is not a size in um above zero"
+        }
+    }
+    if {![string is integer -strict $turns] || $turns < 2 || $turns % 2} {
+        Refuse "spiral: turns '$turns' is not an even count of 2 or more, as inductor3 draws"
+    }
+}
+
+proc gomid::spiral::CheckCorner {frequency temperature} {
+    if {![string is double -strict $frequency] || !($frequency >= 0.0) || $frequency > 1e12} {
+        Refuse "spiral: frequency '$frequency' is not a frequency in Hz of zero or more"
+    }
+    if {![string is double -strict $temperature] || !($temperature >= -55.0 && $temperature <= 150.0)} {
+        Refuse "spiral: temperature '$temperature' is not within -55..150 C"
+    }
+}
+
+# R(f)/R(DC) of a rectangular conductor w by t (um) of resistivity rho (ohm m): the current is taken as
+# uniform within one skin depth delta = sqrt(rho/(pi f mu0)) of the surface, so the area that carries it is
+# w t - (w - 2 delta)(t - 2 delta), or all of w t where the skin is deeper than half a side
+proc gomid::spiral::skin_factor {w t rho frequency} {
+    if {$frequency == 0.0} {
+        return 1.0
+    }
+    set mu0 [expr {4e-7 * acos(-1)}]
+    set delta [expr {sqrt($rho / (acos(-1) * $frequency * $mu0)) * 1e6}]
+    set core [expr {max(0.0, $w - 2.0 * $delta) * max(0.0, $t - 2.0 * $delta)}]
+    return [expr {$w * $t / ($w * $t - $core)}]
+}
+
+proc gomid::spiral::Metal {layer length w frequency temperature} {
+    set heat [expr {1.0 + [dict get $layer tc] * ($temperature - 27.0)}]
+    set rho [expr {[dict get $layer sheet] * [dict get $layer thickness] * 1e-6 * $heat}]
+    set dc [expr {$length / $w * [dict get $layer sheet] * $heat}]
+    return [expr {$dc * [skin_factor $w [dict get $layer thickness] $rho $frequency]}]
+}
+
+# Series R (ohm) of the drawn inductor3 between its ends, by part, from the metal alone:
+#   R = sum over parts of (length / w) x sheet x (1 + tc (T - 27)) x skin_factor, plus the TopVia2 arrays.
+# The TopMetal2 turns follow the model's centre line. Each crossing of two turns, as the PCell draws it,
+# takes a span of 2 x_via + w off one turn, runs it on TopMetal1 under the other, and adds a 45 degree
+# jog of w + s to both paths, with a TopVia2 array of round((w + 0.06)/1.96 - 0.5) squared vias at each
+# end. Both ends reach the inner turn on TopMetal1 leads from the pins 30 um below the coil, through one
+# more array each. The kit gives no temperature coefficient for TopVia2, so TopMetal1's is used.
+# Current crowding between turns and loss in the substrate are left out. Both only add to R, so omega L / R
+# is an upper bound on the Q that the metal allows, except for the link metal inside the via chain figure.
+proc gomid::spiral::metal_parts {w s d turns frequency temperature} {
+    variable top1
+    variable top2
+    variable via_r
+    variable grid
+    CheckDrawing $w $s $d $turns
+    CheckCorner $frequency $temperature
+
+    # Lengths of the drawing (um)
+    set crossings [expr {$turns - 1}]
+    set crossing [expr {[snap [expr {$w / sqrt(2.0) + $s / 2.0}]] + [snap [expr {$s * 0.4143}]] + 2.0 * $grid}]
+    set span [expr {2.0 * $crossing + $w}]
+    set jog [expr {(sqrt(2.0) - 1.0) * ($w + $s)}]
+    set turn_length [expr {[metal_length $w $s $d $turns] + $crossings * ($jog - $span)}]
+    set lead_length [expr {30.0 + ($turns - 0.5) * $w + ($turns - 1) * $s}]
+    set under_length [expr {$span + $jog}]
+    set side [expr {round(($w + 0.06) / 1.96 - 0.5)}]
+
+    set heat [expr {1.0 + [dict get $top1 tc] * ($temperature - 27.0)}]
+    return [dict create \
+        turns [Metal $top2 $turn_length $w $frequency $temperature] \
+        leads [Metal $top1 [expr {2.0 * $lead_length}] $w $frequency $temperature] \
+        underpasses [Metal $top1 [expr {$crossings * $under_length}] $w $frequency $temperature] \
+        vias [expr {2.0 * $turns * $via_r / ($side * $side) * $heat}] \
+        lengths [dict create turns $turn_length lead $lead_length underpass $under_length] \
+        vias_per_array [expr {$side * $side}]]
+}
+
+proc gomid::spiral::metal_r {w s d turns frequency temperature} {
+    set parts [metal_parts $w $s $d $turns $frequency $temperature]
+    return [expr {[dict get $parts turns] + [dict get $parts leads] + [dict get $parts underpasses] + [dict get $parts vias]}]
+}
+
+# omega L / R with the model's L and the metal-only R
+proc gomid::spiral::metal_q {w s d turns frequency temperature} {
+    if {![string is double -strict $frequency] || !($frequency > 0.0)} {
+        Refuse "spiral: Q needs a frequency in Hz above zero, not '$frequency'"
+    }
+    set r [metal_r $w $s $d $turns $frequency $temperature]
+    return [expr {2.0 * acos(-1) * $frequency * [inductance $w $s $d $turns] / $r}]
+}
+
+# Refuse a stated Q above what the metal of the drawing allows; return the metal-only Q
+proc gomid::spiral::check_q {stated_q frequency temperature geometry} {
+    if {![string is double -strict $stated_q] || !($stated_q > 0.0)} {
+        return -code error -errorcode {GOMID SPEC spiral_q} "spec key 'spiral_q': Q '$stated_q' is not a number above zero"
+    }
+    foreach key {w s d nr_r} {
+        if {[catch {dict get $geometry $key} value]} {
+            Refuse "spiral: geometry '$geometry' has no $key"
+        }
+        set $key $value
+    }
+    set metal [metal_q $w $s $d $nr_r $frequency $temperature]
+    if {$stated_q > $metal} {
+        return -code error -errorcode {GOMID SPEC spiral_q} [format \
+            "spec key 'spiral_q': the stated Q of %g at %g Hz and %g C is above %.2f, the Q that the metal of the drawn inductor3 (w %g um, s %g um, d %g um, %d turns) allows with skin effect and before current crowding and substrate loss" \
+            $stated_q $frequency $temperature $metal $w $s $d $nr_r]
+    }
+    return $metal
 }

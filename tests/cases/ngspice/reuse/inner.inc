@@ -1,0 +1,5 @@
+* rppd divider, lower leg set by the library section
+.subckt divider top mid
+XR1 top mid 0 rppd w=1e-6 l=10e-6
+XR2 mid 0 0 rppd w=1e-6 l={lower}
+.ends divider

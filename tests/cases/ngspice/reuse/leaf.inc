@@ -1,0 +1,2 @@
+* lower leg of the divider
+.param lower = 10e-6

@@ -1,0 +1,2 @@
+* divider, read through a nested include
+.include inner.inc
