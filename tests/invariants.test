@@ -14,12 +14,13 @@ lassign [dict get $spec spiral_q] q qfrequency qtemp
 set model [gomid::spiral::write_model [file join $folder spiral.lib] $q $qfrequency $qtemp test]
 set netlist [gomid::netlist::quad_filter $sizing test]
 
-# Equation (1) of the reference paper (section III-A): VI+/Vin = Ls(1 - RCs)/(LCRs^2 + Ls + 2R), Vin = Vin+
-proc equation1 {r c l f} {
-    set w [expr {2.0 * acos(-1) * $f}]
-    set numerator [list [expr {$w * $w * $l * $r * $c}] [expr {$w * $l}]]
-    set denominator [list [expr {2.0 * $r - $w * $w * $l * $c * $r}] [expr {$w * $l}]]
-    return [gomid::filter::cdiv $numerator $denominator]
+# Equation (1) at f with a lossless L, and with the spiral model's own impedance and end capacitance
+proc lossless {r c l f} {
+    gomid::filter::equation1 $r $c [list 0.0 [expr {2.0 * acos(-1) * $f * $l}]] 0.0 $f
+}
+
+proc with_model {r c spiral f} {
+    gomid::filter::equation1 $r $c [gomid::filter::spiral_impedance $spiral $f] [dict get $spiral c_end] $f
 }
 
 # Largest magnitude (dB) and phase (deg) difference between a wrdata table of h and a model
@@ -96,8 +97,16 @@ proc unequal_load {netlist model extra} {
         {"let vi = v(ip) - v(in)" "let vq = v(qp) - v(qn)" "set wr_singlescale" "set wr_vecnames" "wrdata filter_iq.txt vi vq"}
 }
 
-set model1 [list equation1 [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] \
+# The sized filter in the bench's set-up, for the sizing's own model figures
+proc model_check {netlist model} {
+    filter_bench "model figures against ngspice, sized filter at tt" $netlist $model {} \
+        {"let vi = v(ip) - v(in)" "let vq = v(qp) - v(qn)" "let vin = v(inp) - v(inn)" "let iin = (v(srcp) - v(inp)) / 50" \
+        "let vs = v(srcp) - v(srcn)" "set wr_singlescale" "wrdata model.txt vi vq vin iin vs"}
+}
+
+set model1 [list lossless [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] \
     [dict get $sizing spiral inductance]]
+set model2 [list with_model [dict get $sizing stage1 r ohm] [dict get $sizing stage1 c farad] [dict get $sizing spiral]]
 set results [gomid::ngspice::run [list \
     [dict create name invariants/one_stage_ideal deck [one_stage ideal $sizing $model] outputs one_stage.txt] \
     [dict create name invariants/one_stage_kit deck [one_stage kit $sizing $model] outputs one_stage.txt] \
@@ -105,7 +114,8 @@ set results [gomid::ngspice::run [list \
     [dict create name invariants/two_stage_boosted deck [two_stage boosted $netlist $model] outputs two_stage.txt] \
     [dict create name invariants/two_stage_conventional deck [two_stage conventional $netlist $model] outputs two_stage.txt] \
     [dict create name invariants/load_balanced deck [unequal_load $netlist $model 1e-18]] \
-    [dict create name invariants/load_5ff deck [unequal_load $netlist $model 5f]]]]
+    [dict create name invariants/load_5ff deck [unequal_load $netlist $model 5f]] \
+    [dict create name invariants/model_check deck [model_check $netlist $model] outputs model.txt]]]
 
 test invariant-1-ideal {equation (1) against an AC run, ideal R, C and L: 0.2 dB and 1 deg} -body {
     lassign [compare_table [dict get $results invariants/one_stage_ideal outputs one_stage.txt] $model1] db deg
@@ -142,6 +152,51 @@ test invariant-1-kit-rc {equation (1) against an AC run, kit rppd and cmim with 
     puts [format "    one stage, kit rppd and cmim, ideal L: %.4f dB, %.4f deg" $db $deg]
     list [expr {$db <= 0.2}] [expr {$deg <= 1.0}]
 } -result {1 1}
+
+test invariant-1-model {equation (1) with the spiral model's impedance and end capacitance against the kit run: 0.2 dB and 1 deg} -body {
+    lassign [compare_table [dict get $results invariants/one_stage_kit outputs one_stage.txt] $model2] db deg
+    puts [format "    one stage, kit devices, equation (1) with the spiral model: %.4f dB, %.4f deg" $db $deg]
+    list [expr {$db <= 0.2}] [expr {$deg <= 1.0}]
+} -result {1 1}
+
+# Second simulation of the sizing's model: S21 at 10 GHz, the worst S11 and I/Q phase error over the band at tt
+test filter-model-1 {the sizing's model figures against ngspice on the sized filter} -body {
+    set table [gomid::ngspice::read_table [dict get $results invariants/model_check outputs model.txt]]
+    set s11 -Inf
+    set phase 0.0
+    foreach row $table {
+        lassign $row f ire iim qre qim vre vim cre cim sre sim
+        set zin [gomid::filter::cdiv [list $vre $vim] [list $cre $cim]]
+        set gamma [gomid::filter::cdiv [gomid::filter::csub $zin {100.0 0.0}] [gomid::filter::cadd $zin {100.0 0.0}]]
+        set s11 [expr {max($s11, 20.0 * log10([gomid::filter::cabs $gamma]))}]
+        set relative [expr {([gomid::filter::carg [list $qre $qim]] - [gomid::filter::carg [list $ire $iim]]) * 180.0 / acos(-1)}]
+        set phase [expr {max($phase, abs([gomid::measure::wrap [expr {$relative - 90.0}]]))}]
+        if {abs($f - 10e9) < 1.0} {
+            set s21 [expr {20.0 * log10(2.0 * hypot($ire, $iim) / hypot($sre, $sim))}]
+        }
+    }
+    set predicted [dict get $sizing predicted tt]
+    puts [format "    S21 at 10 GHz %.3f dB (model %.3f), S11 %.3f dB (model %.3f), I/Q %.3f deg (model %.3f)" \
+        $s21 [dict get $predicted s21_middle_db] $s11 [dict get $predicted s11_db] $phase [dict get $predicted phase_error]]
+    list [expr {abs($s21 - [dict get $predicted s21_middle_db]) <= 0.3}] [expr {abs($s11 - [dict get $predicted s11_db]) <= 0.5}] \
+        [expr {abs($phase - [dict get $predicted phase_error]) <= 0.3}]
+} -result {1 1 1}
+
+# The printed boost comes from the model with and without the spirals; ngspice gives it from the same pair of runs
+test filter-boost-1 {the model's boost at 10 GHz against the boosted and conventional runs: 0.2 dB} -body {
+    set network [gomid::filter::network_of $spec $sizing [dict get $sizing parasitics] {1.0 1.0} 27.0 1]
+    set plain [gomid::filter::network_of $spec $sizing [dict get $sizing parasitics] {1.0 1.0} 27.0 0]
+    set model [expr {20.0 * log10([gomid::filter::cabs [dict get [gomid::filter::response $network 10e9] vi]]
+        / [gomid::filter::cabs [dict get [gomid::filter::response $plain 10e9] vi]])}]
+    foreach a [gomid::ngspice::read_table [dict get $results invariants/two_stage_boosted outputs two_stage.txt]] \
+            b [gomid::ngspice::read_table [dict get $results invariants/two_stage_conventional outputs two_stage.txt]] {
+        if {abs([lindex $a 0] - 10e9) < 1.0} {
+            set measured [expr {20.0 * log10(hypot([lindex $a 3], [lindex $a 4]) / hypot([lindex $b 3], [lindex $b 4]))}]
+        }
+    }
+    puts [format "    boost at 10 GHz: %.3f dB by ngspice, %.3f dB by the model" $measured $model]
+    expr {abs($measured - $model) <= 0.2}
+} -result 1
 
 # The plan expects 0.39 deg per fF of I-versus-Q load at 100 ohm and less at the 50 to 70 ohm used here
 test filter-load-study {I-versus-Q load sensitivity at tt, 5 fF more on I+} -body {

@@ -1,11 +1,18 @@
 # Quadrature filter sizing
 
 namespace eval gomid::filter {
-    namespace export size stretch quadrature_error stagger describe
+    namespace export size spread stagger describe response equation1 study
 
-    # Stage resistance: the low end of the range keeps the I-versus-Q load sensitivity down, the
-    # high end keeps the filter loss down, and 70 ohm was the better trade in the filter study
-    variable stage_resistance 70.0
+    # Stage resistances that the study compares (ohm); the sizing takes the least that meets the gain budget
+    variable candidates {70 80 90 100 110 120 130 140}
+
+    # Filter S21 at the band middle and the slow corner that the system budget assumes (dB): every dB above it
+    # costs a dB of input P1dB, every dB below it a dB of mean gain
+    variable gain_budget -3.0
+
+    # Quadrature row and the share of it kept for layout asymmetry (deg), for the bank unit the study allows
+    variable phase_row 4.0
+    variable layout_allowance 1.0
 
     # Resistor width (um) and the PCell grid (um)
     variable resistor_width 4.0
@@ -14,6 +21,13 @@ namespace eval gomid::filter {
     # Points over the stretched band and steps of the stagger search
     variable band_points 201
     variable search_steps 80
+
+    # Points over the band in the study, and the extra load on I+ for the imbalance sensitivity
+    variable study_points 41
+    variable imbalance 5e-15
+
+    # Square cmim that stands for the capacitors in the study's spread runs (um)
+    variable reference_side 12.0
 }
 
 # Complex helpers, a number is {re im}
@@ -26,7 +40,7 @@ proc gomid::filter::cmul {a b} {
 proc gomid::filter::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
+    set norm [expr {double($br * $br + $bi * $bi)}]
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
 }
 
@@ -40,6 +54,57 @@ proc gomid::filter::csub {a b} {
 
 proc gomid::filter::carg {a} {
     return [expr {atan2([lindex $a 1], [lindex $a 0])}]
+}
+
+proc gomid::filter::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Solve a complex linear system by elimination with partial pivoting
+proc gomid::filter::solve {matrix rhs} {
+    set size [llength $rhs]
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        set best -1.0
+        for {set row $col} {$row < $size} {incr row} {
+            set magnitude [cabs [lindex $matrix $row $col]]
+            if {$magnitude > $best} {
+                set best $magnitude
+                set pivot $row
+            }
+        }
+        if {$best <= 0.0} {
+            return -code error -errorcode {GOMID SIZE singular} "the filter network is singular at node $col"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $col]
+            lset matrix $col $swap
+            set swap [lindex $rhs $pivot]
+            lset rhs $pivot [lindex $rhs $col]
+            lset rhs $col $swap
+        }
+        set diagonal [lindex $matrix $col $col]
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            set factor [cdiv [lindex $matrix $row $col] $diagonal]
+            if {[lindex $factor 0] == 0.0 && [lindex $factor 1] == 0.0} {
+                continue
+            }
+            for {set k $col} {$k < $size} {incr k} {
+                lset matrix $row $k [csub [lindex $matrix $row $k] [cmul $factor [lindex $matrix $col $k]]]
+            }
+            lset rhs $row [csub [lindex $rhs $row] [cmul $factor [lindex $rhs $col]]]
+        }
+    }
+    set result [lrepeat $size {0.0 0.0}]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rhs $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [csub $sum [cmul [lindex $matrix $row $k] [lindex $result $k]]]
+        }
+        lset result $row [cdiv $sum [lindex $matrix $row $row]]
+    }
+    return $result
 }
 
 # Read one parameter of one section of a corner library
@@ -68,42 +133,205 @@ proc gomid::filter::lib_param {path section name} {
     return -code error -errorcode {GOMID SIZE library} "no $name in section $section of $path"
 }
 
-# Read a parameter of the rppd model from the kit's resistor models
-proc gomid::filter::rppd_param {folder name} {
-    set path [file join $folder resistors_mod.lib]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase "\\.model\\s+res_rppd\\s+r3_cmc(.*?)\\.ends" $text -> body]
-            || ![regexp -nocase "\\+$name=(\[-+.0-9eE\]+)" $body -> value]} {
-        return -code error -errorcode {GOMID SIZE library} "no $name in the rppd model of $path"
+# Add an admittance between two nodes of a matrix, or to ground when the second is empty
+proc gomid::filter::stamp {matrixName first second admittance} {
+    upvar 1 $matrixName matrix
+    lset matrix $first $first [cadd [lindex $matrix $first $first] $admittance]
+    if {$second eq ""} {
+        return
     }
-    return $value
+    set negative [csub {0.0 0.0} $admittance]
+    lset matrix $second $second [cadd [lindex $matrix $second $second] $admittance]
+    lset matrix $first $second [cadd [lindex $matrix $first $second] $negative]
+    lset matrix $second $first [cadd [lindex $matrix $second $first] $negative]
 }
 
-# Spread of the RC product over the corner libraries and the temperature range
-proc gomid::filter::stretch {spec} {
-    set resistors [gomid::spec::corner_lib $spec res]
-    set capacitors [gomid::spec::corner_lib $spec cap]
-    set folder [file dirname $resistors]
-    set sheet_typ [lib_param $resistors res_typ rsh_rppd]
-    set area_typ [lib_param $capacitors cap_typ cap_carea]
-    set tc1 [rppd_param $folder tc1]
-    set tc2 [rppd_param $folder tc2]
-    set low Inf
-    set high -Inf
-    foreach section {typ bcs wcs} {
-        set sheet [expr {[lib_param $resistors res_$section rsh_rppd] / $sheet_typ}]
-        set area [expr {[lib_param $capacitors cap_$section cap_carea] / $area_typ}]
-        foreach temp [dict get $spec temperature] {
-            set rise [expr {$temp - 27.0}]
-            set drift [expr {1.0 + $tc1 * $rise + $tc2 * $rise * $rise}]
-            set factor [expr {$sheet * $area * $drift}]
-            set low [expr {min($low, $factor)}]
-            set high [expr {max($high, $factor)}]
+# Admittance of a resistor r in series with a capacitor c (c of Inf is a short) at angular frequency w
+proc gomid::filter::branch {w r c} {
+    if {$c == Inf} {
+        return [list [expr {1.0 / $r}] 0.0]
+    }
+    return [cdiv [list 0.0 [expr {$w * $c}]] [list 1.0 [expr {$w * $r * $c}]]]
+}
+
+# The two-stage filter with a spiral across each output pair, driven by 1 V of differential EMF through
+# zport per side. Phase k of a stage takes R from input k and C from input k-1, as the netlist writes it.
+# Each spiral end sees half of the spiral's R + jwL to its centre tap, which is an AC ground.
+proc gomid::filter::response {network f} {
+    set network [dict merge {spiral {} wire {r1 0.0 r2 0.0 c1 0.0 c2 0.0} node 0.0} $network]
+    dict with network {}
+    set w [expr {2.0 * acos(-1) * $f}]
+    set matrix [lrepeat 10 [lrepeat 10 {0.0 0.0}]]
+    set rhs [lrepeat 10 {0.0 0.0}]
+
+    # Source, 0.5 V a side
+    foreach port {0 1} emf {0.5 -0.5} {
+        stamp matrix $port {} [list [expr {1.0 / $zport}] 0.0]
+        lset rhs $port [list [expr {$emf / $zport}] 0.0]
+    }
+
+    # Stages: inputs {inp inp inn inn}, middle nodes 2..5, outputs 6..9 (ip qp in qn)
+    set inputs {0 0 1 1}
+    foreach k {0 1 2 3} {
+        set previous [expr {($k + 3) % 4}]
+        stamp matrix [lindex $inputs $k] [expr {2 + $k}] [branch $w [expr {$r1 + [dict get $wire r1]}] Inf]
+        stamp matrix [expr {2 + $k}] [lindex $inputs $previous] [branch $w [dict get $wire c1] $c1]
+        stamp matrix [expr {2 + $k}] [expr {6 + $k}] [branch $w [expr {$r2 + [dict get $wire r2]}] Inf]
+        stamp matrix [expr {6 + $k}] [expr {2 + $previous}] [branch $w [dict get $wire c2] $c2]
+    }
+
+    # Loads, wiring and the spirals
+    foreach k {0 1 2 3} load $loads {
+        set shunt [expr {$load + $node}]
+        if {[dict size $spiral]} {
+            set shunt [expr {$shunt + [dict get $spiral c_end]}]
+            set half [list [expr {[dict get $spiral r] / 2.0}] [expr {$w * [dict get $spiral l] / 2.0}]]
+            stamp matrix [expr {6 + $k}] {} [cdiv {1.0 0.0} $half]
+        }
+        stamp matrix [expr {6 + $k}] {} [list 0.0 [expr {$w * $shunt}]]
+    }
+
+    set voltages [solve $matrix $rhs]
+    set vin [csub [lindex $voltages 0] [lindex $voltages 1]]
+    set iin [cdiv [csub {0.5 0.0} [lindex $voltages 0]] [list $zport 0.0]]
+    return [dict create \
+        vi [csub [lindex $voltages 6] [lindex $voltages 8]] \
+        vq [csub [lindex $voltages 7] [lindex $voltages 9]] \
+        vin $vin iin $iin vs {1.0 0.0} \
+        middle [lrange $voltages 2 5]]
+}
+
+# S21 (2 VI / VS, dB), S11 against 2 zport (dB) and the I/Q errors of one response
+proc gomid::filter::figures {network f} {
+    set response [response $network $f]
+    dict with response {}
+    set zport [dict get $network zport]
+    set zin [cdiv $vin $iin]
+    set reference [list [expr {2.0 * $zport}] 0.0]
+    set s11 [cdiv [csub $zin $reference] [cadd $zin $reference]]
+    set relative [expr {([carg $vq] - [carg $vi]) * 180.0 / acos(-1)}]
+    return [dict create \
+        s21_db [expr {20.0 * log10(2.0 * [cabs $vi] / [cabs $vs])}] \
+        s11_db [expr {20.0 * log10([cabs $s11])}] \
+        phase_error [expr {abs([gomid::measure::wrap [expr {$relative - 90.0}]])}] \
+        amplitude_error [expr {abs(20.0 * log10([cabs $vq] / [cabs $vi]))}] \
+        zin $zin]
+}
+
+# Worst figures over a band: least S21, largest S11 and the worst I/Q errors
+proc gomid::filter::band_figures {network low high} {
+    variable study_points
+    set worst [dict create s21_db Inf s11_db -Inf phase_error 0.0 amplitude_error 0.0]
+    for {set index 0} {$index < $study_points} {incr index} {
+        set f [expr {$low + ($high - $low) * double($index) / ($study_points - 1)}]
+        set point [figures $network $f]
+        dict set worst s21_db [expr {min([dict get $worst s21_db], [dict get $point s21_db])}]
+        dict set worst s11_db [expr {max([dict get $worst s11_db], [dict get $point s11_db])}]
+        dict set worst phase_error [expr {max([dict get $worst phase_error], [dict get $point phase_error])}]
+        dict set worst amplitude_error [expr {max([dict get $worst amplitude_error], [dict get $point amplitude_error])}]
+    }
+    return $worst
+}
+
+# Equation (1) of the reference paper (section III-A) with a shunt impedance z across the outputs and a
+# capacitance cn on each output: VI+/Vin = (1 - sRC)/(1 + sRC + 2R/z + sRCn), Vin = Vin+. With z = sL and
+# cn = 0 it is the paper's Ls(1 - RCs)/(LCRs^2 + Ls + 2R).
+proc gomid::filter::equation1 {r c z cn f} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    set numerator [list 1.0 [expr {-$w * $r * $c}]]
+    set shunt [cdiv [list [expr {2.0 * $r}] 0.0] $z]
+    set denominator [cadd [list 1.0 [expr {$w * $r * ($c + $cn)}]] $shunt]
+    return [cdiv $numerator $denominator]
+}
+
+# Differential impedance of the spiral model between its ends, centre tap grounded, at f and a temperature
+proc gomid::filter::spiral_impedance {spiral f {temperature 27.0}} {
+    set r [expr {[dict get $spiral r_series] * (1.0 + $gomid::spiral::metal_tc * ($temperature - 27.0))}]
+    return [list $r [expr {2.0 * acos(-1) * $f * [dict get $spiral inductance]}]]
+}
+
+# ngspice decks of rppd and cmim geometries at one corner section and temperature
+proc gomid::filter::spread_deck {spec section temperature resistors capacitors frequency} {
+    set lines [list "* RC spread: rppd and cmim at $section and $temperature C" \
+        ".lib [gomid::spec::corner_lib $spec res] res_$section" \
+        ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
+        ".temp $temperature"]
+    set control [list ".control" "op"]
+    foreach resistor $resistors index [lsearch -all $resistors *] {
+        lassign $resistor w l
+        lappend lines "Vr$index r$index 0 dc 0.01" "XR$index r$index 0 0 rppd w=[format %.3f $w]u l=[format %.3f $l]u b=0"
+        lappend control "let ohm$index = 0.01 / abs(i(vr$index))" "print ohm$index"
+    }
+    lappend control "ac lin 1 $frequency $frequency"
+    foreach side $capacitors index [lsearch -all $capacitors *] {
+        lappend lines "Vc$index c$index 0 dc 0 ac 1" "XC$index c$index 0 cap_cmim w=[format %.3f $side]u l=[format %.3f $side]u"
+        lappend control "let farad$index = imag(-i(vc$index)) / (2 * pi * $frequency)" "print farad$index"
+    }
+    return [join [concat $lines $control {.endc .end}] \n]
+}
+
+# R and C of the geometries at typ, wcs and bcs and every temperature of the specification, from ngspice
+proc gomid::filter::corner_values {spec resistors capacitors frequency} {
+    set jobs {}
+    set measures {}
+    foreach index [lsearch -all $resistors *] {
+        lappend measures ohm$index
+    }
+    foreach index [lsearch -all $capacitors *] {
+        lappend measures farad$index
+    }
+    foreach section {typ wcs bcs} {
+        foreach temperature [dict get $spec temperature] {
+            lappend jobs [dict create name spread/${section}_$temperature measures $measures \
+                deck [spread_deck $spec $section $temperature $resistors $capacitors $frequency]]
         }
     }
-    return [dict create low $low high $high tc1 $tc1 tc2 $tc2 sheet $sheet_typ area $area_typ]
+    set results [gomid::ngspice::run $jobs]
+    set values {}
+    foreach section {typ wcs bcs} {
+        foreach temperature [dict get $spec temperature] {
+            set measured [dict get $results spread/${section}_$temperature measures]
+            set ohm {}
+            foreach index [lsearch -all $resistors *] {
+                lappend ohm [dict get $measured ohm$index]
+            }
+            set farad {}
+            foreach index [lsearch -all $capacitors *] {
+                lappend farad [dict get $measured farad$index]
+            }
+            dict set values $section $temperature [dict create ohm $ohm farad $farad]
+        }
+    }
+    return $values
+}
+
+# Least and greatest RC against typ at the nominal temperature over every pairing of resistor and capacitor
+# corner and every temperature, with the wiring's resistance in series with the rppd
+proc gomid::filter::rc_range {spec values resistor capacitor wire} {
+    set nominal [lindex [dict get $spec temperature] 1]
+    set reference [expr {([lindex [dict get $values typ $nominal ohm] $resistor] + $wire)
+        * [lindex [dict get $values typ $nominal farad] $capacitor]}]
+    set low Inf
+    set high -Inf
+    foreach rsection {typ wcs bcs} {
+        foreach csection {typ wcs bcs} {
+            foreach temperature [dict get $spec temperature] {
+                set product [expr {([lindex [dict get $values $rsection $temperature ohm] $resistor] + $wire)
+                    * [lindex [dict get $values $csection $temperature farad] $capacitor] / $reference}]
+                set low [expr {min($low, $product)}]
+                set high [expr {max($high, $product)}]
+            }
+        }
+    }
+    return [list $low $high]
+}
+
+# Scale factors of R and C at a section and temperature against typ at the nominal temperature
+proc gomid::filter::corner_scale {spec values section temperature resistor capacitor} {
+    set nominal [lindex [dict get $spec temperature] 1]
+    return [list \
+        [expr {[lindex [dict get $values $section $temperature ohm] $resistor] / [lindex [dict get $values typ $nominal ohm] $resistor]}] \
+        [expr {[lindex [dict get $values $section $temperature farad] $capacitor] / [lindex [dict get $values typ $nominal farad] $capacitor]}]]
 }
 
 # Quadrature error (deg) of the ideal two-stage filter at f, poles f1 then f2, by equation (2)
@@ -195,36 +423,36 @@ proc gomid::filter::capacitor_value {side area} {
     return [expr {$area * $side * $side + 0.04e-15 * 4.0 * $side}]
 }
 
-# Size the filter: poles, R and C of both stages, and the spirals
-proc gomid::filter::size {spec} {
-    variable stage_resistance
+# Parasitics of a trial layout: wiring capacitance per output node (F), series wiring R per device (ohm)
+proc gomid::filter::no_parasitics {} {
+    return [dict create node 0.0 wire [dict create r1 0.0 r2 0.0 c1 0.0 c2 0.0]]
+}
+
+# The filter for one stage resistance: R and C of both stages for the poles, and the spiral for the band centre
+proc gomid::filter::design {spec ohm poles parasitics} {
     variable resistor_width
     set pi [expr {acos(-1)}]
-    lassign [dict get $spec band] band_low band_high
-    set spread [stretch $spec]
-    set low [expr {$band_low * [dict get $spread low]}]
-    set high [expr {$band_high * [dict get $spread high]}]
+    set sheet [lib_param [gomid::spec::corner_lib $spec res] res_typ rsh_rppd]
+    set area [lib_param [gomid::spec::corner_lib $spec cap] cap_typ cap_carea]
+    set wire [dict get $parasitics wire]
 
-    # Poles over the stretched band, the low one first for the lower loss
-    set poles [stagger $low $high]
-    set sheet [dict get $spread sheet]
-    set area [dict get $spread area]
+    # Place each pole with the rppd and its wiring in series
     set stages {}
     foreach stage {1 2} pole [list [dict get $poles f1] [dict get $poles f2]] {
-        set length [resistor_length $stage_resistance $resistor_width $sheet]
-        set ohm [resistor_value $resistor_width $length $sheet]
-        set side [capacitor_side [expr {1.0 / (2.0 * $pi * $ohm * $pole)}] $area]
-        set farad [capacitor_value $side $area]
-        dict set stages $stage [dict create pole $pole \
-            r [dict create w_um $resistor_width l_um $length ohm $ohm] \
-            c [dict create w_um $side l_um $side farad $farad]]
+        set length [resistor_length [expr {$ohm - [dict get $wire r$stage]}] $resistor_width $sheet]
+        set rppd [resistor_value $resistor_width $length $sheet]
+        set total [expr {$rppd + [dict get $wire r$stage]}]
+        set side [capacitor_side [expr {1.0 / (2.0 * $pi * $total * $pole)}] $area]
+        dict set stages stage$stage [dict create pole $pole \
+            r [dict create w_um $resistor_width l_um $length ohm $rppd] \
+            c [dict create w_um $side l_um $side farad [capacitor_value $side $area]]]
     }
 
-    # Spiral for the mid-band boost, omega0 = sqrt(2/(L C)) with the load and the spiral's own C
+    # Resonate the output node at the band centre, omega0 = sqrt(2/(L C)), with the spiral's own end C
+    lassign [dict get $spec band] band_low band_high
     set centre [expr {sqrt(double($band_low) * $band_high)}]
     set omega [expr {2.0 * $pi * $centre}]
-    set load [dict get $spec filter_load]
-    set node [expr {[dict get $stages 2 c farad] + $load}]
+    set node [expr {[dict get $stages stage2 c farad] + [dict get $spec filter_load] + [dict get $parasitics node]}]
     set own 0.0
     for {set pass 0} {$pass < 4} {incr pass} {
         set target [expr {2.0 / ($omega * $omega * ($node + $own))}]
@@ -236,52 +464,249 @@ proc gomid::filter::size {spec} {
     set ctot [gomid::spiral::capacitance {*}[dict values [dict filter $geometry key w s d nr_r]]]
     lassign [dict get $spec spiral_q] q qfreq qtemp
     set inductance [dict get $geometry inductance]
-    set boost [expr {sqrt(1.0 + pow($omega * [dict get $stages 1 r ohm] * [dict get $stages 1 c farad], 2))}]
     dict set geometry target $target
     dict set geometry c_total $ctot
     dict set geometry c_end [expr {$ctot / 4.0}]
     dict set geometry c_tap [expr {$ctot / 2.0}]
-    dict set geometry r_series [gomid::spiral::series_r $inductance $q $qfreq]
+    dict set geometry r_series [expr {[gomid::spiral::series_r $inductance $q $qfreq] / (1.0 + $gomid::spiral::metal_tc * ($qtemp - 27.0))}]
     dict set geometry resonance [expr {sqrt(2.0 / ($inductance * ($node + $ctot / 4.0))) / (2.0 * $pi)}]
+    return [dict merge $stages [dict create centre $centre spiral $geometry]]
+}
+
+# The model network of a design at one corner: R and C scaled, the spiral's R at the temperature
+proc gomid::filter::network_of {spec design parasitics scale temperature {spiral 1} {extra 0.0}} {
+    lassign $scale rscale cscale
+    set wire [dict get $parasitics wire]
+    set network [dict create zport [dict get $spec port_impedance] wire $wire node [dict get $parasitics node] \
+        r1 [expr {[dict get $design stage1 r ohm] * $rscale}] c1 [expr {[dict get $design stage1 c farad] * $cscale}] \
+        r2 [expr {[dict get $design stage2 r ohm] * $rscale}] c2 [expr {[dict get $design stage2 c farad] * $cscale}]]
+    set load [dict get $spec filter_load]
+    dict set network loads [list [expr {$load + $extra}] $load $load $load]
+    if {$spiral} {
+        set coil [dict get $design spiral]
+        set r [lindex [spiral_impedance $coil 0.0 $temperature] 0]
+        dict set network spiral [dict create l [dict get $coil inductance] r $r c_end [dict get $coil c_end]]
+    }
+    return $network
+}
+
+# The corners of the figures: typical, slow (wcs, hottest) and fast (bcs, coldest)
+proc gomid::filter::corners {spec} {
+    lassign [dict get $spec temperature] cold nominal hot
+    return [list tt typ $nominal slow wcs $hot fast bcs $cold]
+}
+
+# Model figures of a design at the three corners: worst over the band, and S21 at the band's middle
+proc gomid::filter::predict {spec design parasitics values resistor capacitor} {
+    lassign [dict get $spec band] low high
+    set middle [expr {($low + $high) / 2.0}]
+    set result {}
+    foreach {corner section temperature} [corners $spec] {
+        set scale [corner_scale $spec $values $section $temperature $resistor $capacitor]
+        set network [network_of $spec $design $parasitics $scale $temperature]
+        set figures [band_figures $network $low $high]
+        dict set figures s21_middle_db [dict get [figures $network $middle] s21_db]
+        dict set result $corner $figures
+    }
+    return $result
+}
+
+# Stage resistance study: S21, S11 and the I/Q error per fF of load imbalance for each candidate
+proc gomid::filter::study {spec parasitics} {
+    variable candidates
+    variable resistor_width
+    variable reference_side
+    variable imbalance
+    variable phase_row
+    variable layout_allowance
+    lassign [dict get $spec band] low high
+    set middle [expr {($low + $high) / 2.0}]
+    set sheet [lib_param [gomid::spec::corner_lib $spec res] res_typ rsh_rppd]
+    set wire [dict get $parasitics wire r1]
+    set resistors {}
+    foreach ohm $candidates {
+        lappend resistors [list $resistor_width [resistor_length [expr {$ohm - $wire}] $resistor_width $sheet]]
+    }
+    set values [corner_values $spec $resistors [list $reference_side] $middle]
+
+    set rows {}
+    foreach ohm $candidates index [lsearch -all $candidates *] {
+        lassign [rc_range $spec $values $index 0 $wire] rc_low rc_high
+        set poles [stagger [expr {$low * $rc_low}] [expr {$high * $rc_high}]]
+        set design [design $spec $ohm $poles $parasitics]
+        set predicted [predict $spec $design $parasitics $values $index 0]
+
+        # Error per fF of extra load on I+ at tt
+        lassign [corners $spec] - section temperature
+        set scale [corner_scale $spec $values $section $temperature $index 0]
+        set loaded [band_figures [network_of $spec $design $parasitics $scale $temperature 1 $imbalance] $low $high]
+        set balanced [dict get $predicted tt phase_error]
+        set sensitivity [expr {([dict get $loaded phase_error] - $balanced) / ($imbalance * 1e15)}]
+        set floor [tcl::mathfunc::max {*}[lmap corner {tt slow fast} {dict get $predicted $corner phase_error}]]
+        set unit [expr {$sensitivity > 0.0 ? ($phase_row - $layout_allowance - $floor) / $sensitivity : Inf}]
+        lappend rows [dict create ohm $ohm rc [list $rc_low $rc_high] poles $poles floor $floor \
+            sensitivity $sensitivity unit_ff $unit \
+            s21_tt [dict get $predicted tt s21_middle_db] s21_slow [dict get $predicted slow s21_middle_db] \
+            s21_fast [dict get $predicted fast s21_middle_db] s11_tt [dict get $predicted tt s11_db] \
+            s11_worst [tcl::mathfunc::max {*}[lmap corner {tt slow fast} {dict get $predicted $corner s11_db}]]]
+    }
+    return $rows
+}
+
+# The least stage resistance whose S21 at the slow corner meets the gain budget, or the best when none does
+proc gomid::filter::choose {rows} {
+    variable gain_budget
+    set ordered [lsort -real -index 0 [lmap row $rows {list [dict get $row ohm] $row}]]
+    foreach pair $ordered {
+        set row [lindex $pair 1]
+        if {[dict get $row s21_slow] >= $gain_budget} {
+            return [list [dict get $row ohm] [format "the least stage resistance with S21 of %.2f dB or more at the slow corner" $gain_budget]]
+        }
+    }
+    set best [lindex [lsort -real -decreasing -index end [lmap row $rows {list [dict get $row ohm] [dict get $row s21_slow]}]] 0]
+    return [list [lindex $best 0] [format "no stage resistance reaches %.2f dB at the slow corner, so the one with the most S21 (%.2f dB)" \
+        $gain_budget [lindex $best 1]]]
+}
+
+# Size the filter: the stage resistance by the study, the poles over the kit's RC spread of the sized parts, the spiral
+proc gomid::filter::size {spec {parasitics {}}} {
+    variable resistor_width
+    if {$parasitics eq ""} {
+        set parasitics [no_parasitics]
+    }
+    lassign [dict get $spec band] band_low band_high
+    set middle [expr {($band_low + $band_high) / 2.0}]
+    set rows [study $spec $parasitics]
+    lassign [choose $rows] ohm reason
+    set row [lindex $rows [lsearch -exact [lmap row $rows {dict get $row ohm}] $ohm]]
+
+    # Spread of the sized parts, then the poles and parts again over it
+    set trial [design $spec $ohm [dict get $row poles] $parasitics]
+    set resistors [lmap stage {stage1 stage2} {list [dict get $trial $stage r w_um] [dict get $trial $stage r l_um]}]
+    set capacitors [lmap stage {stage1 stage2} {dict get $trial $stage c w_um}]
+    set values [corner_values $spec $resistors $capacitors $middle]
+    set wire [dict get $parasitics wire]
+    lassign [rc_range $spec $values 0 0 [dict get $wire r1]] low1 high1
+    lassign [rc_range $spec $values 1 1 [dict get $wire r2]] low2 high2
+    set rc_low [expr {min($low1, $low2)}]
+    set rc_high [expr {max($high1, $high2)}]
+    set low [expr {$band_low * $rc_low}]
+    set high [expr {$band_high * $rc_high}]
+    set poles [stagger $low $high]
+    set design [design $spec $ohm $poles $parasitics]
+    lassign [dict get $spec spiral_q] q qfreq qtemp
+    dict set design spiral metal_q [gomid::spiral::check_q $q $qfreq $qtemp [dict get $design spiral]]
+    dict set design spiral stated_q [list $q $qfreq $qtemp]
+
+    # Boost at the centre from the model, with and without the spirals
+    set nominal [lindex [dict get $spec temperature] 1]
+    set scale [corner_scale $spec $values typ $nominal 1 1]
+    set centre [dict get $design centre]
+    set boosted [response [network_of $spec $design $parasitics $scale $nominal 1] $centre]
+    set plain [response [network_of $spec $design $parasitics $scale $nominal 0] $centre]
+    set boost [expr {20.0 * log10([cabs [dict get $boosted vi]] / [cabs [dict get $plain vi]])}]
 
     return [dict create \
         band [list $band_low $band_high] \
         stretched [list $low $high] \
-        spread $spread \
+        spread [dict create low $rc_low high $rc_high values $values] \
         poles $poles \
-        stage1 [dict get $stages 1] \
-        stage2 [dict get $stages 2] \
-        load $load \
+        stage_resistance $ohm \
+        choice $reason \
+        study $rows \
+        stage1 [dict get $design stage1] \
+        stage2 [dict get $design stage2] \
+        load [dict get $spec filter_load] \
+        parasitics $parasitics \
         centre $centre \
-        boost_db [expr {20.0 * log10($boost)}] \
-        spiral $geometry]
+        boost_db $boost \
+        predicted [predict $spec $design $parasitics $values 1 1] \
+        spiral [dict get $design spiral]]
 }
 
 # What the sizing chose, and why
 proc gomid::filter::describe {sizing} {
     set lines {}
+    lappend lines "stage resistance study (model at the band middle; S11 worst over the band; error per fF of I+ load at tt):"
+    lappend lines [format "  %6s %9s %9s %9s %9s %9s %8s %9s %10s" ohm RC_low RC_high "S21 tt" "S21 slow" "S21 fast" "S11" "deg/fF" "unit fF"]
+    foreach row [dict get $sizing study] {
+        lassign [dict get $row rc] rc_low rc_high
+        lappend lines [format "  %6.0f %9.3f %9.3f %9.2f %9.2f %9.2f %8.2f %9.3f %10.2f" [dict get $row ohm] $rc_low $rc_high \
+            [dict get $row s21_tt] [dict get $row s21_slow] [dict get $row s21_fast] [dict get $row s11_worst] \
+            [dict get $row sensitivity] [dict get $row unit_ff]]
+    }
+    lappend lines [format "stage resistance %.0f ohm: %s" [dict get $sizing stage_resistance] [dict get $sizing choice]]
     lassign [dict get $sizing band] low high
     lassign [dict get $sizing stretched] slow shigh
     set spread [dict get $sizing spread]
-    lappend lines [format "band %.2f to %.2f GHz, stretched to %.2f to %.2f GHz by RC x%.3f to x%.3f (corner libraries and rppd drift over temperature)" \
+    lappend lines [format "band %.2f to %.2f GHz, stretched to %.2f to %.2f GHz by RC x%.3f to x%.3f (ngspice runs of the sized rppd and cmim at typ, wcs and bcs and every temperature)" \
         [expr {$low / 1e9}] [expr {$high / 1e9}] [expr {$slow / 1e9}] [expr {$shigh / 1e9}] \
         [dict get $spread low] [dict get $spread high]]
     lappend lines [format "poles %.3f and %.3f GHz staggered for the least worst quadrature error, %.2f deg ideal over the stretched band" \
         [expr {[dict get $sizing poles f1] / 1e9}] [expr {[dict get $sizing poles f2] / 1e9}] [dict get $sizing poles error]]
-    foreach stage {stage1 stage2} {
+    set wire [dict get $sizing parasitics wire]
+    foreach stage {stage1 stage2} number {1 2} {
         set r [dict get $sizing $stage r]
         set c [dict get $sizing $stage c]
-        lappend lines [format "%s: rppd w %.3f um l %.3f um (%.2f ohm), cmim %.3f x %.3f um (%.1f fF)" \
-            $stage [dict get $r w_um] [dict get $r l_um] [dict get $r ohm] \
+        lappend lines [format "%s: rppd w %.3f um l %.3f um (%.2f ohm, %.2f with wiring), cmim %.3f x %.3f um (%.1f fF)" \
+            $stage [dict get $r w_um] [dict get $r l_um] [dict get $r ohm] [expr {[dict get $r ohm] + [dict get $wire r$number]}] \
             [dict get $c w_um] [dict get $c l_um] [expr {[dict get $c farad] * 1e15}]]
     }
     set spiral [dict get $sizing spiral]
-    lappend lines [format "spiral: target %.3f nH for a boost centred at %.2f GHz with %.0f fF of load per side" \
-        [expr {[dict get $spiral target] * 1e9}] [expr {[dict get $sizing centre] / 1e9}] [expr {[dict get $sizing load] * 1e15}]]
+    lappend lines [format "spiral: target %.3f nH for a boost centred at %.2f GHz with %.0f fF of load and %.1f fF of extracted wiring per side" \
+        [expr {[dict get $spiral target] * 1e9}] [expr {[dict get $sizing centre] / 1e9}] [expr {[dict get $sizing load] * 1e15}] \
+        [expr {[dict get $sizing parasitics node] * 1e15}]]
     lappend lines [format "spiral: inductor3 w %g um s %g um d %.2f um (PCell floor %.2f) nr_r %d, outer %.1f um, %.3f nH, %.1f fF to substrate, %.2f ohm, resonance %.2f GHz" \
         [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [dict get $spiral min_d] [dict get $spiral nr_r] \
         [dict get $spiral outer] [expr {[dict get $spiral inductance] * 1e9}] [expr {[dict get $spiral c_total] * 1e15}] \
         [dict get $spiral r_series] [expr {[dict get $spiral resonance] / 1e9}]]
-    lappend lines [format "boost |H| at the centre sqrt(1 + (w0 R1 C1)^2) = %.2f dB" [dict get $sizing boost_db]]
+    lassign [dict get $spiral stated_q] q qfreq qtemp
+    lappend lines [format "spiral: stated Q %g at %g GHz and %g C, metal-only Q %.1f there (TopMetal2 and its leads with skin effect, an upper bound)" \
+        $q [expr {$qfreq / 1e9}] $qtemp [dict get $spiral metal_q]]
+    lappend lines [format "boost of the spirals at the centre, model at tt: %.2f dB" [dict get $sizing boost_db]]
+    foreach corner {tt slow fast} {
+        set figures [dict get $sizing predicted $corner]
+        lappend lines [format "model at %s: S21 %.2f dB at the band middle, S11 %.2f dB worst, I/Q %.2f deg and %.3f dB worst over the band" \
+            $corner [dict get $figures s21_middle_db] [dict get $figures s11_db] [dict get $figures phase_error] [dict get $figures amplitude_error]]
+    }
     return [join $lines \n]
+}
+
+# Extracted parasitics
+
+# ngspice deck that drives the four outputs in their operating sequence (Q leads I by 90 deg), inputs returned
+# through the port impedance, and prints the capacitance Im(Y)/w at each output
+proc gomid::filter::node_deck {spec title netlist model frequency} {
+    set zport [dict get $spec port_impedance]
+    set lines [list "* $title" \
+        ".lib [gomid::spec::corner_lib $spec res] res_typ" ".lib [gomid::spec::corner_lib $spec cap] cap_typ" \
+        ".include $model" [string trimright $netlist \n] \
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
+        "Rinp inp 0 $zport" "Rinn inn 0 $zport" "Vbias bias 0 dc 0"]
+    set control [list ".control" "ac lin 1 $frequency $frequency"]
+    foreach node {ip qp in qn} phase {0 90 180 270} {
+        lappend lines "V$node $node 0 dc 0 ac 1 $phase"
+        lappend control "let c$node = imag(-i(v$node) / v($node)) / (2 * pi * $frequency)" "print c$node"
+    }
+    return [join [concat $lines $control {.endc .end}] \n]
+}
+
+# Wiring capacitance per output (F): the extracted netlist against the schematic one, at the band centre
+proc gomid::filter::node_capacitance {spec sizing extracted model} {
+    set frequency [dict get $sizing centre]
+    set channel [open $extracted]
+    set drawn [read $channel]
+    close $channel
+    set schematic [gomid::netlist::quad_filter $sizing schematic]
+    set measures {cip cqp cin cqn}
+    set results [gomid::ngspice::run [list \
+        [dict create name nodes/schematic measures $measures \
+            deck [node_deck $spec "output node capacitance, schematic" $schematic $model $frequency]] \
+        [dict create name nodes/extracted measures $measures \
+            deck [node_deck $spec "output node capacitance, extraction" $drawn $model $frequency]]]]
+    set added {}
+    foreach measure $measures {
+        lappend added [expr {[dict get $results nodes/extracted measures $measure] - [dict get $results nodes/schematic measures $measure]}]
+    }
+    return $added
 }
