@@ -1,8 +1,16 @@
 # gomid flow, one target a step
 SPEC ?= specs/xband.tcl
+NAME := $(basename $(notdir $(SPEC)))
 GOMID = tclsh bin/gomid
 
-.PHONY: all size netlist layout extract signoff test clean
+# The default specification is signed off by the committed configuration, any other by its own
+ifeq ($(abspath $(SPEC)),$(abspath specs/xband.tcl))
+CONFIG = signoff/phase_shifter.toml
+else
+CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
+endif
+
+.PHONY: all size netlist layout extract signoff views test clean
 
 all: signoff
 
@@ -19,7 +27,14 @@ extract: layout
 	$(GOMID) extract -spec $(SPEC)
 
 signoff: extract
-	signoff run signoff/phase_shifter.toml
+	signoff run $(CONFIG)
+
+# Copy the default specification's views over the committed ones, for a commit after a design change
+views:
+	$(MAKE) netlist SPEC=specs/xband.tcl
+	cp build/xband/cells/quad_filter.spice cells/quad_filter.spice
+	cp build/xband/models/spiral.lib models/spiral.lib
+	cp build/xband/benches/filter.sp benches/filter.sp
 
 test:
 	tclsh tests/all.tcl

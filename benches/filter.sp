@@ -1,4 +1,5 @@
-* Filter bench: quad_filter from 50 ohm per side, each output loaded as by the modulator
+* Filter bench: quad_filter from 50 ohm per side, each output loaded with 130 fF
+* Written by gomid netlist (lib/gomid/netlist.tcl) from specs/xband.tcl. Do not edit.
 .param vbias = 0.6
 
 * Device under test
@@ -23,8 +24,13 @@ Cloadqn qn 0 130f
 ac lin 41 8e9 12e9
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
+let vin = v(inp) - v(inn)
+* ngspice counts a source's current from its positive node through the source to its negative
+* node, so the current that Vsrcp drives through Rsrcp into inp is -i(vsrcp)
+let iin = -i(vsrcp)
+let vs = v(srcp) - v(srcn)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_iq.txt vi vq
+wrdata filter_ac.txt vi vq vin iin vs
 .endc
 .end

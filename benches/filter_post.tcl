@@ -1,19 +1,32 @@
-# Filter balance from the bench's I/Q table
+# Filter figures from the bench's AC table
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib gomid measure.tcl]
 
 # Read the table that the deck left in its run folder
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-lassign $argv low high
-if {![string is double -strict $low] || ![string is double -strict $high]} {
-    puts stderr "usage: tclsh benches/filter_post.tcl LOW_HZ HIGH_HZ"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh benches/filter_post.tcl LOW_HZ HIGH_HZ PORT_OHM"
     exit 2
 }
-if {[catch {gomid::measure::iq_balance [gomid::measure::read_iq [file join $folder filter_iq.txt]] $low $high} result]} {
+lassign $argv low high port
+foreach value $argv {
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "filter_post: '$value' is not a positive number\nusage: tclsh benches/filter_post.tcl LOW_HZ HIGH_HZ PORT_OHM"
+        exit 2
+    }
+}
+set table [file join $folder filter_ac.txt]
+if {[catch {
+    set balance [gomid::measure::iq_balance [gomid::measure::read_vectors $table {vi vq}] $low $high]
+    set match [gomid::measure::return_loss [gomid::measure::read_vectors $table {vin iin}] $low $high $port]
+    set gain [gomid::measure::mid_gain [gomid::measure::read_vectors $table {vi vs}] $low $high]
+} result]} {
     puts stderr "filter_post: $result"
     exit 1
 }
 
 # Print the figures
-puts [format "iq_phase_error_deg = %.4f" [dict get $result phase_error_deg]]
-puts [format "iq_amplitude_error_db = %.4f" [dict get $result amplitude_error_db]]
+puts [format "iq_phase_error_deg = %.4f" [dict get $balance phase_error_deg]]
+puts [format "iq_amplitude_error_db = %.4f" [dict get $balance amplitude_error_db]]
+puts [format "input_return_loss_db = %.4f" [dict get $match return_loss_db]]
+puts [format "mid_gain_db = %.4f" [dict get $gain gain_db]]

@@ -3,7 +3,7 @@
 package require json::write
 
 namespace eval gomid::netlist {
-    namespace export quad_filter sizing_json write_design write_file
+    namespace export quad_filter filter_bench sizing_json write_file number
 
     variable ports {inp inn ip qp in qn bias_i bias_q vss}
     variable keepout 20.0
@@ -29,6 +29,19 @@ proc gomid::netlist::write_file {path text} {
 
 proc gomid::netlist::um {value} {
     return [format %gu [format %.3f $value]]
+}
+
+# A value in engineering form, a mantissa to 12 digits and an exponent in steps of three (12e9, 130e-15)
+proc gomid::netlist::number {value} {
+    if {$value == 0} {
+        return 0
+    }
+    set exponent [expr {3 * int(floor(log10(abs($value)) / 3.0))}]
+    set mantissa [format %.12g [expr {$value / pow(10, $exponent)}]]
+    if {$exponent == 0} {
+        return $mantissa
+    }
+    return ${mantissa}e$exponent
 }
 
 # The filter: stage 1 from the differential input, stage 2, and a spiral across each output pair
@@ -108,4 +121,50 @@ proc gomid::netlist::sizing_json {sizing} {
             c_end_fF [format %.3f [expr {[dict get $spiral c_end] * 1e15}]] \
             c_tap_fF [format %.3f [expr {[dict get $spiral c_tap] * 1e15}]]] \
         keepout_um [format %.1f $keepout]]\n"
+}
+
+# The filter bench of a specification: band, port impedance and load from it
+proc gomid::netlist::filter_bench {spec source} {
+    lassign [dict get $spec band] low high
+    set port [number [dict get $spec port_impedance]]
+    set femto [number [expr {[dict get $spec filter_load] * 1e15}]]
+    set load ${femto}f
+    set lines [list \
+        "* Filter bench: quad_filter from $port ohm per side, each output loaded with $femto fF" \
+        "* Written by gomid netlist (lib/gomid/netlist.tcl) from $source. Do not edit." \
+        ".param vbias = 0.6" \
+        "" \
+        "* Device under test" \
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
+        "" \
+        "* Differential source of 1 V EMF, $port ohm per side, at the bias level" \
+        "Vsrcp srcp 0 dc {vbias} ac 0.5" \
+        "Vsrcn srcn 0 dc {vbias} ac 0.5 180" \
+        "Rsrcp srcp inp $port" \
+        "Rsrcn srcn inn $port" \
+        "" \
+        "* Centre taps held at the pair gate bias" \
+        "Vbias bias 0 dc {vbias}" \
+        "" \
+        "* Load per side until the modulator replaces it"]
+    foreach node {ip qp in qn} {
+        lappend lines "Cload$node $node 0 $load"
+    }
+    lappend lines \
+        "" \
+        ".control" \
+        "ac lin 41 [number $low] [number $high]" \
+        "let vi = v(ip) - v(in)" \
+        "let vq = v(qp) - v(qn)" \
+        "let vin = v(inp) - v(inn)" \
+        "* ngspice counts a source's current from its positive node through the source to its negative" \
+        "* node, so the current that Vsrcp drives through Rsrcp into inp is -i(vsrcp)" \
+        "let iin = -i(vsrcp)" \
+        "let vs = v(srcp) - v(srcn)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata filter_ac.txt vi vq vin iin vs" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
 }

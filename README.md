@@ -18,19 +18,68 @@ Two commands take a fresh checkout to a result:
     make test   # the tcltest suite (tests/all.tcl)
 
 Each flow step is a Makefile target and a `gomid` subcommand, so you can stop after any step and
-look at what it wrote.
+look at what it wrote. Every step writes under build/NAME/ only, where NAME is the root name of
+the specification file (build/xband/ for specs/xband.tcl). That name may hold letters, digits,
+'_', '.' and '-', and may not be signoff, tests, extracted or runs, which other tools use.
 
 | target | command | writes |
 |---|---|---|
-| size | `bin/gomid size -spec FILE` | build/design/sizing.tcl and build/design/quad_filter.json, and prints what it chose and why |
-| netlist | `bin/gomid netlist -spec FILE` | cells/quad_filter.spice and models/spiral.lib (committed) |
-| layout | `bin/gomid layout -spec FILE` | build/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
-| extract | `bin/gomid extract -spec FILE` | build/extract/quad_filter.spice, the project's own extraction |
-| signoff | `signoff run signoff/phase_shifter.toml` | build/signoff/phase_shifter/report.json and spec/table.md |
+| size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, and prints what it chose and why |
+| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, models/spiral.lib, benches/filter.sp, and signoff/ with the limits and configuration phase_shifter_NAME |
+| layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
+| extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice, the project's own extraction |
+| signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
-`make SPEC=specs/other.tcl` sizes another specification. The default is specs/xband.tcl. An
-unknown, missing, mistyped or out-of-range key stops the tool with a message that names the key,
-before anything is written.
+`make SPEC=FILE` takes another specification through the same steps. The default is
+specs/xband.tcl, which `make` signs off with the committed signoff/phase_shifter.toml. Any other
+specification is signed off with the configuration that the netlist step wrote for it,
+build/NAME/signoff/phase_shifter_NAME.toml. An unknown, missing, mistyped or out-of-range key
+stops the tool with a message that names the key, before anything is written. Headers of the
+written files name the specification by its path from the project's root, or by its file name
+alone when it lies outside the project.
+
+The committed cells/quad_filter.spice, models/spiral.lib and benches/filter.sp are copies of
+build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
+the default specification and copies them over, for you to commit. The sign-off compares the
+netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
+other than as Liberty, so the test flow-views-1 compares the spiral model instead.
+
+## Sign-off configuration of a specification
+
+The netlist step writes the limits and the configuration of every specification. The limits
+are the locked signoff/phase_shifter.limits.toml with three changes. The corner tt takes the
+nominal supply and temperature, slow takes the lowest supply and the highest temperature, and
+fast the highest supply and the lowest temperature. The supply_current row takes its maximum
+from current_budget. Process, rppd and cmim corners stay as locked. For specs/xband.tcl the
+result equals the locked file byte for byte. A locked copy that lacks one of the three corners,
+a corner's vdd or temp, or the supply_current row, or that holds a line the tool cannot read,
+stops the netlist step with a message.
+
+The configuration includes only those limits, so `signoff run` reports that its limits are
+its own and not the locked ones. It names the folder build/NAME/ for the schematic, the layout,
+the extraction, the spiral model and the filter bench, and passes the band and the port
+impedance to the bench's post script. It has no [[fault]] and no [[rebuilt]] entry, which the
+committed configuration keeps for the default specification. The rows of blocks that are not
+built yet stay open through signoff/pending, whose keys phase_shifter*:... cover every
+configuration named phase_shifter_NAME.
+
+## Filter bench
+
+benches/filter.sp (for a specification, build/NAME/benches/filter.sp) drives quad_filter from a
+differential source of 1 V EMF with port_impedance per side, loads each output with
+filter_load, holds the centre taps at 0.6 V, and sweeps `ac lin 41` over the band. The odd count
+puts the band's arithmetic middle on the grid. The post script, `tclsh benches/filter_post.tcl
+LOW HIGH ZPORT`, reads the deck's table and prints four figures.
+
+| figure | definition |
+|---|---|
+| iq_phase_error_deg | worst \|arg(VQ/VI) - 90 deg\| over the band |
+| iq_amplitude_error_db | worst \|20 log\|VQ/VI\|\| over the band |
+| input_return_loss_db | least -20 log\|S11\| over the band, S11 = (Zin - 2 ZPORT)/(Zin + 2 ZPORT) with Zin the differential input impedance, at most 120 dB |
+| mid_gain_db | 20 log(2\|VI\|/\|VS\|) at the band's arithmetic middle, the transducer gain S21 from the source EMF |
+
+Only the first two are judged by rows of the locked limits. The other two are printed for the
+design review.
 
 ## Specification
 
@@ -49,6 +98,22 @@ The specification is a Tcl file of `key value` lines, in SI units.
 | filter_load | 130e-15 | load of each filter output per side (F), until the modulator is sized |
 | spiral_q | 10 10e9 27 | spiral quality factor, the frequency (Hz) and temperature (C) at which it holds |
 
+Every key is checked, but in this release only the filter is built, so the keys change the
+following.
+
+| key | what it changes in this release |
+|---|---|
+| kit | the folder of the kit's models that the sizing reads |
+| band | the filter's sizing, the sweep of the filter bench, and the band of its post script |
+| supply | the vdd of the corners tt, slow and fast of the generated configuration |
+| temperature | the temp of those corners, and the rppd drift in the RC spread that the sizing covers |
+| current_budget | the maximum of the supply_current row of the generated limits |
+| port_impedance | the source resistance per side of the filter bench, and the S11 reference of its post script |
+| corner_libraries | the RC spread that the sizing covers |
+| bits | nothing yet, it is checked only |
+| filter_load | the spiral's sizing, and the load per side of the filter bench |
+| spiral_q | the series resistance of the spiral model |
+
 ## Tools
 
 The flow needs tclsh 8.6 with tcllib, ngspice 45, KLayout with the kit's PCells, Magic (for the
@@ -64,12 +129,12 @@ because the machine's default kit is another one.
 | folder | contents |
 |---|---|
 | bin/gomid | command line |
-| lib/gomid/ | the Tcl package (spec, ngspice, filter, spiral, netlist, measure, flow) |
+| lib/gomid/ | the Tcl package (spec, ngspice, filter, spiral, netlist, measure, config, flow) |
 | specs/ | specifications, xband.tcl the default |
-| cells/, models/ | the filter netlist and the spiral model, written by the tool and committed |
-| benches/ | the filter bench and its post script for sign-off |
+| cells/, models/ | the filter netlist and the spiral model, copies of the default specification's |
+| benches/ | the filter bench, a copy of the default specification's, and its post script |
 | layout/ | KLayout Python for the layout and the own extraction |
-| signoff/ | phase_shifter.toml, the locked limits copy, pending |
+| signoff/ | phase_shifter.toml for the default specification, the locked limits copy, pending |
 | tests/ | tcltest files and all.tcl, own inputs in tests/cases/, fault patches in tests/faults/ |
 | doc/ | report.md and design_review.rst |
 
