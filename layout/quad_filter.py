@@ -29,6 +29,14 @@ TOP_INSET = 0.275
 # rppd head: Metal1 beyond the body
 HEAD = 0.43
 
+# cut arrays in series with the signal: columns in each resistor tower, (columns, rows) in each jumper;
+# the in bridge keeps one column, because the shield and the qn lane leave no room for a wider pad
+TOWER_COLUMNS = 4
+TOWER_TOP_COLUMNS = 2
+JUMPER_TOPVIA1 = (3, 3)
+JUMPER_TOPVIA2 = (2, 2)
+BRIDGE_TOPVIA2 = (1, 3)
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -161,20 +169,22 @@ class QuadFilter:
     def tower(self, top_metal, height):
         """Metal1 up to top_metal, as tall as a resistor head."""
         rows = rows_for(height - 0.1, 0.19, 0.22)
-        columns = 2
-        # Metal2 to Metal4 need 0.144 um2 each, which a short head's two columns do not give
+        columns = TOWER_COLUMNS
+        # Metal2 to Metal4 need 0.144 um2 each, which a short head's columns may not give
         while (columns * 0.41 - 0.21) * (rows * 0.41 - 0.21) < 0.16:
             columns += 1
         params = {"b_layer": "Metal1", "t_layer": top_metal, "vn_columns": columns, "vn_rows": rows,
-                  "vt1_columns": 1, "vt1_rows": rows_for(height - 0.3, 0.42, 0.42), "vt2_columns": 1, "vt2_rows": 1}
+                  "vt1_columns": TOWER_TOP_COLUMNS, "vt1_rows": rows_for(height - 0.3, 0.42, 0.42),
+                  "vt2_columns": TOWER_TOP_COLUMNS, "vt2_rows": rows_for(height - 1.0, 0.9, 1.06)}
         return self.parts.make("via_stack", **params)
 
     def tower_height(self, width):
         return max(self.parts.extent(self.tower(metal, width), metal).height() for metal in ("TopMetal1", "TopMetal2"))
 
-    def jumper(self, bottom, top):
+    def jumper(self, bottom, top, topvia2=JUMPER_TOPVIA2):
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1,
-                  "vt1_columns": 2, "vt1_rows": 2, "vt2_columns": 1, "vt2_rows": 1}
+                  "vt1_columns": JUMPER_TOPVIA1[0], "vt1_rows": JUMPER_TOPVIA1[1],
+                  "vt2_columns": topvia2[0], "vt2_rows": topvia2[1]}
         return self.parts.make("via_stack", **params)
 
     # Resistor with its two towers
@@ -242,15 +252,15 @@ class QuadFilter:
         canvas.box("TopMetal1", node1.left, node1.bottom, top1.left + 1.0, node1.top)
         tower_top = body_bottom + r1["w_um"] / 2 + self.tower_height(r1["w_um"]) / 2
 
-        # lead the C1 bottom plate to the outer end, above R1
+        # lead the C1 bottom plate to the outer end, above R1, its jumper 1.5 um clear of the input pad
+        jumper = self.jumper("Metal5", "TopMetal2")
+        reach = self.parts.extent(jumper, "TopMetal2")
         lead_top = gap + p1y
         lead_bottom = lead_top - LINK
-        floor = max(input_pad.top, tower_top) + SPACE["TopMetal2"] + 1.5
+        floor = max(input_pad.top, tower_top) + SPACE["TopMetal2"] + 1.5 + reach.height() / 2 - LINK / 2
         if lead_bottom < floor:
             lead_bottom, lead_top = floor, floor + LINK
             canvas.box("Metal5", plate_left, gap + p1y - LINK, plate_left + LINK, lead_top)
-        jumper = self.jumper("Metal5", "TopMetal2")
-        reach = self.parts.extent(jumper, "TopMetal2")
         end = min(edge, input_pad.left) - 1.0
         canvas.box("Metal5", end - reach.width(), lead_bottom, plate_left + 1.0, lead_top)
         canvas.place(jumper, end - reach.width() / 2, (lead_top + lead_bottom) / 2)
@@ -291,7 +301,7 @@ class QuadFilter:
 
         # lead in from C2 of phase 2 (bottom right) over the qn lane on TopMetal2, then up;
         # a bridge on TopMetal2 loads in less than one under the lane on Metal5, which kept I and Q 0.3 fF further apart
-        jumper = self.jumper("TopMetal1", "TopMetal2")
+        jumper = self.jumper("TopMetal1", "TopMetal2", BRIDGE_TOPVIA2)
         pad = self.parts.extent(jumper, "TopMetal1")
         under = FAR + LANE / 2 + SPACE["TopMetal1"] + pad.right + 0.05
         draw.wire("TopMetal1", lead + 1.0, -across, under, -across, pad.height())
