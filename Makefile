@@ -17,7 +17,7 @@ all: signoff
 size:
 	$(GOMID) size -spec $(SPEC)
 
-netlist:
+netlist: size
 	$(GOMID) netlist -spec $(SPEC)
 
 layout: netlist

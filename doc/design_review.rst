@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the phase shifter went through one round of review before work began, and a second
-round of cases came later. This table is the project's record of both: each finding, how bad it
-is, what the design does about it, and the test or run that covers it. A finding whose part is
+The plan of the phase shifter went through one round of review before work began, a second
+round of cases came later, and a third tried the landed filter. This is the project's record of
+all three: each finding, how bad it is, what the design does about it, and the test or run that
+covers it. A finding whose part is
 not built yet names the part that will bring it and stands on the pending list
 (signoff/pending).
 
@@ -70,11 +71,12 @@ First round
      - medium
      - The two-stage filter's floor over the stretched band of 6.4 to 14.8 GHz is 2.44 deg, and
        every fF of I-versus-Q load adds 0.39 deg at 100 ohm, which a 3 deg row could not hold.
-     - The row is 4 deg. The sizing staggers the poles over the stretched band (7.27 and
-       13.08 GHz, 2.44 deg ideal) and uses 70 ohm stages. The filter study in the test suite
-       measures 0.12 deg per fF at 70 ohm. Equation (2) gives 4.9 deg for two equal stages at the
-       band centre and 13.3 deg for two stages at the low pole, which is what the equal_stages
-       fault leaves; the plan's 12.7 deg for equal stages was not reproduced.
+     - The row is 4 deg. The sizing staggers the poles over the RC spread of the sized parts
+       (7.44 and 12.76 GHz, 2.06 deg ideal) and takes its stage resistance from the study of
+       the third round (120 ohm, 0.18 deg per fF in its model). Equation (2) gives 4.9 deg for
+       two equal stages at the band centre and 13.3 deg for two stages at the low pole, which is
+       what the equal_stages fault leaves; the plan's 12.7 deg for equal stages was not
+       reproduced.
      - Tests filter-stagger-1, filter-stagger-2 and filter-load-study; invariant 2; the filter
        bench at three corners in the sign-off run; the equal_stages fault, which must fail
        spec:filter_phase_balance.
@@ -88,9 +90,10 @@ First round
      - medium
      - The drift budget left out the spirals' series R, whose aluminium rises 0.35 %/K, and the
        DAC current's own allowance.
-     - The spiral model carries the metal's temperature coefficient, so Q is 10 at 27 C, about
-       13 at -40 C and 7.5 at 125 C. The DAC reference part is not built yet.
-     - Test spiral-model-2 (ngspice: Q 10.00 at 27 C, R x0.7655 at -40 C and x1.3430 at 125 C).
+     - The spiral model carries TopMetal2's temperature coefficient of 3800 ppm/K from the kit's
+       process specification, so Q is 10 at 27 C, about 13.4 at -40 C and 7.3 at 125 C. The DAC
+       reference part is not built yet.
+     - Test spiral-model-2 (ngspice: Q 10.00 at 27 C, R x0.7454 at -40 C and x1.3724 at 125 C).
        The drift bench is not built yet.
    * - 10
      - medium
@@ -157,3 +160,112 @@ plan. The rule each one sets is on the pending list until its part is built.
      - The pin table and datasheet state that the outputs sit at vdd and need external DC
        blocks, or the top draws cmim blocks that every RF bench includes.
      - Not built yet (pending row gomid:output_dc).
+
+Third round: the landed filter
+------------------------------
+
+The landed filter was tried on specifications it had not seen, with three single-device faults
+drawn at random (all three were caught by the filter's phase row at every corner, none by its
+amplitude row), and by reading and re-simulating its sizing and extraction. Each case below was
+fixed at its cause, and no limit was eased. The figures after the fix come from the sign-off run
+of `make` on specs/xband.tcl and from `make test`, both with this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - `make extract SPEC=FILE` rewrote the committed cells/quad_filter.spice and
+       models/spiral.lib with a trial design, with the absolute path of FILE in their headers,
+       so the next sign-off would have judged the trial design.
+     - Every step writes under build/NAME/ only. The committed netlist, spiral model and filter
+       bench are copies of build/xband/, which `make views` refreshes. Headers name a
+       specification by its path from the project's root, or by its file name outside the
+       project.
+     - Test flow-second-1 (a second specification through size, netlist, layout and extract
+       changes no tracked file), flow-headers-1 and flow-headers-2. The sign-off's rebuilt check
+       holds the netlist and the bench, and flow-views-1 holds the spiral model, because the
+       rebuilt check reads every .lib file as Liberty (pending row gomid:rebuilt_spiral_model).
+   * - B2
+     - high
+     - A specification with a 9 to 11 GHz band was sized for its band but judged by a bench that
+       swept 8 to 12 GHz from 50 ohm into 130 fF, and current_budget and port_impedance changed
+       nothing.
+     - The tool writes the filter bench from the band, port_impedance and filter_load, and a
+       limits file and a sign-off configuration for every specification. Their corners sit at
+       the ends of the supply and temperature ranges, and the supply_current row takes
+       current_budget. `make SPEC=FILE` ends in a sign-off of that configuration. The README
+       says what each key changes.
+     - Tests flow-limits-1 (the default specification writes the locked limits byte for byte),
+       flow-limits-2, flow-limits-bad-1 to 5, flow-second-2 and flow-second-3.
+   * - B3
+     - high
+     - quad_filter was declared "rc" while its own extraction held capacitance only. A hand
+       count of the cuts put about 6 ohm in series with each R1 and 5 ohm with each R2, and
+       2.2 ohm on the `in` lane alone from its two single TopVia2 cuts.
+     - The extraction takes the wiring's resistance from Magic's resistance extraction and its
+       capacitance from Magic's capacitance run. The rppd carry postsim=1, so their contacts
+       are counted once. Every via array in a series path was widened (40 cuts on each of Via1
+       to Via4 in the resistor towers, 4 TopVia2 cuts on each input tower, 3 on each jumper of
+       the `in` bridge), and the sizing now shortens each rppd by its wiring resistance.
+     - Test layout-resistance-2 (R2's output tower of phase 0 against a hand count of its cuts
+       and squares, within 20 %), layout-resistance-1, layout-deck-1 and 2, and the pex item
+       of quad_filter in the sign-off run.
+   * - B4
+     - medium
+     - The RC spread came from the sheet resistance alone, so the poles covered 6.42 to
+       14.82 GHz for a kit that spreads RC over less, and the floor of 2.44 deg was larger than
+       it needed to be.
+     - The sizing runs ngspice on the sized rppd and cmim at typ, wcs and bcs and at every
+       temperature, with the wiring resistance in series, and covers the least and greatest RC
+       over every pairing of corners.
+     - Tests filter-spread-1 (ngspice against the hand value at typ and 27 C) and
+       filter-spread-2 (the wcs ratio of a 0.81 um rppd is 1.0750 as the fixed contact ends
+       give it, not the sheet's 1.1000), filter-range-1 to 3.
+   * - B5
+     - medium
+     - Invariant 1 with the kit's devices was a listed miss, because the test compared the
+       spiral model with equation (1) for a lossless L. The printed boost came from stage 1's
+       R and C while the spirals sit on stage 2.
+     - Equation (1), with the spiral's own impedance and end capacitance, and a nodal model of
+       the two-stage filter with the spirals, the source and the load, are in the package's
+       filter sizing. The boost is taken from that model with and without the spirals.
+     - Test invariant-1-model. The lossless case invariant-1-kit stays in, as a listed miss with
+       its reason. Tests filter-model-1 (the model's S21, S11 and phase error against ngspice on
+       the sized filter) and filter-boost-1.
+   * - B6
+     - high
+     - With 70 ohm stages the filter's input impedance was about 29 - j29.5 ohm at 10 GHz, S11
+       was no better than -4.3 dB in the band, and S21 was -4.9 dB at tt and -5.3 dB at slow
+       against the -3 dB that the gain budget gives the filter. The spiral was tuned without the
+       wiring capacitance, which detuned it against the schematic.
+     - The sizing compares stage resistances of 70 to 140 ohm by S21, S11 and the quadrature
+       error per fF of load imbalance, and takes the least whose S21 reaches -3 dB at the slow
+       corner. Each spiral is tuned with the wiring capacitance that a trial extraction adds to
+       its output node. An input match is the alternative and is not built.
+     - The study's table in the sizing printout and in the report, tests filter-choose-1 to 4,
+       filter-study-1, filter-load-study (ngspice against the study's error per fF), and the
+       filter bench's input_return_loss_db and mid_gain_db at three corners in the sign-off run.
+   * - B7
+     - medium
+     - The ngspice runner reused a run folder whose deck was unchanged even when a model file
+       that the deck includes had changed.
+     - Each run folder holds inputs.key, with the ngspice version and a hash of every file that
+       the deck reads, followed through .include and .lib cards and the OSDI lines of the
+       kit's start-up file. A folder is reused only while its key is unchanged.
+     - Tests ngspice-6.1 to 6.10 (a changed nested include, a changed file in the called
+       library section and a changed version each run again, and a missing include fails).
+   * - B8
+     - medium
+     - The stated spiral Q was taken on trust, so a Q above what the metal allows would have
+       given an optimistic design without a word.
+     - The sizing prints the metal-only Q of the drawn spiral (TopMetal2 turns, TopMetal1
+       underpass and leads, TopVia2, with skin effect) next to the stated one, and refuses a
+       stated Q above it with a message that names spiral_q.
+     - Tests spiral-metal-1, spiral-skin-1, spiral-q-1 to 4 and filter-q-1.

@@ -249,5 +249,83 @@ test filter-describe-1 {the sizing says what it chose and why} -body {
         [regexp {model at slow} $text]
 } -result {1 1 1 1}
 
+# Extracted parasitics
+
+# The schematic netlist with one part moved onto wire nodes, and lines added before its end
+proc wired_netlist {sizing rename extra} {
+    set text [gomid::netlist::quad_filter $sizing test]
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        foreach {device pins} $rename {
+            if {[lindex $line 0] eq $device} {
+                set line [lreplace $line 1 2 {*}$pins]
+            }
+        }
+        if {[string match .ends* $line]} {
+            lappend lines {*}$extra
+        }
+        lappend lines $line
+    }
+    return "[join $lines \n]\n"
+}
+
+proc write_case {name text} {
+    return [tcltest::makeFile [string trimright $text \n] $name]
+}
+
+# By hand: XR1A reaches inp through 2 ohm and a0 through 3 ohm, the other three R1 have none, so 5/4 ohm
+test filter-wiring-1 {series wiring R from a hand-made network} -body {
+    set path [write_case wired.spice [wired_netlist $sizing {XR1A {inp_t1 a0_t1}} {"R1 inp_t1 inp 2.0" "R2 a0_t1 a0 3.0"}]]
+    set wire [gomid::filter::wiring $path]
+    lmap kind {r1 r2 c1 c2} {format %.4f [dict get $wire $kind]}
+} -result {1.2500 0.0000 0.0000 0.0000}
+
+# By hand: the C2 of phase 1 reaches qp through 1 + 4 ohm or through 6 ohm, the least is 5
+test filter-wiring-2 {the least of two wire paths counts} -body {
+    set path [write_case parallel.spice [wired_netlist $sizing {XC2B {qp_t1 a0}} {"R1 qp_t1 qp_n1 1.0" "R2 qp_n1 qp 4.0" "R3 qp_t1 qp 6.0"}]]
+    format %.4f [dict get [gomid::filter::wiring $path] c2]
+} -result {1.2500}
+
+test filter-wiring-3 {the same paths written in the other order} -body {
+    set path [write_case parallel2.spice [wired_netlist $sizing {XC2B {qp_t1 a0}} {"R3 qp_t1 qp 6.0" "R2 qp_n1 qp 4.0" "R1 qp_t1 qp_n1 1.0"}]]
+    format %.4f [dict get [gomid::filter::wiring $path] c2]
+} -result {1.2500}
+
+test filter-wiring-4 {a garbled resistor fails} -body {
+    gomid::filter::wiring [write_case garbled.spice [wired_netlist $sizing {} {"R1 ip ip_t1 ohm"}]]
+} -returnCodes error -match glob -result {*cannot read 'R1 ip ip_t1 ohm'*}
+
+test filter-wiring-5 {a netlist short of the filter's 16 parts fails} -body {
+    set text [wired_netlist $sizing {} {}]
+    regsub -line {^XC2D .*\n} $text {} text
+    gomid::filter::wiring [write_case short.spice $text]
+} -returnCodes error -match glob -result {*15 rppd and cmim devices*}
+
+test filter-wiring-6 {a missing netlist fails} -body {
+    gomid::filter::wiring [file join [tcltest::temporaryDirectory] no_such.spice]
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test filter-wiring-7 {a part whose wire node reaches nothing fails} -body {
+    gomid::filter::wiring [write_case island.spice [wired_netlist $sizing {XR2C {a2 in_t4}} {"R1 in_t4 in_n9 1.0"}]]
+} -returnCodes error -match glob -result {*reaches no other device*}
+
+# Known capacitors: 10 fF more on ip and 7 fF more on inp, per side, must read as that within 0.05 fF
+test filter-nodes-1 {wiring capacitance of a netlist with known capacitors added} -body {
+    set folder [file join [gomid::ngspice::root] .. filter_nodes]
+    file mkdir $folder
+    lassign [dict get $spec spiral_q] q qfrequency qtemp
+    set model [gomid::spiral::write_model [file join $folder spiral.lib] $q $qfrequency $qtemp test]
+    set path [write_case known.spice [wired_netlist $sizing {} {"Cknown ip vss 10f" "Cinput inp vss 7f"}]]
+    set added [gomid::filter::node_capacitance $spec $sizing $path $model]
+    puts "    added: [lmap value [concat [dict get $added outputs] [dict get $added inputs]] {format %.3f [expr {$value * 1e15}]}] fF"
+    lmap value [concat [dict get $added outputs] [dict get $added inputs]] expected {10 0 0 0 7 0} {
+        expr {abs($value * 1e15 - $expected) <= 0.05}
+    }
+} -result {1 1 1 1 1 1}
+
+test filter-contact-1 {the rppd model's own contact share at w 4 um, 4.5 ohm um / 4 um} -body {
+    format %.4f [gomid::filter::contact_share $spec 4.0]
+} -result {1.1250}
+
 gomid::ngspice::root $saved_root
 cleanupTests

@@ -198,15 +198,19 @@ test filter-boost-1 {the model's boost at 10 GHz against the boosted and convent
     expr {abs($measured - $model) <= 0.2}
 } -result 1
 
-# The plan expects 0.39 deg per fF of I-versus-Q load at 100 ohm and less at the 50 to 70 ohm used here
+# The first review saw 0.39 deg per fF of I-versus-Q load at 100 ohm; the study's model must agree with ngspice
 test filter-load-study {I-versus-Q load sensitivity at tt, 5 fF more on I+} -body {
     set table [file join [dict get $results invariants/load_balanced folder] filter_iq.txt]
     set balanced [dict get [gomid::measure::iq_balance [gomid::measure::read_iq $table] 8e9 12e9] phase_error_deg]
     set table [file join [dict get $results invariants/load_5ff folder] filter_iq.txt]
     set loaded [dict get [gomid::measure::iq_balance [gomid::measure::read_iq $table] 8e9 12e9] phase_error_deg]
     set slope [expr {($loaded - $balanced) / 5.0}]
-    puts [format "    quadrature error %.3f deg balanced, %.3f deg with 5 fF on I+: %.3f deg/fF" $balanced $loaded $slope]
-    expr {$slope > 0.0 && $slope < 0.39}
-} -result 1
+    set ohm [dict get $sizing stage_resistance]
+    set row [lindex [dict get $sizing study] [lsearch -exact [lmap row [dict get $sizing study] {dict get $row ohm}] $ohm]]
+    set model [dict get $row sensitivity]
+    puts [format "    quadrature error %.3f deg balanced, %.3f deg with 5 fF on I+: %.3f deg/fF (the study's model at %.0f ohm: %.3f)" \
+        $balanced $loaded $slope $ohm $model]
+    list [expr {$slope > 0.0 && $slope < 0.39}] [expr {abs($slope / $model - 1.0) <= 0.15}]
+} -result {1 1}
 
 cleanupTests

@@ -158,7 +158,7 @@ proc gomid::filter::branch {w r c} {
 # zport per side. Phase k of a stage takes R from input k and C from input k-1, as the netlist writes it.
 # Each spiral end sees half of the spiral's R + jwL to its centre tap, which is an AC ground.
 proc gomid::filter::response {network f} {
-    set network [dict merge {spiral {} wire {r1 0.0 r2 0.0 c1 0.0 c2 0.0} node 0.0} $network]
+    set network [dict merge {spiral {} wire {r1 0.0 r2 0.0 c1 0.0 c2 0.0} node 0.0 input 0.0} $network]
     dict with network {}
     set w [expr {2.0 * acos(-1) * $f}]
     set matrix [lrepeat 10 [lrepeat 10 {0.0 0.0}]]
@@ -166,7 +166,7 @@ proc gomid::filter::response {network f} {
 
     # Source, 0.5 V a side
     foreach port {0 1} emf {0.5 -0.5} {
-        stamp matrix $port {} [list [expr {1.0 / $zport}] 0.0]
+        stamp matrix $port {} [list [expr {1.0 / $zport}] [expr {$w * $input}]]
         lset rhs $port [list [expr {$emf / $zport}] 0.0]
     }
 
@@ -425,7 +425,7 @@ proc gomid::filter::capacitor_value {side area} {
 
 # Parasitics of a trial layout: wiring capacitance per output node (F), series wiring R per device (ohm)
 proc gomid::filter::no_parasitics {} {
-    return [dict create node 0.0 wire [dict create r1 0.0 r2 0.0 c1 0.0 c2 0.0]]
+    return [dict create node 0.0 input 0.0 wire [dict create r1 0.0 r2 0.0 c1 0.0 c2 0.0]]
 }
 
 # The filter for one stage resistance: R and C of both stages for the poles, and the spiral for the band centre
@@ -478,6 +478,7 @@ proc gomid::filter::network_of {spec design parasitics scale temperature {spiral
     lassign $scale rscale cscale
     set wire [dict get $parasitics wire]
     set network [dict create zport [dict get $spec port_impedance] wire $wire node [dict get $parasitics node] \
+        input [dict get [dict merge {input 0.0} $parasitics] input] \
         r1 [expr {[dict get $design stage1 r ohm] * $rscale}] c1 [expr {[dict get $design stage1 c farad] * $cscale}] \
         r2 [expr {[dict get $design stage2 r ohm] * $rscale}] c2 [expr {[dict get $design stage2 c farad] * $cscale}]]
     set load [dict get $spec filter_load]
@@ -653,9 +654,9 @@ proc gomid::filter::describe {sizing} {
             [dict get $c w_um] [dict get $c l_um] [expr {[dict get $c farad] * 1e15}]]
     }
     set spiral [dict get $sizing spiral]
-    lappend lines [format "spiral: target %.3f nH for a boost centred at %.2f GHz with %.0f fF of load and %.1f fF of extracted wiring per side" \
+    lappend lines [format "spiral: target %.3f nH for a boost centred at %.2f GHz with %.0f fF of load and %.1f fF of extracted wiring per side (%.1f fF on each input)" \
         [expr {[dict get $spiral target] * 1e9}] [expr {[dict get $sizing centre] / 1e9}] [expr {[dict get $sizing load] * 1e15}] \
-        [expr {[dict get $sizing parasitics node] * 1e15}]]
+        [expr {[dict get $sizing parasitics node] * 1e15}] [expr {[dict get $sizing parasitics input] * 1e15}]]
     lappend lines [format "spiral: inductor3 w %g um s %g um d %.2f um (PCell floor %.2f) nr_r %d, outer %.1f um, %.3f nH, %.1f fF to substrate, %.2f ohm, resonance %.2f GHz" \
         [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [dict get $spiral min_d] [dict get $spiral nr_r] \
         [dict get $spiral outer] [expr {[dict get $spiral inductance] * 1e9}] [expr {[dict get $spiral c_total] * 1e15}] \
@@ -674,39 +675,193 @@ proc gomid::filter::describe {sizing} {
 
 # Extracted parasitics
 
-# ngspice deck that drives the four outputs in their operating sequence (Q leads I by 90 deg), inputs returned
-# through the port impedance, and prints the capacitance Im(Y)/w at each output
-proc gomid::filter::node_deck {spec title netlist model frequency} {
+# ngspice deck that prints the capacitance Im(Y)/w at driven nodes of the filter: the four outputs in their operating
+# sequence (Q leads I by 90 deg) with the inputs returned through the port impedance, or the two inputs in
+# opposition with the outputs held at AC ground
+proc gomid::filter::node_deck {spec title netlist model frequency driven} {
     set zport [dict get $spec port_impedance]
     set lines [list "* $title" \
         ".lib [gomid::spec::corner_lib $spec res] res_typ" ".lib [gomid::spec::corner_lib $spec cap] cap_typ" \
         ".include $model" [string trimright $netlist \n] \
-        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
-        "Rinp inp 0 $zport" "Rinn inn 0 $zport" "Vbias bias 0 dc 0"]
+        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" "Vbias bias 0 dc 0"]
     set control [list ".control" "ac lin 1 $frequency $frequency"]
-    foreach node {ip qp in qn} phase {0 90 180 270} {
+    if {$driven eq "outputs"} {
+        lappend lines "Rinp inp 0 $zport" "Rinn inn 0 $zport"
+        set phases {ip 0 qp 90 in 180 qn 270}
+    } else {
+        lappend lines "Vip ip 0 dc 0 ac 0" "Vqp qp 0 dc 0 ac 0" "Vin in 0 dc 0 ac 0" "Vqn qn 0 dc 0 ac 0"
+        set phases {inp 0 inn 180}
+    }
+    foreach {node phase} $phases {
         lappend lines "V$node $node 0 dc 0 ac 1 $phase"
         lappend control "let c$node = imag(-i(v$node) / v($node)) / (2 * pi * $frequency)" "print c$node"
     }
     return [join [concat $lines $control {.endc .end}] \n]
 }
 
-# Wiring capacitance per output (F): the extracted netlist against the schematic one, at the band centre
+# Wiring capacitance per output and per input (F): the extracted netlist against the schematic one, at the band centre
 proc gomid::filter::node_capacitance {spec sizing extracted model} {
     set frequency [dict get $sizing centre]
     set channel [open $extracted]
     set drawn [read $channel]
     close $channel
     set schematic [gomid::netlist::quad_filter $sizing schematic]
-    set measures {cip cqp cin cqn}
-    set results [gomid::ngspice::run [list \
-        [dict create name nodes/schematic measures $measures \
-            deck [node_deck $spec "output node capacitance, schematic" $schematic $model $frequency]] \
-        [dict create name nodes/extracted measures $measures \
-            deck [node_deck $spec "output node capacitance, extraction" $drawn $model $frequency]]]]
+    set jobs {}
+    foreach driven {outputs inputs} measures {{cip cqp cin cqn} {cinp cinn}} {
+        foreach kind {schematic extracted} netlist [list $schematic $drawn] {
+            lappend jobs [dict create name nodes/${driven}_$kind measures $measures \
+                deck [node_deck $spec "node capacitance at the $driven, $kind" $netlist $model $frequency $driven]]
+        }
+    }
+    set results [gomid::ngspice::run $jobs]
     set added {}
-    foreach measure $measures {
-        lappend added [expr {[dict get $results nodes/extracted measures $measure] - [dict get $results nodes/schematic measures $measure]}]
+    foreach driven {outputs inputs} measures {{cip cqp cin cqn} {cinp cinn}} {
+        foreach measure $measures {
+            dict lappend added $driven [expr {[dict get $results nodes/${driven}_extracted measures $measure]
+                - [dict get $results nodes/${driven}_schematic measures $measure]}]
+        }
     }
     return $added
+}
+
+# The net of an extracted node: Magic's resistance run names a net's pieces NET_tK and NET_nK
+proc gomid::filter::net_of {node} {
+    if {[regexp {^(.+)_[tn][0-9]+$} $node -> net]} {
+        return $net
+    }
+    return $node
+}
+
+# Series wiring R of each device kind (ohm): from each pin, the least resistance through the extracted wires to a
+# pin of another device, summed over the pins and averaged over the four phases. Stage 1 parts touch
+# inp or inn, stage 2 parts ip, qp, in or qn.
+proc gomid::filter::wiring {extracted} {
+    if {[catch {open $extracted} channel]} {
+        return -code error -errorcode {GOMID SIZE extraction} "extracted netlist $extracted cannot be read: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set ports {}
+    set devices {}
+    set edges {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt* { set ports [lrange $words 2 end] }
+            x* {
+                set nodes [lmap word [lrange $words 1 end] {expr {[string first = $word] < 0 ? $word : [continue]}}]
+                set model [lindex $nodes end]
+                if {$model in {rppd cap_cmim}} {
+                    lappend devices [list [lindex $words 0] $model [lrange $nodes 0 1]]
+                }
+            }
+            r* {
+                lassign $words name first second ohm
+                if {[llength $words] < 4 || ![string is double -strict $ohm] || $ohm < 0.0} {
+                    return -code error -errorcode {GOMID SIZE extraction} "extracted netlist $extracted: cannot read '$line'"
+                }
+                dict lappend edges $first [list $second $ohm]
+                dict lappend edges $second [list $first $ohm]
+            }
+        }
+    }
+    if {[llength $devices] != 16 || [llength $ports] == 0} {
+        return -code error -errorcode {GOMID SIZE extraction} \
+            "extracted netlist $extracted holds [llength $devices] rppd and cmim devices and ports '$ports', not the filter's 16"
+    }
+
+    set totals [dict create r1 {} r2 {} c1 {} c2 {}]
+    foreach device $devices {
+        lassign $device name model pins
+        set anchors {}
+        foreach other $devices {
+            if {[lindex $other 0] ne $name} {
+                lappend anchors {*}[lindex $other 2]
+            }
+        }
+        set nets [lmap pin $pins {net_of $pin}]
+        set stage [expr {[llength [lsearch -all -regexp $nets {^(inp|inn)$}]] ? 1 : 2}]
+        set kind [expr {$model eq "rppd" ? "r$stage" : "c$stage"}]
+        set series 0.0
+        foreach pin $pins {
+            set series [expr {$series + [nearest $edges $pin $anchors]}]
+        }
+        dict lappend totals $kind $series
+    }
+    set result {}
+    dict for {kind values} $totals {
+        if {[llength $values] != 4} {
+            return -code error -errorcode {GOMID SIZE extraction} \
+                "extracted netlist $extracted: [llength $values] devices of kind $kind, not 4"
+        }
+        dict set result $kind [expr {[tcl::mathop::+ {*}$values] / 4.0}]
+    }
+    return $result
+}
+
+# Least resistance from a node to any anchor through the wires (Dijkstra); a node that is an anchor is 0 away
+proc gomid::filter::nearest {edges start anchors} {
+    set distance [dict create $start 0.0]
+    set open [list $start]
+    set done {}
+    while {[llength $open]} {
+        set best [lindex $open 0]
+        foreach node $open {
+            if {[dict get $distance $node] < [dict get $distance $best]} {
+                set best $node
+            }
+        }
+        if {$best in $anchors} {
+            return [dict get $distance $best]
+        }
+        set open [lsearch -all -inline -not -exact $open $best]
+        dict set done $best 1
+        if {![dict exists $edges $best]} {
+            continue
+        }
+        foreach edge [dict get $edges $best] {
+            lassign $edge next ohm
+            if {[dict exists $done $next]} {
+                continue
+            }
+            set through [expr {[dict get $distance $best] + $ohm}]
+            if {![dict exists $distance $next] || $through < [dict get $distance $next]} {
+                dict set distance $next $through
+                if {$next ni $open} {
+                    lappend open $next
+                }
+            }
+        }
+    }
+    return -code error -errorcode {GOMID SIZE extraction} "extracted node $start reaches no other device through its wires"
+}
+
+# Contact resistance of one rppd head that the kit's model holds (ohm), read from its rqrc; the extraction
+# instantiates rppd with postsim=1, which leaves it to the extracted contacts
+proc gomid::filter::contact_share {spec w} {
+    set path [file join [gomid::spec::model_directory $spec] resistors_mod.lib]
+    if {[catch {open $path} channel]} {
+        return -code error -errorcode {GOMID SIZE library} "the kit's resistor models $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase {\.subckt\s+rppd\s(.*?)\.ends} $text -> body]
+            || ![regexp -nocase {\+\s*rqrc\s*=\s*([-+.0-9eE]+)} $body -> rqrc]} {
+        return -code error -errorcode {GOMID SIZE library} "no rqrc in the rppd model of $path"
+    }
+    return [expr {$rqrc / ($w * 1e-6)}]
+}
+
+# Parasitics of a trial extraction: wiring capacitance per output, mean of the four, and series wiring R in the
+# sizing's terms, where each rppd keeps its whole head
+proc gomid::filter::parasitics {spec sizing extracted model} {
+    set added [node_capacitance $spec $sizing $extracted $model]
+    set node [expr {[tcl::mathop::+ {*}[dict get $added outputs]] / 4.0}]
+    set input [expr {[tcl::mathop::+ {*}[dict get $added inputs]] / 2.0}]
+    set wire [wiring $extracted]
+    foreach stage {1 2} {
+        set heads [expr {2.0 * [contact_share $spec [dict get $sizing stage$stage r w_um]]}]
+        dict set wire r$stage [expr {max(0.0, [dict get $wire r$stage] - $heads)}]
+    }
+    return [dict create node $node input $input outputs [dict get $added outputs] wire $wire]
 }

@@ -12,10 +12,13 @@ namespace eval gomid::flow {
     # The specification that the running step works on
     variable specification ""
 
+    # Trial layouts whose extracted wiring the sizing takes in
+    variable passes 2
+
     variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
 Each step writes under build/NAME/, NAME the root name of the specification file.
 steps:
-  size      size the filter and its spirals, write design/
+  size      size the filter and its spirals over trial layouts in tune/, write design/
   netlist   write cells/, models/, benches/ and the sign-off configuration signoff/
   layout    draw gds/quad_filter.gds with KLayout
   extract   write the own extraction extract/quad_filter.spice"
@@ -80,14 +83,40 @@ proc gomid::flow::relative {path} {
     return $full
 }
 
-# Read the specification and size the filter; nothing is written until both succeed
+# Read the specification and size the filter, then draw and extract a trial of the sizing and size it again with
+# what its wiring adds, a fixed number of passes; nothing but the trials is written until all succeed
 proc gomid::flow::sizing {specfile} {
     variable specification
+    variable passes
     name $specfile
     set specification $specfile
     gomid::ngspice::root [file join [root] [path $specfile runs]]
     set spec [gomid::spec::read $specfile]
-    return [list $spec [gomid::filter::size $spec]]
+    set design [gomid::filter::size $spec]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set parasitics [trial $specfile $spec $design $pass]
+        puts [format "trial %d: %.2f fF of wiring on each output and %.2f fF on each input, wiring R %.2f and %.2f ohm with R1 and R2, %.2f and %.2f ohm with C1 and C2" \
+            $pass [expr {[dict get $parasitics node] * 1e15}] [expr {[dict get $parasitics input] * 1e15}] \
+            {*}[lmap kind {r1 r2 c1 c2} {dict get $parasitics wire $kind}]]
+        set design [gomid::filter::size $spec $parasitics]
+    }
+    return [list $spec $design]
+}
+
+# Draw and extract one sizing under tune/ and measure its parasitics
+proc gomid::flow::trial {specfile spec design pass} {
+    set folder [path $specfile tune pass$pass]
+    file mkdir $folder
+    set json [file join $folder quad_filter.json]
+    set model [file join $folder spiral.lib]
+    set gds [file join $folder quad_filter.gds]
+    set netlist [file join $folder quad_filter.spice]
+    lassign [dict get $spec spiral_q] q frequency qtemp
+    gomid::netlist::write_file $json [gomid::netlist::sizing_json $design]
+    gomid::netlist::write_file $model [gomid::spiral::model_text $q $frequency $qtemp [label $specfile]]
+    draw $json $gds
+    extract_to $gds $json $netlist
+    return [gomid::filter::parasitics $spec $design $netlist [file join [root] $model]]
 }
 
 proc gomid::flow::write_design {specfile design} {
@@ -105,10 +134,43 @@ proc gomid::flow::size {specfile} {
     return [list $spec $design]
 }
 
+# The written sizing, or a new one where it is missing or older than the specification or the tool's sources
+proc gomid::flow::design {specfile} {
+    variable specification
+    set file [path $specfile design sizing.tcl]
+    set sources [concat [list $specfile] [glob -nocomplain lib/gomid/*.tcl layout/*.py]]
+    set stale [expr {![file exists $file]}]
+    foreach source $sources {
+        if {!$stale && [file mtime $source] > [file mtime $file]} {
+            puts "$source is newer than $file, so the filter is sized again"
+            set stale 1
+        }
+    }
+    if {$stale} {
+        return [size $specfile]
+    }
+    name $specfile
+    set specification $specfile
+    gomid::ngspice::root [file join [root] [path $specfile runs]]
+    set spec [gomid::spec::read $specfile]
+    set sizing [interp create -safe]
+    try {
+        set channel [open $file]
+        set text [read $channel]
+        close $channel
+        interp eval $sizing $text
+        set design [interp eval $sizing {set sizing}]
+    } on error message {
+        return -code error -errorcode {GOMID FLOW sizing} "cannot read $file: $message"
+    } finally {
+        interp delete $sizing
+    }
+    return [list $spec $design]
+}
+
 # Netlists, bench and sign-off files, all made before the first is written
 proc gomid::flow::netlist {specfile} {
-    lassign [sizing $specfile] spec design
-    puts [gomid::filter::describe $design]
+    lassign [design $specfile] spec design
     set source [label $specfile]
     set name [name $specfile]
     lassign [dict get $spec spiral_q] q frequency qtemp
@@ -145,17 +207,35 @@ proc gomid::flow::kit_environment {} {
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
 }
 
-proc gomid::flow::layout {specfile} {
-    size $specfile
+# Draw a sizing with KLayout
+proc gomid::flow::draw {json gds} {
     kit_environment
-    set gds [path $specfile gds quad_filter.gds]
     file mkdir [file dirname $gds]
     file delete $gds
-    tool layout klayout -zz -r layout/quad_filter.py \
-        -rd params=[path $specfile design quad_filter.json] -rd out=$gds
+    tool layout klayout -zz -r layout/quad_filter.py -rd params=$json -rd out=$gds
     if {![file exists $gds]} {
         return -code error -errorcode {GOMID TOOL failed} "layout: KLayout left no $gds"
     }
+}
+
+# Extract a drawing with the own extraction
+proc gomid::flow::extract_to {gds json netlist} {
+    kit_environment
+    if {![file exists $gds]} {
+        return -code error -errorcode {GOMID TOOL failed} "extract: $gds is missing, run gomid layout first"
+    }
+    file mkdir [file dirname $netlist]
+    file delete $netlist
+    tool extract [python] layout/extract_quad_filter.py $gds $json $netlist
+    if {![file exists $netlist]} {
+        return -code error -errorcode {GOMID TOOL failed} "extract: no $netlist was written"
+    }
+}
+
+proc gomid::flow::layout {specfile} {
+    design $specfile
+    set gds [path $specfile gds quad_filter.gds]
+    draw [path $specfile design quad_filter.json] $gds
     puts "wrote $gds"
 }
 
@@ -167,18 +247,8 @@ proc gomid::flow::python {} {
 }
 
 proc gomid::flow::extract {specfile} {
-    kit_environment
-    set gds [path $specfile gds quad_filter.gds]
     set netlist [path $specfile extract quad_filter.spice]
-    if {![file exists $gds]} {
-        return -code error -errorcode {GOMID TOOL failed} "extract: $gds is missing, run gomid layout first"
-    }
-    file mkdir [file dirname $netlist]
-    file delete $netlist
-    tool extract [python] layout/extract_quad_filter.py $gds [path $specfile design quad_filter.json] $netlist
-    if {![file exists $netlist]} {
-        return -code error -errorcode {GOMID TOOL failed} "extract: no $netlist was written"
-    }
+    extract_to [path $specfile gds quad_filter.gds] [path $specfile design quad_filter.json] $netlist
     puts "wrote $netlist"
 }
 

@@ -24,11 +24,14 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 
 | target | command | writes |
 |---|---|---|
-| size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, and prints what it chose and why |
+| size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, trial layouts in build/NAME/tune/ and ngspice runs in build/NAME/runs/, and prints what it chose and why |
 | netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, models/spiral.lib, benches/filter.sp, and signoff/ with the limits and configuration phase_shifter_NAME |
 | layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
 | extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice, the project's own extraction |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
+
+The netlist and layout steps take the written sizing. Where it is missing, or older than the
+specification or any file in lib/gomid/ or layout/, they size again first.
 
 `make SPEC=FILE` takes another specification through the same steps. The default is
 specs/xband.tcl, which `make` signs off with the committed signoff/phase_shifter.toml. Any other
@@ -43,6 +46,33 @@ build/xband/. After a change to the sizing or the bench writer, `make views` reb
 the default specification and copies them over, for you to commit. The sign-off compares the
 netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
 other than as Liberty, so the test flow-views-1 compares the spiral model instead.
+
+## Sizing
+
+The size step chooses the stage resistance, places the two poles over the kit's RC spread, and
+tunes the spirals with the wiring that the drawn cell adds.
+
+1. It runs ngspice on the sized rppd and cmim at typ, wcs and bcs and at every temperature of
+   the specification, and takes the least and greatest RC over every pairing of resistor and
+   capacitor corner against typ at the nominal temperature. The rppd's contact ends follow
+   neither its sheet corner nor its temperature coefficient, so the sheet resistance alone
+   would overstate the spread.
+2. It compares stage resistances of 70 to 140 ohm on its own nodal model of the two-stage
+   filter with the spirals, the source and the load. For each it prints S21 at the band's
+   middle at the three corners, the worst S11 over the band, the quadrature error per fF of
+   extra load on one output, and the largest bank unit that keeps the filter row with 1 deg
+   left for layout. It takes the least resistance whose S21 at the slow corner reaches -3 dB,
+   the filter's share of the gain budget. Every dB of filter gain above that costs a dB of
+   input P1dB, and every dB below it a dB of mean gain.
+3. It draws and extracts the sized cell under build/NAME/tune/, measures the wiring
+   capacitance at each output and input (the extracted against the schematic netlist, by an
+   ngspice AC run) and the wiring resistance in series with each part, and sizes again with
+   them. It does this twice. The rppd are shortened by their wiring resistance, and the spiral
+   resonates the output node with its wiring at the band's geometric centre.
+
+The sizing refuses a stated spiral Q above the metal-only Q of the drawn spiral (TopMetal2 and
+its leads and vias, with skin effect but without current crowding or substrate loss), with a
+message that names spiral_q.
 
 ## Sign-off configuration of a specification
 
@@ -103,16 +133,16 @@ following.
 
 | key | what it changes in this release |
 |---|---|
-| kit | the folder of the kit's models that the sizing reads |
-| band | the filter's sizing, the sweep of the filter bench, and the band of its post script |
+| kit | the folder of the kit's models that the sizing reads and simulates |
+| band | the filter's sizing and its study, the sweep of the filter bench, and the band of its post script |
 | supply | the vdd of the corners tt, slow and fast of the generated configuration |
-| temperature | the temp of those corners, and the rppd drift in the RC spread that the sizing covers |
+| temperature | the temp of those corners, the temperatures of the RC spread runs, and the spiral's R at the study's slow and fast corners |
 | current_budget | the maximum of the supply_current row of the generated limits |
-| port_impedance | the source resistance per side of the filter bench, and the S11 reference of its post script |
-| corner_libraries | the RC spread that the sizing covers |
+| port_impedance | the source of the study's model, the source resistance per side of the filter bench, and the S11 reference of its post script |
+| corner_libraries | the libraries of the RC spread runs and of the trial extraction's AC runs |
 | bits | nothing yet, it is checked only |
-| filter_load | the spiral's sizing, and the load per side of the filter bench |
-| spiral_q | the series resistance of the spiral model |
+| filter_load | the study's model and the spiral's sizing, and the load per side of the filter bench |
+| spiral_q | the series resistance of the spiral model, checked against the metal-only Q |
 
 ## Tools
 
@@ -123,6 +153,11 @@ OPEN means that all that failed is on the pending list, which is not a sign-off.
 
 Set PDK_ROOT to the folder that holds ihp-sg13g2. The tool sets PDK=ihp-sg13g2 for every run,
 because the machine's default kit is another one.
+
+Every ngspice run has a folder of its own, with its deck, log, exit code and inputs.key. That key
+holds the ngspice version and a SHA-256 hash of every file that the deck reads, the kit's model
+and OSDI files included. A finished folder is used again only while its deck and its key are
+unchanged.
 
 ## Files
 
