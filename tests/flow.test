@@ -89,15 +89,13 @@ test flow-folder-2 {a file name that cannot name a folder, or names one kept for
         [catch {gomid::flow::folder specs/signoff.tcl} two] [string match {*build/signoff*} $two]
 } -result {1 1 1 1}
 
-test flow-folder-3 {a step's sizing sets the folder and the ngspice runs of its specification} -body {
-    set saved [list $gomid::flow::specification [gomid::ngspice::root]]
-    set before [catch {gomid::flow::current} message]
+test flow-folder-3 {a step's sizing runs its trials and its ngspice runs in the folder of its specification} -body {
+    set saved [gomid::ngspice::root]
     gomid::flow::sizing $second
-    list $before [gomid::flow::current tune] [gomid::ngspice::root]
+    list [file isdirectory [file join $root build nine_to_eleven tune pass2]] [gomid::ngspice::root]
 } -cleanup {
-    set gomid::flow::specification [lindex $saved 0]
-    gomid::ngspice::root [lindex $saved 1]
-} -result [list 1 build/nine_to_eleven/tune [file join $root build nine_to_eleven runs]]
+    gomid::ngspice::root $saved
+} -result [list 1 [file join $root build nine_to_eleven runs]]
 
 test flow-label-1 {a specification is named relative to the root inside the project, by its file name outside} -body {
     list [gomid::flow::label specs/xband.tcl] [gomid::flow::label [file join $root specs xband.tcl]] \

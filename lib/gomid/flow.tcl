@@ -1,16 +1,13 @@
 # Flow steps and the command line
 
 namespace eval gomid::flow {
-    namespace export main size netlist layout extract folder path current label
+    namespace export main size netlist layout extract folder path label
 
     variable start [pwd]
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Folders under build/ that other tools own, so no specification may take their name
     variable reserved {signoff tests extracted runs}
-
-    # The specification that the running step works on
-    variable specification ""
 
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
@@ -53,15 +50,6 @@ proc gomid::flow::path {specfile args} {
     return [file join [folder $specfile] {*}$args]
 }
 
-# A path in the folder of the specification that the running step works on
-proc gomid::flow::current {args} {
-    variable specification
-    if {$specification eq ""} {
-        return -code error -errorcode {GOMID FLOW none} "no flow step is running, so there is no build folder"
-    }
-    return [path $specification {*}$args]
-}
-
 # A specification as written into headers: relative to the root inside the project, its file name outside
 proc gomid::flow::label {specfile} {
     set full [file normalize [file join [root] $specfile]]
@@ -86,10 +74,8 @@ proc gomid::flow::relative {path} {
 # Read the specification and size the filter, then draw and extract a trial of the sizing and size it again with
 # what its wiring adds, a fixed number of passes; nothing but the trials is written until all succeed
 proc gomid::flow::sizing {specfile} {
-    variable specification
     variable passes
     name $specfile
-    set specification $specfile
     gomid::ngspice::root [file join [root] [path $specfile runs]]
     set spec [gomid::spec::read $specfile]
     set design [gomid::filter::size $spec]
@@ -136,7 +122,6 @@ proc gomid::flow::size {specfile} {
 
 # The written sizing, or a new one where it is missing or older than the specification or the tool's sources
 proc gomid::flow::design {specfile} {
-    variable specification
     set file [path $specfile design sizing.tcl]
     set sources [concat [list $specfile] [glob -nocomplain lib/gomid/*.tcl layout/*.py]]
     set stale [expr {![file exists $file]}]
@@ -150,7 +135,6 @@ proc gomid::flow::design {specfile} {
         return [size $specfile]
     }
     name $specfile
-    set specification $specfile
     gomid::ngspice::root [file join [root] [path $specfile runs]]
     set spec [gomid::spec::read $specfile]
     set sizing [interp create -safe]
