@@ -244,10 +244,14 @@ proc gomid::filter::equation1 {r c z cn f} {
     return [cdiv $numerator $denominator]
 }
 
+# Series R of the spiral model at a temperature, as its tc1 scales it from 27 C
+proc gomid::filter::spiral_r {spiral temperature} {
+    return [expr {[dict get $spiral r_series] * (1.0 + $gomid::spiral::metal_tc * ($temperature - 27.0))}]
+}
+
 # Differential impedance of the spiral model between its ends, centre tap grounded, at f and a temperature
 proc gomid::filter::spiral_impedance {spiral f {temperature 27.0}} {
-    set r [expr {[dict get $spiral r_series] * (1.0 + $gomid::spiral::metal_tc * ($temperature - 27.0))}]
-    return [list $r [expr {2.0 * acos(-1) * $f * [dict get $spiral inductance]}]]
+    return [list [spiral_r $spiral $temperature] [expr {2.0 * acos(-1) * $f * [dict get $spiral inductance]}]]
 }
 
 # ngspice decks of rppd and cmim geometries at one corner section and temperature
@@ -485,8 +489,7 @@ proc gomid::filter::network_of {spec design parasitics scale temperature {spiral
     dict set network loads [list [expr {$load + $extra}] $load $load $load]
     if {$spiral} {
         set coil [dict get $design spiral]
-        set r [lindex [spiral_impedance $coil 0.0 $temperature] 0]
-        dict set network spiral [dict create l [dict get $coil inductance] r $r c_end [dict get $coil c_end]]
+        dict set network spiral [dict create l [dict get $coil inductance] r [spiral_r $coil $temperature] c_end [dict get $coil c_end]]
     }
     return $network
 }
