@@ -10,11 +10,14 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all size netlist layout extract signoff views test clean
+.PHONY: all tables size netlist layout extract signoff views test clean
 
 all: signoff
 
-size:
+tables:
+	$(GOMID) tables -spec $(SPEC)
+
+size: tables
 	$(GOMID) size -spec $(SPEC)
 
 netlist: size
@@ -35,6 +38,9 @@ views:
 	cp build/xband/cells/quad_filter.spice cells/quad_filter.spice
 	cp build/xband/models/spiral.lib models/spiral.lib
 	cp build/xband/benches/filter.sp benches/filter.sp
+	cp build/xband/cells/vector_modulator.spice cells/vector_modulator.spice
+	cp build/xband/benches/states.sp benches/states.sp
+	cp build/xband/benches/compression.sp benches/compression.sp
 
 test:
 	tclsh tests/all.tcl

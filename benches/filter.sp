@@ -1,4 +1,4 @@
-* Filter bench: quad_filter from 50 ohm per side, each output loaded with 130 fF
+* Filter bench: quad_filter from 50 ohm per side, each output loaded with 190 fF
 * Written by gomid netlist (lib/gomid/netlist.tcl) from specs/xband.tcl. Do not edit.
 .param vbias = 0.6
 
@@ -15,10 +15,10 @@ Rsrcn srcn inn 50
 Vbias bias 0 dc {vbias}
 
 * Load per side until the modulator replaces it
-Cloadip ip 0 130f
-Cloadqp qp 0 130f
-Cloadin in 0 130f
-Cloadqn qn 0 130f
+Cloadip ip 0 190f
+Cloadqp qp 0 190f
+Cloadin in 0 190f
+Cloadqn qn 0 190f
 
 .control
 ac lin 41 8e9 12e9

@@ -34,23 +34,31 @@ First round
      - high
      - At state 4 and -40 C the pairs compress 1 dB at about -8.7 dBm available, under the
        -6 dBm limit.
-     - The modulator sizing will trade about 2 dB of gain for source degeneration or a gm/ID
-       near 8, and check P1dB before layout.
-     - Not built yet: the modulator and the compression bench (pending row
+     - The compression bench drives states 4 and 12. The schematic modulator behind the
+       extracted filter compresses 1 dB at -2.2 dBm at tt, -2.8 dBm at fast and above -2 dBm at
+       slow, because the filter, sized for the pairs' 190 fF, passes less than the review
+       assumed. The sizing uses no degeneration and a gm/ID of 11, and keeps the margin for the
+       layout.
+     - The compression bench on the schematic (input_p1db/schematic in the sign-off run). The
+       row after extraction waits for the modulator's layout (pending row
        phase_shifter:spec:input_p1db).
    * - 3
      - high
      - gm/ID tables holding only the intrinsic cgg (3.7 fF where an AC run sees 13.1 fF) put
        fT near 95 GHz instead of 27 GHz, and the mean gain at the slow corner at -10.7 dB.
-     - Tables will carry total capacitances, checked against an AC run at one point.
-     - Not built yet (pending row gomid:tables).
+     - The tables carry cgg + cgsol + cgdol and the other totals. At W 10 um, L 0.13 um, ng 4
+       and 0.6 V the table gives 13.101 fF and an AC run 13.101 fF.
+     - Tests of tests/gmid.test against AC runs at two points; invariant 3.
    * - 4
      - high
      - The sign cascode's pole moves from 19 GHz to 3.8 GHz with the path current, worth 7.9 deg
        rms at tt if the DAC codes come from DC gm.
-     - DAC codes will come from the complex AC gain of each path at each tail current, corner
-       and temperature.
-     - Not built yet: the modulator sizing and its predicted-against-simulated test.
+     - DAC codes come from the complex AC gain of each path at each of the 64 codes, at tt,
+       slow and fast process and the three temperatures, behind the extracted filter's port
+       model, chosen for the least worst vector error over all of them. At full code the path's
+       phase at 10 GHz differs from code 8 by about 57 deg.
+     - Tests modulator-codes-1 and modulator-predict-1 (predicted against simulated rms phase
+       error at tt).
    * - 5
      - high
      - Bank units of cmim spread 0.90 to 1.10 while the pair's gate capacitance spreads 1.04 to
@@ -65,8 +73,12 @@ First round
      - The pair gates will be biased from a replica through the filter spirals' centre taps.
        This release draws both filter spirals as inductor3 with their centre taps as the ports
        bias_i and bias_q, ready for the replica.
-     - Partly built: the centre taps exist in cells/quad_filter.spice and the layout. The
-       replica and the headroom check are not built yet (pending row gomid:cell:vector_modulator).
+     - Built in the schematic: the replica drives vcm, which the benches wire to the centre
+       taps, and the sizing's headroom check proves 50 mV over VDSAT for every device with
+       current at the nine drift points of five corners (least 61.5 mV, `make size`). The
+       tail must rise with temperature, so irep comes from a PTAT stand-in until the bias
+       generator exists.
+     - The headroom check of every sizing; tests modulator-headroom-1 to 6.
    * - 7
      - medium
      - The two-stage filter's floor over the stretched band of 6.4 to 14.8 GHz is 2.44 deg, and
@@ -98,8 +110,10 @@ First round
    * - 10
      - medium
      - The compression bench with no step count took 30 to 55 min on 2 cores.
-     - The short form will drive the bounding states only, at most five steps in one run.
-     - Not built yet (pending row phase_shifter:spec:input_p1db).
+     - The short form drives two states at five steps in one ngspice run. On the schematic
+       modulator behind the extracted filter one such run takes about 25 s a corner.
+     - The compression bench in the sign-off run. The one-time study that picks the driven
+       states was not run (pending row gomid:compression_study).
    * - 11
      - medium
      - Cutting the spirals out of the own extraction drops their capacitance to 25 to 35 % of
@@ -151,7 +165,8 @@ plan. The rule each one sets is on the pending list until its part is built.
        the cubic's compression 1 - 0.1087 A^2/A1dB^2.
      - The lowest step of every form of the compression bench is -26 dBm or below, and the
        other four lie around the limit.
-     - Not built yet (pending row gomid:p1db_reference).
+     - Built: every form of the compression bench refuses a reference step above -26 dBm (tests
+       bench-compression-bad-*).
    * - A4
      - medium
      - rfout_p and rfout_n sit at vdd through the output spiral's centre tap, so a user who
@@ -269,3 +284,68 @@ of `make` on specs/xband.tcl and from `make test`, both with this release.
        underpass and leads, TopVia2, with skin effect) next to the stated one, and refuses a
        stated Q above it with a message that names spiral_q.
      - Tests spiral-metal-1, spiral-skin-1, spiral-q-1 to 4 and filter-q-1.
+
+Fourth round: the modulator sizing
+----------------------------------
+
+These cases came up while the modulator was sized and its benches first ran, each by an ngspice
+run of the netlist named. Each is fixed in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - With a pair at gm/ID 10, a cascode of 120 um and a DAC of 50 um units, the pair at ss,
+       -40 C, 1.08 V had VDS 166 mV against a VDSAT of 178 mV, and at 125 C the DAC sources were
+       within 30 mV of theirs. The DAC unit's VDSAT cannot fall below about 0.16 V at 125 C, so
+       a tail voltage fixed over temperature leaves no room at one end or the other.
+     - The pair runs at gm/ID 11, the cascode is sized from the tables for the room left at the
+       lowest supply, and the tail voltage rises with temperature from a PTAT replica current
+       that scales with rppd, so that it does not move with the rppd corner.
+     - The headroom check of every sizing over 1,440 operating points; tests modulator-headroom-1
+       to 7 and modulator-tail-1 to 3.
+   * - C2
+     - high
+     - A DAC reference diode at the unit's density sat at VGS 0.20 V against a VDSAT of 0.16 V at
+       ff and 125 C, and with its drain at 0.77 V through a follower its channel-length
+       modulation cut the DAC current by about 30 % against the tails at 0.2 V.
+     - The reference copies a DAC branch: a pair-density device on vcm above an on switch above
+       the unit, so the unit's VDS tracks the tails', and a follower drives the gate line.
+     - The headroom check; the supply current at the three corners (6.7 to 6.9 mA) in the states
+       bench.
+   * - C3
+     - medium
+     - With the I path characterised while the Q path was off, the predicted rms phase error at
+       tt was 3.66 deg and the states bench gave 4.76 deg, every state with both paths on
+       about 1 to 1.5 deg behind its prediction.
+     - The I path is characterised a second time with the Q path at its partner code from the
+       first table, and the filter's port model comes from its extracted netlist, not from the
+       sizing's nodal model.
+     - Test modulator-predict-1.
+   * - C4
+     - medium
+     - State 0, with the Q path off, loads the filter unlike every other state, so the other
+       states shared a lag of 2 to 5 deg against it at 10 GHz.
+     - State 0 takes the trim of up to 6 Q codes of either sign and one or two codes less on I
+       that gives the least worst rms phase error over the nine characterisation points.
+     - The states bench at three corners in the sign-off run.
+   * - C5
+     - medium
+     - With ideal 10 nF DC blocks at the ports, the compression transient of the real modulator
+       stalled in its first 20 fs with time steps of about 1e-19 s.
+     - The benches' DC blocks are 100 pF, 0.2 ohm at 8 GHz.
+     - The compression bench in the sign-off run (about 25 s a corner).
+   * - C6
+     - medium
+     - The filter was sized and benched with 130 fF of load while the pairs present 121 to
+       210 fF, mean 190 fF, so its spirals resonated above the band's centre in the phase shifter.
+     - filter_load of the default specification is 190e-15, and the sizing warns when the
+       modulator's mean input differs from filter_load by more than 10 %.
+     - The sizing printout (input capacitance over the codes in use).

@@ -171,13 +171,14 @@ test filter-size-5 {the spiral is never drawn below the PCell's own floor} -body
     expr {[dict get $spiral d] >= [dict get $spiral min_d]}
 } -result 1
 
-# By hand: 40 fF more on each output needs L x C0/(C0 + 40 fF), and 6 ohm of wiring leaves 94 ohm to the rppd
+# By hand: 40 fF more on each output needs L x C0/(C0 + 40 fF), C0 holding the load, and 6 ohm of wiring leaves 94
+# ohm to the rppd
 test filter-size-6 {extracted wiring shortens the rppd and detunes the spiral target} -body {
     set parasitics [dict create node 40e-15 wire [dict create r1 6.0 r2 6.0 c1 0.0 c2 0.0]]
     set poles [dict get $sizing poles]
     set plain [gomid::filter::design $spec 100.0 $poles [gomid::filter::no_parasitics]]
     set wired [gomid::filter::design $spec 100.0 $poles $parasitics]
-    set node [expr {[dict get $plain stage2 c farad] + 130e-15 + [dict get $plain spiral c_end]}]
+    set node [expr {[dict get $plain stage2 c farad] + [dict get $spec filter_load] + [dict get $plain spiral c_end]}]
     set expected [expr {[dict get $plain spiral target] * $node / ($node + 40e-15)}]
     list [near [dict get $wired stage1 r ohm] 94.0 0.01] [near [dict get $wired spiral target] $expected 0.03] \
         [near [dict get $wired stage1 c farad] [dict get $plain stage1 c farad] 0.01]
@@ -245,7 +246,7 @@ test filter-stagger-2 {equal stages are worse than staggered ones} -body {
 
 test filter-describe-1 {the sizing says what it chose and why} -body {
     set text [gomid::filter::describe $sizing]
-    list [regexp {stage resistance 100 ohm} $text] [regexp {stretched to 6.6\d to 14.3\d GHz} $text] [regexp {inductor3} $text] \
+    list [regexp "stage resistance [format %.0f [dict get $sizing stage_resistance]] ohm" $text] [regexp {stretched to 6.6\d to 14.3\d GHz} $text] [regexp {inductor3} $text] \
         [regexp {model at slow} $text]
 } -result {1 1 1 1}
 

@@ -91,7 +91,7 @@ test flow-folder-2 {a file name that cannot name a folder, or names one kept for
 
 test flow-folder-3 {a step's sizing runs its trials and its ngspice runs in the folder of its specification} -body {
     set saved [gomid::ngspice::root]
-    gomid::flow::sizing $second
+    gomid::flow::size $second
     list [file isdirectory [file join $root build nine_to_eleven tune pass2]] [gomid::ngspice::root]
 } -cleanup {
     gomid::ngspice::root $saved
@@ -161,7 +161,13 @@ test flow-limits-bad-5 {a missing locked copy fails} -body {
 
 test flow-second-1 {a second specification writes only under build/nine_to_eleven and changes no tracked file} -body {
     set folder [file join $root build nine_to_eleven]
-    file delete -force $folder
+
+    # Keep the sizing of flow-folder-3 and its tables, which take minutes, and make the rest again
+    foreach part [glob -nocomplain -directory $folder *] {
+        if {[file tail $part] ni {design gmid runs tune}} {
+            file delete -force $part
+        }
+    }
     set before [tracked_state]
     foreach step {netlist layout extract} {
         puts "flow: gomid $step -spec tests/cases/spec/nine_to_eleven.tcl"
@@ -192,7 +198,7 @@ test flow-second-3 {the second specification's configuration is its own} -body {
         [regexp {\[\[(fault|rebuilt)\]\]} $text] \
         [lsearch -all -inline -not -glob $paths {"build/nine_to_eleven/*"}] \
         [regexp -line {^post = "tclsh benches/filter_post.tcl 9e9 11e9 60"$} $text]
-} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"}} 1}
+} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 4 12"}} 1}
 
 test flow-headers-1 {headers of the written files hold no absolute path} -body {
     set found {}
@@ -214,6 +220,10 @@ test flow-headers-2 {a specification outside the project is named by its file na
     set outside [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gomid_flow_[pid]]
     file mkdir $outside
     file copy -force $second [file join $outside flow_outside.tcl]
+
+    # Take the second specification's sizing, which is the same, so that only the netlist step runs
+    file mkdir [file join $root build flow_outside]
+    file copy -force [file join $root build nine_to_eleven design] [file join $root build flow_outside]
     puts "flow: gomid netlist -spec [file join $outside flow_outside.tcl]"
     exec tclsh $gomid netlist -spec [file join $outside flow_outside.tcl]
     set found {}

@@ -77,7 +77,7 @@ proc filter_bench {title netlist model extra control} {
         "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
         "Vsrcp srcp 0 dc 0.6 ac 0.5" "Vsrcn srcn 0 dc 0.6 ac 0.5 180" \
         "Rsrcp srcp inp 50" "Rsrcn srcn inn 50" "Vbias bias 0 dc 0.6" \
-        "Cip ip 0 130f" "Cqp qp 0 130f" "Cin in 0 130f" "Cqn qn 0 130f" {*}$extra \
+        {*}[lmap node {ip qp in qn} {format "C$node $node 0 %s" [dict get $::spec filter_load]}] {*}$extra \
         ".control" "ac lin 41 8e9 12e9" {*}$control ".endc" ".end"]
     return [join $lines \n]
 }

@@ -169,14 +169,17 @@ proc gomid::config::limits {locked spec source} {
 proc gomid::config::configuration {spec name source} {
     set folder build/$name
     lassign [dict get $spec band] low high
-    set post "tclsh benches/filter_post.tcl [gomid::netlist::number $low] [gomid::netlist::number $high] [gomid::netlist::number [dict get $spec port_impedance]]"
+    set band "[gomid::netlist::number $low] [gomid::netlist::number $high] [gomid::netlist::number [dict get $spec port_impedance]]"
+    set post "tclsh benches/filter_post.tcl $band"
+    set tone [gomid::netlist::number [expr {($low + $high) / 2.0}]]
+    set compression "tclsh benches/compression_post.tcl $tone [gomid::netlist::number [dict get $spec port_impedance]] [join $gomid::flow::driven]"
     return [join [list \
-        "# Sign-off of the quad_filter of $source" \
+        "# Sign-off of the quad_filter and vector_modulator of $source" \
         "# Written by gomid netlist (lib/gomid/config.tcl) from $source. Do not edit." \
         "include = \"$folder/signoff/phase_shifter_$name.limits.toml\"" \
         "" \
         "\[library\]" \
-        "cells = \[\"quad_filter\"\]" \
+        "cells = \[\"quad_filter\", \"vector_modulator\"\]" \
         "layout = \"$folder/gds/{cell}.gds\"" \
         "schematic = \"$folder/cells/{cell}.spice\"" \
         "" \
@@ -185,6 +188,10 @@ proc gomid::config::configuration {spec name source} {
         "extracted = \"$folder/extract/quad_filter.spice\"" \
         "parasitics = \"rc\"" \
         "" \
+        "\[\[cell\]\]" \
+        "name = \"vector_modulator\"" \
+        "layout = \"\"" \
+        "" \
         "\[spice\]" \
         "include = \[\"$folder/models/spiral.lib\"\]" \
         "" \
@@ -192,5 +199,15 @@ proc gomid::config::configuration {spec name source} {
         "name = \"filter\"" \
         "deck = \"$folder/benches/filter.sp\"" \
         "post = \"$post\"" \
+        "" \
+        "\[\[bench\]\]" \
+        "name = \"states\"" \
+        "deck = \"$folder/benches/states.sp\"" \
+        "post = \"tclsh benches/states_post.tcl $band\"" \
+        "" \
+        "\[\[bench\]\]" \
+        "name = \"compression\"" \
+        "deck = \"$folder/benches/compression.sp\"" \
+        "post = \"$compression\"" \
         ""] \n]
 }

@@ -156,9 +156,10 @@ proc gomid::filter::branch {w r c} {
 
 # The two-stage filter with a spiral across each output pair, driven by 1 V of differential EMF through
 # zport per side. Phase k of a stage takes R from input k and C from input k-1, as the netlist writes it.
-# Each spiral end sees half of the spiral's R + jwL to its centre tap, which is an AC ground.
-proc gomid::filter::response {network f} {
-    set network [dict merge {spiral {} wire {r1 0.0 r2 0.0 c1 0.0 c2 0.0} node 0.0 input 0.0} $network]
+# Each spiral end sees half of the spiral's R + jwL to its centre tap, which is an AC ground. Nodes: 0 and 1
+# the inputs, 2 to 5 the middle, 6 to 9 the outputs ip qp in qn; admittances adds a complex load to each output.
+proc gomid::filter::nodal {network f} {
+    set network [dict merge {spiral {} wire {r1 0.0 r2 0.0 c1 0.0 c2 0.0} node 0.0 input 0.0 admittances {}} $network]
     dict with network {}
     set w [expr {2.0 * acos(-1) * $f}]
     set matrix [lrepeat 10 [lrepeat 10 {0.0 0.0}]]
@@ -189,9 +190,17 @@ proc gomid::filter::response {network f} {
             stamp matrix [expr {6 + $k}] {} [cdiv {1.0 0.0} $half]
         }
         stamp matrix [expr {6 + $k}] {} [list 0.0 [expr {$w * $shunt}]]
+        if {[llength $admittances]} {
+            stamp matrix [expr {6 + $k}] {} [lindex $admittances $k]
+        }
     }
+    return [list $matrix $rhs]
+}
 
+proc gomid::filter::response {network f} {
+    lassign [nodal $network $f] matrix rhs
     set voltages [solve $matrix $rhs]
+    set zport [dict get $network zport]
     set vin [csub [lindex $voltages 0] [lindex $voltages 1]]
     set iin [cdiv [csub {0.5 0.0} [lindex $voltages 0]] [list $zport 0.0]]
     return [dict create \
@@ -199,6 +208,42 @@ proc gomid::filter::response {network f} {
         vq [csub [lindex $voltages 7] [lindex $voltages 9]] \
         vin $vin iin $iin vs {1.0 0.0} \
         middle [lrange $voltages 2 5]]
+}
+
+# The filter seen from its four outputs: open-circuit voltages and the 4 x 4 impedance matrix, so that loads
+# can be added later without solving the whole network again
+proc gomid::filter::output_model {network f} {
+    lassign [nodal $network $f] matrix rhs
+    set open [lrange [solve $matrix $rhs] 6 9]
+    set columns {}
+    foreach k {0 1 2 3} {
+        set unit [lrepeat 10 {0.0 0.0}]
+        lset unit [expr {6 + $k}] {1.0 0.0}
+        lappend columns [lrange [solve $matrix $unit] 6 9]
+    }
+    set impedance {}
+    foreach row {0 1 2 3} {
+        lappend impedance [lmap column $columns {lindex $column $row}]
+    }
+    return [dict create open $open impedance $impedance]
+}
+
+# Output voltages of an output model with a complex load admittance on each output: (1 + Z Y) V = Voc
+proc gomid::filter::loaded_outputs {model admittances} {
+    set impedance [dict get $model impedance]
+    set matrix {}
+    foreach row {0 1 2 3} {
+        set line {}
+        foreach column {0 1 2 3} {
+            set entry [cmul [lindex $impedance $row $column] [lindex $admittances $column]]
+            if {$row == $column} {
+                set entry [cadd $entry {1.0 0.0}]
+            }
+            lappend line $entry
+        }
+        lappend matrix $line
+    }
+    return [solve $matrix [dict get $model open]]
 }
 
 # S21 (2 VI / VS, dB), S11 against 2 zport (dB) and the I/Q errors of one response

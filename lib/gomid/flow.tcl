@@ -12,11 +12,16 @@ namespace eval gomid::flow {
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
 
+    # States that the compression bench drives: the 45 deg state of the first two quadrants, where the pairs carry
+    # the least current for their gain
+    variable driven {4 12}
+
     variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
 Each step writes under build/NAME/, NAME the root name of the specification file.
 steps:
-  size      size the filter and its spirals over trial layouts in tune/, write design/
-  netlist   write cells/, models/, benches/ and the sign-off configuration signoff/
+  tables    write gm/ID tables of sg13_lv_nmos, gmid/CORNER.tsv (-per-length: one run a length, gmid_per_length/)
+  size      size the filter over trial layouts in tune/, then the modulator from the tables, write design/
+  netlist   write cells/, models/, benches/, design/control.txt and the sign-off configuration signoff/
   layout    draw gds/quad_filter.gds with KLayout
   extract   write the own extraction extract/quad_filter.spice"
 }
@@ -86,6 +91,22 @@ proc gomid::flow::sizing {specfile} {
             {*}[lmap kind {r1 r2 c1 c2} {dict get $parasitics wire $kind}]]
         set design [gomid::filter::size $spec $parasitics]
     }
+
+    # The modulator behind the sized filter, from the gm/ID tables, which are made first where they are missing
+    gomid::gmid::generate $spec [path $specfile gmid] [label $specfile]
+    set tables {}
+    foreach corner $gomid::gmid::corners {
+        dict set tables $corner [gomid::gmid::read [path $specfile gmid $corner.tsv]]
+    }
+    set filternet [final $specfile $spec $design]
+    set modulator [gomid::modulator::size $spec $design $tables [file join [root] [path $specfile tune modulator]] $filternet]
+    dict set design modulator $modulator
+    set mean [dict get $modulator input_farad mean]
+    set load [dict get $spec filter_load]
+    if {abs($mean - $load) > 0.1 * $load} {
+        puts [format "warning: the filter is sized for filter_load %.1f fF, but the modulator's input is %.1f fF a side on average" \
+            [expr {$load * 1e15}] [expr {$mean * 1e15}]]
+    }
     return [list $spec $design]
 }
 
@@ -105,16 +126,30 @@ proc gomid::flow::trial {specfile spec design pass} {
     return [gomid::filter::parasitics $spec $design $netlist [file join [root] $model]]
 }
 
+# Draw and extract the final filter sizing under tune/final, for the modulator's code choice
+proc gomid::flow::final {specfile spec design} {
+    set folder [path $specfile tune final]
+    file mkdir $folder
+    set json [file join $folder quad_filter.json]
+    set gds [file join $folder quad_filter.gds]
+    set netlist [file join $folder quad_filter.spice]
+    gomid::netlist::write_file $json [gomid::netlist::sizing_json $design]
+    draw $json $gds
+    extract_to $gds $json $netlist
+    return [file join [root] $netlist]
+}
+
 proc gomid::flow::write_design {specfile design} {
     set source [label $specfile]
     gomid::netlist::write_file [path $specfile design sizing.tcl] \
-        "# Filter sizing, written by gomid size from $source. Do not edit.\n[list set sizing $design]\n"
+        "# Filter and modulator sizing, written by gomid size from $source. Do not edit.\n[list set sizing $design]\n"
     gomid::netlist::write_file [path $specfile design quad_filter.json] [gomid::netlist::sizing_json $design]
 }
 
 proc gomid::flow::size {specfile} {
     lassign [sizing $specfile] spec design
     puts [gomid::filter::describe $design]
+    puts [gomid::modulator::describe [dict get $design modulator]]
     write_design $specfile $design
     puts "wrote [path $specfile design]"
     return [list $spec $design]
@@ -159,10 +194,18 @@ proc gomid::flow::netlist {specfile} {
     set name [name $specfile]
     lassign [dict get $spec spiral_q] q frequency qtemp
     set locked [gomid::config::read_locked [file join signoff phase_shifter.limits.toml]]
+    set modulator [dict get $design modulator]
+    set control [dict get $modulator control]
+    set bench [gomid::modulator::bench_design $modulator]
+    variable driven
     set files [list \
         [path $specfile cells quad_filter.spice] [gomid::netlist::quad_filter $design $source] \
         [path $specfile models spiral.lib] [gomid::spiral::model_text $q $frequency $qtemp $source] \
         [path $specfile benches filter.sp] [gomid::netlist::filter_bench $spec $source] \
+        [path $specfile cells vector_modulator.spice] [gomid::modulator::netlist $modulator $source] \
+        [path $specfile design control.txt] [gomid::modulator::control_text $control $source] \
+        [path $specfile benches states.sp] [gomid::bench::states $spec $bench $control $source] \
+        [path $specfile benches compression.sp] [gomid::bench::compression $spec $bench $control $driven $source] \
         [path $specfile signoff phase_shifter_$name.limits.toml] [gomid::config::limits $locked $spec $source] \
         [path $specfile signoff phase_shifter_$name.toml] [gomid::config::configuration $spec $name $source]]
 
@@ -236,11 +279,29 @@ proc gomid::flow::extract {specfile} {
     puts "wrote $netlist"
 }
 
+# gm/ID tables of sg13_lv_nmos, one file a corner
+proc gomid::flow::tables {specfile args} {
+    name $specfile
+    gomid::ngspice::root [file join [root] [path $specfile runs]]
+    set spec [gomid::spec::read $specfile]
+    set perLength [expr {"-per-length" in $args}]
+    set folder [path $specfile [expr {$perLength ? "gmid_per_length" : "gmid"}]]
+    gomid::gmid::generate $spec $folder [label $specfile] -per-length $perLength
+}
+
 proc gomid::flow::main {argv} {
     variable usage
     set step [lindex $argv 0]
     set specfile specs/xband.tcl
     set jobs {}
+
+    # Take out the tables step's flag, which has no value
+    set flags {}
+    set at [lsearch -exact $argv -per-length]
+    if {$step eq "tables" && $at > 0} {
+        set argv [lreplace $argv $at $at]
+        lappend flags -per-length
+    }
     foreach {option value} [lrange $argv 1 end] {
         switch -- $option {
             -spec { set specfile [relative $value] }
@@ -258,11 +319,11 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {size netlist layout extract}} {
+    if {$step ni {tables size netlist layout extract}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }
-    if {[catch {$step $specfile} message]} {
+    if {[catch {$step $specfile {*}$flags} message]} {
         puts stderr "gomid $step: $message"
         exit 1
     }

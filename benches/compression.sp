@@ -1,0 +1,118 @@
+* Compression bench: quad_filter and vector_modulator, a 10e9 Hz tone at -26, -8, -6, -4, -2 dBm available, states 4, 12
+* Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
+
+* Nominal supply, which the sign-off overrides for each corner with a later .param
+.param vdd = 1.2
+
+* Devices under test
+Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
+Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 vector_modulator
+
+* Supply, which feeds the reference currents too
+Vdd vdd 0 dc {vdd}
+Iref vdd iref 76.1904761905e-6
+* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
+Bptat ptat 0 v = 211.750368582e-3 * (1 + 0.0012507028216145832 * (temper - 27))
+Vsense ptat sense 0
+XRptat sense 0 0 rppd w=1u l=9.97u b=0
+Firep vdd irep Vsense 1
+
+* Control lines at 0 or vdd, each set by the gain of its source
+Esign_i sign_i 0 vdd 0 0
+Esign_ib sign_ib 0 vdd 0 0
+Esign_q sign_q 0 vdd 0 0
+Esign_qb sign_qb 0 vdd 0 0
+Edac_i0 dac_i0 0 vdd 0 0
+Edac_i1 dac_i1 0 vdd 0 0
+Edac_i2 dac_i2 0 vdd 0 0
+Edac_i3 dac_i3 0 vdd 0 0
+Edac_i4 dac_i4 0 vdd 0 0
+Edac_i5 dac_i5 0 vdd 0 0
+Edac_q0 dac_q0 0 vdd 0 0
+Edac_q1 dac_q1 0 vdd 0 0
+Edac_q2 dac_q2 0 vdd 0 0
+Edac_q3 dac_q3 0 vdd 0 0
+Edac_q4 dac_q4 0 vdd 0 0
+Edac_q5 dac_q5 0 vdd 0 0
+
+* Input port: a tone of unit EMF, scaled for each step by the gains of two sources, 50 ohm per side
+Vtone tone 0 dc 0 sin(0 1 10e9)
+Esrcp srcp 0 tone 0 0
+Esrcn srcn 0 tone 0 0
+Rportinp srcp portinp 50
+Rportinn srcn portinn 50
+Cblockinp portinp inp 100p
+Cblockinn portinn inn 100p
+
+* Output port, 50 ohm per side behind ideal DC blocks
+Cblockoutp outp portoutp 100p
+Cblockoutn outn portoutn 100p
+Rportoutp portoutp loadp 50
+Rportoutn portoutn loadn 50
+Vloadp loadp 0 dc 0 ac 0
+Vloadn loadn 0 dc 0 ac 0 180
+
+* The default reltol of 1e-3 moved a stand-in's 1 dB point by 0.02 dB
+.options reltol=1e-4
+
+.control
+* Driven states and the EMF amplitude of each step (V)
+compose ctl_state values 4 12 0
+compose ctl_sign_i values 1 0 0
+compose ctl_dac_i0 values 0 0 0
+compose ctl_dac_i1 values 0 1 0
+compose ctl_dac_i2 values 0 1 0
+compose ctl_dac_i3 values 1 1 0
+compose ctl_dac_i4 values 0 0 0
+compose ctl_dac_i5 values 1 1 0
+compose ctl_sign_q values 1 1 0
+compose ctl_dac_q0 values 0 0 0
+compose ctl_dac_q1 values 1 0 0
+compose ctl_dac_q2 values 1 0 0
+compose ctl_dac_q3 values 1 1 0
+compose ctl_dac_q4 values 0 0 0
+compose ctl_dac_q5 values 1 1 0
+compose ctl_emf values 0.044827549 0.356077878 0.44827549 0.564345405 0.710468772
+
+save portoutp portoutn srcp srcn
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+let row = 0
+while row < 2
+  alter esign_i gain = ctl_sign_i[row]
+  alter esign_ib gain = 1 - ctl_sign_i[row]
+  alter esign_q gain = ctl_sign_q[row]
+  alter esign_qb gain = 1 - ctl_sign_q[row]
+  alter edac_i0 gain = ctl_dac_i0[row]
+  alter edac_i1 gain = ctl_dac_i1[row]
+  alter edac_i2 gain = ctl_dac_i2[row]
+  alter edac_i3 gain = ctl_dac_i3[row]
+  alter edac_i4 gain = ctl_dac_i4[row]
+  alter edac_i5 gain = ctl_dac_i5[row]
+  alter edac_q0 gain = ctl_dac_q0[row]
+  alter edac_q1 gain = ctl_dac_q1[row]
+  alter edac_q2 gain = ctl_dac_q2[row]
+  alter edac_q3 gain = ctl_dac_q3[row]
+  alter edac_q4 gain = ctl_dac_q4[row]
+  alter edac_q5 gain = ctl_dac_q5[row]
+  let step = 0
+  while step < 5
+    alter esrcp gain = 0.5 * ctl_emf[step]
+    alter esrcn gain = -0.5 * ctl_emf[step]
+
+    * Settle, then keep the window
+    tran 1e-12 2.501e-9 1.5e-9 1e-12
+    let state = 0 * time + ctl_state[row]
+    let vout = v(portoutp) - v(portoutn)
+    let vs = v(srcp) - v(srcn)
+    wrdata compression_tran.txt state vout vs
+    destroy all
+    set appendwrite
+    let step = step + 1
+  end
+  let row = row + 1
+end
+.endc
+.end

@@ -1,0 +1,132 @@
+* States bench: quad_filter and vector_modulator over 32 states, S21, S11, S22 and supply current
+* Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
+
+* Nominal supply, which the sign-off overrides for each corner with a later .param
+.param vdd = 1.2
+
+* Devices under test
+Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
+Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 vector_modulator
+
+* Supply, which feeds the reference currents too
+Vdd vdd 0 dc {vdd}
+Iref vdd iref 76.1904761905e-6
+* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
+Bptat ptat 0 v = 211.750368582e-3 * (1 + 0.0012507028216145832 * (temper - 27))
+Vsense ptat sense 0
+XRptat sense 0 0 rppd w=1u l=9.97u b=0
+Firep vdd irep Vsense 1
+
+* Control lines at 0 or vdd, each set by the gain of its source
+Esign_i sign_i 0 vdd 0 0
+Esign_ib sign_ib 0 vdd 0 0
+Esign_q sign_q 0 vdd 0 0
+Esign_qb sign_qb 0 vdd 0 0
+Edac_i0 dac_i0 0 vdd 0 0
+Edac_i1 dac_i1 0 vdd 0 0
+Edac_i2 dac_i2 0 vdd 0 0
+Edac_i3 dac_i3 0 vdd 0 0
+Edac_i4 dac_i4 0 vdd 0 0
+Edac_i5 dac_i5 0 vdd 0 0
+Edac_q0 dac_q0 0 vdd 0 0
+Edac_q1 dac_q1 0 vdd 0 0
+Edac_q2 dac_q2 0 vdd 0 0
+Edac_q3 dac_q3 0 vdd 0 0
+Edac_q4 dac_q4 0 vdd 0 0
+Edac_q5 dac_q5 0 vdd 0 0
+
+* Input port: differential source of 1 V EMF, 50 ohm per side, ideal DC blocks
+Vsrcp srcp 0 dc 0 ac 0.5
+Vsrcn srcn 0 dc 0 ac 0.5 180
+Rportinp srcp portinp 50
+Rportinn srcn portinn 50
+Cblockinp portinp inp 100p
+Cblockinn portinn inn 100p
+
+* Output port, 50 ohm per side behind ideal DC blocks
+Cblockoutp outp portoutp 100p
+Cblockoutn outn portoutn 100p
+Rportoutp portoutp loadp 50
+Rportoutn portoutn loadn 50
+Vloadp loadp 0 dc 0 ac 0
+Vloadn loadn 0 dc 0 ac 0 180
+
+.control
+* Control table, one value a state
+compose ctl_state values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
+compose ctl_sign_i values 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0
+compose ctl_dac_i0 values 0 1 1 0 0 0 1 0 0 0 1 1 0 0 1 1 1 1 1 0 0 0 1 0 0 0 1 1 0 0 1 1 0
+compose ctl_dac_i1 values 1 1 1 0 0 0 1 0 0 1 0 1 1 1 0 1 1 1 1 0 0 0 1 0 1 1 0 1 1 1 0 1 0
+compose ctl_dac_i2 values 1 0 1 0 0 0 1 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 1 1 0 1 0 0 1 1 1 1 0
+compose ctl_dac_i3 values 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 0
+compose ctl_dac_i4 values 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 0
+compose ctl_dac_i5 values 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0
+compose ctl_sign_q values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose ctl_dac_q0 values 1 1 1 1 0 0 1 1 1 1 1 0 0 0 0 1 0 1 1 1 0 0 1 1 0 1 1 0 0 0 0 1 0
+compose ctl_dac_q1 values 1 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0
+compose ctl_dac_q2 values 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0
+compose ctl_dac_q3 values 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0
+compose ctl_dac_q4 values 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0
+compose ctl_dac_q5 values 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0
+
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+let row = 0
+while row < 32
+  * Set the state
+  alter esign_i gain = ctl_sign_i[row]
+  alter esign_ib gain = 1 - ctl_sign_i[row]
+  alter esign_q gain = ctl_sign_q[row]
+  alter esign_qb gain = 1 - ctl_sign_q[row]
+  alter edac_i0 gain = ctl_dac_i0[row]
+  alter edac_i1 gain = ctl_dac_i1[row]
+  alter edac_i2 gain = ctl_dac_i2[row]
+  alter edac_i3 gain = ctl_dac_i3[row]
+  alter edac_i4 gain = ctl_dac_i4[row]
+  alter edac_i5 gain = ctl_dac_i5[row]
+  alter edac_q0 gain = ctl_dac_q0[row]
+  alter edac_q1 gain = ctl_dac_q1[row]
+  alter edac_q2 gain = ctl_dac_q2[row]
+  alter edac_q3 gain = ctl_dac_q3[row]
+  alter edac_q4 gain = ctl_dac_q4[row]
+  alter edac_q5 gain = ctl_dac_q5[row]
+
+  * Supply current at the operating point
+  op
+  let idd_op = -i(vdd)
+  set idd_value = $&idd_op
+
+  * S21 and S11 from the input port
+  ac lin 9 8e9 12e9
+  let state = 0 * frequency + ctl_state[row]
+  let idd = 0 * frequency + $idd_value
+  let vout = v(portoutp) - v(portoutn)
+  let vs = v(srcp) - v(srcn)
+  let vin = v(portinp) - v(portinn)
+  let iin = -i(vsrcp)
+  wrdata states_ac.txt state idd vout vs vin iin
+
+  * S22 from the output port, the input source off
+  alter vsrcp ac = 0
+  alter vsrcn ac = 0
+  alter vloadp ac = 0.5
+  alter vloadn ac = 0.5
+  ac lin 9 8e9 12e9
+  let state = 0 * frequency + ctl_state[row]
+  let vout = v(portoutp) - v(portoutn)
+  let iout = -i(vloadp)
+  wrdata states_s22.txt state vout iout
+  alter vloadp ac = 0
+  alter vloadn ac = 0
+  alter vsrcp ac = 0.5
+  alter vsrcn ac = 0.5
+
+  * Free the plots and append from now on
+  destroy all
+  set appendwrite
+  let row = row + 1
+end
+.endc
+.end

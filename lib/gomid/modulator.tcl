@@ -1,0 +1,1169 @@
+# Vector modulator
+
+namespace eval gomid::modulator {
+    namespace export netlist ports states_of headroom path_gains choose_codes size describe
+
+    # Pins of the cell, the DAC bits appended per path
+    variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
+
+    # Finger width of every transistor (um), as the gm/ID tables are drawn
+    variable finger 2.5
+
+    # Least margin of VDS over VDSAT (V) of every device that carries current
+    variable margin 0.05
+
+    # A device under this current (A), or under 1 % of its own largest, is off; a switch that is on is judged
+    # by its drop (V)
+    variable off_current 1e-6
+    variable switch_drop 0.03
+
+    # Least tail node (V) of a path with current, and the largest VDSAT (V) of a DAC source at ss and the coldest
+    # temperature
+    variable tail_floor 0.12
+    variable dac_limit 0.1
+
+    # Return loss (dB) that the output's rppd brings the node to at the centre frequency
+    variable output_return_loss 7.0
+
+    # Points of the path characterisation and the states figures (Hz)
+    variable points {8e9 8.5e9 9e9 9.5e9 10e9 10.5e9 11e9 11.5e9 12e9}
+}
+
+proc gomid::modulator::Fail {what message} {
+    return -code error -level 2 -errorcode [list GOMID MODULATOR $what] $message
+}
+
+proc gomid::modulator::pins {bits} {
+    variable ports
+    set pins $ports
+    foreach path {i q} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend pins dac_$path$bit
+        }
+    }
+    return $pins
+}
+
+# Kit transistor and resistor cards
+proc gomid::modulator::Mos {name d g s b device} {
+    dict with device {}
+    return "$name $d $g $s $b sg13_lv_nmos w=[gomid::netlist::um $w] l=[gomid::netlist::um $l] ng=$ng"
+}
+
+proc gomid::modulator::Rppd {name a b resistor {bulk vss}} {
+    dict with resistor {}
+    return "$name $a $b $bulk rppd w=[gomid::netlist::um $w] l=[gomid::netlist::um $l] b=0"
+}
+
+# A device of count fingers of the finger width at length l
+proc gomid::modulator::device {fingers l} {
+    variable finger
+    return [dict create w [expr {$fingers * $finger}] l $l ng $fingers]
+}
+
+# The cell: I and Q pairs on binary DAC tails, sign cascodes, spiral load with rppd, DAC reference and replica
+proc gomid::modulator::netlist {sizing source} {
+    set bits [dict get $sizing dac bits]
+    set lines [list \
+        "* vector_modulator: I and Q pairs on binary DAC tails, sign-select cascodes, spiral load" \
+        "* Written by gomid netlist (lib/gomid/modulator.tcl) from $source. Do not edit." \
+        ".subckt vector_modulator [join [pins $bits]]"]
+    set pair [dict get $sizing pair]
+    set cascode [dict get $sizing cascode]
+    set unit [dict get $sizing dac unit]
+    set switch [dict get $sizing dac switch]
+    foreach path {i q} letter {I Q} {
+        set p [expr {$path eq "i" ? "ip" : "qp"}]
+        set n [expr {$path eq "i" ? "in" : "qn"}]
+        lappend lines "* $letter pair, drains d${path}p and d${path}n, tail t$path"
+        lappend lines [Mos XP${letter}P d${path}p $p t$path vss $pair]
+        lappend lines [Mos XP${letter}N d${path}n $n t$path vss $pair]
+
+        # Sign 1 sends the p drain to outn, so the path does not invert; sign 0 crosses the pair
+        lappend lines "* $letter sign cascodes, straight on sign_$path and crossed on sign_${path}b"
+        lappend lines [Mos XC${letter}SP outn sign_$path d${path}p vss $cascode]
+        lappend lines [Mos XC${letter}SN outp sign_$path d${path}n vss $cascode]
+        lappend lines [Mos XC${letter}XP outp sign_${path}b d${path}p vss $cascode]
+        lappend lines [Mos XC${letter}XN outn sign_${path}b d${path}n vss $cascode]
+
+        lappend lines "* $letter DAC, bit k a switch over 2^k unit sources on the reference"
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set weight [expr {1 << $bit}]
+            set cell [dict create w [expr {[dict get $unit w] * $weight}] l [dict get $unit l] ng [expr {[dict get $unit ng] * $weight}]]
+            set gate [dict create w [expr {[dict get $switch w] * $weight}] l [dict get $switch l] ng [expr {[dict get $switch ng] * $weight}]]
+            lappend lines [Mos XS$letter$bit t$path dac_$path$bit u$path$bit vss $gate]
+            lappend lines [Mos XD$letter$bit u$path$bit gdac vss vss $cell]
+        }
+    }
+
+    # The reference copies one DAC branch: a pair-density device on vcm over an on switch over the unit, so its
+    # VDS tracks the tails'. A follower drives the gate line, because a plain diode at ff and 125 C sits within
+    # 50 mV of its VDSAT.
+    lappend lines "* DAC reference on iref: pair replica, switch and unit, gate line gdac from a follower on rppd"
+    lappend lines [Mos XRC iref vcm rc vss [dict get $sizing reference cascode]]
+    lappend lines [Mos XRS rc vdd rs vss [dict get $sizing reference switch]]
+    lappend lines [Mos XREF rs gdac vss vss [dict get $sizing reference unit]]
+    lappend lines [Mos XFOL vdd iref gdac vss [dict get $sizing reference follower]]
+    lappend lines [Rppd XRFOL gdac vss [dict get $sizing reference resistor]]
+    lappend lines "* Replica of pair and tail, diode on irep over rppd; vcm through rppd to the filter's centre taps"
+    lappend lines [Mos XREP irep irep rep vss [dict get $sizing replica device]]
+    lappend lines [Rppd XRREP rep vss [dict get $sizing replica resistor]]
+    lappend lines [Rppd XRISO irep vcm [dict get $sizing replica isolation]]
+
+    set load [dict get $sizing load]
+    if {![dict exists $load spiral]} {
+        lappend lines ".ends vector_modulator"
+        return "[join $lines \n]\n"
+    }
+    set coil [dict get $load spiral]
+    lappend lines "* Output spiral, centre tap at vdd, and rppd to vdd for the match"
+    lappend lines "XLOUT outp vdd outn vss inductor3 w=[gomid::netlist::um [dict get $coil w]] s=[gomid::netlist::um [dict get $coil s]] d=[gomid::netlist::um [dict get $coil d]] nr_r=[dict get $coil nr_r]"
+    if {[dict exists $load resistor]} {
+        lappend lines [Rppd XRLP outp vdd [dict get $load resistor]]
+        lappend lines [Rppd XRLN outn vdd [dict get $load resistor]]
+    }
+    lappend lines ".ends vector_modulator"
+    return "[join $lines \n]\n"
+}
+
+# Characterisation points: each process corner of the locked corners at every temperature, with that corner's
+# supply and rppd and cmim sections
+proc gomid::modulator::points {spec} {
+    lassign [dict get $spec supply] low nominal high
+    set points {}
+    foreach {corner process section vdd} [list tt tt typ $nominal slow ss wcs $low fast ff bcs $high] {
+        foreach temperature [dict get $spec temperature] {
+            lappend points [dict create corner $corner process $process section $section vdd $vdd temperature $temperature]
+        }
+    }
+    return $points
+}
+
+# Transistors of a sizing with their kind, for the headroom check
+proc gomid::modulator::transistors {sizing} {
+    set devices {}
+    foreach letter {I Q} {
+        lappend devices XP${letter}P pair XP${letter}N pair
+        foreach tag {SP SN XP XN} {
+            lappend devices XC$letter$tag cascode
+        }
+        for {set bit 0} {$bit < [dict get $sizing dac bits]} {incr bit} {
+            lappend devices XS$letter$bit switch XD$letter$bit source
+        }
+    }
+    lappend devices XRC reference XRS switch XREF reference XFOL follower XREP replica
+    return $devices
+}
+
+# The modulator between ideal sources: supply, references, control pins, gates driven about vcm, outputs into the
+# port impedance through ideal DC blocks. drive names the path whose gates carry 1 V of differential AC.
+proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
+    set bits [dict get $sizing dac bits]
+    set port [gomid::netlist::number [dict get $spec port_impedance]]
+    dict with point {}
+    set lines [list "* Modulator characterisation at $process, $section, $vdd V, $temperature C" \
+        ".lib [gomid::spec::corner_lib $spec mos] mos_$process" \
+        ".lib [gomid::spec::corner_lib $spec res] res_$section" \
+        ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
+        ".include $modelfile" \
+        ".include $cellfile" \
+        ".temp $temperature" \
+        "Vdd vdd 0 dc $vdd" \
+        "Iref vdd iref dc [gomid::netlist::number [dict get $sizing iref]]" \
+        "* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's" \
+        "Bptat ptat 0 v = [gomid::netlist::number [dict get $sizing tail volts]] * (1 + [dict get $sizing tail tc] * (temper - 27))" \
+        "Vsense ptat sense 0" \
+        [Rppd XRptat sense 0 [dict get $sizing replica resistor] 0] \
+        "Firep vdd irep Vsense 1"]
+    foreach path {i q} {
+        set p [expr {$path eq "i" ? "ip" : "qp"}]
+        set n [expr {$path eq "i" ? "in" : "qn"}]
+        if {$path eq $drive} {
+            lappend lines "V$p $p vcm dc 0 ac 0.5" "V$n $n vcm dc 0 ac 0.5 180"
+        } else {
+            lappend lines "V$p $p vcm dc 0" "V$n $n vcm dc 0"
+        }
+        lappend lines "Vsign_$path sign_$path 0 dc $vdd" "Vsign_${path}b sign_${path}b 0 dc 0"
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend lines "Vdac_$path$bit dac_$path$bit 0 dc 0"
+        }
+    }
+    lappend lines "Cblockp outp loadp 1" "Cblockn outn loadn 1" "Rloadp loadp 0 $port" "Rloadn loadn 0 $port"
+    lappend lines "Xdut [join [lreplace [pins $bits] 7 7 0]] vector_modulator"
+    return $lines
+}
+
+# Control source settings of one state: sign bits and DAC codes
+proc gomid::modulator::alters {bits vdd state} {
+    set lines {}
+    foreach path {i q} {
+        set sign [dict get $state sign_$path]
+        lappend lines "alter vsign_$path dc = [expr {$sign ? $vdd : 0}]" "alter vsign_${path}b dc = [expr {$sign ? 0 : $vdd}]"
+        set code [dict get $state dac_$path]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend lines "alter vdac_$path$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+    }
+    return $lines
+}
+
+# Path characterisation: the I path at every DAC code, op with Q off for the supply current, then AC with the Q
+# path at its partner code for the gain from the gates to the load and the admittance of one gate under
+# differential drive. The partner's current changes the load that the I path sees at the output.
+proc gomid::modulator::path_deck {spec sizing point cellfile modelfile partners} {
+    variable points
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get $point vdd]
+    set lines [harness $spec $sizing $point $cellfile $modelfile i]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend lines {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i $code dac_q 0]]
+        lappend lines "op" "let idd$code = -i(vdd)" "print idd$code"
+        lappend lines {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i $code dac_q [lindex $partners $code]]]
+        lappend lines "ac lin [llength $points] [gomid::netlist::number [lindex $points 0]] [gomid::netlist::number [lindex $points end]]"
+        lappend lines "let vo = v(loadp) - v(loadn)" "let vg = v(ip) - v(in)" "let ig = -i(vip)" "let vp = v(ip)"
+        lappend lines "wrdata path.txt vo vg ig vp"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Headroom: every state of a control table at every temperature and supply, printing VDS, VDSAT and ID of each
+# transistor
+proc gomid::modulator::headroom_deck {spec sizing point cellfile modelfile control} {
+    set bits [dict get $sizing dac bits]
+    set lines [harness $spec $sizing $point $cellfile $modelfile none]
+    lappend lines ".control"
+    set names [dict keys [transistors $sizing]]
+    foreach temperature [dict get $spec temperature] {
+        lappend lines "option temp = $temperature"
+        foreach vdd [dict get $spec supply] {
+            lappend lines "alter vdd dc = $vdd"
+            foreach state $control index [lsearch -all $control *] {
+                lappend lines {*}[alters $bits $vdd $state]
+                lappend lines "op" "echo point $temperature $vdd $index" "print v(xdut.ti) v(xdut.tq)"
+                foreach name $names {
+                    set base "@n.xdut.[string tolower $name].nsg13_lv_nmos"
+                    lappend lines "print $base\[vds\] $base\[vdss\] $base\[ids\]"
+                }
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Operating points from a headroom log: a dict of {temperature supply state} to {device {vds vdss ids}}
+proc gomid::modulator::read_headroom {log} {
+    if {![file readable $log]} {
+        Fail headroom "headroom log $log is missing"
+    }
+    set channel [open $log]
+    set points {}
+    set key ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^point (\S+) (\S+) (\d+)\s*$} $line -> temperature supply state]} {
+            set key [list $temperature $supply $state]
+            dict set points $key {}
+        } elseif {[regexp {^@n\.xdut\.(\S+)\.nsg13_lv_nmos\[(vds|vdss|ids)\] = (\S+)} $line -> name what value]} {
+            if {$key eq "" || ![string is double -strict $value]} {
+                close $channel
+                Fail headroom "headroom log $log: cannot read '$line'"
+            }
+            dict set points $key [string toupper $name] $what $value
+        }
+    }
+    close $channel
+    if {![dict size $points]} {
+        Fail headroom "headroom log $log holds no operating point"
+    }
+    return $points
+}
+
+# Tail node of each path at every operating point of a headroom log: {temperature supply state} to {i V q V}
+proc gomid::modulator::read_tails {log} {
+    if {![file readable $log]} {
+        Fail headroom "headroom log $log is missing"
+    }
+    set channel [open $log]
+    set tails {}
+    set key ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^point (\S+) (\S+) (\d+)\s*$} $line -> temperature supply state]} {
+            set key [list $temperature $supply $state]
+        } elseif {[regexp {^v\(xdut\.t([iq])\) = (\S+)} $line -> path value]} {
+            if {$key eq "" || ![string is double -strict $value]} {
+                close $channel
+                Fail headroom "headroom log $log: cannot read '$line'"
+            }
+            dict set tails $key $path $value
+        }
+    }
+    close $channel
+    return $tails
+}
+
+# The tail node of every path that carries current must stay at the floor or above
+proc gomid::modulator::judge_tails {tails control corner} {
+    variable tail_floor
+    set failures {}
+    set least Inf
+    dict for {key values} $tails {
+        lassign $key temperature supply state
+        foreach path {i q} {
+            if {[dict get [lindex $control $state] dac_$path] == 0} {
+                continue
+            }
+            if {![dict exists $values $path]} {
+                Fail headroom "no tail voltage of path $path at $corner, $temperature C, $supply V, state $state"
+            }
+            set volts [dict get $values $path]
+            set least [expr {min($least, $volts)}]
+            if {$volts < $tail_floor} {
+                lappend failures [format "%s tail of path %s at %.0f mV at %s C, %s V, state %s (at least %.0f mV)" \
+                    $corner $path [expr {$volts * 1e3}] $temperature $supply $state [expr {$tail_floor * 1e3}]]
+            }
+        }
+    }
+    if {$least == Inf} {
+        Fail headroom "no tail voltage of a path with current at $corner"
+    }
+    return [dict create least $least failures $failures]
+}
+
+# Judge the operating points: a device that carries current must have VDS - VDSAT of at least the margin, and a
+# switch that is on a drop of at most switch_drop. A DAC source must also show a VDSAT of dac_limit or less at the
+# temperature given as cold, when the corner is ss. Returns the least margin and every failure.
+proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
+    variable margin
+    variable off_current
+    variable switch_drop
+    variable dac_limit
+    set failures {}
+    set least Inf
+    set where ""
+
+    # A device under 1 % of its own largest current is off: an off switch leaks into the source below it
+    set largest {}
+    dict for {key devices} $points {
+        dict for {name values} $devices {
+            if {[dict exists $values ids]} {
+                set before [expr {[dict exists $largest $name] ? [dict get $largest $name] : 0.0}]
+                dict set largest $name [expr {max($before, abs([dict get $values ids]))}]
+            }
+        }
+    }
+    dict for {key devices} $points {
+        lassign $key temperature supply state
+        dict for {name kind} $kinds {
+            if {![dict exists $devices $name vds] || ![dict exists $devices $name vdss] || ![dict exists $devices $name ids]} {
+                Fail headroom "no operating point of $name at $corner, $temperature C, $supply V, state $state"
+            }
+            set vds [dict get $devices $name vds]
+            set vdss [dict get $devices $name vdss]
+            set ids [dict get $devices $name ids]
+            if {abs($ids) < $off_current || abs($ids) < 0.01 * [dict get $largest $name]} {
+                continue
+            }
+            if {$kind eq "switch"} {
+                if {$vds > $switch_drop} {
+                    lappend failures [format "%s switch %s drops %.0f mV at %s C, %s V, state %s (at most %.0f mV)" \
+                        $corner $name [expr {$vds * 1e3}] $temperature $supply $state [expr {$switch_drop * 1e3}]]
+                }
+                continue
+            }
+            if {$kind eq "source" && $corner eq "ss" && $temperature == $cold && $vdss > $dac_limit} {
+                lappend failures [format "ss DAC source %s has VDSAT %.1f mV at %s C, %s V, state %s (at most %.0f mV)" \
+                    $name [expr {$vdss * 1e3}] $temperature $supply $state [expr {$dac_limit * 1e3}]]
+            }
+            set slack [expr {$vds - $vdss}]
+            if {$slack < $least} {
+                set least $slack
+                set where [list $corner $name $temperature $supply $state]
+            }
+            if {$slack < $margin} {
+                lappend failures [format "%s %s %s has VDS %.0f mV against VDSAT %.0f mV at %s C, %s V, state %s (margin %.0f mV, at least %.0f)" \
+                    $corner $kind $name [expr {$vds * 1e3}] [expr {$vdss * 1e3}] $temperature $supply $state \
+                    [expr {$slack * 1e3}] [expr {$margin * 1e3}]]
+            }
+        }
+    }
+    return [dict create least $least where $where failures $failures]
+}
+
+# Output node: the cell without its load, full code on the I path, outputs driven differentially at the supply
+proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency} {
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get $point vdd]
+    set lines [harness $spec $sizing $point $cellfile $modelfile none]
+    set lines [lsearch -all -inline -not -regexp $lines {^(Cblock|Rload)}]
+    lappend lines "Voutp outp 0 dc $vdd ac 0.5" "Voutn outn 0 dc $vdd ac 0.5 180"
+    lappend lines ".control" {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]]
+    lappend lines "ac lin 1 $frequency $frequency" \
+        "let yout = -i(voutp) / 0.5" \
+        "let out_farad = imag(yout) / (2 * pi * $frequency)" \
+        "let out_siemens = real(yout)" \
+        "print out_farad out_siemens" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Blocks of an appended wrdata table: for each block the rows of frequency and the complex vectors in order
+proc gomid::modulator::read_blocks {path names} {
+    if {![file readable $path]} {
+        Fail table "table $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set blocks {}
+    set rows {}
+    set width [expr {1 + 2 * [llength $names]}]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[lindex $fields 0] eq "frequency"} {
+            if {[lrange $fields 1 end] ne [concat {*}[lmap name $names {list $name $name}]]} {
+                Fail table "table $path: header '[string trim $line]' is not frequency and $names"
+            }
+            if {[llength $rows]} {
+                lappend blocks $rows
+            }
+            set rows {}
+            continue
+        }
+        if {[llength $fields] != $width} {
+            Fail table "table $path: row '[string trim $line]' has [llength $fields] fields, not $width"
+        }
+        set row [list [lindex $fields 0]]
+        foreach {re im} [lrange $fields 1 end] {
+            if {![string is double -strict $re] || ![string is double -strict $im]} {
+                Fail table "table $path: row '[string trim $line]' is not numbers"
+            }
+            lappend row [list $re $im]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows]} {
+        lappend blocks $rows
+    }
+    return $blocks
+}
+
+# Spiral across the outputs, centre tap at vdd, resonating the node at the centre frequency, and the rppd per side
+# that brings the node's resistance to the port impedance
+proc gomid::modulator::load_for {spec farad siemens centre} {
+    set pi [expr {acos(-1)}]
+    set omega [expr {2.0 * $pi * $centre}]
+    set own 0.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set target [expr {2.0 / ($omega * $omega * ($farad + $own))}]
+        set geometry [gomid::spiral::solve_geometry $target]
+        dict with geometry {
+            set own [expr {[gomid::spiral::capacitance $w $s $d $nr_r] / 4.0}]
+        }
+    }
+    lassign [dict get $spec spiral_q] q qfreq qtemp
+    set inductance [dict get $geometry inductance]
+    set series [expr {[gomid::spiral::series_r $inductance $q $qfreq] / (1.0 + $gomid::spiral::metal_tc * ($qtemp - 27.0))}]
+    dict set geometry c_end $own
+    dict set geometry r_series $series
+    dict set geometry resonance [expr {sqrt(2.0 / ($inductance * ($farad + $own))) / (2.0 * $pi)}]
+
+    # Half the spiral to the tap, as a parallel resistance at the centre
+    set reactance [expr {$omega * $inductance / 2.0}]
+    set half [expr {$series / 2.0}]
+    set parallel [expr {($reactance * $reactance + $half * $half) / $half}]
+    set load [dict create spiral $geometry node_farad $farad node_siemens $siemens spiral_parallel $parallel]
+    # Match only as far as the return loss asks, so the rest of the node's resistance goes to gain
+    set port [dict get $spec port_impedance]
+    variable output_return_loss
+    set reflection [expr {pow(10.0, -$output_return_loss / 20.0)}]
+    set target [expr {$port * (1.0 + $reflection) / (1.0 - $reflection)}]
+    set needed [expr {1.0 / $target - 1.0 / $parallel - $siemens}]
+    if {$needed > 1.0 / 5000.0} {
+        set sheet [gomid::filter::lib_param [gomid::spec::corner_lib $spec res] res_typ rsh_rppd]
+        set ohm [expr {1.0 / $needed}]
+        set width 4.0
+        set length [gomid::filter::resistor_length $ohm $width $sheet]
+        dict set load resistor [dict create w $width l $length]
+        dict set load ohm [gomid::filter::resistor_value $width $length $sheet]
+    }
+    return $load
+}
+
+# Path gains: for each characterisation point the supply current of every code and, for every code and
+# frequency, the complex gain from the gates to the load and the admittance of one gate
+proc gomid::modulator::characterise {spec sizing cellfile modelfile {partners {}} {pass 1}} {
+    variable points
+    set codes [expr {1 << [dict get $sizing dac bits]}]
+    if {![llength $partners]} {
+        set partners [lrepeat $codes 0]
+    }
+    set jobs {}
+    set names {}
+    foreach point [points $spec] {
+        dict with point {}
+        set name modulator/path${pass}_${corner}_$temperature
+        lappend names $name
+        lappend jobs [dict create name $name deck [path_deck $spec $sizing $point $cellfile $modelfile $partners]]
+    }
+    set results [gomid::ngspice::run $jobs]
+    set paths {}
+    foreach point [points $spec] name $names {
+        set folder [dict get $results $name folder]
+        set blocks [read_blocks [file join $folder path.txt] {vo vg ig vp}]
+        if {[llength $blocks] != $codes} {
+            Fail table "$folder/path.txt holds [llength $blocks] codes, not $codes"
+        }
+        set values [gomid::ngspice::measures [file join $folder run.log]]
+        set entries {}
+        for {set code 0} {$code < $codes} {incr code} {
+            if {![dict exists $values idd$code]} {
+                Fail table "$folder/run.log has no idd$code"
+            }
+            set rows [lindex $blocks $code]
+            if {[llength $rows] != [llength $points]} {
+                Fail table "$folder/path.txt code $code has [llength $rows] frequencies, not [llength $points]"
+            }
+            set gains {}
+            set admittances {}
+            foreach row $rows {
+                lassign $row f vo vg ig vp
+                lappend gains [gomid::filter::cdiv $vo $vg]
+                lappend admittances [gomid::filter::cdiv $ig $vp]
+            }
+            lappend entries [dict create idd [dict get $values idd$code] gain $gains admittance $admittances]
+        }
+        lappend paths [dict merge $point [dict create codes $entries]]
+    }
+    return $paths
+}
+
+# The filter seen from its four outputs at each characterisation point and frequency, from ngspice runs of its
+# extracted netlist: the open-circuit voltages for 1 V of differential EMF through the port impedance, then each
+# column of the impedance matrix from a unit current into one output with the source off
+proc gomid::modulator::port_deck {spec point netlist modelfile} {
+    variable points
+    set port [gomid::netlist::number [dict get $spec port_impedance]]
+    dict with point {}
+    set sweep "ac lin [llength $points] [gomid::netlist::number [lindex $points 0]] [gomid::netlist::number [lindex $points end]]"
+    set lines [list "* Filter ports at $process, $section, $temperature C" \
+        ".lib [gomid::spec::corner_lib $spec mos] mos_$process" \
+        ".lib [gomid::spec::corner_lib $spec res] res_$section" \
+        ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
+        ".include $modelfile" ".include $netlist" ".temp $temperature" \
+        "Xfilter inp inn ip qp in qn bias bias 0 quad_filter" \
+        "Vbias bias 0 dc 0.8" \
+        "Vsrcp srcp 0 dc 0.8 ac 0.5" "Vsrcn srcn 0 dc 0.8 ac 0.5 180" \
+        "Rsrcp srcp inp $port" "Rsrcn srcn inn $port"]
+    foreach node {ip qp in qn} {
+        lappend lines "I$node 0 $node dc 0 ac 0"
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite" \
+        $sweep "wrdata ports.txt v(ip) v(qp) v(in) v(qn)" "alter vsrcp ac = 0" "alter vsrcn ac = 0"
+    foreach node {ip qp in qn} {
+        lappend lines "alter i$node ac = 1" $sweep "wrdata ports.txt v(ip) v(qp) v(in) v(qn)" "alter i$node ac = 0"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc gomid::modulator::filter_ports {spec paths netlist modelfile} {
+    variable points
+    set jobs {}
+    foreach path $paths {
+        lappend jobs [dict create name modulator/ports_[dict get $path corner]_[dict get $path temperature] \
+            deck [port_deck $spec $path [file normalize $netlist] $modelfile]]
+    }
+    set results [gomid::ngspice::run $jobs]
+    set models {}
+    foreach path $paths job $jobs {
+        set folder [dict get $results [dict get $job name] folder]
+        set blocks [read_blocks [file join $folder ports.txt] {v(ip) v(qp) v(in) v(qn)}]
+        if {[llength $blocks] != 5 || [llength [lindex $blocks 0]] != [llength $points]} {
+            Fail table "$folder/ports.txt holds [llength $blocks] sweeps, not 5 of [llength $points] points"
+        }
+        set model {}
+        foreach index [lsearch -all $points *] {
+            set open [lrange [lindex $blocks 0 $index] 1 end]
+            set columns [lmap block [lrange $blocks 1 end] {lrange [lindex $block $index] 1 end}]
+            set impedance {}
+            foreach row {0 1 2 3} {
+                lappend impedance [lmap column $columns {lindex $column $row}]
+            }
+            lappend model [dict create open $open impedance $impedance]
+        }
+        lappend models $model
+    }
+    return $models
+}
+
+# The same port models from the sizing's nodal model of the filter, for comparison
+proc gomid::modulator::filter_models {spec filter paths} {
+    variable points
+    set values [dict get $filter spread values]
+    set parasitics [dict get $filter parasitics]
+    set models {}
+    foreach path $paths {
+        set scale [gomid::filter::corner_scale $spec $values [dict get $path section] [dict get $path temperature] 1 1]
+        set network [gomid::filter::network_of $spec $filter $parasitics $scale [dict get $path temperature]]
+        dict set network loads {0.0 0.0 0.0 0.0}
+        lappend models [lmap f $points {gomid::filter::output_model $network $f}]
+    }
+    return $models
+}
+
+# S21 (2 Vout / Vs) of one state at one point and frequency index
+proc gomid::modulator::state_gain {path model index state} {
+    set codes [dict get $path codes]
+    set ci [lindex $codes [dict get $state dac_i]]
+    set cq [lindex $codes [dict get $state dac_q]]
+    set yi [lindex [dict get $ci admittance] $index]
+    set yq [lindex [dict get $cq admittance] $index]
+    lassign [gomid::filter::loaded_outputs $model [list $yi $yq $yi $yq]] vip vqp vin vqn
+    set vi [gomid::filter::csub $vip $vin]
+    set vq [gomid::filter::csub $vqp $vqn]
+    set si [expr {[dict get $state sign_i] ? 2.0 : -2.0}]
+    set sq [expr {[dict get $state sign_q] ? 2.0 : -2.0}]
+    set out [gomid::filter::cadd \
+        [gomid::filter::cmul [list $si 0.0] [gomid::filter::cmul [lindex [dict get $ci gain] $index] $vi]] \
+        [gomid::filter::cmul [list $sq 0.0] [gomid::filter::cmul [lindex [dict get $cq gain] $index] $vq]]]
+    return $out
+}
+
+# The Q code that goes with each I code in a control table, the mean where several states share an I code, and
+# between the codes in use the straight line from their neighbours
+proc gomid::modulator::partners {control codes} {
+    set known {}
+    foreach state $control {
+        dict lappend known [dict get $state dac_i] [dict get $state dac_q]
+    }
+    set full [expr {$codes - 1}]
+    if {![dict exists $known 0]} {
+        dict set known 0 $full
+    }
+    if {![dict exists $known $full]} {
+        dict set known $full 0
+    }
+    set anchors [lsort -integer [dict keys $known]]
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {[dict exists $known $code]} {
+            set values [dict get $known $code]
+            lappend result [expr {round([tcl::mathop::+ {*}$values] / double([llength $values]))}]
+            continue
+        }
+        set below [lindex $anchors [expr {[lsearch -integer -sorted -bisect $anchors $code]}]]
+        set above [lindex $anchors [expr {[lsearch -integer -sorted -bisect $anchors $code] + 1}]]
+        set low [expr {[tcl::mathop::+ {*}[dict get $known $below]] / double([llength [dict get $known $below]])}]
+        set high [expr {[tcl::mathop::+ {*}[dict get $known $above]] / double([llength [dict get $known $above]])}]
+        lappend result [expr {round($low + ($high - $low) * ($code - $below) / double($above - $below))}]
+    }
+    return $result
+}
+
+# The codes whose gain magnitude at a point and frequency lies nearest a target, and its neighbours
+proc gomid::modulator::near_codes {magnitudes target window} {
+    set best 0
+    set distance Inf
+    foreach magnitude $magnitudes code [lsearch -all $magnitudes *] {
+        if {abs($magnitude - $target) < $distance} {
+            set distance [expr {abs($magnitude - $target)}]
+            set best $code
+        }
+    }
+    set last [expr {[llength $magnitudes] - 1}]
+    set codes {}
+    for {set code [expr {max(0, $best - $window)}]} {$code <= min($last, $best + $window)} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+# DAC codes of every state: state 0 takes the full I code, and each other state the signs of its quadrant and
+# the pair of codes near the ideal magnitudes that gives the least worst vector error, |S21(k)/S21(0) - e^(jk
+# 11.25 deg)|, over every characterisation point and frequency
+proc gomid::modulator::choose_codes {spec paths models window} {
+    variable points
+    set bits [dict get $spec bits]
+    set states [expr {1 << $bits}]
+    set step [expr {2.0 * acos(-1) / $states}]
+    set full [expr {[llength [dict get [lindex $paths 0] codes]] - 1}]
+    set middle [lsearch $points 10e9]
+
+    # Magnitude against code at the nominal point and the band centre
+    set nominal [lsearch -exact [lmap path $paths {expr {[dict get $path corner] eq "tt" && [dict get $path temperature] == [lindex [dict get $spec temperature] 1]}}] 1]
+    set magnitudes [lmap entry [dict get [lindex $paths $nominal] codes] {gomid::filter::cabs [lindex [dict get $entry gain] $middle]}]
+    set top [lindex $magnitudes $full]
+
+    set first [dict create sign_i 1 sign_q 1 dac_i $full dac_q 0]
+    set references {}
+    foreach path $paths model $models {
+        lappend references [lmap m $model index [lsearch -all $model *] {state_gain $path $m $index $first}]
+    }
+
+    set control [list $first]
+    set errors [list 0.0]
+    for {set k 1} {$k < $states} {incr k} {
+        set angle [expr {$k * $step}]
+        set cosine [expr {cos($angle)}]
+        set sine [expr {sin($angle)}]
+        set signs [dict create sign_i [expr {$cosine > -1e-9}] sign_q [expr {$sine > -1e-9}]]
+        set ideal [list [expr {cos($angle)}] [expr {sin($angle)}]]
+        set best ""
+        set bestError Inf
+        foreach ci [near_codes $magnitudes [expr {abs($cosine) * $top}] $window] {
+            foreach cq [near_codes $magnitudes [expr {abs($sine) * $top}] $window] {
+                set state [dict merge $signs [dict create dac_i $ci dac_q $cq]]
+                set worst 0.0
+                foreach path $paths model $models reference $references {
+                    foreach m $model index [lsearch -all $model *] {
+                        set ratio [gomid::filter::cdiv [state_gain $path $m $index $state] [lindex $reference $index]]
+                        set error [gomid::filter::cabs [gomid::filter::csub $ratio $ideal]]
+                        if {$error > $worst} {
+                            set worst $error
+                            if {$worst >= $bestError} {
+                                break
+                            }
+                        }
+                    }
+                    if {$worst >= $bestError} {
+                        break
+                    }
+                }
+                if {$worst < $bestError} {
+                    set bestError $worst
+                    set best $state
+                }
+            }
+        }
+        lappend control $best
+        lappend errors $bestError
+    }
+    return [list $control $errors]
+}
+
+# State 0 is the reference of every relative phase, and with the Q path off it loads the filter unlike the
+# other states, so their errors share a bias. Try a small trim of either sign on Q and one or two codes less on
+# I, and keep the state 0 that gives the least worst rms phase error over every characterisation point.
+proc gomid::modulator::choose_reference {spec paths models control} {
+    variable points
+    variable reference_trim
+    lassign [dict get $spec band] low high
+    set full [dict get [lindex $control 0] dac_i]
+    set others {}
+    foreach path $paths model $models {
+        set columns {}
+        foreach m $model position [lsearch -all $model *] {
+            lappend columns [lmap state [lrange $control 1 end] {state_gain $path $m $position $state}]
+        }
+        lappend others $columns
+    }
+    set best ""
+    set bestError Inf
+    foreach ci [list $full [expr {$full - 1}] [expr {$full - 2}]] {
+        for {set cq 0} {$cq <= $reference_trim} {incr cq} {
+            foreach sq [expr {$cq ? {1 0} : {1}}] {
+                set first [dict create sign_i 1 sign_q $sq dac_i $ci dac_q $cq]
+                set worst 0.0
+                foreach path $paths model $models columns $others {
+                    set gains {}
+                    foreach f $points m $model position [lsearch -all $model *] {
+                        lappend gains $f [linsert [lindex $columns $position] 0 [state_gain $path $m $position $first]]
+                    }
+                    set worst [expr {max($worst, [dict get [gomid::measure::state_errors $gains $low $high] rms_phase_error_deg])}]
+                }
+                if {$worst < $bestError - 1e-9} {
+                    set bestError $worst
+                    set best $first
+                }
+            }
+        }
+    }
+    return [lreplace $control 0 0 $best]
+}
+
+# Figures the sizing predicts at each locked corner: rms phase and gain error (worst over the band), mean gain
+# at the band's middle and the largest supply current, from the path gains and the filter's port models
+proc gomid::modulator::predict {spec paths models control} {
+    variable points
+    lassign [dict get $spec band] low high
+    lassign [dict get $spec temperature] cold nominal hot
+    set result {}
+    foreach {corner temperature} [list tt $nominal slow $hot fast $cold] {
+        set index [lsearch -exact [lmap path $paths {expr {[dict get $path corner] eq $corner && [dict get $path temperature] == $temperature}}] 1]
+        set path [lindex $paths $index]
+        set model [lindex $models $index]
+        set gains {}
+        foreach f $points m $model position [lsearch -all $points *] {
+            lappend gains $f [lmap state $control {state_gain $path $m $position $state}]
+        }
+        set figures [gomid::measure::state_errors $gains $low $high]
+        set codes [dict get $path codes]
+        set idle [dict get [lindex $codes 0] idd]
+        set current 0.0
+        foreach state $control {
+            set total [expr {[dict get [lindex $codes [dict get $state dac_i]] idd] + [dict get [lindex $codes [dict get $state dac_q]] idd] - $idle}]
+            set current [expr {max($current, $total)}]
+        }
+        dict set result $corner [dict create \
+            rms_phase_error_deg [dict get $figures rms_phase_error_deg] \
+            rms_gain_error_db [dict get $figures rms_gain_error_db] \
+            mean_gain_10ghz_db [dict get $figures mean_gain_db] \
+            supply_current_ma [expr {$current * 1e3}] \
+            phase_errors [dict get $figures phase_errors] gain_errors [dict get $figures gain_errors]]
+    }
+    return $result
+}
+
+# Sizing
+
+namespace eval gomid::modulator {
+    # Share of the current budget that one path carries at full code
+    variable path_share 0.6
+    variable dac_bits 6
+
+    # Pair at the nominal corner, and the DAC unit's VDSAT at ss and the coldest temperature (V), under the
+    # plan's 0.1 V
+    variable pair_gmid 11.0
+    variable pair_l 0.13e-6
+    variable cascode_l 0.13e-6
+    variable dac_l 0.5e-6
+    variable dac_vdsat 0.095
+
+    # Allowance above the margin in the table plan (V), for the switch drop and the tables' grid
+    variable guard 0.02
+
+    # Fixed parts: replica and reference cascode fingers, follower and rppd
+    variable replica_fingers 2
+    variable follower {w 1 l 1 ng 1}
+    variable follower_resistor {w 1 l 60}
+    variable isolation {w 1 l 10}
+    variable replica_width 1.0
+
+    # Candidate DAC codes each side of the ideal magnitude, and the largest Q trim of state 0
+    variable window 3
+    variable reference_trim 6
+}
+
+# The table point of a device of width w (m) that carries id, by bisection on VGS
+proc gomid::modulator::at_current {table corner temp l vsb vds w id} {
+    set low 0.0
+    set high [lindex [dict get $table vgs] end]
+    if {[dict get [gomid::gmid::point $table $corner $temp $l $vsb $vds $high $w] id] < $id} {
+        Fail tables [format "a %.3g um device at %s, %s C cannot carry %.3g A within the table" [expr {$w * 1e6}] $corner $temp $id]
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[dict get [gomid::gmid::point $table $corner $temp $l $vsb $vds $middle $w] id] < $id} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [dict merge [dict create vgs $high] [gomid::gmid::point $table $corner $temp $l $vsb $vds $high $w]]
+}
+
+proc gomid::modulator::fingers_of {w} {
+    variable finger
+    return [expr {max(1, int(ceil($w * 1e6 / $finger - 1e-6)))}]
+}
+
+# Devices from the gm/ID tables: pair by gm/ID, DAC unit by VDSAT, the tail voltage line over temperature,
+# cascodes by the headroom left at the lowest supply, switches by their drop
+proc gomid::modulator::devices {spec tables} {
+    variable path_share
+    variable dac_bits
+    variable pair_gmid
+    variable pair_l
+    variable cascode_l
+    variable dac_l
+    variable dac_vdsat
+    variable guard
+    variable margin
+    variable finger
+    variable replica_fingers
+    lassign [dict get $spec temperature] cold nominal hot
+    set low [lindex [dict get $spec supply] 0]
+    set full [expr {$path_share * [dict get $spec current_budget]}]
+    set drain [expr {$full / 2.0}]
+    set unit [expr {$full / ((1 << $dac_bits) - 1)}]
+    set tt [dict get $tables tt]
+    set ss [dict get $tables ss]
+
+    # Pair at the nominal point
+    set pair [gomid::gmid::size $tt tt $nominal $pair_l 0.2 0.28 $pair_gmid $drain]
+    set pairFingers [fingers_of [dict get $pair w]]
+    set pairW [expr {$pairFingers * $finger * 1e-6}]
+
+    # DAC unit: bisect gm/ID for the VDSAT at ss and cold
+    set lowRatio 8.0
+    set highRatio 28.0
+    for {set step 0} {$step < 30} {incr step} {
+        set ratio [expr {($lowRatio + $highRatio) / 2.0}]
+        set point [gomid::gmid::size $ss ss $cold $dac_l 0 0.16 $ratio $unit]
+        if {[dict get $point vdsat] > $dac_vdsat} {
+            set lowRatio $ratio
+        } else {
+            set highRatio $ratio
+        }
+    }
+    set unitFingers [fingers_of [dict get [gomid::gmid::size $ss ss $cold $dac_l 0 0.16 $highRatio $unit] w]]
+    set unitW [expr {$unitFingers * $finger * 1e-6}]
+
+    # Tail voltage: the unit's VDSAT, the margin and the guard at the coldest and hottest point of any corner
+    set tails {}
+    foreach temperature [list $cold $hot] {
+        set need 0.0
+        foreach corner {tt ss ff sf fs} {
+            set table [dict get $tables $corner]
+            set point [at_current $table $corner $temperature $dac_l 0 0.2 $unitW $unit]
+            set need [expr {max($need, [dict get $point vdsat] + $margin + $guard)}]
+        }
+        lappend tails $need
+    }
+    lassign $tails coldTail hotTail
+    set slope [expr {($hotTail - $coldTail) / double($hot - $cold)}]
+    set volts [expr {$coldTail + $slope * ($nominal - $cold)}]
+    set tc [expr {$slope / $volts}]
+
+    # Cascode: VGS at ss that leaves the pair its VDSAT and margin above the tail at the lowest supply
+    set cascodeFingers ""
+    for {set count 16} {$count <= 400} {incr count 8} {
+        set fits 1
+        foreach temperature [list $cold $hot] tail $tails {
+            set pairPoint [at_current $ss ss $temperature $pair_l 0.2 0.28 $pairW $drain]
+            set allowed [expr {$low - $tail - [dict get $pairPoint vdsat] - $margin - $guard}]
+            set point [at_current $ss ss $temperature $cascode_l 0.4 0.6 [expr {$count * $finger * 1e-6}] $drain]
+            if {[dict get $point vgs] > $allowed} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits} {
+            set cascodeFingers $count
+            break
+        }
+    }
+    if {$cascodeFingers eq ""} {
+        Fail headroom "no cascode up to 400 fingers leaves the pair its VDSAT and [expr {$margin * 1e3}] mV at $low V"
+    }
+
+    # Switch: on-resistance for a quarter of the guard at the unit current, at ss and hot
+    set gate [expr {$low - $hotTail}]
+    set probe [gomid::gmid::point $ss ss $hot $cascode_l 0.2 0.04 $gate 10e-6]
+    set perMetre [expr {[dict get $probe id] / 0.04 / 10e-6}]
+    set switchW [expr {$unit / ($guard / 4.0) / $perMetre}]
+    set switchFingers [fingers_of $switchW]
+
+    # Reference branch at the unit current, its cascode near the pair's density; replica at the pair's density
+    set referenceFingers [expr {max(1, round($pairFingers * $unit / $drain))}]
+    set replicaCurrent [expr {$drain * $replica_fingers / $pairFingers}]
+    return [dict create full $full drain $drain unit_current $unit \
+        pair [device $pairFingers [expr {$pair_l * 1e6}]] pair_point $pair \
+        cascode [device $cascodeFingers [expr {$cascode_l * 1e6}]] \
+        dac [dict create bits $dac_bits unit [device $unitFingers [expr {$dac_l * 1e6}]] switch [device $switchFingers [expr {$cascode_l * 1e6}]]] \
+        tail [dict create volts $volts tc $tc cold $coldTail hot $hotTail] \
+        reference_fingers $referenceFingers replica_current $replicaCurrent]
+}
+
+# The cell's sizing dictionary from the planned devices
+proc gomid::modulator::assemble {spec plan} {
+    variable replica_fingers
+    variable follower
+    variable follower_resistor
+    variable isolation
+    variable replica_width
+    set sheet [gomid::filter::lib_param [gomid::spec::corner_lib $spec res] res_typ rsh_rppd]
+    set volts [dict get $plan tail volts]
+    set current [dict get $plan replica_current]
+    set length [gomid::filter::resistor_length [expr {$volts / $current}] $replica_width $sheet]
+    set unit [dict get $plan dac unit]
+    return [dict create \
+        pair [dict get $plan pair] cascode [dict get $plan cascode] dac [dict get $plan dac] \
+        reference [dict create cascode [device [dict get $plan reference_fingers] 0.13] switch [dict get $plan dac switch] \
+            unit $unit follower $follower resistor $follower_resistor] \
+        replica [dict create device [device $replica_fingers 0.13] resistor [dict create w $replica_width l $length] isolation $isolation] \
+        iref [dict get $plan unit_current] irep $current \
+        tail [dict create volts $volts tc [dict get $plan tail tc]] \
+        load {}]
+}
+
+# Every state at the drift points of the five process corners; fails with the worst cases when a device that
+# carries current has less than the margin
+proc gomid::modulator::headroom {spec sizing cellfile modelfile control} {
+    set nominal [lindex [dict get $spec temperature] 1]
+    set jobs {}
+    foreach {process section} {tt typ ss wcs ff bcs sf typ fs typ} {
+        set point [dict create corner $process process $process section $section vdd [lindex [dict get $spec supply] 1] temperature $nominal]
+        lappend jobs [dict create name modulator/headroom_$process deck [headroom_deck $spec $sizing $point $cellfile $modelfile $control]]
+    }
+    set results [gomid::ngspice::run $jobs]
+    set kinds [transistors $sizing]
+    set least Inf
+    set where ""
+    set tail Inf
+    set failures {}
+    foreach {process section} {tt typ ss wcs ff bcs sf typ fs typ} {
+        set folder [dict get $results modulator/headroom_$process folder]
+        set points [read_headroom [file join $folder run.log]]
+        set expected [expr {[llength [dict get $spec temperature]] * [llength [dict get $spec supply]] * [llength $control]}]
+        if {[dict size $points] != $expected} {
+            Fail headroom "$folder/run.log holds [dict size $points] operating points, not $expected"
+        }
+        set judged [judge_headroom $points $kinds $process [lindex [dict get $spec temperature] 0]]
+        if {[dict get $judged least] < $least} {
+            set least [dict get $judged least]
+            set where [dict get $judged where]
+        }
+        lappend failures {*}[dict get $judged failures]
+        set tails [judge_tails [read_tails [file join $folder run.log]] $control $process]
+        set tail [expr {min($tail, [dict get $tails least])}]
+        lappend failures {*}[dict get $tails failures]
+    }
+    return [dict create least $least where $where tail $tail failures $failures]
+}
+
+# The replica's current follows its PTAT source while the pair's does not, so its VGS adds to the tail's slope.
+# Move the PTAT line until the tail node, simulated at full code, meets the planned tail at the coldest and
+# hottest temperature; a fixed number of passes.
+proc gomid::modulator::tune_tail {spec sizing plan point cellfile modelfile} {
+    lassign [dict get $spec temperature] cold nominal hot
+    set bits [dict get $sizing dac bits]
+    set full [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        set lines [harness $spec $sizing $point $cellfile $modelfile none]
+        set lines [lsearch -all -inline -not -regexp $lines {^(Cblock|Rload)}]
+        lappend lines "Voutp outp 0 dc [dict get $point vdd]" "Voutn outn 0 dc [dict get $point vdd]"
+        lappend lines ".control" {*}[alters $bits [dict get $point vdd] $full]
+        foreach temperature [list $cold $hot] name {cold hot} {
+            lappend lines "option temp = $temperature" "op" "let tail_$name = v(xdut.ti)" "print tail_$name"
+        }
+        lappend lines ".endc" ".end"
+        set result [gomid::ngspice::run [list [dict create name modulator/tail_$pass measures {tail_cold tail_hot} \
+            deck "[join $lines \n]\n"]]]
+        set measured [dict get $result modulator/tail_$pass measures]
+        set missCold [expr {[dict get $plan tail cold] - [dict get $measured tail_cold]}]
+        set missHot [expr {[dict get $plan tail hot] - [dict get $measured tail_hot]}]
+        set volts [dict get $sizing tail volts]
+        set slope [expr {$volts * [dict get $sizing tail tc]}]
+        set shift [expr {$missCold + ($missHot - $missCold) * ($nominal - $cold) / double($hot - $cold)}]
+        set slope [expr {$slope + ($missHot - $missCold) / double($hot - $cold)}]
+        set volts [expr {$volts + $shift}]
+        dict set sizing tail [dict create volts $volts tc [expr {$slope / $volts}]]
+        set sheet [gomid::filter::lib_param [gomid::spec::corner_lib $spec res] res_typ rsh_rppd]
+        set width [dict get $sizing replica resistor w]
+        dict set sizing replica resistor l [gomid::filter::resistor_length [expr {$volts / [dict get $sizing irep]}] $width $sheet]
+    }
+    return $sizing
+}
+
+# Size the modulator behind a sized filter: devices from the tables, the output load from the node's measured
+# capacitance, DAC codes from the path gains and the filter's extracted netlist, figures predicted, and the
+# headroom proved
+proc gomid::modulator::size {spec filter tables folder filternet} {
+    variable points
+    variable window
+    set modelfile [file normalize [file join $folder spiral.lib]]
+    lassign [dict get $spec spiral_q] q qfreq qtemp
+    gomid::netlist::write_file $modelfile [gomid::spiral::model_text $q $qfreq $qtemp modulator]
+    set plan [devices $spec $tables]
+    set sizing [assemble $spec $plan]
+
+    # Output node without the load, at the nominal point
+    set nominal [lsearch -exact [lmap point [points $spec] {expr {[dict get $point corner] eq "tt" && [dict get $point temperature] == [lindex [dict get $spec temperature] 1]}}] 1]
+    set point [lindex [points $spec] $nominal]
+    set bare [file normalize [file join $folder bare.spice]]
+    gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
+    set sizing [tune_tail $spec $sizing $plan $point $bare $modelfile]
+    gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
+    set centre [dict get $filter centre]
+    set result [gomid::ngspice::run [list [dict create name modulator/node measures {out_farad out_siemens} \
+        deck [node_deck $spec $sizing $point $bare $modelfile [gomid::netlist::number $centre]]]]]
+    set node [dict get $result modulator/node measures]
+    dict set sizing load [load_for $spec [dict get $node out_farad] [dict get $node out_siemens] $centre]
+
+    # Paths, codes and figures
+    set cellfile [file normalize [file join $folder vector_modulator.spice]]
+    gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
+    set paths [characterise $spec $sizing $cellfile $modelfile]
+    set models [filter_ports $spec $paths $filternet $modelfile]
+    lassign [choose_codes $spec $paths $models $window] control errors
+    set paths [characterise $spec $sizing $cellfile $modelfile [partners $control [expr {1 << [dict get $sizing dac bits]}]] 2]
+    lassign [choose_codes $spec $paths $models $window] control errors
+    set control [choose_reference $spec $paths $models $control]
+    set predicted [predict $spec $paths $models $control]
+
+    # Input capacitance per side at the nominal point and the band centre, over the codes in use
+    set middle [lsearch $points 10e9]
+    set farads {}
+    foreach state $control {
+        foreach path {i q} {
+            set y [lindex [dict get [lindex [dict get [lindex $paths $nominal] codes] [dict get $state dac_$path]] admittance] $middle]
+            lappend farads [expr {[lindex $y 1] / (2.0 * acos(-1) * 10e9)}]
+        }
+    }
+    set input [dict create least [tcl::mathfunc::min {*}$farads] greatest [tcl::mathfunc::max {*}$farads] \
+        mean [expr {[tcl::mathop::+ {*}$farads] / [llength $farads]}]]
+
+    set room [headroom $spec $sizing $cellfile $modelfile $control]
+    if {[llength [dict get $room failures]]} {
+        set shown [lrange [dict get $room failures] 0 9]
+        Fail headroom "headroom check failed in [llength [dict get $room failures]] cases, among them:\n  [join $shown "\n  "]"
+    }
+    return [dict merge $sizing [dict create control $control vector_errors $errors predicted $predicted \
+        input_farad $input headroom [dict remove $room failures] plan [dict remove $plan pair_point]]]
+}
+
+# What the benches need of a modulator sizing
+proc gomid::modulator::bench_design {sizing} {
+    return [dict create dac_bits [dict get $sizing dac bits] iref [dict get $sizing iref] irep [dict get $sizing irep] \
+        tail [dict get $sizing tail] replica_resistor [dict get $sizing replica resistor]]
+}
+
+# The control table as text: one line a state
+proc gomid::modulator::control_text {control source} {
+    set lines [list "# DAC control table, written by gomid netlist (lib/gomid/modulator.tcl) from $source. Do not edit." \
+        "# state sign_i sign_q dac_i dac_q"]
+    foreach state $control index [lsearch -all $control *] {
+        lappend lines [format "%2d %d %d %2d %2d" $index [dict get $state sign_i] [dict get $state sign_q] [dict get $state dac_i] [dict get $state dac_q]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# What the sizing chose, and what it predicts
+proc gomid::modulator::describe {sizing} {
+    set plan [dict get $sizing plan]
+    set lines {}
+    lappend lines [format "modulator: %.2f mA a path at full code, pair %s, cascode %s, DAC %d bits of unit %s, switch %s" \
+        [expr {[dict get $plan full] * 1e3}] [Describe [dict get $sizing pair]] [Describe [dict get $sizing cascode]] \
+        [dict get $sizing dac bits] [Describe [dict get $sizing dac unit]] [Describe [dict get $sizing dac switch]]]
+    lappend lines [format "  tail %.0f mV at 27 C, %.2f mV/K; replica rppd l %.2f um; iref %.1f uA, irep %.1f uA" \
+        [expr {[dict get $sizing tail volts] * 1e3}] [expr {[dict get $sizing tail volts] * [dict get $sizing tail tc] * 1e3}] \
+        [dict get $sizing replica resistor l] [expr {[dict get $sizing iref] * 1e6}] [expr {[dict get $sizing irep] * 1e6}]]
+    set load [dict get $sizing load]
+    set coil [dict get $load spiral]
+    lappend lines [format "  output node %.1f fF and %.2f mS a side; spiral %.3f nH (w %g d %.2f nr %d); rppd %s a side" \
+        [expr {[dict get $load node_farad] * 1e15}] [expr {[dict get $load node_siemens] * 1e3}] \
+        [expr {[dict get $coil inductance] * 1e9}] [dict get $coil w] [dict get $coil d] [dict get $coil nr_r] \
+        [expr {[dict exists $load ohm] ? [format "%.1f ohm" [dict get $load ohm]] : "none"}]]
+    set input [dict get $sizing input_farad]
+    lappend lines [format "  input %.1f to %.1f fF a side over the codes in use, mean %.1f fF" \
+        [expr {[dict get $input least] * 1e15}] [expr {[dict get $input greatest] * 1e15}] [expr {[dict get $input mean] * 1e15}]]
+    set room [dict get $sizing headroom]
+    lappend lines [format "  headroom: least VDS - VDSAT %.1f mV (%s), least tail %.0f mV" [expr {[dict get $room least] * 1e3}] \
+        [dict get $room where] [expr {[dict get $room tail] * 1e3}]]
+    lappend lines "  predicted (path gains and the extracted filter):"
+    dict for {corner figures} [dict get $sizing predicted] {
+        lappend lines [format "    %-5s rms phase %.2f deg, rms gain %.3f dB, mean gain %.2f dB, supply %.2f mA" $corner \
+            [dict get $figures rms_phase_error_deg] [dict get $figures rms_gain_error_db] \
+            [dict get $figures mean_gain_10ghz_db] [dict get $figures supply_current_ma]]
+    }
+    return [join $lines \n]
+}
+
+proc gomid::modulator::Describe {device} {
+    return [format "%g/%g um ng %d" [dict get $device w] [dict get $device l] [dict get $device ng]]
+}

@@ -1,0 +1,241 @@
+# Modulator sizing
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require gomid
+
+set saved_root $gomid::ngspice::buildRoot
+gomid::ngspice::root [file join $root build tests modulator]
+set spec [gomid::spec::read [file join $root specs xband.tcl]]
+set cases [file join $root tests cases modulator]
+
+proc kinds {} {
+    return {XPIP pair XSI0 switch XDI0 source}
+}
+
+# Operating points of three devices at one drift point
+proc points {pair switch source} {
+    set devices {}
+    foreach name {XPIP XSI0 XDI0} values [list $pair $switch $source] {
+        lassign $values vds vdss ids
+        dict set devices $name [dict create vds $vds vdss $vdss ids $ids]
+    }
+    return [dict create {27 1.08 0} $devices]
+}
+
+# Headroom judge
+
+test modulator-headroom-1 {a device 1 mV past the margin fails, 1 mV inside passes} -body {
+    set under [gomid::modulator::judge_headroom [points {0.249 0.2 1e-3} {0.01 0.3 1e-3} {0.3 0.1 1e-3}] [kinds] tt]
+    set over [gomid::modulator::judge_headroom [points {0.251 0.2 1e-3} {0.01 0.3 1e-3} {0.3 0.1 1e-3}] [kinds] tt]
+    list [llength [dict get $under failures]] [format %.3f [dict get $under least]] [llength [dict get $over failures]]
+} -result {1 0.049 0}
+
+test modulator-headroom-2 {the least margin is found whichever device holds it} -body {
+    set first [gomid::modulator::judge_headroom [points {0.30 0.2 1e-3} {0.01 0.3 1e-3} {0.35 0.1 1e-3}] [kinds] tt]
+    set second [gomid::modulator::judge_headroom [points {0.40 0.2 1e-3} {0.01 0.3 1e-3} {0.25 0.1 1e-3}] [kinds] tt]
+    list [lindex [dict get $first where] 1] [lindex [dict get $second where] 1]
+} -result {XPIP XDI0}
+
+test modulator-headroom-3 {a switch is judged by its drop, 1 mV each side of the limit} -body {
+    set limit $gomid::modulator::switch_drop
+    set inside [gomid::modulator::judge_headroom [points {0.3 0.2 1e-3} [list [expr {$limit - 1e-3}] 0.3 1e-3] {0.3 0.1 1e-3}] [kinds] tt]
+    set past [gomid::modulator::judge_headroom [points {0.3 0.2 1e-3} [list [expr {$limit + 1e-3}] 0.3 1e-3] {0.3 0.1 1e-3}] [kinds] tt]
+    list [llength [dict get $inside failures]] [llength [dict get $past failures]]
+} -result {0 1}
+
+test modulator-headroom-4 {a device without current is off and not judged, at any margin} -body {
+    set result [gomid::modulator::judge_headroom [points {0.01 0.2 1e-9} {0.01 0.3 1e-3} {0.3 0.1 1e-3}] [kinds] tt]
+    llength [dict get $result failures]
+} -result 0
+
+test modulator-headroom-5 {a device missing from the operating point fails} -body {
+    set devices [dict remove [dict get [points {0.3 0.2 1e-3} {0.01 0.3 1e-3} {0.3 0.1 1e-3}] {27 1.08 0}] XDI0]
+    gomid::modulator::judge_headroom [dict create {27 1.08 0} $devices] [kinds] tt
+} -returnCodes error -match glob -result {no operating point of XDI0*}
+
+test modulator-headroom-6 {a garbled log line, an empty log and a missing log fail} -body {
+    set garbled [makeFile "point 27 1.08 0\n@n.xdut.xpip.nsg13_lv_nmos\[vds\] = abc\n" garbled.log]
+    set empty [makeFile "" empty.log]
+    list [catch {gomid::modulator::read_headroom $garbled}] [catch {gomid::modulator::read_headroom $empty}] \
+        [catch {gomid::modulator::read_headroom [file join $cases none.log]}]
+} -result {1 1 1}
+
+test modulator-headroom-7 {a DAC source 1 mV over the VDSAT limit fails at ss and the coldest point only} -body {
+    set kinds {XPIP pair XSI0 switch XDI0 source}
+    set over [points {0.3 0.2 1e-3} {0.01 0.3 1e-3} {0.3 0.101 1e-3}]
+    set under [points {0.3 0.2 1e-3} {0.01 0.3 1e-3} {0.3 0.099 1e-3}]
+    set cold [dict create {-40 1.08 0} [dict get $over {27 1.08 0}]]
+    list [llength [dict get [gomid::modulator::judge_headroom $cold $kinds ss -40] failures]] \
+        [llength [dict get [gomid::modulator::judge_headroom [dict create {-40 1.08 0} [dict get $under {27 1.08 0}]] $kinds ss -40] failures]] \
+        [llength [dict get [gomid::modulator::judge_headroom $cold $kinds tt -40] failures]] \
+        [llength [dict get [gomid::modulator::judge_headroom $over $kinds ss -40] failures]]
+} -result {1 0 0 0}
+
+# Tail nodes
+
+set tail_control [list {sign_i 1 sign_q 1 dac_i 63 dac_q 0} {sign_i 1 sign_q 1 dac_i 40 dac_q 45}]
+
+test modulator-tail-1 {a tail 1 mV under the floor fails, 1 mV over passes, and a path without current is not judged} -body {
+    set floor $gomid::modulator::tail_floor
+    set low [dict create {27 1.08 0} [dict create i [expr {$floor - 1e-3}] q 0.0] {27 1.08 1} {i 0.2 q 0.2}]
+    set high [dict create {27 1.08 0} [dict create i [expr {$floor + 1e-3}] q 0.0] {27 1.08 1} {i 0.2 q 0.2}]
+    list [llength [dict get [gomid::modulator::judge_tails $low $tail_control tt] failures]] \
+        [llength [dict get [gomid::modulator::judge_tails $high $tail_control tt] failures]]
+} -result {1 0}
+
+test modulator-tail-2 {the least tail is found in either path and either state} -body {
+    set first [dict create {27 1.08 0} {i 0.15 q 0.0} {27 1.08 1} {i 0.2 q 0.2}]
+    set second [dict create {27 1.08 0} {i 0.2 q 0.0} {27 1.08 1} {i 0.2 q 0.15}]
+    list [dict get [gomid::modulator::judge_tails $first $tail_control tt] least] \
+        [dict get [gomid::modulator::judge_tails $second $tail_control tt] least]
+} -result {0.15 0.15}
+
+test modulator-tail-3 {a missing tail of a path with current fails} -body {
+    gomid::modulator::judge_tails [dict create {27 1.08 1} {i 0.2}] $tail_control tt
+} -returnCodes error -match glob -result {no tail voltage of path q*}
+
+# Partner codes
+
+test modulator-partners-1 {partner codes from a table, a mean where two states share an I code, lines between} -body {
+    set table {{sign_i 1 sign_q 1 dac_i 63 dac_q 0} {sign_i 1 sign_q 1 dac_i 40 dac_q 45}
+        {sign_i 0 sign_q 1 dac_i 40 dac_q 43} {sign_i 1 sign_q 1 dac_i 0 dac_q 63}}
+    set partners [gomid::modulator::partners $table 64]
+    list [lindex $partners 0] [lindex $partners 20] [lindex $partners 40] [lindex $partners 63] [llength $partners]
+} -result {63 54 44 0 64}
+
+# Path tables
+
+test modulator-blocks-1 {a block table with a wrong header, a short row or text fails} -body {
+    set header [makeFile " frequency vo vo\n 1e9 1 0\n" header.txt]
+    set short [makeFile " frequency vo vo vg vg\n 1e9 1 0 1\n" short.txt]
+    set text [makeFile " frequency vo vo vg vg\n 1e9 1 0 x 0\n" text.txt]
+    lmap path [list $header $short $text [file join $cases none.txt]] {catch {gomid::modulator::read_blocks $path {vo vg}}}
+} -result {1 1 1 1}
+
+# Known stand-in: 10 mS from the I gates into each output, 100 ohm per side to vdd, and 100 fF on each
+# gate, whatever the code. By hand: Vout = 2 gm Vg (100 || 50) = 2 x 10e-3 x 33.33 = 0.6667 and in phase; C = 100 fF.
+test modulator-path-1 {path gain and gate capacitance of a known stand-in against the hand values} -body {
+    set sizing [dict create dac [dict create bits 2] iref 10e-6 irep 10e-6 tail {volts 0.2 tc 0} \
+        replica [dict create resistor {w 1 l 10}]]
+    set paths [gomid::modulator::characterise $spec $sizing [file join $cases standin.spice] \
+        [file join $root models spiral.lib]]
+    set entry [lindex [dict get [lindex $paths 1] codes] 3]
+    set gain [lindex [dict get $entry gain] 4]
+    set farad [expr {[lindex [lindex [dict get $entry admittance] 4] 1] / (2.0 * acos(-1) * 10e9)}]
+    puts [format "    stand-in: gain %.4f%+.4fj against 0.6667, gate %.2f fF against 100" {*}$gain [expr {$farad * 1e15}]]
+    list [expr {abs([lindex $gain 0] - 0.6667) < 0.002 && abs([lindex $gain 1]) < 0.002}] [expr {abs($farad - 100e-15) < 1e-15}] \
+        [llength $paths] [llength [dict get [lindex $paths 0] codes]]
+} -result {1 1 9 4}
+
+# Codes
+
+# With real gains proportional to the code and an ideal filter (VQ = j VI, no load), every state's codes are the
+# nearest integers to 63 |cos| and 63 |sin| of k x 11.25 deg, with the signs of the quadrant
+test modulator-codes-1 {codes of ideal paths are the rounded cosine and sine} -body {
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        set gains [lrepeat 9 [list [expr {$code / 63.0}] 0.0]]
+        lappend codes [dict create idd 1e-3 gain $gains admittance [lrepeat 9 {0.0 0.0}]]
+    }
+    set path [dict create corner tt temperature 27 codes $codes]
+    set ideal [dict create open {{0.5 0.0} {0.0 0.5} {-0.5 0.0} {0.0 -0.5}} impedance [lrepeat 4 [lrepeat 4 {0.0 0.0}]]]
+    lassign [gomid::modulator::choose_codes $spec [list $path] [list [lrepeat 9 $ideal]] 3] control errors
+    set wrong {}
+    foreach state $control k [lsearch -all $control *] {
+        set angle [expr {$k * acos(-1) / 16.0}]
+        set expected [dict create sign_i [expr {cos($angle) > -1e-9}] sign_q [expr {sin($angle) > -1e-9}] \
+            dac_i [expr {round(63 * abs(cos($angle)))}] dac_q [expr {round(63 * abs(sin($angle)))}]]
+        if {$state ne $expected} {
+            lappend wrong $k $state
+        }
+    }
+    set wrong
+} -result {}
+
+# Netlist
+
+test modulator-netlist-1 {the built cell holds kit devices only, no m=, and its pins in order} -body {
+    set path [file join $root build xband cells vector_modulator.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp {^[Xx]\S+\s} $line] && ![regexp {\s(sg13_lv_nmos|rppd|inductor3)\s} $line]} {
+            lappend bad $line
+        }
+        if {[regexp -nocase {^[^*].*\sm\s*=} $line] || [regexp -nocase {^[rcldegfbvi]} $line]} {
+            lappend bad $line
+        }
+    }
+    regexp {\.subckt vector_modulator ([^\n]*)} $text -> pins
+    list $bad [lrange $pins 0 14] [llength $pins]
+} -result {{} {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb} 27}
+
+# Prediction against the states bench
+
+# The sizing's figures at tt come from the path gains and the filter model; the states bench runs the schematic
+# modulator behind the extracted filter. The rms phase errors must agree within 1 deg.
+proc design_of {root} {
+    set sizing [interp create -safe]
+    set channel [open [file join $root build xband design sizing.tcl]]
+    interp eval $sizing [read $channel]
+    close $channel
+    set design [interp eval $sizing {set sizing}]
+    interp delete $sizing
+    return $design
+}
+
+proc states_at_tt {root spec} {
+    set mos [gomid::spec::corner_lib $spec mos]
+    set res [gomid::spec::corner_lib $spec res]
+    set cap [gomid::spec::corner_lib $spec cap]
+    set channel [open [file join $root build xband benches states.sp]]
+    set body [read $channel]
+    close $channel
+    set lines [list "* States bench at tt on the schematic modulator and the extracted filter" \
+        ".lib $mos mos_tt" ".lib $res res_typ" ".lib $cap cap_typ" ".temp 27" \
+        ".include [file join $root models spiral.lib]" \
+        ".include [file join $root build xband extract quad_filter.spice]" \
+        ".include [file join $root build xband cells vector_modulator.spice]"]
+    set deck "[join $lines \n]\n[join [lrange [split $body \n] 1 end] \n]"
+    set result [gomid::ngspice::run [list [dict create name modulator/states_tt deck $deck]]]
+    set folder [dict get $result modulator/states_tt folder]
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set output [exec tclsh [file join $root benches states_post.tcl] 8e9 12e9 50]
+    } finally {
+        if {$saved eq ""} {
+            unset ::env(SIGNOFF_DIR)
+        } else {
+            set ::env(SIGNOFF_DIR) $saved
+        }
+    }
+    return [gomid::ngspice::measures [makeFile $output states_tt.log]]
+}
+
+test modulator-predict-1 {predicted and simulated rms phase error at tt agree within 1 deg} -body {
+    set predicted [dict get [design_of $root] modulator predicted tt]
+    set simulated [states_at_tt $root $spec]
+    puts [format "    tt: rms phase %.2f deg predicted, %.2f simulated; rms gain %.3f and %.3f dB; mean gain %.2f and %.2f dB; supply %.2f and %.2f mA" \
+        [dict get $predicted rms_phase_error_deg] [dict get $simulated rms_phase_error_deg] \
+        [dict get $predicted rms_gain_error_db] [dict get $simulated rms_gain_error_db] \
+        [dict get $predicted mean_gain_10ghz_db] [dict get $simulated mean_gain_10ghz_db] \
+        [dict get $predicted supply_current_ma] [dict get $simulated supply_current_ma]]
+    expr {abs([dict get $predicted rms_phase_error_deg] - [dict get $simulated rms_phase_error_deg]) <= 1.0}
+} -result 1
+
+# The supply current is the same op in both, so it must agree to 0.1 mA; the mean gain within 1 dB
+test modulator-predict-2 {predicted supply current and mean gain at tt against the states bench} -body {
+    set predicted [dict get [design_of $root] modulator predicted tt]
+    set simulated [states_at_tt $root $spec]
+    list [expr {abs([dict get $predicted supply_current_ma] - [dict get $simulated supply_current_ma]) <= 0.1}] \
+        [expr {abs([dict get $predicted mean_gain_10ghz_db] - [dict get $simulated mean_gain_10ghz_db]) <= 1.0}]
+} -result {1 1}
+
+gomid::ngspice::root $saved_root
+cleanupTests

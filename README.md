@@ -6,15 +6,17 @@ boosted RC polyphase filter with shunt spirals, capacitor banks, a cascoded vect
 sign switches and DAC tails, a bias generator and a Verilog decoder. A variable-gain amplifier on
 the same tool is planned.
 
-This release builds the first block, the quadrature filter (cell quad_filter) with its spirals,
-from specification to sign-off. The other cells, benches and views are listed in
+This release builds the quadrature filter (cell quad_filter) with its spirals from
+specification to sign-off, and sizes the vector modulator (cell vector_modulator) from gm/ID
+tables to a schematic that the states and compression benches judge behind the extracted
+filter. The modulator is not drawn yet. The other cells, benches and views are listed in
 signoff/pending with the reason each is still open.
 
 ## Use
 
 Two commands take a fresh checkout to a result:
 
-    make        # size, netlist, layout, extraction and sign-off of the default specification
+    make        # tables, size, netlist, layout, extraction and sign-off of the default specification
     make test   # the tcltest suite (tests/all.tcl)
 
 Each flow step is a Makefile target and a `gomid` subcommand, so you can stop after any step and
@@ -24,8 +26,9 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 
 | target | command | writes |
 |---|---|---|
-| size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, trial layouts in build/NAME/tune/ and ngspice runs in build/NAME/runs/, and prints what it chose and why |
-| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, models/spiral.lib, benches/filter.sp, and signoff/ with the limits and configuration phase_shifter_NAME |
+| tables | `bin/gomid tables -spec FILE` | build/NAME/gmid/CORNER.tsv for tt, ss, ff, sf and fs, the gm/ID tables of sg13_lv_nmos, from ngspice runs in build/NAME/runs/gmid/. With -per-length, one run a length into gmid_per_length/ |
+| size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, trial layouts in build/NAME/tune/ and ngspice runs in build/NAME/runs/, and prints what it chose and why. It makes the tables first where they are missing |
+| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice and vector_modulator.spice, models/spiral.lib, benches/filter.sp, states.sp and compression.sp, design/control.txt (the DAC codes of the 32 states), and signoff/ with the limits and configuration phase_shifter_NAME |
 | layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
 | extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice, the project's own extraction |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
@@ -41,8 +44,7 @@ stops the tool with a message that names the key, before anything is written. He
 written files name the specification by its path from the project's root, or by its file name
 alone when it lies outside the project.
 
-The committed cells/quad_filter.spice, models/spiral.lib and benches/filter.sp are copies of
-build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
+The committed cells/, models/spiral.lib and the three benches are copies of build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
 the default specification and copies them over, for you to commit. The sign-off compares the
 netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
 other than as Liberty, so the test flow-views-1 compares the spiral model instead.
@@ -74,6 +76,89 @@ The sizing refuses a stated spiral Q above the metal-only Q of the drawn spiral 
 its leads and vias, with skin effect but without current crowding or substrate loss), with a
 message that names spiral_q.
 
+## gm/ID tables
+
+The tables step runs one ngspice process per corner of cornerMOSlv.lib (tt, ss, ff, sf and fs),
+so the models load once a corner. The lengths 0.13, 0.18, 0.25, 0.35, 0.5, 0.75 and 1.0 um are
+instances of sg13_lv_nmos (W 10 um, ng 4) on shared gate, drain and bulk sources. The control
+script loops over the specification's temperatures and over VSB of 0, 0.2, 0.4 and 0.6 V, and
+one nested DC sweep takes VGS in 20 mV steps and VDS in 40 mV steps from 0 to the highest supply.
+Only sg13_lv_nmos is tabled, because the design has no pmos.
+
+| column | meaning |
+|---|---|
+| corner, temp, l, vsb, vds, vgs | the point (C, m, V) |
+| id, gm, gds | drain current and conductances, per 10 um |
+| cgg, cgs, cgd | PSP's intrinsic capacitances plus the overlaps cgsol and cgdol |
+| cdd | PSP's intrinsic drain capacitance plus cgdol and the drain junction cjd |
+| vdsat | PSP's vdss |
+
+The lookup in lib/gomid/gmid.tcl takes L and temperature as tabled and interpolates VSB, VDS and
+VGS linearly. It gives a device's figures at a point for any width, and the width and VGS that
+carry a drain current at a gm/ID on the branch above 1 uA per 10 um. A request outside the
+table is an error.
+
+## Modulator sizing
+
+After the filter, the size step sizes the modulator from the tables and then proves it by
+ngspice runs of its own netlist.
+
+1. Each path carries 0.6 of current_budget at full code. The pair (L 0.13 um) takes a gm/ID of
+   11 at tt, the DAC unit (L 0.5 um, 6 bits) a VDSAT of 0.095 V at ss and the coldest
+   temperature. The tail voltage is the unit's VDSAT plus 50 mV and a 20 mV guard at the coldest
+   and hottest temperature of any corner, and the cascode takes the fewest fingers whose VGS at
+   ss and the lowest supply leaves the pair its VDSAT and 50 mV above that tail.
+2. The replica (a pair-density device over rppd) sets the pair gate bias, vcm, which reaches the
+   filter's centre taps. Its current must rise with temperature, so until the bias generator
+   exists the benches feed it from a stand-in: a PTAT voltage over an rppd like the replica's,
+   copied into irep. The sizing moves that line until the simulated tail meets the plan at both
+   temperature ends. The DAC reference copies one DAC branch (pair-density cascode on vcm, an on
+   switch, the unit) and drives the gate line through a follower.
+3. The output node's capacitance is measured without the load, and an inductor3 spiral with its
+   centre tap at vdd resonates it at the band's centre. An rppd from each output to vdd brings
+   the node to a 7 dB output return loss at the centre. The rest of the node's resistance goes
+   to gain, which the slow corner's mean gain needs.
+4. ngspice gives each path's complex gain and gate admittance at every DAC code, at tt, slow and
+   fast process each at the three temperatures, over 8 to 12 GHz. The I path is measured with
+   the Q path at the code that goes with it, because the other path's current changes the
+   output's load. The filter's final layout is drawn and extracted under tune/final, and ngspice
+   gives its open-circuit outputs and 4 x 4 output impedance at the same points.
+5. State 0 takes the full I code. Every other state takes the signs of its quadrant and, from
+   the codes within three of the ideal magnitudes, the pair that gives the least worst vector
+   error |S21(k)/S21(0) - exp(j k 11.25 deg)| over all those points. The figures of the three
+   locked corners are then predicted from the same data.
+6. The headroom check runs every state at the nine points of three temperatures and three
+   supplies for each of tt, ss, ff, sf and fs. Every transistor that carries current must have
+   VDS at least 50 mV above PSP's VDSAT, and every switch that is on must drop 30 mV or less. A
+   device under 1 % of its own largest current is off. Otherwise the sizing stops and lists the
+   cases.
+
+The sizing warns when the modulator's mean input capacitance differs from filter_load by more
+than 10 %, because the filter is sized and benched with filter_load.
+
+## States and compression benches
+
+benches/states.sp puts quad_filter and vector_modulator between a differential source of 1 V
+EMF with port_impedance per side and the output port, both behind ideal 100 pF DC blocks. For
+each of the 32 states of the control table it takes the supply current at the operating point,
+S21 and S11 over 8, 8.5 ... 12 GHz, and S22 with the output driven. The control lines follow
+{vdd}. The post script, `tclsh benches/states_post.tcl LOW HIGH ZPORT`, prints the figures.
+
+| figure | definition |
+|---|---|
+| rms_phase_error_deg | rms over the 32 states of arg S21(k) - arg S21(0) - k x 11.25 deg, wrapped, worst over the band |
+| rms_gain_error_db | rms of the 32 gains in dB about their mean, worst over the band |
+| mean_gain_10ghz_db | mean of the 32 gains in dB at the band's middle |
+| supply_current_ma | largest DC current from vdd over the states, the reference stand-ins included |
+| input_return_loss_db, output_return_loss_db | least over the states and the band |
+
+benches/compression.sp drives a tone at the band's middle at -26, -8, -6, -4 and -2 dBm of
+available power in one ngspice run, for states 4 and 12, with a 1 ps largest step, 1.5 ns of
+settling and a 1 ns window. `tclsh benches/compression_post.tcl TONE ZPORT STATE...` takes each
+gain from the tone's Fourier coefficient over whole periods, against the -26 dBm step, and
+interpolates the 1 dB point in dB between the two steps that straddle it. Where no step
+compresses by 1 dB, it prints the top step and a note that the figure is a lower bound.
+
 ## Sign-off configuration of a specification
 
 The netlist step writes the limits and the configuration of every specification. The limits
@@ -86,9 +171,11 @@ a corner's vdd or temp, or the supply_current row, or that holds a line the tool
 stops the netlist step with a message.
 
 The configuration includes only those limits, so `signoff run` reports that its limits are
-its own and not the locked ones. It names the folder build/NAME/ for the schematic, the layout,
-the extraction, the spiral model and the filter bench, and passes the band and the port
-impedance to the bench's post script. It has no [[fault]] and no [[rebuilt]] entry, which the
+its own and not the locked ones. It names the folder build/NAME/ for the schematics, the layout,
+the extraction, the spiral model and the three benches, and passes the band and the port
+impedance to the post scripts. vector_modulator is listed with no layout, so signoff judges the
+states and compression rows on its schematic (the items ROW/schematic) and keeps the rows
+after extraction open. It has no [[fault]] and no [[rebuilt]] entry, which the
 committed configuration keeps for the default specification. The rows of blocks that are not
 built yet stay open through signoff/pending, whose keys phase_shifter*:... cover every
 configuration named phase_shifter_NAME.
@@ -125,23 +212,22 @@ The specification is a Tcl file of `key value` lines, in SI units.
 | port_impedance | 50 | port impedance per side (ohm) |
 | corner_libraries | mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib | the kit's corner libraries |
 | bits | 5 | phase bits |
-| filter_load | 130e-15 | load of each filter output per side (F), until the modulator is sized |
+| filter_load | 190e-15 | load of each filter output per side (F), the modulator's mean input capacitance |
 | spiral_q | 10 10e9 27 | spiral quality factor, the frequency (Hz) and temperature (C) at which it holds |
 
-Every key is checked, but in this release only the filter is built, so the keys change the
-following.
+Every key is checked. In this release the keys change the following.
 
 | key | what it changes in this release |
 |---|---|
 | kit | the folder of the kit's models that the sizing reads and simulates |
-| band | the filter's sizing and its study, the sweep of the filter bench, and the band of its post script |
-| supply | the vdd of the corners tt, slow and fast of the generated configuration |
-| temperature | the temp of those corners, the temperatures of the RC spread runs, and the spiral's R at the study's slow and fast corners |
-| current_budget | the maximum of the supply_current row of the generated limits |
-| port_impedance | the source of the study's model, the source resistance per side of the filter bench, and the S11 reference of its post script |
-| corner_libraries | the libraries of the RC spread runs and of the trial extraction's AC runs |
-| bits | nothing yet, it is checked only |
-| filter_load | the study's model and the spiral's sizing, and the load per side of the filter bench |
+| band | the filter's sizing and its study, the modulator's output spiral (tuned at the band's centre), the sweeps of the benches, and the band of their post scripts |
+| supply | the vdd of the corners tt, slow and fast of the generated configuration, the tables' VGS and VDS range, and the modulator's characterisation and headroom points |
+| temperature | the temp of those corners, the tables, the RC spread runs, the spiral's R, and the modulator's tail voltage, characterisation and headroom points |
+| current_budget | the maximum of the supply_current row of the generated limits, and the modulator's path current (0.6 of it at full code) |
+| port_impedance | the filter's source and benches, the modulator's output match, and the reference of every return loss |
+| corner_libraries | the libraries of every ngspice run of the sizing |
+| bits | the number of states of the control table and the benches |
+| filter_load | the study's model and the spiral's sizing, and the load per side of the filter bench; the sizing warns when it differs from the modulator's mean input by more than 10 % |
 | spiral_q | the series resistance of the spiral model, checked against the metal-only Q |
 
 ## Tools
@@ -164,10 +250,10 @@ unchanged.
 | folder | contents |
 |---|---|
 | bin/gomid | command line |
-| lib/gomid/ | the Tcl package (spec, ngspice, filter, spiral, netlist, measure, config, flow) |
+| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, netlist, bench, measure, config, flow) |
 | specs/ | specifications, xband.tcl the default |
-| cells/, models/ | the filter netlist and the spiral model, copies of the default specification's |
-| benches/ | the filter bench, a copy of the default specification's, and its post script |
+| cells/, models/ | the filter and modulator netlists and the spiral model, copies of the default specification's |
+| benches/ | the filter, states and compression benches, copies of the default specification's, and their post scripts |
 | layout/ | KLayout Python for the layout and the own extraction |
 | signoff/ | phase_shifter.toml for the default specification, the locked limits copy, pending |
 | tests/ | tcltest files and all.tcl, own inputs in tests/cases/, fault patches in tests/faults/ |

@@ -2,7 +2,7 @@
 
 This report gives the values that gomid chose for the default specification (specs/xband.tcl)
 and the figures that the runs measured. Each figure names the run that made it. The runs are
-`make size` (the sizing printout), `make test` (the tcltest suite, whose ngspice runs print
+`make size` (the sizing printout, which `make` runs after `make tables`), `make test` (the tcltest suite, whose ngspice runs print
 their figures as they go) and `signoff run signoff/phase_shifter.toml` (the sign-off run, with
 its report in build/signoff/phase_shifter/report.json and spec/values.csv beside it).
 
@@ -19,14 +19,14 @@ typ, wcs and bcs and at -40, 27 and 125 C, with the wiring resistance in series.
 contact ends (17.5 ohm at w 4 um) follow neither the sheet corner nor its temperature
 coefficient, so at 0.81 um the wcs resistor is x1.0750 of typ where the sheet alone gives
 x1.1000 (test filter-spread-2). Over every pairing of resistor and capacitor corner and
-temperature RC spans x0.829 to x1.192 of typ at 27 C, and the band of 8 to 12 GHz becomes 6.63 to
-14.30 GHz. The landed sizing took the spread from the sheet resistance alone (x0.802 to x1.235,
-6.42 to 14.82 GHz). The poles that minimise the worst ideal quadrature error over the narrower
-band, by equation (2) of the reference paper (section III-A), lie at 7.44 and 12.76 GHz with a
-floor of 2.06 deg, where the landed sizing had 2.44 deg.
+temperature RC spans x0.828 to x1.195 of typ at 27 C, and the band of 8 to 12 GHz becomes 6.62 to
+14.34 GHz. The poles that minimise the worst ideal quadrature error over that band, by equation
+(2) of the reference paper (section III-A), lie at 7.43 and 12.79 GHz with a floor of 2.09 deg.
 
 The stage resistance comes from a study on the sizing's own nodal model of the two-stage filter
-with the spirals, the 50 ohm source, the 130 fF load and the wiring of the trial extraction. The
+with the spirals, the 50 ohm source, the 190 fF load and the wiring of the trial extraction.
+The load is the modulator's mean input capacitance over the codes in use (189.8 fF a side,
+`make size`). The
 table is the one that `make size` printed for this release. S21 is taken at 10 GHz, S11 is the
 worst over the band at the three corners, and the error per fF is the growth of the worst
 quadrature error per fF of extra load on I+ at tt. The last column is the largest bank unit
@@ -35,25 +35,25 @@ unit.
 
 | stage R (ohm) | S21 tt (dB) | S21 slow (dB) | S21 fast (dB) | S11 worst (dB) | error (deg/fF) | bank unit (fF) |
 |---|---|---|---|---|---|---|
-| 70 | -5.14 | -5.63 | -4.72 | -4.75 | 0.112 | 7.31 |
-| 80 | -4.36 | -4.84 | -3.95 | -5.25 | 0.127 | 6.70 |
-| 90 | -3.72 | -4.21 | -3.31 | -5.67 | 0.142 | 6.14 |
-| 100 | -3.18 | -3.67 | -2.76 | -6.04 | 0.156 | 5.65 |
-| 110 | -2.72 | -3.23 | -2.30 | -6.35 | 0.170 | 5.18 |
-| 120 | -2.33 | -2.86 | -1.90 | -6.60 | 0.184 | 4.73 |
-| 130 | -2.01 | -2.55 | -1.57 | -6.80 | 0.198 | 4.34 |
-| 140 | -1.73 | -2.29 | -1.27 | -6.94 | 0.211 | 4.02 |
+| 70 | -5.35 | -5.89 | -4.88 | -4.74 | 0.110 | 7.47 |
+| 80 | -4.60 | -5.14 | -4.14 | -5.22 | 0.124 | 6.87 |
+| 90 | -3.98 | -4.54 | -3.52 | -5.64 | 0.138 | 6.32 |
+| 100 | -3.46 | -4.03 | -2.99 | -6.00 | 0.151 | 5.83 |
+| 110 | -3.03 | -3.62 | -2.55 | -6.30 | 0.165 | 5.36 |
+| 120 | -2.67 | -3.28 | -2.17 | -6.55 | 0.178 | 4.91 |
+| 130 | -2.37 | -3.00 | -1.86 | -6.74 | 0.190 | 4.52 |
+| 140 | -2.11 | -2.76 | -1.58 | -6.89 | 0.202 | 4.20 |
 
 The filter's gain moves the mean gain and the input P1dB of the phase shifter by the same dB in
 opposite senses, so the sizing holds the filter at the -3 dB that the gain budget gives it at the
 slow corner, where the mean gain is lowest. It takes the least stage resistance that reaches
-that, 120 ohm, because the error per fF of load imbalance and so the bank's residue grow with
-the resistance. The capacitor banks must then keep one unit at 4.7 fF or less. None of the
+that, 130 ohm, because the error per fF of load imbalance and so the bank's residue grow with
+the resistance. The capacitor banks must then keep one unit at 4.5 fF or less. None of the
 candidates reaches the 10 dB input return loss of the stretch row. An input match is the
 alternative and is not built.
 
 The sizing then draws and extracts the sized cell twice under build/xband/tune/ and sizes again
-with what the wiring adds: 37.9 fF on each output and 31.1 fF on each input (the extracted
+with what the wiring adds: 38.4 fF on each output and 32.6 fF on each input (the extracted
 against the schematic netlist, by an ngspice AC run at 9.80 GHz), and 8.2, 6.5, 4.8 and 6.4 ohm
 in series with R1, R2, C1 and C2 (`make size`, second trial). The rppd are shortened by that
 resistance, and the spiral resonates the output node with its wiring at the band's geometric
@@ -61,21 +61,20 @@ centre.
 
 | part | value (`make size`) |
 |---|---|
-| stage 1 R | rppd w 4 um, l 1.455 um, 111.93 ohm, 120.11 ohm with its wiring |
-| stage 1 C | cmim 10.845 x 10.845 um, 178.2 fF |
-| stage 2 R | rppd w 4 um, l 1.480 um, 113.56 ohm, 120.06 ohm with its wiring |
-| stage 2 C | cmim 8.27 x 8.27 um, 103.9 fF |
-| spiral | inductor3, w 4 um, s 2.1 um, d 169.75 um, 2 turns, outer 189.9 um |
-| spiral L | 1.794 nH between its ends, resonating 130 fF of load, 37.9 fF of wiring, stage 2 C and its own end C at 9.80 GHz |
-| spiral R | 11.27 ohm at 27 C (Q 10 at 10 GHz) |
-| spiral C | 89.7 fF to substrate in all |
-| metal-only Q | 20.0 at 10 GHz and 27 C, above the stated 10 |
-| boost | 6.02 dB at the centre, the model with and without the spirals |
+| stage 1 R | rppd w 4 um, l 1.605 um, 121.67 ohm, 129.85 ohm with its wiring |
+| stage 1 C | cmim 10.435 x 10.435 um, 165.0 fF |
+| stage 2 R | rppd w 4 um, l 1.635 um, 123.62 ohm, 130.12 ohm with its wiring |
+| stage 2 C | cmim 7.935 x 7.935 um, 95.7 fF |
+| spiral | inductor3, w 4 um, s 2.1 um, d 149.00 um, 2 turns, outer 169.2 um |
+| spiral L | 1.534 nH between its ends, resonating 190 fF of load, 38.4 fF of wiring, stage 2 C and its own end C at 9.80 GHz |
+| spiral R | 9.64 ohm at 27 C (Q 10 at 10 GHz) |
+| spiral C | 79.4 fF to substrate in all |
+| metal-only Q | 18.7 at 10 GHz and 27 C, above the stated 10 |
+| boost | 7.47 dB at the centre, the model with and without the spirals |
 
 The spiral is the smallest legal inductor3 drawing among two and four turns of 4, 5 and 6 um.
-Four turns cannot reach 1.8 nH at these widths, because the PCell raises the inner diameter to
-its own floor (97.82 um for four turns of 6 um), and odd turns of inductor3 draw a coil that
-breaks TM2.b and that the kit's LVS deck reads with a space of 0.
+Odd turns of inductor3 draw a coil that breaks TM2.b and that the kit's LVS deck reads with a
+space of 0.
 
 ### Spiral model
 
@@ -110,8 +109,8 @@ routing. The four phases sit in a pinwheel, each a quarter turn of the last, so 
 node sees the same wiring. The inputs enter on TopMetal2 at the left, the I spiral lies above
 the core and the Q spiral below it (its mirror image), and the outputs leave at the right, each
 pair side by side. A keep-out of 20 um around each spiral holds only its own feeds. The cell
-measures 183,070 um2 (sign-off run, quad_filter.area_um2), against 167,032 um2 for the landed
-70 ohm filter, because the 1.79 nH spiral is larger.
+measures 158,134 um2 (sign-off run, quad_filter.area_um2), against 183,070 um2 for the 120 ohm
+filter of the previous release, because the 1.53 nH spiral is smaller.
 
 Every via array in a series path was widened, and all four phases are drawn alike.
 
@@ -141,7 +140,7 @@ capacitance is written as explicit capacitors, so it is counted once.
 |---|---|
 | drc | no violation (antennas and density not run) |
 | lvs | 18 devices and 9 ports match, through the kit's KLayout deck |
-| pex | 454.4 fF and 398 resistors of wiring (the landed extraction held 432.8 fF and none) |
+| pex | 427.2 fF and 396 resistors of wiring |
 
 The test layout-resistance-2 counts the cuts and squares of R2's output tower of phase 0 in a
 test sizing's GDS and compares them with the extraction: 3.591 ohm by hand against 3.598 ohm
@@ -150,37 +149,36 @@ extracted (`make test`).
 ### Figures
 
 The filter bench (benches/filter.sp) drives the extracted filter from 50 ohm per side with 1 V
-of differential EMF, loads each output with 130 fF, and holds the centre taps at 0.6 V. Its post
+of differential EMF, loads each output with 190 fF, and holds the centre taps at 0.6 V. Its post
 script (benches/filter_post.tcl) takes the worst over 8 to 12 GHz and the gain at 10 GHz. The
-landed figures come from the sign-off run of the landed filter (70 ohm, extraction without
-resistance).
+previous release's figures come from its sign-off run (120 ohm, 130 fF of load).
 
-| figure (sign-off run) | tt | slow | fast | limit | landed tt, slow, fast |
+| figure (sign-off run) | tt | slow | fast | limit | previous tt, slow, fast |
 |---|---|---|---|---|---|
-| filter.iq_phase_error_deg | 2.1174 | 2.1614 | 2.5836 | 4 max | 2.4583, 2.4847, 2.4164 |
-| filter.iq_amplitude_error_db | 0.0654 | 0.0424 | 0.0835 | 1.0 max | 0.0187, 0.0125, 0.0247 |
-| filter.input_return_loss_db | 6.14 | 6.21 | 6.08 | no row | 4.31, 4.30, 4.34 |
-| filter.mid_gain_db (S21 at 10 GHz) | -2.71 | -3.20 | -2.33 | no row | -4.89, -5.26, -4.59 |
+| filter.iq_phase_error_deg | 2.1646 | 2.2060 | 2.5021 | 4 max | 2.1174, 2.1614, 2.5836 |
+| filter.iq_amplitude_error_db | 0.0600 | 0.0374 | 0.0810 | 1.0 max | 0.0654, 0.0424, 0.0835 |
+| filter.input_return_loss_db | 6.34 | 6.43 | 6.26 | no row | 6.14, 6.21, 6.08 |
+| filter.mid_gain_db (S21 at 10 GHz) | -2.84 | -3.42 | -2.38 | no row | -2.71, -3.20, -2.33 |
 
 The equal_stages fault, which gives stage 2 the R and C of stage 1, was caught by
-filter_phase_balance with 10.67 deg at the slow corner (values from 1.82 to 10.67 deg, two
+filter_phase_balance with 10.68 deg at the slow corner (values from 1.82 to 10.68 deg, two
 corners outside; sign-off run, faults).
 
 The extracted filter's S21 at tt, from the same bench tables, peaks at 9.7 GHz, where the spirals
 were tuned for 9.80 GHz with the extracted wiring. The same bench on the schematic
 (`signoff sim signoff/phase_shifter.toml filter --corner tt --schematic`), which lacks the
-37.9 fF of wiring that the spirals were tuned for, peaks at 10.4 GHz.
+38.4 fF of wiring that the spirals were tuned for, peaks at 10.3 GHz.
 
 | S21 at tt | 8 GHz | 10 GHz | 12 GHz | peak |
 |---|---|---|---|---|
-| extracted | -4.37 dB | -2.71 dB | -4.54 dB | -2.65 dB at 9.7 GHz |
-| schematic | -4.42 dB | -1.86 dB | -2.69 dB | -1.80 dB at 10.4 GHz |
+| extracted | -5.23 dB | -2.84 dB | -5.17 dB | -2.79 dB at 9.7 GHz |
+| schematic | -5.28 dB | -1.87 dB | -3.15 dB | -1.80 dB at 10.3 GHz |
 
-The sizing's model predicted -2.33, -2.86 and -1.91 dB at 10 GHz, and 2.12, 2.10 and 2.14 deg, at
+The sizing's model predicted -2.37, -3.00 and -1.86 dB at 10 GHz, and 2.13, 2.11 and 2.15 deg, at
 tt, slow and fast (`make size`). The extraction reads 0.4 to 0.5 dB lower, so the slow corner
-lands 0.2 dB under the -3 dB that the choice of 120 ohm aimed at, and the fast corner's phase
-error is 0.44 deg above the model's. The input return loss misses the 10 dB of the stretch row
-by about 4 dB.
+lands 0.42 dB under the -3 dB that the choice of 130 ohm aimed at, and the fast corner's phase
+error is 0.35 deg above the model's. The input return loss misses the 10 dB of the stretch row
+by about 3.6 dB.
 
 ### Invariants and studies (`make test`)
 
@@ -204,6 +202,175 @@ signed-off one.
 Invariant 1 with the lossless L misses because the test leaves out the spiral's series R and end
 capacitance. With them, the same run holds equation (1). Invariant 2 holds exactly, because equal
 loads on the four outputs leave the I/Q ratio of equation (2) unchanged.
+
+## gm/ID tables
+
+`make tables` writes one table a corner of cornerMOSlv.lib (tt, ss, ff, sf and fs) from one
+ngspice process each. All seven lengths (0.13 to 1.0 um) are instances of sg13_lv_nmos (W 10 um,
+ng 4) on the same swept gate, drain and bulk sources, and the control script loops over -40, 27
+and 125 C and VSB of 0, 0.2, 0.4 and 0.6 V around one nested DC sweep (VGS in 20 mV steps, VDS in
+40 mV steps, 0 to 1.32 V). A table holds 191,352 rows and 22.5 MB. The capacitances are totals,
+because PSP reports the overlaps apart: at W 10 um, L 0.13 um, ng 4 and VGS = VDS = 0.6 V its
+intrinsic cgg is 3.71 fF, cgsol 4.83 fF and cgdol 4.56 fF.
+
+| check (`make test`, tests/gmid.test) | result |
+|---|---|
+| table against an AC run (100 MHz), tt, 27 C, L 0.13 um, VSB 0, VGS = VDS = 0.6 V | cgg 13.101 against 13.101 fF, gm 2.2081 against 2.2081 mS |
+| table against an AC run, ss, 125 C, L 0.5 um, VSB 0.4 V, VDS 0.2 V, VGS 0.56 V | cgg 43.759 against 43.759 fF, gm 0.69773 against 0.69773 mS |
+| invariant 3 on the five tables | no violation |
+| lookup at gm/ID 10, 2.5 mA, tt, 27 C, L 0.13 um, VSB 0.2 V, VDS 0.3 V | W 116.73 um, VGS 0.6405 V, VDSAT 0.1971 V, cgg 159.3 fF |
+
+Invariant 3 is tested as written in the test: on every line of corner, temperature, L, VSB and
+VDS > 0, ID rises strictly with VGS, and gm/ID falls strictly between neighbouring points that
+both carry 1 uA at 10 um or more. A hand-made table that breaks either order and a garbled one
+fail it.
+
+The AC run sees the drain's capacitance larger than the table's cdd by rg cgd gm (1.6 % at the
+tt point, rg 10.02 ohm), because PSP's gate resistance couples the driven drain. The table keeps
+the device's own cdd.
+
+One process a corner against one process a length, timed as whole processes in paired runs
+(three after a warm-up, `gomid tables -j 2` against `gomid tables -per-length -j 2`, from empty
+run folders, on this machine while other ngspice runs shared it):
+
+| figure | one a corner | one a length | ratio |
+|---|---|---|---|
+| wall time, median (s) | 21.98 | 30.36 | 0.693 (0.684 to 0.780) |
+| processor time, median (s) | 29.56 | 42.73 | 0.662 |
+
+About 10 to 12 s of the 22 s is the Tcl conversion of the tables, which the two forms share.
+
+## Vector modulator
+
+### Circuit and sizing
+
+The cell vector_modulator holds an I and a Q differential pair, each on a binary DAC tail, with
+two sign-select cascode pairs a path: the straight pair conducts on sign_i (or sign_q) and sends
+the p drain to outn, so the path does not invert, and the crossed pair conducts on the
+complement. An inductor3 spiral across the outputs with its centre tap at vdd is the load, with
+an rppd from each output to vdd. A replica of the pair at its full-code current density, over
+an rppd, sets the pair gate bias vcm, which goes out through an isolating rppd to the filter's
+centre taps. The DAC reference copies one DAC branch (a pair-density device on vcm, an on switch
+and a unit) and drives the gate line through a follower. The cell holds kit devices only and no
+m= (test modulator-netlist-1).
+
+| pin | function |
+|---|---|
+| ip, in, qp, qn | pair gates, from the filter outputs |
+| outp, outn | outputs, at vdd in DC |
+| vdd, vss | supply |
+| vcm | pair gate bias out, to the filter's centre taps bias_i and bias_q |
+| iref | DAC reference current in (76.2 uA) |
+| irep | replica current in (80.0 uA at 27 C, rising with temperature) |
+| sign_i, sign_ib, sign_q, sign_qb | sign cascode gates, 0 or vdd |
+| dac_i0 to dac_i5, dac_q0 to dac_q5 | DAC bits, LSB first, 0 or vdd |
+
+The sizing of the default specification (`make size`):
+
+| part | value |
+|---|---|
+| path current at full code | 4.80 mA, 0.6 of the 8 mA budget |
+| pair | sg13_lv_nmos 150/0.13 um, ng 60 (gm/ID 11 at tt, 2.4 mA) |
+| sign cascodes | 220/0.13 um, ng 88, four a path |
+| DAC | 6 bits, unit 117.5/0.5 um (ng 47), VDSAT 0.095 V at ss and -40 C in the table |
+| DAC switch | 30/0.13 um a unit (ng 12), in series with each bit |
+| tail voltage | 212 mV at 27 C, rising 0.26 mV/K, from the replica |
+| output node | 484.4 fF and 0.82 mS a side without the load, at tt and full code |
+| output spiral | inductor3 w 4 um, d 109.08 um, 2 turns, 1.057 nH, resonating the node at 9.80 GHz |
+| output rppd | 268.0 ohm a side, for 7 dB of output return loss at the centre |
+| input | 121.4 to 210.2 fF a side over the codes in use, mean 189.6 fF |
+
+The plan's pair gm/ID of 8 to 10 leaves too little headroom. At ss, 1.08 V and 125 C the pair's
+VDSAT at gm/ID 10 is about 0.21 V, and the cascode, the pair and the DAC unit (whose VDSAT cannot
+go below about 0.16 V at 125 C) each need 50 mV over theirs, so the pair runs at 11 with a wider
+cascode. The tail voltage must rise with temperature, because the unit's VDSAT rises from 0.10 V
+at -40 C to 0.16 V at 125 C while the pair's drains rise with it. The replica current therefore
+comes from a PTAT source, which is an ideal stand-in in the benches until the bias generator
+exists: a PTAT voltage over an rppd like the replica's, copied into irep, so the tail does not
+move with the rppd corner. The replica's own VGS follows that current while the pair's current
+does not, so the sizing moves the PTAT line in three passes until the simulated tail meets the
+planned 167 mV at -40 C and 224 mV at 125 C.
+
+### Headroom
+
+The headroom check of the sizing runs every one of the 32 states at -40, 27 and 125 C and 1.08,
+1.20 and 1.32 V for each of tt, ss, ff, sf and fs (1,440 operating points). Every transistor
+that carries current has VDS at least 50 mV over PSP's VDSAT, every switch that is on drops
+30 mV or less, every DAC source shows a VDSAT of 0.1 V or less at ss and -40 C, and every path
+with current has its tail at 0.12 V or more. The least margin is 61.5 mV (a Q DAC source at ss, 125 C and
+1.08 V), and the least tail 164 mV (`make size`).
+
+### DAC codes
+
+The codes come from ngspice runs of the cell itself. At tt, slow (ss, 1.08 V) and fast (ff,
+1.32 V) process, each at -40, 27 and 125 C, one run a point takes the I path at all 64 codes:
+the supply current with Q off, then the complex gain from the gates to the loaded outputs and
+the gate admittance over 8 to 12 GHz, with the Q path at the code that goes with the I code in
+the first pass's table, because the other path's current changes the output's load. The same
+points give the extracted filter's port model (open-circuit outputs and a 4 x 4 output
+impedance, from its final layout under tune/final). Each state's S21 is then the two paths'
+gains times the filter outputs loaded by the two gate admittances.
+
+The phase of a path's gain moves with its code, by about 57 deg between code 8 and code 63 at
+10 GHz at tt, because the cascode's pole follows the path current. Each state takes the signs of
+its quadrant and the two codes, within three of the ideal magnitudes, that give the least worst
+vector error |S21(k)/S21(0) - exp(j k 11.25 deg)| over the nine points and nine frequencies.
+State 0 is the reference of every relative phase, and with Q off it loads the filter unlike the
+others, which left every other state about 2 to 5 deg behind it. The sizing therefore tries a Q
+trim of up to 6 codes of either sign and one or two codes less on I for state 0, and keeps the
+one with the least worst rms phase error over the nine points. It chose I 62 and Q -3.
+
+The table of the default specification (`make size`, written by `gomid netlist` to
+build/xband/design/control.txt) gives each state's signed I and Q codes, + for a sign bit of 1:
+
+| k | I, Q | k | I, Q | k | I, Q | k | I, Q |
+|---|---|---|---|---|---|---|---|
+| 0 | +62 -3 | 8 | +0 +63 | 16 | -63 +0 | 24 | +2 -62 |
+| 1 | +59 +13 | 9 | -14 +59 | 17 | -59 -13 | 25 | +14 -59 |
+| 2 | +55 +25 | 10 | -25 +55 | 18 | -55 -25 | 26 | +25 -55 |
+| 3 | +48 +35 | 11 | -35 +48 | 19 | -48 -35 | 27 | +35 -48 |
+| 4 | +40 +46 | 12 | -46 +40 | 20 | -40 -46 | 28 | +46 -40 |
+| 5 | +32 +54 | 13 | -54 +30 | 21 | -32 -54 | 29 | +54 -30 |
+| 6 | +23 +61 | 14 | -61 +22 | 22 | -23 -61 | 30 | +61 -22 |
+| 7 | +12 +63 | 15 | -63 +11 | 23 | -12 -63 | 31 | +63 -11 |
+
+### Figures on the schematic
+
+The states and compression benches of the sign-off run take the schematic modulator behind the
+extracted filter (signoff's items ROW/schematic), with the reference currents from the
+stand-ins. The rows after extraction stay open until the modulator is drawn.
+
+| figure (sign-off run, schematic modulator) | tt | slow | fast | limit |
+|---|---|---|---|---|
+| states.rms_phase_error_deg | 2.76 | 2.21 | 4.17 | 7 max (4 stretch) |
+| states.rms_gain_error_db | 0.713 | 0.719 | 0.761 | 1.0 max |
+| states.mean_gain_10ghz_db | -7.49 | -9.54 | -6.32 | -10 min |
+| states.supply_current_ma | 6.79 | 6.72 | 6.88 | 8 max |
+| compression.input_p1db_dbm (states 4 and 12) | -2.09 | -2.00 or more | -2.67 | -6 min |
+| states.input_return_loss_db | 5.66 | 5.71 | 5.60 | 10 min (stretch) |
+| states.output_return_loss_db | 4.35 | 4.45 | 4.34 | 10 min (stretch) |
+
+Every binding row that these benches judge holds on the schematic. At slow no power step
+compresses 1 dB (0.89 dB at -2 dBm), so the bench prints the top step as a lower bound. The
+stretch rows miss: the rms phase error at fast by 0.17 deg, and the return losses by 4.3 to
+5.7 dB. The supply current holds the two stand-in references (0.16 mA) but no bias generator.
+
+The sizing predicts the figures from the same path gains: 2.81, 2.01 and 3.35 deg of rms phase
+error, 0.712, 0.716 and 0.763 dB of rms gain error, -7.46, -9.51 and -6.29 dB of mean gain and
+6.79, 6.72 and 6.88 mA at tt, slow and fast (`make size`). At tt it gives 2.81 deg of rms phase
+error against 2.76 deg from the sign-off run's states bench, and -7.46 against -7.49 dB of mean
+gain (`make size` and the sign-off run; test modulator-predict-1 repeats the comparison at tt
+within 1 deg).
+
+### Input P1dB against mean gain
+
+The compression bench drives states 4 and 12, the 45 deg states of two quadrants, where the pairs
+carry the least current for their gain. The plan's study over all 32 states was not run. The
+pairs carry no source degeneration, because the filter, sized for the pairs' 190 fF, passes
+enough less than the plan assumed that the 1 dB point lies 3 to 4 dB above the row. The trade
+went the other way: the output rppd matches only to 7 dB of return loss, which gives about 1 dB
+of gain at the cost of the output return loss stretch row, because the mean gain at slow was
+the tighter row. Degeneration, or a lower gm/ID, stays the lever if the layout costs P1dB.
 
 ## Budgets
 
