@@ -48,14 +48,8 @@ if {[catch {
     exit 1
 }
 
-# Print a figure to four places, without a sign on zero
-proc figure {name value} {
-    set text [format %.4f $value]
-    if {$text eq "-0.0000"} {
-        set text 0.0000
-    }
-    puts "$name = $text"
-}
+# Print figures through the measurement package
+namespace import gomid::measure::figure
 
 # Print the figure, then each state's point, gain and compression at the top step
 figure input_p1db_dbm [dict get $least p1db_dbm]

@@ -43,14 +43,8 @@ if {[catch {
     exit 1
 }
 
-# Print a figure to four places, without a sign on zero
-proc figure {name value} {
-    set text [format %.4f $value]
-    if {$text eq "-0.0000"} {
-        set text 0.0000
-    }
-    puts "$name = $text"
-}
+# Print figures through the measurement package
+namespace import gomid::measure::figure
 
 # Print the figures
 figure rms_phase_error_deg [dict get $errors rms_phase_error_deg]

@@ -179,6 +179,20 @@ proc gomid::bench::Core {design bits} {
     return $lines
 }
 
+# Title, header, includes, the nominal supply and the core of a deck
+proc gomid::bench::Head {spec design bits title source options} {
+    return [list \
+        "* $title" \
+        "* Written by gomid (lib/gomid/bench.tcl) from $source. Do not edit." \
+        {*}[Includes [dict get $options -include]] \
+        "" \
+        "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
+        ".param vdd = [Supply $spec]" \
+        "" \
+        {*}[Core $design $bits] \
+        ""]
+}
+
 # Output port behind ideal DC blocks, with sources that only the S22 run drives
 proc gomid::bench::OutputPort {port} {
     variable dc_block
@@ -253,15 +267,9 @@ proc gomid::bench::states {spec design controls source args} {
     }
 
     set lines [list \
-        "* States bench: quad_filter and vector_modulator over $count states, S21, S11, S22 and supply current" \
-        "* Written by gomid (lib/gomid/bench.tcl) from $source. Do not edit." \
-        {*}[Includes [dict get $options -include]] \
-        "" \
-        "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
-        ".param vdd = [Supply $spec]" \
-        "" \
-        {*}[Core $design $bits] \
-        "" \
+        {*}[Head $spec $design $bits \
+            "States bench: quad_filter and vector_modulator over $count states, S21, S11, S22 and supply current" \
+            $source $options] \
         "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
         "Vsrcp srcp 0 dc 0 ac 0.5" \
         "Vsrcn srcn 0 dc 0 ac 0.5 180" \
@@ -374,15 +382,9 @@ proc gomid::bench::Compression {spec design controls states steps most source op
     set tran "tran [Number $time_step] $stop [Number $settling] [Number $time_step]"
 
     set lines [list \
-        "* Compression bench: quad_filter and vector_modulator, a $tone Hz tone at [join $steps {, }] dBm available, states [join $states {, }]" \
-        "* Written by gomid (lib/gomid/bench.tcl) from $source. Do not edit." \
-        {*}[Includes [dict get $options -include]] \
-        "" \
-        "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
-        ".param vdd = [Supply $spec]" \
-        "" \
-        {*}[Core $design $bits] \
-        "" \
+        {*}[Head $spec $design $bits \
+            "Compression bench: quad_filter and vector_modulator, a $tone Hz tone at [join $steps {, }] dBm available, states [join $states {, }]" \
+            $source $options] \
         "* Input port: a tone of unit EMF, scaled for each step by the gains of two sources, $port ohm per side" \
         "Vtone tone 0 dc 0 sin(0 1 $tone)" \
         "Esrcp srcp 0 tone 0 0" \

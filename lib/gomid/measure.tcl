@@ -28,6 +28,32 @@ proc gomid::measure::Fail {what message} {
     return -code error -level 2 -errorcode [list GOMID MEASURE $what] $message
 }
 
+# Column of each vector's real part in a wrdata header of frequency and a pair of columns a vector
+proc gomid::measure::Columns {path header} {
+    set width [llength $header]
+    if {[lindex $header 0] ne "frequency" || $width % 2 == 0} {
+        Fail garbled "table $path: header '$header' is not frequency and a pair of columns for each vector"
+    }
+    set columns {}
+    for {set column 1} {$column < $width} {incr column 2} {
+        set name [lindex $header $column]
+        if {[lindex $header $column+1] ne $name || [dict exists $columns $name]} {
+            Fail garbled "table $path: header '$header' is not frequency and a pair of columns for each vector"
+        }
+        dict set columns $name $column
+    }
+    return $columns
+}
+
+# Print a figure to four places as name = value, without a sign on zero
+proc gomid::measure::figure {name value} {
+    set text [format %.4f $value]
+    if {$text eq "-0.0000"} {
+        set text 0.0000
+    }
+    puts "$name = $text"
+}
+
 # Read complex vectors from a wrdata table (wr_singlescale, wr_vecnames): a frequency column, then a
 # real and an imaginary column under each vector's name. Rows come back as the frequency and the
 # real and imaginary part of each named vector, in the order asked for.
@@ -42,17 +68,7 @@ proc gomid::measure::read_vectors {path names} {
     # Check the header and find the columns
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set width [llength $header]
-    if {[lindex $header 0] ne "frequency" || $width % 2 == 0} {
-        Fail garbled "table $path: header '[string trim [lindex $lines 0]]' is not frequency and a pair of columns for each vector"
-    }
-    set columns {}
-    for {set column 1} {$column < $width} {incr column 2} {
-        set name [lindex $header $column]
-        if {[lindex $header $column+1] ne $name || [dict exists $columns $name]} {
-            Fail garbled "table $path: header '[string trim [lindex $lines 0]]' is not frequency and a pair of columns for each vector"
-        }
-        dict set columns $name $column
-    }
+    set columns [Columns $path $header]
     set picks {}
     foreach name $names {
         if {![dict exists $columns $name]} {
@@ -211,7 +227,7 @@ proc gomid::measure::mid_gain {rows low high} {
 namespace eval gomid::measure {
     namespace export read_blocks read_states state_gains relative_phases phase_errors gain_errors rms \
         state_errors largest_supply least_return_loss read_steps uniform tone_phasor tone_gain \
-        available_dbm compression_point state_compression least_p1db
+        available_dbm compression_point state_compression least_p1db figure
 
     # A state number may lie this far from a whole number
     variable state_tolerance 1e-6
@@ -312,17 +328,7 @@ proc gomid::measure::read_states {path names} {
     variable edge_tolerance
     lassign [read_blocks $path] header blocks
     set width [llength $header]
-    if {[lindex $header 0] ne "frequency" || $width % 2 == 0} {
-        Fail garbled "table $path: header '$header' is not frequency and a pair of columns for each vector"
-    }
-    set columns {}
-    for {set column 1} {$column < $width} {incr column 2} {
-        set name [lindex $header $column]
-        if {[lindex $header $column+1] ne $name || [dict exists $columns $name]} {
-            Fail garbled "table $path: header '$header' is not frequency and a pair of columns for each vector"
-        }
-        dict set columns $name $column
-    }
+    set columns [Columns $path $header]
     foreach name [list state {*}$names] {
         if {![dict exists $columns $name]} {
             Fail garbled "table $path has no vector $name (it has [join [dict keys $columns] {, }])"

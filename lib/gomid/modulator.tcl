@@ -253,54 +253,50 @@ proc gomid::modulator::headroom_deck {spec sizing point cellfile modelfile contr
     return "[join $lines \n]\n"
 }
 
-# Operating points from a headroom log: a dict of {temperature supply state} to {device {vds vdss ids}}
-proc gomid::modulator::read_headroom {log} {
+# A headroom log: for each {temperature supply state} the VDS, VDSAT and ID of every device and the tail
+# node of each path
+proc gomid::modulator::read_log {log} {
     if {![file readable $log]} {
         Fail headroom "headroom log $log is missing"
     }
     set channel [open $log]
     set points {}
-    set key ""
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^point (\S+) (\S+) (\d+)\s*$} $line -> temperature supply state]} {
-            set key [list $temperature $supply $state]
-            dict set points $key {}
-        } elseif {[regexp {^@n\.xdut\.(\S+)\.nsg13_lv_nmos\[(vds|vdss|ids)\] = (\S+)} $line -> name what value]} {
-            if {$key eq "" || ![string is double -strict $value]} {
-                close $channel
-                Fail headroom "headroom log $log: cannot read '$line'"
-            }
-            dict set points $key [string toupper $name] $what $value
-        }
-    }
-    close $channel
-    if {![dict size $points]} {
-        Fail headroom "headroom log $log holds no operating point"
-    }
-    return $points
-}
-
-# Tail node of each path at every operating point of a headroom log: {temperature supply state} to {i V q V}
-proc gomid::modulator::read_tails {log} {
-    if {![file readable $log]} {
-        Fail headroom "headroom log $log is missing"
-    }
-    set channel [open $log]
     set tails {}
     set key ""
     while {[gets $channel line] >= 0} {
         if {[regexp {^point (\S+) (\S+) (\d+)\s*$} $line -> temperature supply state]} {
             set key [list $temperature $supply $state]
-        } elseif {[regexp {^v\(xdut\.t([iq])\) = (\S+)} $line -> path value]} {
-            if {$key eq "" || ![string is double -strict $value]} {
-                close $channel
-                Fail headroom "headroom log $log: cannot read '$line'"
-            }
-            dict set tails $key $path $value
+            dict set points $key {}
+            continue
         }
+        if {[regexp {^@n\.xdut\.(\S+)\.nsg13_lv_nmos\[(vds|vdss|ids)\] = (\S+)} $line -> name what value]} {
+            set target [list points $key [string toupper $name] $what]
+        } elseif {[regexp {^v\(xdut\.t([iq])\) = (\S+)} $line -> path value]} {
+            set target [list tails $key $path]
+        } else {
+            continue
+        }
+        if {$key eq "" || ![string is double -strict $value]} {
+            close $channel
+            Fail headroom "headroom log $log: cannot read '$line'"
+        }
+        dict set [lindex $target 0] {*}[lrange $target 1 end] $value
     }
     close $channel
-    return $tails
+    if {![dict size $points]} {
+        Fail headroom "headroom log $log holds no operating point"
+    }
+    return [dict create points $points tails $tails]
+}
+
+# Operating points of a headroom log: {temperature supply state} to {device {vds vdss ids}}
+proc gomid::modulator::read_headroom {log} {
+    return [dict get [read_log $log] points]
+}
+
+# Tail node of each path at every operating point of a headroom log: {temperature supply state} to {i V q V}
+proc gomid::modulator::read_tails {log} {
+    return [dict get [read_log $log] tails]
 }
 
 # The tail node of every path that carries current must stay at the floor or above
@@ -409,46 +405,24 @@ proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency
 
 # Blocks of an appended wrdata table: for each block the rows of frequency and the complex vectors in order
 proc gomid::modulator::read_blocks {path names} {
-    if {![file readable $path]} {
-        Fail table "table $path is missing"
+    lassign [gomid::measure::read_blocks $path] header blocks
+    set expected [list frequency {*}[concat {*}[lmap name $names {list $name $name}]]]
+    if {$header ne $expected} {
+        Fail table "table $path: header '$header' is not frequency and $names"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set blocks {}
-    set rows {}
-    set width [expr {1 + 2 * [llength $names]}]
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[lindex $fields 0] eq "frequency"} {
-            if {[lrange $fields 1 end] ne [concat {*}[lmap name $names {list $name $name}]]} {
-                Fail table "table $path: header '[string trim $line]' is not frequency and $names"
+    set result {}
+    foreach block $blocks {
+        set rows {}
+        foreach row $block {
+            set entry [list [lindex $row 0]]
+            foreach {re im} [lrange $row 1 end] {
+                lappend entry [list $re $im]
             }
-            if {[llength $rows]} {
-                lappend blocks $rows
-            }
-            set rows {}
-            continue
+            lappend rows $entry
         }
-        if {[llength $fields] != $width} {
-            Fail table "table $path: row '[string trim $line]' has [llength $fields] fields, not $width"
-        }
-        set row [list [lindex $fields 0]]
-        foreach {re im} [lrange $fields 1 end] {
-            if {![string is double -strict $re] || ![string is double -strict $im]} {
-                Fail table "table $path: row '[string trim $line]' is not numbers"
-            }
-            lappend row [list $re $im]
-        }
-        lappend rows $row
+        lappend result $rows
     }
-    if {[llength $rows]} {
-        lappend blocks $rows
-    }
-    return $blocks
+    return $result
 }
 
 # Spiral across the outputs, centre tap at vdd, resonating the node at the centre frequency, and the rppd per side
@@ -1008,7 +982,8 @@ proc gomid::modulator::headroom {spec sizing cellfile modelfile control} {
     set failures {}
     foreach {process section} {tt typ ss wcs ff bcs sf typ fs typ} {
         set folder [dict get $results modulator/headroom_$process folder]
-        set points [read_headroom [file join $folder run.log]]
+        set log [read_log [file join $folder run.log]]
+        set points [dict get $log points]
         set expected [expr {[llength [dict get $spec temperature]] * [llength [dict get $spec supply]] * [llength $control]}]
         if {[dict size $points] != $expected} {
             Fail headroom "$folder/run.log holds [dict size $points] operating points, not $expected"
@@ -1019,7 +994,7 @@ proc gomid::modulator::headroom {spec sizing cellfile modelfile control} {
             set where [dict get $judged where]
         }
         lappend failures {*}[dict get $judged failures]
-        set tails [judge_tails [read_tails [file join $folder run.log]] $control $process]
+        set tails [judge_tails [dict get $log tails] $control $process]
         set tail [expr {min($tail, [dict get $tails least])}]
         lappend failures {*}[dict get $tails failures]
     }
