@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract signoff views test clean
+.PHONY: all tables size netlist layout extract signoff study views test clean
 
 all: signoff
 
@@ -31,6 +31,10 @@ extract: layout
 
 signoff: extract
 	signoff run $(CONFIG)
+
+# The one-time compression study over every state, outside the default flow
+study: extract
+	$(GOMID) study -spec $(SPEC)
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:

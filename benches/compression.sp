@@ -1,4 +1,4 @@
-* Compression bench: quad_filter and vector_modulator, a 10e9 Hz tone at -26, -8, -6, -4, -2 dBm available, states 4, 12
+* Compression bench: quad_filter and vector_modulator, a 10e9 Hz tone at -26, -8, -6, -4, -2 dBm available, states 3, 11
 * Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
 
 * Nominal supply, which the sign-off overrides for each corner with a later .param
@@ -58,20 +58,20 @@ Vloadn loadn 0 dc 0 ac 0 180
 
 .control
 * Driven states and the EMF amplitude of each step (V)
-compose ctl_state values 4 12 0
+compose ctl_state values 3 11 0
 compose ctl_sign_i values 1 0 0
-compose ctl_dac_i0 values 0 0 0
+compose ctl_dac_i0 values 0 1 0
 compose ctl_dac_i1 values 0 1 0
-compose ctl_dac_i2 values 0 1 0
-compose ctl_dac_i3 values 1 1 0
-compose ctl_dac_i4 values 0 0 0
+compose ctl_dac_i2 values 0 0 0
+compose ctl_dac_i3 values 0 0 0
+compose ctl_dac_i4 values 1 0 0
 compose ctl_dac_i5 values 1 1 0
 compose ctl_sign_q values 1 1 0
-compose ctl_dac_q0 values 0 0 0
+compose ctl_dac_q0 values 1 0 0
 compose ctl_dac_q1 values 1 0 0
-compose ctl_dac_q2 values 1 0 0
-compose ctl_dac_q3 values 1 1 0
-compose ctl_dac_q4 values 0 0 0
+compose ctl_dac_q2 values 0 0 0
+compose ctl_dac_q3 values 0 0 0
+compose ctl_dac_q4 values 0 1 0
 compose ctl_dac_q5 values 1 1 0
 compose ctl_emf values 0.044827549 0.356077878 0.44827549 0.564345405 0.710468772
 

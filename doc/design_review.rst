@@ -34,9 +34,10 @@ First round
      - high
      - At state 4 and -40 C the pairs compress 1 dB at about -8.7 dBm available, under the
        -6 dBm limit.
-     - The compression bench drives states 4 and 12. The schematic modulator behind the
-       extracted filter compresses 1 dB at -2.2 dBm at tt, -2.8 dBm at fast and above -2 dBm at
-       slow, because the filter, sized for the pairs' 190 fF, passes less than the review
+     - The compression bench drives states 3 and 11, which the one-time study found least at
+       every corner, 0.1 to 0.2 dB under state 4. The schematic modulator behind the
+       extracted filter compresses 1 dB at -2.1 dBm at tt, -2.7 dBm at fast and above -2 dBm at
+       slow (sign-off run), because the filter, sized for the pairs' 190 fF, passes less than the review
        assumed. The sizing uses no degeneration and a gm/ID of 11, and keeps the margin for the
        layout.
      - The compression bench on the schematic (input_p1db/schematic in the sign-off run). The
@@ -84,8 +85,9 @@ First round
      - The two-stage filter's floor over the stretched band of 6.4 to 14.8 GHz is 2.44 deg, and
        every fF of I-versus-Q load adds 0.39 deg at 100 ohm, which a 3 deg row could not hold.
      - The row is 4 deg. The sizing staggers the poles over the RC spread of the sized parts
-       (7.44 and 12.76 GHz, 2.06 deg ideal) and takes its stage resistance from the study of
-       the third round (120 ohm, 0.18 deg per fF in its model). Equation (2) gives 4.9 deg for
+       (7.43 and 12.79 GHz, 2.09 deg ideal) and takes its stage resistance from the study of
+       the third round (130 ohm with the modulator's 190 fF of load, 0.19 deg per fF in its
+       model). Equation (2) gives 4.9 deg for
        two equal stages at the band centre and 13.3 deg for two stages at the low pole, which is
        what the equal_stages fault leaves; the plan's 12.7 deg for equal stages was not
        reproduced.
@@ -112,8 +114,8 @@ First round
      - The compression bench with no step count took 30 to 55 min on 2 cores.
      - The short form drives two states at five steps in one ngspice run. On the schematic
        modulator behind the extracted filter one such run takes about 25 s a corner.
-     - The compression bench in the sign-off run. The one-time study that picks the driven
-       states was not run (pending row gomid:compression_study).
+     - The compression bench in the sign-off run; `gomid study`, which runs every state at the
+       three corners once, outside CI.
    * - 11
      - medium
      - Cutting the spirals out of the own extraction drops their capacitance to 25 to 35 % of
@@ -288,8 +290,9 @@ of `make` on specs/xband.tcl and from `make test`, both with this release.
 Fourth round: the modulator sizing
 ----------------------------------
 
-These cases came up while the modulator was sized and its benches first ran, each by an ngspice
-run of the netlist named. Each is fixed in this release.
+These cases came up while the modulator was sized and its benches first ran. Each figure comes
+from ngspice runs or a sign-off run of an earlier revision of this release's sizing, which the
+release no longer holds. Each case is fixed in this release.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +321,8 @@ run of the netlist named. Each is fixed in this release.
        modulation cut the DAC current by about 30 % against the tails at 0.2 V.
      - The reference copies a DAC branch: a pair-density device on vcm above an on switch above
        the unit, so the unit's VDS tracks the tails', and a follower drives the gate line.
-     - The headroom check; the supply current at the three corners (6.7 to 6.9 mA) in the states
-       bench.
+     - The headroom check; the supply current at the three corners (6.72 to 6.88 mA) in the
+       states bench.
    * - C3
      - medium
      - With the I path characterised while the Q path was off, the predicted rms phase error at

@@ -198,7 +198,7 @@ test flow-second-3 {the second specification's configuration is its own} -body {
         [regexp {\[\[(fault|rebuilt)\]\]} $text] \
         [lsearch -all -inline -not -glob $paths {"build/nine_to_eleven/*"}] \
         [regexp -line {^post = "tclsh benches/filter_post.tcl 9e9 11e9 60"$} $text]
-} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 4 12"}} 1}
+} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 3 11"}} 1}
 
 test flow-headers-1 {headers of the written files hold no absolute path} -body {
     set found {}

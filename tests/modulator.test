@@ -11,6 +11,17 @@ gomid::ngspice::root [file join $root build tests modulator]
 set spec [gomid::spec::read [file join $root specs xband.tcl]]
 set cases [file join $root tests cases modulator]
 
+# The sizing of the default specification, as the size step wrote it
+proc design_of {root} {
+    set sizing [interp create -safe]
+    set channel [open [file join $root build xband design sizing.tcl]]
+    interp eval $sizing [read $channel]
+    close $channel
+    set design [interp eval $sizing {set sizing}]
+    interp delete $sizing
+    return $design
+}
+
 proc kinds {} {
     return {XPIP pair XSI0 switch XDI0 source}
 }
@@ -130,6 +141,40 @@ test modulator-path-1 {path gain and gate capacitance of a known stand-in agains
         [llength $paths] [llength [dict get [lindex $paths 0] codes]]
 } -result {1 1 9 4}
 
+# By hand: the output sees 100 ohm to vdd, an AC ground, and 50 fF to vss, so 10 mS and 50 fF a side
+test modulator-node-1 {output node of a known stand-in against the hand values} -body {
+    set sizing [dict create dac [dict create bits 2] iref 10e-6 irep 10e-6 tail {volts 0.2 tc 0} \
+        replica [dict create resistor {w 1 l 10}]]
+    set point [lindex [gomid::modulator::points $spec] 1]
+    set deck [gomid::modulator::node_deck $spec $sizing $point [file join $cases standin_node.spice] \
+        [file join $root models spiral.lib] 10e9]
+    set result [gomid::ngspice::run [list [dict create name modulator/node_standin deck $deck measures {out_farad out_siemens}]]]
+    set measured [dict get $result modulator/node_standin measures]
+    puts [format "    stand-in node: %.2f fF against 50, %.3f mS against 10" [expr {[dict get $measured out_farad] * 1e15}] \
+        [expr {[dict get $measured out_siemens] * 1e3}]]
+    list [expr {abs([dict get $measured out_farad] - 50e-15) < 0.5e-15}] [expr {abs([dict get $measured out_siemens] - 10e-3) < 0.05e-3}]
+} -result {1 1}
+
+# The port model from ngspice on the schematic filter against the sizing's nodal model without wiring, which
+# describes the same netlist: open-circuit output and the driving-point impedance of ip at tt, 27 C, 10 GHz
+test modulator-ports-1 {the filter's port model by ngspice against the nodal model} -body {
+    set design [design_of $root]
+    set point [lindex [gomid::modulator::points $spec] 1]
+    set ngspice [lindex [gomid::modulator::filter_ports $spec [list $point] [file join $root build xband cells quad_filter.spice] \
+        [file join $root models spiral.lib]] 0 4]
+    set plain [dict replace $design parasitics [gomid::filter::no_parasitics]]
+    set nodal [lindex [gomid::modulator::filter_models $spec $plain [list $point]] 0 4]
+    set open [lindex [dict get $ngspice open] 0]
+    set hand [lindex [dict get $nodal open] 0]
+    set z [lindex [dict get $ngspice impedance] 0 0]
+    set zhand [lindex [dict get $nodal impedance] 0 0]
+    set gain [expr {20.0 * log10([gomid::filter::cabs $open] / [gomid::filter::cabs $hand])}]
+    set turn [gomid::measure::wrap [expr {([gomid::filter::carg $open] - [gomid::filter::carg $hand]) * 180.0 / acos(-1)}]]
+    set zgain [expr {20.0 * log10([gomid::filter::cabs $z] / [gomid::filter::cabs $zhand])}]
+    puts [format "    ip open circuit: %.3f dB and %.2f deg from the nodal model; ip impedance %.3f dB" $gain $turn $zgain]
+    list [expr {abs($gain) < 0.1}] [expr {abs($turn) < 1.0}] [expr {abs($zgain) < 0.1}]
+} -result {1 1 1}
+
 # Codes
 
 # With real gains proportional to the code and an ideal filter (VQ = j VI, no load), every state's codes are the
@@ -177,31 +222,12 @@ test modulator-netlist-1 {the built cell holds kit devices only, no m=, and its 
 
 # Prediction against the states bench
 
-# The sizing's figures at tt come from the path gains and the filter model; the states bench runs the schematic
-# modulator behind the extracted filter. The rms phase errors must agree within 1 deg.
-proc design_of {root} {
-    set sizing [interp create -safe]
-    set channel [open [file join $root build xband design sizing.tcl]]
-    interp eval $sizing [read $channel]
-    close $channel
-    set design [interp eval $sizing {set sizing}]
-    interp delete $sizing
-    return $design
-}
-
+# The sizing's figures at tt come from the path gains and the filter's port model; the states bench runs the
+# schematic modulator behind the extracted filter. The rms phase errors must agree within 1 deg.
 proc states_at_tt {root spec} {
-    set mos [gomid::spec::corner_lib $spec mos]
-    set res [gomid::spec::corner_lib $spec res]
-    set cap [gomid::spec::corner_lib $spec cap]
     set channel [open [file join $root build xband benches states.sp]]
-    set body [read $channel]
+    set deck [gomid::flow::with_models specs/xband.tcl $spec tt [read $channel]]
     close $channel
-    set lines [list "* States bench at tt on the schematic modulator and the extracted filter" \
-        ".lib $mos mos_tt" ".lib $res res_typ" ".lib $cap cap_typ" ".temp 27" \
-        ".include [file join $root models spiral.lib]" \
-        ".include [file join $root build xband extract quad_filter.spice]" \
-        ".include [file join $root build xband cells vector_modulator.spice]"]
-    set deck "[join $lines \n]\n[join [lrange [split $body \n] 1 end] \n]"
     set result [gomid::ngspice::run [list [dict create name modulator/states_tt deck $deck]]]
     set folder [dict get $result modulator/states_tt folder]
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]

@@ -12,9 +12,9 @@ namespace eval gomid::flow {
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
 
-    # States that the compression bench drives: the 45 deg state of the first two quadrants, where the pairs carry
-    # the least current for their gain
-    variable driven {4 12}
+    # States that the compression bench drives: those whose 1 dB point was least at every corner in the study,
+    # state 3 and its twin in the second quadrant, 11 (states 19 and 27 repeat them with both signs turned)
+    variable driven {3 11}
 
     variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
 Each step writes under build/NAME/, NAME the root name of the specification file.
@@ -23,7 +23,8 @@ steps:
   size      size the filter over trial layouts in tune/, then the modulator from the tables, write design/
   netlist   write cells/, models/, benches/, design/control.txt and the sign-off configuration signoff/
   layout    draw gds/quad_filter.gds with KLayout
-  extract   write the own extraction extract/quad_filter.spice"
+  extract   write the own extraction extract/quad_filter.spice
+  study     run the one-time compression study of every state at three corners into study/"
 }
 
 proc gomid::flow::root {} {
@@ -289,6 +290,85 @@ proc gomid::flow::tables {specfile args} {
     gomid::gmid::generate $spec $folder [label $specfile] -per-length $perLength
 }
 
+# A bench deck made runnable outside the sign-off: the kit's corner sections, the temperature and the supply of
+# one corner, the spiral model and the built cells, the extracted filter among them
+proc gomid::flow::with_models {specfile spec corner deck} {
+    lassign [dict get $spec supply] low nominal high
+    lassign [dict get $spec temperature] cold room hot
+    set settings [dict create tt [list tt typ $nominal $room] slow [list ss wcs $low $hot] fast [list ff bcs $high $cold]]
+    lassign [dict get $settings $corner] process section vdd temperature
+    set lines [split $deck \n]
+    set head [list [lindex $lines 0] \
+        ".lib [gomid::spec::corner_lib $spec mos] mos_$process" \
+        ".lib [gomid::spec::corner_lib $spec res] res_$section" \
+        ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
+        ".temp $temperature" \
+        ".include [file join [root] [path $specfile models spiral.lib]]" \
+        ".include [file join [root] [path $specfile extract quad_filter.spice]]" \
+        ".include [file join [root] [path $specfile cells vector_modulator.spice]]"]
+    set body [join [lrange $lines 1 end] \n]
+    if {![regsub -line {^\.param vdd = \S+$} $body ".param vdd = $vdd" body]} {
+        return -code error -errorcode {GOMID FLOW deck} "the deck has no '.param vdd' line to set for $corner"
+    }
+    return "[join $head \n]\n$body"
+}
+
+# One-time compression study: every state at the three corners, on the schematic modulator behind the extracted
+# filter, with the study's longer list of steps. Prints the states whose 1 dB point is least at each corner.
+proc gomid::flow::study {specfile} {
+    lassign [design $specfile] spec design
+    set source [label $specfile]
+    set modulator [dict get $design modulator]
+    set count [llength [dict get $modulator control]]
+    set states {}
+    for {set state 0} {$state < $count} {incr state} {
+        lappend states $state
+    }
+    foreach needed [list [path $specfile extract quad_filter.spice] [path $specfile cells vector_modulator.spice]] {
+        if {![file exists $needed]} {
+            return -code error -errorcode {GOMID FLOW study} "study: $needed is missing, run gomid netlist and gomid extract first"
+        }
+    }
+    set deck [gomid::bench::compression_study $spec [gomid::modulator::bench_design $modulator] \
+        [dict get $modulator control] $states $source]
+    set jobs {}
+    foreach corner {tt slow fast} {
+        lappend jobs [dict create name study/compression_$corner deck [with_models $specfile $spec $corner $deck]]
+    }
+    set results [gomid::ngspice::run $jobs]
+    lassign [dict get $spec band] low high
+    set tone [gomid::netlist::number [expr {($low + $high) / 2.0}]]
+    set port [gomid::netlist::number [dict get $spec port_impedance]]
+    foreach corner {tt slow fast} {
+        set folder [dict get $results study/compression_$corner folder]
+        set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+        set ::env(SIGNOFF_DIR) $folder
+        try {
+            set output [exec tclsh [file join [root] benches compression_post.tcl] $tone $port {*}$states]
+        } finally {
+            if {$saved eq ""} {
+                unset ::env(SIGNOFF_DIR)
+            } else {
+                set ::env(SIGNOFF_DIR) $saved
+            }
+        }
+        set file [path $specfile study compression_$corner.txt]
+        gomid::netlist::write_file $file "# Compression study at $corner, written by gomid study from $source.\n$output\n"
+        set points {}
+        foreach line [split $output \n] {
+            if {[regexp {^state(\d+)_input_p1db_dbm = (\S+)} $line -> state value]} {
+                lappend points [list [scan $state %d] $value]
+            }
+        }
+        if {[llength $points] != $count} {
+            return -code error -errorcode {GOMID FLOW study} "study: $folder gave [llength $points] states, not $count"
+        }
+        set sorted [lsort -real -index 1 $points]
+        puts "$corner: least 1 dB points [join [lmap point [lrange $sorted 0 5] {format "state %d %.2f dBm" {*}$point}] {, }]; greatest [format "state %d %.2f dBm" {*}[lindex $sorted end]]"
+        puts "wrote $file"
+    }
+}
+
 proc gomid::flow::main {argv} {
     variable usage
     set step [lindex $argv 0]
@@ -319,7 +399,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract}} {
+    if {$step ni {tables size netlist layout extract study}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }

@@ -31,6 +31,7 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice and vector_modulator.spice, models/spiral.lib, benches/filter.sp, states.sp and compression.sp, design/control.txt (the DAC codes of the 32 states), and signoff/ with the limits and configuration phase_shifter_NAME |
 | layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
 | extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice, the project's own extraction |
+| study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
 The netlist and layout steps take the written sizing. Where it is missing, or older than the
@@ -153,11 +154,13 @@ S21 and S11 over 8, 8.5 ... 12 GHz, and S22 with the output driven. The control 
 | input_return_loss_db, output_return_loss_db | least over the states and the band |
 
 benches/compression.sp drives a tone at the band's middle at -26, -8, -6, -4 and -2 dBm of
-available power in one ngspice run, for states 4 and 12, with a 1 ps largest step, 1.5 ns of
+available power in one ngspice run, for states 3 and 11, with a 1 ps largest step, 1.5 ns of
 settling and a 1 ns window. `tclsh benches/compression_post.tcl TONE ZPORT STATE...` takes each
 gain from the tone's Fourier coefficient over whole periods, against the -26 dBm step, and
 interpolates the 1 dB point in dB between the two steps that straddle it. Where no step
-compresses by 1 dB, it prints the top step and a note that the figure is a lower bound.
+compresses by 1 dB, it prints the top step and a note that the figure is a lower bound. The
+driven states are those that the one-time study found least at every corner (states 19 and 27
+repeat them with both signs turned).
 
 ## Sign-off configuration of a specification
 

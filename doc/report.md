@@ -182,20 +182,20 @@ by about 3.6 dB.
 
 ### Invariants and studies (`make test`)
 
-The invariant tests size the default specification without a trial layout, which gives 100 ohm
-stages (S21 -2.84 dB at slow in the model without wiring), so they judge that sizing and not the
+The invariant tests size the default specification without a trial layout, which gives 110 ohm
+stages (S21 -2.81 dB at slow in the model without wiring), so they judge that sizing and not the
 signed-off one.
 
 | test | result |
 |---|---|
 | invariant 1, equation (1) against an AC run, ideal R, C and L | 0.0000 dB, 0.0000 deg |
-| invariant 1, kit rppd and cmim with an ideal L | 0.026 dB, 0.196 deg |
-| invariant 1, kit devices and the lumped spiral, equation (1) with the spiral's impedance and end C | 0.025 dB, 0.157 deg |
-| invariant 1, kit devices and the lumped spiral, equation (1) for a lossless L | 1.31 dB, 11.0 deg, a listed miss (limit 0.2 dB and 1 deg) |
-| invariant 2, boosted against conventional I/Q phase, kit devices | 0.0000 deg apart, I boosted by up to 4.96 dB |
-| the sizing's model against ngspice on the sized filter at tt | S21 at 10 GHz -2.411 against -2.443 dB, S11 -6.339 against -6.318 dB, I/Q 2.085 against 2.084 deg |
-| the model's boost at 10 GHz against the boosted and conventional runs | 4.939 against 4.941 dB |
-| I-versus-Q load sensitivity at tt, 5 fF more on I+ | 0.162 deg/fF by ngspice, 0.162 in the study's model |
+| invariant 1, kit rppd and cmim with an ideal L | 0.013 dB, 0.260 deg |
+| invariant 1, kit devices and the lumped spiral, equation (1) with the spiral's impedance and end C | 0.017 dB, 0.212 deg |
+| invariant 1, kit devices and the lumped spiral, equation (1) for a lossless L | 1.09 dB, 11.3 deg, a listed miss (limit 0.2 dB and 1 deg) |
+| invariant 2, boosted against conventional I/Q phase, kit devices | 0.0000 deg apart, I boosted by up to 6.39 dB |
+| the sizing's model against ngspice on the sized filter at tt | S21 at 10 GHz -2.284 against -2.319 dB, S11 -6.765 against -6.738 dB, I/Q 2.107 against 2.107 deg |
+| the model's boost at 10 GHz against the boosted and conventional runs | 6.380 against 6.380 dB |
+| I-versus-Q load sensitivity at tt, 5 fF more on I+ | 0.170 deg/fF by ngspice, 0.171 in the study's model |
 | RC spread runs against the hand values at typ and 27 C | rppd 4 x 1.27 um 99.803 against 99.926 ohm, cmim 12 um 217.92 against 217.92 fF |
 | wiring capacitance of a netlist with 10 fF added on ip and 7 fF on inp | 9.998 and 7.000 fF |
 
@@ -346,12 +346,12 @@ stand-ins. The rows after extraction stay open until the modulator is drawn.
 | states.rms_gain_error_db | 0.713 | 0.719 | 0.761 | 1.0 max |
 | states.mean_gain_10ghz_db | -7.49 | -9.54 | -6.32 | -10 min |
 | states.supply_current_ma | 6.79 | 6.72 | 6.88 | 8 max |
-| compression.input_p1db_dbm (states 4 and 12) | -2.09 | -2.00 or more | -2.67 | -6 min |
+| compression.input_p1db_dbm (states 3 and 11) | -2.31 | -2.00 or more | -3.00 | -6 min |
 | states.input_return_loss_db | 5.66 | 5.71 | 5.60 | 10 min (stretch) |
 | states.output_return_loss_db | 4.35 | 4.45 | 4.34 | 10 min (stretch) |
 
 Every binding row that these benches judge holds on the schematic. At slow no power step
-compresses 1 dB (0.89 dB at -2 dBm), so the bench prints the top step as a lower bound. The
+compresses 1 dB (0.90 dB at -2 dBm), so the bench prints the top step as a lower bound. The
 stretch rows miss: the rms phase error at fast by 0.17 deg, and the return losses by 4.3 to
 5.7 dB. The supply current holds the two stand-in references (0.16 mA) but no bias generator.
 
@@ -364,13 +364,32 @@ within 1 deg).
 
 ### Input P1dB against mean gain
 
-The compression bench drives states 4 and 12, the 45 deg states of two quadrants, where the pairs
-carry the least current for their gain. The plan's study over all 32 states was not run. The
-pairs carry no source degeneration, because the filter, sized for the pairs' 190 fF, passes
-enough less than the plan assumed that the 1 dB point lies 3 to 4 dB above the row. The trade
+`gomid study` ran the compression bench once over all 32 states at the three corners, with a
+reference at -26 dBm and 1 dB steps from -14 to +2 dBm, on the schematic modulator behind the
+extracted filter (build/xband/study/). The pairs compress first at state 3 (33.75 deg) at every
+corner, then at state 11, its twin in the second quadrant; states 19 and 27 repeat them with
+both signs turned. State 4, which the plan names, lies 0.1 to 0.3 dB above state 3. The states
+on the axes, where one pair carries the whole vector at full current, compress last.
+
+| 1 dB point (dBm, `gomid study`) | tt | slow | fast |
+|---|---|---|---|
+| state 3 (and 19), the least | -2.29 | -1.60 | -2.92 |
+| state 11 (and 27) | -2.20 | -1.53 | -2.85 |
+| state 4 | -2.09 | -1.51 | -2.62 |
+| state 12 | -2.03 | -1.48 | -2.55 |
+| state 8, the greatest | -0.93 | -0.28 | -1.57 |
+
+The short form in the sign-off run therefore drives states 3 and 11. Its 1 dB points, -2.31 and
+-3.00 dBm for state 3 at tt and fast, lie within 0.09 dB of the study's, whose steps are finer.
+At slow the short form's top step of -2 dBm does not reach 1 dB of compression, where the study
+finds -1.60 dBm.
+
+The pairs carry no source degeneration, because the filter, sized for the pairs' 190 fF, passes
+enough less than the plan assumed that the 1 dB point lies 3.0 dB or more above the row. The trade
 went the other way: the output rppd matches only to 7 dB of return loss, which gives about 1 dB
 of gain at the cost of the output return loss stretch row, because the mean gain at slow was
-the tighter row. Degeneration, or a lower gm/ID, stays the lever if the layout costs P1dB.
+the tighter row (0.46 dB to spare). Degeneration, or a lower gm/ID, stays the lever if the layout
+costs P1dB.
 
 ## Budgets
 
