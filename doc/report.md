@@ -393,9 +393,16 @@ costs P1dB.
 
 ## Budgets
 
-| budget | measured | run |
-|---|---|---|
-| `make size` | 12 s on 8 cores, two trial layouts and extractions included | `make size` |
-| `make` (size to sign-off) | 77 s on 8 cores, the equal_stages fault 30 s of it | `make` |
-| `make test` | 72 s on 2 cores (taskset -c 0,1), 228 tests and one listed miss | `.ci/run` on a clean clone, empty HOME |
-| `.ci/run` | 128 s on 2 cores (taskset -c 0,1) | `.ci/run` on a clean clone, empty HOME |
+| budget | plan | measured | run |
+|---|---|---|---|
+| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.79, 6.72 and 6.88 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | sign-off run, states on the schematic |
+| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | filter -2.84, -3.42 and -2.38 dB; phase shifter -7.49, -9.54 and -6.32 dB at tt, slow and fast | sign-off run, filter bench and states on the schematic |
+| input P1dB | -6 dBm with about 2 dB traded | -2.31, -2.00 or more and -3.00 dBm, no degeneration | sign-off run, compression on the schematic |
+| phase error | 7 deg (4 stretch) | 2.76, 2.21 and 4.17 deg rms | sign-off run, states on the schematic |
+| headroom | 50 mV over VDSAT at every drift point | least 61.5 mV, least tail 164 mV | `make size` |
+| `make tables` | | 21.8 s on 2 cores (taskset -c 2,3), from empty folders | `gomid tables` |
+| `make size` | | 229 s on 2 cores (taskset -c 2,3), from empty folders, tables made | `gomid size` |
+| `make` (tables to sign-off) | sign-off at most 25 min on 2 cores | 871 s on 2 cores, the equal_stages fault 424 s of it, because its copy sizes the filter and the modulator again | `.ci/run` on a clean clone, empty HOME, taskset -c 0,1 |
+| `make test` | at most 10 min on 2 cores | 317 s on 2 cores, 387 tests and one listed miss | the same `.ci/run` |
+| `.ci/run` | at most 45 min on 2 cores | 1188 s on 2 cores | the same `.ci/run` |
+| memory | at most 8 GB a step | 468 MB largest resident size for reading the five tables in one process, in 7.4 s | a Tcl process that reads them through gomid::gmid::read |
