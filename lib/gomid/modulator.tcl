@@ -1,7 +1,8 @@
 # Vector modulator
 
 namespace eval gomid::modulator {
-    namespace export netlist ports states_of headroom path_gains choose_codes size describe
+    namespace export netlist pins points characterise filter_ports choose_codes choose_reference predict \
+        headroom size describe bench_design control_text
 
     # Pins of the cell, the DAC bits appended per path
     variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
