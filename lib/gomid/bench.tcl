@@ -206,11 +206,17 @@ proc gomid::bench::OutputPort {port} {
         "Vloadn loadn 0 dc 0 ac 0 180"]
 }
 
-proc gomid::bench::InputBlocks {} {
+# Port resistors from the source nodes srcp and srcn through ideal DC blocks to the filter, then the output port
+proc gomid::bench::Ports {port} {
     variable dc_block
     return [list \
+        "Rportinp srcp portinp $port" \
+        "Rportinn srcn portinn $port" \
         "Cblockinp portinp inp $dc_block" \
-        "Cblockinn portinn inn $dc_block"]
+        "Cblockinn portinn inn $dc_block" \
+        "" \
+        {*}[OutputPort $port] \
+        ""]
 }
 
 # Control vectors, one value a driven state, in the const plot so that every analysis sees them. Each ends in an
@@ -273,12 +279,7 @@ proc gomid::bench::states {spec design controls source args} {
         "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
         "Vsrcp srcp 0 dc 0 ac 0.5" \
         "Vsrcn srcn 0 dc 0 ac 0.5 180" \
-        "Rportinp srcp portinp $port" \
-        "Rportinn srcn portinn $port" \
-        {*}[InputBlocks] \
-        "" \
-        {*}[OutputPort $port] \
-        "" \
+        {*}[Ports $port] \
         ".control" \
         "* Control table, one value a state" \
         {*}[Compose $controls $all $bits] \
@@ -389,12 +390,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
         "Vtone tone 0 dc 0 sin(0 1 $tone)" \
         "Esrcp srcp 0 tone 0 0" \
         "Esrcn srcn 0 tone 0 0" \
-        "Rportinp srcp portinp $port" \
-        "Rportinn srcn portinn $port" \
-        {*}[InputBlocks] \
-        "" \
-        {*}[OutputPort $port] \
-        "" \
+        {*}[Ports $port] \
         "* The default reltol of 1e-3 moved a stand-in's 1 dB point by 0.02 dB" \
         ".options reltol=1e-4" \
         "" \
