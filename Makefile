@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract signoff study views test clean
+.PHONY: all tables size netlist layout extract retune banks redraw signoff study views test clean
 
 all: signoff
 
@@ -29,20 +29,37 @@ layout: netlist
 extract: layout
 	$(GOMID) extract -spec $(SPEC)
 
-signoff: extract
+# The output spiral again with the drawn output node, then the bank table with the extracted modulator's shift
+retune: extract
+	$(GOMID) retune -spec $(SPEC)
+
+banks: retune
+	$(GOMID) banks -spec $(SPEC)
+
+signoff: banks
 	signoff run $(CONFIG)
 
+# Netlists, layouts and extractions again from the written sizing, without sizing again
+redraw:
+	$(GOMID) netlist -spec $(SPEC)
+	$(GOMID) layout -spec $(SPEC)
+	$(GOMID) extract -spec $(SPEC)
+
 # The one-time compression study over every state, outside the default flow
-study: extract
+study: banks
 	$(GOMID) study -spec $(SPEC)
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:
-	$(MAKE) netlist SPEC=specs/xband.tcl
+	$(MAKE) banks SPEC=specs/xband.tcl
 	cp build/xband/cells/quad_filter.spice cells/quad_filter.spice
 	cp build/xband/models/spiral.lib models/spiral.lib
 	cp build/xband/benches/filter.sp benches/filter.sp
 	cp build/xband/cells/vector_modulator.spice cells/vector_modulator.spice
+	cp build/xband/cells/cap_bank.spice cells/cap_bank.spice
+	mkdir -p design
+	cp build/xband/design/bank_table.txt design/bank_table.txt
+	cp build/xband/benches/banks.sp benches/banks.sp
 	cp build/xband/benches/states.sp benches/states.sp
 	cp build/xband/benches/compression.sp benches/compression.sp
 

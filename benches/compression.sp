@@ -1,19 +1,23 @@
-* Compression bench: quad_filter and vector_modulator, a 10e9 Hz tone at -26, -8, -6, -4, -2 dBm available, states 3, 11
+* Compression bench: quad_filter and vector_modulator, a 10e9 Hz tone at -26, -6, -4, -2 dBm available, states 3
 * Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
 
 * Nominal supply, which the sign-off overrides for each corner with a later .param
 .param vdd = 1.2
 
+* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating
+.options rshunt=1e12
+
 * Devices under test
 Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
 Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
-+ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 vector_modulator
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 bank_ib0 bank_ib1 bank_ib2 bank_ib3 bank_qb0 bank_qb1 bank_qb2 bank_qb3 vector_modulator
 
 * Supply, which feeds the reference currents too
 Vdd vdd 0 dc {vdd}
 Iref vdd iref 76.1904761905e-6
 * Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
-Bptat ptat 0 v = 211.750368582e-3 * (1 + 0.0012507028216145832 * (temper - 27))
+Bptat ptat 0 v = 211.74889646e-3 * (1 + 0.0012507487249188976 * (temper - 27))
 Vsense ptat sense 0
 XRptat sense 0 0 rppd w=1u l=9.97u b=0
 Firep vdd irep Vsense 1
@@ -35,6 +39,14 @@ Edac_q2 dac_q2 0 vdd 0 0
 Edac_q3 dac_q3 0 vdd 0 0
 Edac_q4 dac_q4 0 vdd 0 0
 Edac_q5 dac_q5 0 vdd 0 0
+Ebank_ib0 bank_ib0 0 vdd 0 0
+Ebank_ib1 bank_ib1 0 vdd 0 0
+Ebank_ib2 bank_ib2 0 vdd 0 0
+Ebank_ib3 bank_ib3 0 vdd 0 0
+Ebank_qb0 bank_qb0 0 vdd 0 0
+Ebank_qb1 bank_qb1 0 vdd 0 0
+Ebank_qb2 bank_qb2 0 vdd 0 0
+Ebank_qb3 bank_qb3 0 vdd 0 0
 
 * Input port: a tone of unit EMF, scaled for each step by the gains of two sources, 50 ohm per side
 Vtone tone 0 dc 0 sin(0 1 10e9)
@@ -58,29 +70,37 @@ Vloadn loadn 0 dc 0 ac 0 180
 
 .control
 * Driven states and the EMF amplitude of each step (V)
-compose ctl_state values 3 11 0
-compose ctl_sign_i values 1 0 0
-compose ctl_dac_i0 values 0 1 0
-compose ctl_dac_i1 values 0 1 0
-compose ctl_dac_i2 values 0 0 0
-compose ctl_dac_i3 values 0 0 0
-compose ctl_dac_i4 values 1 0 0
-compose ctl_dac_i5 values 1 1 0
-compose ctl_sign_q values 1 1 0
-compose ctl_dac_q0 values 1 0 0
-compose ctl_dac_q1 values 1 0 0
-compose ctl_dac_q2 values 0 0 0
-compose ctl_dac_q3 values 0 0 0
-compose ctl_dac_q4 values 0 1 0
-compose ctl_dac_q5 values 1 1 0
-compose ctl_emf values 0.044827549 0.356077878 0.44827549 0.564345405 0.710468772
+compose ctl_state values 3 0
+compose ctl_sign_i values 1 0
+compose ctl_dac_i0 values 0 0
+compose ctl_dac_i1 values 0 0
+compose ctl_dac_i2 values 0 0
+compose ctl_dac_i3 values 0 0
+compose ctl_dac_i4 values 1 0
+compose ctl_dac_i5 values 1 0
+compose ctl_sign_q values 1 0
+compose ctl_dac_q0 values 1 0
+compose ctl_dac_q1 values 1 0
+compose ctl_dac_q2 values 0 0
+compose ctl_dac_q3 values 0 0
+compose ctl_dac_q4 values 0 0
+compose ctl_dac_q5 values 1 0
+compose ctl_bank_ib0 values 1 0
+compose ctl_bank_ib1 values 1 0
+compose ctl_bank_ib2 values 1 0
+compose ctl_bank_ib3 values 1 0
+compose ctl_bank_qb0 values 0 0
+compose ctl_bank_qb1 values 1 0
+compose ctl_bank_qb2 values 1 0
+compose ctl_bank_qb3 values 1 0
+compose ctl_emf values 0.044827549 0.44827549 0.564345405 0.710468772
 
 save portoutp portoutn srcp srcn
 set wr_singlescale
 set wr_vecnames
 unset appendwrite
 let row = 0
-while row < 2
+while row < 1
   alter esign_i gain = ctl_sign_i[row]
   alter esign_ib gain = 1 - ctl_sign_i[row]
   alter esign_q gain = ctl_sign_q[row]
@@ -97,8 +117,16 @@ while row < 2
   alter edac_q3 gain = ctl_dac_q3[row]
   alter edac_q4 gain = ctl_dac_q4[row]
   alter edac_q5 gain = ctl_dac_q5[row]
+  alter ebank_ib0 gain = ctl_bank_ib0[row]
+  alter ebank_ib1 gain = ctl_bank_ib1[row]
+  alter ebank_ib2 gain = ctl_bank_ib2[row]
+  alter ebank_ib3 gain = ctl_bank_ib3[row]
+  alter ebank_qb0 gain = ctl_bank_qb0[row]
+  alter ebank_qb1 gain = ctl_bank_qb1[row]
+  alter ebank_qb2 gain = ctl_bank_qb2[row]
+  alter ebank_qb3 gain = ctl_bank_qb3[row]
   let step = 0
-  while step < 5
+  while step < 4
     alter esrcp gain = 0.5 * ctl_emf[step]
     alter esrcn gain = -0.5 * ctl_emf[step]
 

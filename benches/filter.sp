@@ -1,32 +1,124 @@
-* Filter bench: quad_filter from 50 ohm per side, each output loaded with 190 fF
-* Written by gomid netlist (lib/gomid/netlist.tcl) from specs/xband.tcl. Do not edit.
-.param vbias = 0.6
+* Filter bench: quad_filter from 50 ohm per side, loaded by vector_modulator in state 8
+* Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
 
-* Device under test
-Xdut inp inn ip qp in qn bias bias 0 quad_filter
+* Nominal supply, which the sign-off overrides for each corner with a later .param
+.param vdd = 1.2
 
-* Differential source of 1 V EMF, 50 ohm per side, at the bias level
-Vsrcp srcp 0 dc {vbias} ac 0.5
-Vsrcn srcn 0 dc {vbias} ac 0.5 180
-Rsrcp srcp inp 50
-Rsrcn srcn inn 50
+* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating
+.options rshunt=1e12
 
-* Centre taps held at the pair gate bias
-Vbias bias 0 dc {vbias}
+* Devices under test
+Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
+Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 bank_ib0 bank_ib1 bank_ib2 bank_ib3 bank_qb0 bank_qb1 bank_qb2 bank_qb3 vector_modulator
 
-* Load per side until the modulator replaces it
-Cloadip ip 0 190f
-Cloadqp qp 0 190f
-Cloadin in 0 190f
-Cloadqn qn 0 190f
+* Supply, which feeds the reference currents too
+Vdd vdd 0 dc {vdd}
+Iref vdd iref 76.1904761905e-6
+* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
+Bptat ptat 0 v = 211.74889646e-3 * (1 + 0.0012507487249188976 * (temper - 27))
+Vsense ptat sense 0
+XRptat sense 0 0 rppd w=1u l=9.97u b=0
+Firep vdd irep Vsense 1
+
+* Control lines at 0 or vdd, each set by the gain of its source
+Esign_i sign_i 0 vdd 0 0
+Esign_ib sign_ib 0 vdd 0 0
+Esign_q sign_q 0 vdd 0 0
+Esign_qb sign_qb 0 vdd 0 0
+Edac_i0 dac_i0 0 vdd 0 0
+Edac_i1 dac_i1 0 vdd 0 0
+Edac_i2 dac_i2 0 vdd 0 0
+Edac_i3 dac_i3 0 vdd 0 0
+Edac_i4 dac_i4 0 vdd 0 0
+Edac_i5 dac_i5 0 vdd 0 0
+Edac_q0 dac_q0 0 vdd 0 0
+Edac_q1 dac_q1 0 vdd 0 0
+Edac_q2 dac_q2 0 vdd 0 0
+Edac_q3 dac_q3 0 vdd 0 0
+Edac_q4 dac_q4 0 vdd 0 0
+Edac_q5 dac_q5 0 vdd 0 0
+Ebank_ib0 bank_ib0 0 vdd 0 0
+Ebank_ib1 bank_ib1 0 vdd 0 0
+Ebank_ib2 bank_ib2 0 vdd 0 0
+Ebank_ib3 bank_ib3 0 vdd 0 0
+Ebank_qb0 bank_qb0 0 vdd 0 0
+Ebank_qb1 bank_qb1 0 vdd 0 0
+Ebank_qb2 bank_qb2 0 vdd 0 0
+Ebank_qb3 bank_qb3 0 vdd 0 0
+
+* Input port: differential source of 1 V EMF, 50 ohm per side, ideal DC blocks
+Vsrcp srcp 0 dc 0 ac 0.5
+Vsrcn srcn 0 dc 0 ac 0.5 180
+Rportinp srcp portinp 50
+Rportinn srcn portinn 50
+Cblockinp portinp inp 100p
+Cblockinn portinn inn 100p
+
+* Output port, 50 ohm per side behind ideal DC blocks
+Cblockoutp outp portoutp 100p
+Cblockoutn outn portoutn 100p
+Rportoutp portoutp loadp 50
+Rportoutn portoutn loadn 50
+Vloadp loadp 0 dc 0 ac 0
+Vloadn loadn 0 dc 0 ac 0 180
 
 .control
+* Control lines of the loading state
+compose ctl_state values 8 0
+compose ctl_sign_i values 1 0
+compose ctl_dac_i0 values 0 0
+compose ctl_dac_i1 values 0 0
+compose ctl_dac_i2 values 0 0
+compose ctl_dac_i3 values 0 0
+compose ctl_dac_i4 values 0 0
+compose ctl_dac_i5 values 0 0
+compose ctl_sign_q values 1 0
+compose ctl_dac_q0 values 0 0
+compose ctl_dac_q1 values 1 0
+compose ctl_dac_q2 values 1 0
+compose ctl_dac_q3 values 1 0
+compose ctl_dac_q4 values 1 0
+compose ctl_dac_q5 values 1 0
+compose ctl_bank_ib0 values 1 0
+compose ctl_bank_ib1 values 0 0
+compose ctl_bank_ib2 values 1 0
+compose ctl_bank_ib3 values 0 0
+compose ctl_bank_qb0 values 1 0
+compose ctl_bank_qb1 values 1 0
+compose ctl_bank_qb2 values 1 0
+compose ctl_bank_qb3 values 1 0
+  alter esign_i gain = ctl_sign_i[0]
+  alter esign_ib gain = 1 - ctl_sign_i[0]
+  alter esign_q gain = ctl_sign_q[0]
+  alter esign_qb gain = 1 - ctl_sign_q[0]
+  alter edac_i0 gain = ctl_dac_i0[0]
+  alter edac_i1 gain = ctl_dac_i1[0]
+  alter edac_i2 gain = ctl_dac_i2[0]
+  alter edac_i3 gain = ctl_dac_i3[0]
+  alter edac_i4 gain = ctl_dac_i4[0]
+  alter edac_i5 gain = ctl_dac_i5[0]
+  alter edac_q0 gain = ctl_dac_q0[0]
+  alter edac_q1 gain = ctl_dac_q1[0]
+  alter edac_q2 gain = ctl_dac_q2[0]
+  alter edac_q3 gain = ctl_dac_q3[0]
+  alter edac_q4 gain = ctl_dac_q4[0]
+  alter edac_q5 gain = ctl_dac_q5[0]
+  alter ebank_ib0 gain = ctl_bank_ib0[0]
+  alter ebank_ib1 gain = ctl_bank_ib1[0]
+  alter ebank_ib2 gain = ctl_bank_ib2[0]
+  alter ebank_ib3 gain = ctl_bank_ib3[0]
+  alter ebank_qb0 gain = ctl_bank_qb0[0]
+  alter ebank_qb1 gain = ctl_bank_qb1[0]
+  alter ebank_qb2 gain = ctl_bank_qb2[0]
+  alter ebank_qb3 gain = ctl_bank_qb3[0]
 ac lin 41 8e9 12e9
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-let vin = v(inp) - v(inn)
+let vin = v(portinp) - v(portinn)
 * ngspice counts a source's current from its positive node through the source to its negative
-* node, so the current that Vsrcp drives through Rsrcp into inp is -i(vsrcp)
+* node, so the current that Vsrcp drives into the port is -i(vsrcp)
 let iin = -i(vsrcp)
 let vs = v(srcp) - v(srcn)
 set wr_singlescale

@@ -4,16 +4,20 @@
 * Nominal supply, which the sign-off overrides for each corner with a later .param
 .param vdd = 1.2
 
+* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating
+.options rshunt=1e12
+
 * Devices under test
 Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
 Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
-+ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 vector_modulator
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 bank_ib0 bank_ib1 bank_ib2 bank_ib3 bank_qb0 bank_qb1 bank_qb2 bank_qb3 vector_modulator
 
 * Supply, which feeds the reference currents too
 Vdd vdd 0 dc {vdd}
 Iref vdd iref 76.1904761905e-6
 * Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
-Bptat ptat 0 v = 211.750368582e-3 * (1 + 0.0012507028216145832 * (temper - 27))
+Bptat ptat 0 v = 211.74889646e-3 * (1 + 0.0012507487249188976 * (temper - 27))
 Vsense ptat sense 0
 XRptat sense 0 0 rppd w=1u l=9.97u b=0
 Firep vdd irep Vsense 1
@@ -35,6 +39,14 @@ Edac_q2 dac_q2 0 vdd 0 0
 Edac_q3 dac_q3 0 vdd 0 0
 Edac_q4 dac_q4 0 vdd 0 0
 Edac_q5 dac_q5 0 vdd 0 0
+Ebank_ib0 bank_ib0 0 vdd 0 0
+Ebank_ib1 bank_ib1 0 vdd 0 0
+Ebank_ib2 bank_ib2 0 vdd 0 0
+Ebank_ib3 bank_ib3 0 vdd 0 0
+Ebank_qb0 bank_qb0 0 vdd 0 0
+Ebank_qb1 bank_qb1 0 vdd 0 0
+Ebank_qb2 bank_qb2 0 vdd 0 0
+Ebank_qb3 bank_qb3 0 vdd 0 0
 
 * Input port: differential source of 1 V EMF, 50 ohm per side, ideal DC blocks
 Vsrcp srcp 0 dc 0 ac 0.5
@@ -56,19 +68,27 @@ Vloadn loadn 0 dc 0 ac 0 180
 * Control table, one value a state
 compose ctl_state values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
 compose ctl_sign_i values 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0
-compose ctl_dac_i0 values 0 1 1 0 0 0 1 0 0 0 1 1 0 0 1 1 1 1 1 0 0 0 1 0 0 0 1 1 0 0 1 1 0
-compose ctl_dac_i1 values 1 1 1 0 0 0 1 0 0 1 0 1 1 1 0 1 1 1 1 0 0 0 1 0 1 1 0 1 1 1 0 1 0
-compose ctl_dac_i2 values 1 0 1 0 0 0 1 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 1 1 0 1 0 0 1 1 1 1 0
-compose ctl_dac_i3 values 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 0
-compose ctl_dac_i4 values 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 0
-compose ctl_dac_i5 values 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0
+compose ctl_dac_i0 values 1 1 1 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 1 0 0 1 1 0 1 1 1 1 0 0 1 1 0
+compose ctl_dac_i1 values 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 0
+compose ctl_dac_i2 values 1 0 1 0 0 1 1 1 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 1 0 1 0 0 1 1 1 1 0
+compose ctl_dac_i3 values 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 0
+compose ctl_dac_i4 values 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 0
+compose ctl_dac_i5 values 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 0
 compose ctl_sign_q values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose ctl_dac_q0 values 1 1 1 1 0 0 1 1 1 1 1 0 0 0 0 1 0 1 1 1 0 0 1 1 0 1 1 0 0 0 0 1 0
-compose ctl_dac_q1 values 1 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0
-compose ctl_dac_q2 values 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0
+compose ctl_dac_q0 values 0 0 1 1 0 0 1 1 0 1 1 0 0 1 0 1 0 0 1 1 0 0 1 1 1 1 1 0 0 1 0 1 0
+compose ctl_dac_q1 values 1 0 0 1 1 1 0 1 1 1 1 0 1 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 1 1 1 1 0
+compose ctl_dac_q2 values 1 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0
 compose ctl_dac_q3 values 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0
 compose ctl_dac_q4 values 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0
 compose ctl_dac_q5 values 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0
+compose ctl_bank_ib0 values 1 1 1 1 0 1 1 0 1 0 0 0 1 1 1 1 1 1 1 1 0 1 1 0 0 0 0 0 1 1 1 1 0
+compose ctl_bank_ib1 values 1 1 1 1 1 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 0 1 1 1 1 1 0
+compose ctl_bank_ib2 values 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 0
+compose ctl_bank_ib3 values 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 0
+compose ctl_bank_qb0 values 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0
+compose ctl_bank_qb1 values 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 0 0
+compose ctl_bank_qb2 values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0
+compose ctl_bank_qb3 values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
 
 set wr_singlescale
 set wr_vecnames
@@ -92,6 +112,14 @@ while row < 32
   alter edac_q3 gain = ctl_dac_q3[row]
   alter edac_q4 gain = ctl_dac_q4[row]
   alter edac_q5 gain = ctl_dac_q5[row]
+  alter ebank_ib0 gain = ctl_bank_ib0[row]
+  alter ebank_ib1 gain = ctl_bank_ib1[row]
+  alter ebank_ib2 gain = ctl_bank_ib2[row]
+  alter ebank_ib3 gain = ctl_bank_ib3[row]
+  alter ebank_qb0 gain = ctl_bank_qb0[row]
+  alter ebank_qb1 gain = ctl_bank_qb1[row]
+  alter ebank_qb2 gain = ctl_bank_qb2[row]
+  alter ebank_qb3 gain = ctl_bank_qb3[row]
 
   * Supply current at the operating point
   op

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan of the phase shifter went through one round of review before work began, a second
-round of cases came later, and a third tried the landed filter. This is the project's record of
-all three: each finding, how bad it is, what the design does about it, and the test or run that
-covers it. A finding whose part is
+round of cases came later, a third tried the landed filter, a fourth the modulator's sizing and a
+fifth its banks and layout. This is the project's record of all five: each finding, how bad it
+is, what the design does about it, and the test or run that covers it. A finding whose part is
 not built yet names the part that will bring it and stands on the pending list
 (signoff/pending).
 
@@ -351,4 +351,91 @@ release no longer holds. Each case is fixed in this release.
        210 fF, mean 190 fF, so its spirals resonated above the band's centre in the phase shifter.
      - filter_load of the default specification is 190e-15, and the sizing warns when the
        modulator's mean input differs from filter_load by more than 10 %.
+     - The sizing printout (input capacitance over the codes in use).
+
+Fifth round: the banks and the drawn modulator
+----------------------------------------------
+
+These cases came up while the banks were sized and the modulator was drawn, extracted and run
+in the sign-off's benches. Each figure comes from ngspice runs, extractions or `signoff sim` runs
+of earlier drawings and sizings in this release, which the release no longer holds, unless the
+entry names the release's own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The first drawing put 260 to 300 fF of wiring on each modulator input. ip and in coupled by
+       91.5 fF along 150 um of side-by-side gate tracks, which counts twice a side under
+       differential drive, and in coupled 60 fF to the tail against 21 fF for ip. The tail's
+       wiring between the pair's source fingers and the DAC degenerated the pair, so its input
+       capacitance swung 52 fF between full and no current against 89 fF on the schematic, and
+       the banks bench read 5.56 units at tt.
+     - The pair's p and n fingers alternate, their gate tracks swap halfway, and a Metal4 bridge
+       takes the source straight to the DAC. The release's extraction holds 52 fF of wiring
+       capacitance on each input, 9.7 fF of it between ip and in, with p, n, I and Q alike
+       within 0.2 fF (`make`).
+     - The banks bench at the three corners in the sign-off run.
+   * - E2
+     - high
+     - The extraction kept wire resistance on every net: 8,566 devices, 30,323 resistors, and 42 s
+       for one operating point. The states bench would have taken hours on 2 cores.
+     - Parallel fingers on the same nodes merge into one device, dummies leave, and wire
+       resistance stays on the gates and the tails only (every net keeps its capacitance). The DAC
+       switches take 10 um fingers, since each switch finger on the tail is a node of its own.
+       The extraction holds 582 devices.
+     - The extraction's device count check; the sign-off run's time in the report.
+   * - E3
+     - high
+     - One bank table over the study's fifteen points leaves up to 1.54 units at ss and -40 C on
+       the axis states: the pair's input capacitance at full current falls about 8 % from -40 to
+       125 C, as the pair moves toward weak inversion, and a strongly inverted unit falls about 4 %.
+     - Not fixed. The locked corners hold within one unit. A bank whose "on" level follows the
+       replica's tail, so that its units sit at the pair's inversion, or a dummy pair on the
+       DAC's complement, would track temperature.
+     - Invariant 4, a listed miss.
+   * - E4
+     - high
+     - The schematic's bank table left the drawn modulator 2.5 units apart at tt, because the
+       layout moves each state's C_I - C_Q by up to 26 fF.
+     - The banks step adds the extracted cell's shift at tt to every point of the study, and
+       chooses the table again.
+     - The banks bench at the three corners; the banks step's printout.
+   * - E5
+     - high
+     - The drawn output node holds 294 fF and 0.54 mS a side more than the schematic's 484 fF, so
+       the output spiral, tuned on the schematic, resonated low and the phase shifter's mean gain
+       at tt fell to -15.6 dB on the extracted cells.
+     - The retune step sizes the output spiral and its rppd again for the drawn node and makes
+       the layout again (0.669 nH where the schematic took 1.057 nH). The gain stays short of the
+       row, because the node's wiring and the smaller spiral's loss remain.
+     - The states bench at the three corners; signoff/pending.
+   * - E6
+     - medium
+     - The modulator's input conductance rises from 0.05 to 2.1 mS a side with its path's
+       current, through the cascode's complex drain impedance. The banks hold only capacitance,
+       so at the bank study's worst state (16, I at full current and Q off) the filter's outputs
+       load unequally and its I/Q balance there misses the 4 deg row.
+     - Not fixed. The DAC codes are chosen behind the filter's port model with each path's own
+       admittance, so the states rows carry it.
+     - The filter bench at the three corners; signoff/pending.
+   * - E7
+     - medium
+     - Operating points of the modulator failed to converge in some study decks ("timestep too
+       small", trouble at iref), and every operating point went through gmin stepping.
+     - Every deck of the sizing and every bench carries rshunt of 1e12 ohm, which moves the bank
+       study's capacitances by under 1e-5.
+     - Every sizing run.
+   * - E8
+     - medium
+     - The off bank units add about 36 fF a side, so the filter, sized for 190 fF, saw 244 fF on
+       average and lost 0.4 dB at slow in the sizing's prediction.
+     - filter_load of the default specification is 244e-15.
      - The sizing printout (input capacitance over the codes in use).

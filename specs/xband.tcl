@@ -19,7 +19,7 @@ corner_libraries {mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib}
 bits             5
 
 # Load of each filter output (F per side), the mean input of the modulator that the sizing reports
-filter_load      190e-15
+filter_load      244e-15
 
 # Spiral quality factor, frequency (Hz) and temperature (C) it is stated at
 spiral_q         {10 10e9 27}

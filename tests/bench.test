@@ -141,11 +141,11 @@ test bench-states-bad-option {an unknown option or one without a value fails} -b
 # The compression decks
 
 # By hand: -26 dBm is 2.512 uW, an EMF of sqrt(800 x 2.512e-6) = 0.044828 V; -2 dBm gives 0.710469 V
-test bench-compression-1 {the short form: five steps from the reference, the states driven, the transient} -body {
+test bench-compression-1 {the short form: four steps from the reference, the states driven, the transient} -body {
     set deck [gomid::bench::compression $spec $design $controls {4 12} test]
     list [lines_of $deck {compose ctl_emf*}] [lines_of $deck {compose ctl_state*}] [lines_of $deck {    tran *}] \
         [lines_of $deck Vtone*] [lines_of $deck {    alter esrc*}] [llength [lines_of $deck {compose ctl_*}]]
-} -result {{{compose ctl_emf values 0.044827549 0.356077878 0.44827549 0.564345405 0.710468772}} {{compose ctl_state values 4 12 0}} {{    tran 1e-12 2.501e-9 1.5e-9 1e-12}} {{Vtone tone 0 dc 0 sin(0 1 10e9)}} {{    alter esrcp gain = 0.5 * ctl_emf[step]} {    alter esrcn gain = -0.5 * ctl_emf[step]}} 16}
+} -result {{{compose ctl_emf values 0.044827549 0.44827549 0.564345405 0.710468772}} {{compose ctl_state values 4 12 0}} {{    tran 1e-12 2.501e-9 1.5e-9 1e-12}} {{Vtone tone 0 dc 0 sin(0 1 10e9)}} {{    alter esrcp gain = 0.5 * ctl_emf[step]} {    alter esrcn gain = -0.5 * ctl_emf[step]}} 16}
 
 test bench-compression-2 {the study covers the given states over its longer list of steps} -body {
     set deck [gomid::bench::compression_study $spec $design $controls {0 1 2 3 4} test]

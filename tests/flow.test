@@ -175,7 +175,9 @@ test flow-second-1 {a second specification writes only under build/nine_to_eleve
     }
     set missing {}
     foreach file {design/sizing.tcl design/quad_filter.json cells/quad_filter.spice models/spiral.lib
-            benches/filter.sp gds/quad_filter.gds extract/quad_filter.spice
+            benches/filter.sp gds/quad_filter.gds extract/quad_filter.spice cells/cap_bank.spice
+            cells/vector_modulator.spice design/bank_table.txt benches/banks.sp gds/cap_bank.gds
+            gds/vector_modulator.gds extract/vector_modulator.spice
             signoff/phase_shifter_nine_to_eleven.limits.toml signoff/phase_shifter_nine_to_eleven.toml} {
         if {![file isfile [file join $folder $file]]} {
             lappend missing $file
@@ -184,11 +186,12 @@ test flow-second-1 {a second specification writes only under build/nine_to_eleve
     list [string equal $before [tracked_state]] $missing
 } -result {1 {}}
 
-test flow-second-2 {the second specification's bench takes its band, port impedance and load} -body {
+test flow-second-2 {the second specification's filter bench takes its band and port impedance, loaded by its modulator} -body {
     set bench [contents [file join $root build nine_to_eleven benches filter.sp]]
-    list [regexp -line {^ac lin 41 9e9 11e9$} $bench] [regexp -line {^Rsrcp srcp inp 60$} $bench] \
-        [regexp -line {^Rsrcn srcn inn 60$} $bench] [llength [regexp -all -inline -line {^Cload\w+ \w+ 0 100f$} $bench]]
-} -result {1 1 1 4}
+    list [regexp -line {^ac lin 41 9e9 11e9$} $bench] [regexp -line {^Rportinp srcp portinp 60$} $bench] \
+        [regexp -line {^Rportinn srcn portinn 60$} $bench] [regexp -line {^Xmodulator ip in qp qn } $bench] \
+        [regexp -all -line {^Cload} $bench]
+} -result {1 1 1 1 0}
 
 test flow-second-3 {the second specification's configuration is its own} -body {
     set text [contents [file join $root build nine_to_eleven signoff phase_shifter_nine_to_eleven.toml]]
@@ -198,7 +201,7 @@ test flow-second-3 {the second specification's configuration is its own} -body {
         [regexp {\[\[(fault|rebuilt)\]\]} $text] \
         [lsearch -all -inline -not -glob $paths {"build/nine_to_eleven/*"}] \
         [regexp -line {^post = "tclsh benches/filter_post.tcl 9e9 11e9 60"$} $text]
-} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 3 11"}} 1}
+} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 3"} {"tclsh benches/banks_post.tcl"}} 1}
 
 test flow-headers-1 {headers of the written files hold no absolute path} -body {
     set found {}
@@ -208,7 +211,7 @@ test flow-headers-1 {headers of the written files hold no absolute path} -body {
             lappend found $file
         }
 
-        # The own extraction is written by layout/extract_quad_filter.py, which is not told the specification
+        # The own extraction is written by layout/extract.py, which is not told the specification
         if {[string first tests/cases/spec/nine_to_eleven.tcl $head] < 0 && [file tail [file dirname $file]] ne "extract"} {
             lappend found "$file does not name its specification"
         }

@@ -1,4 +1,4 @@
-# Layout and own extraction of quad_filter
+# Layout of quad_filter and the own extraction
 
 package require tcltest
 namespace import ::tcltest::*
@@ -37,7 +37,7 @@ proc draw {folder sizing} {
 
 proc extract {folder sizing args} {
     file mkdir [file join $folder build extract]
-    run_tool $folder [python] [file join $::root layout extract_quad_filter.py] [file join $folder build gds quad_filter.gds] \
+    run_tool $folder [python] [file join $::root layout extract.py] [file join $folder build gds quad_filter.gds] \
         $sizing [file join $folder build extract quad_filter.spice] {*}$args
 }
 
@@ -46,6 +46,19 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A copy of a description with one piece of its text replaced, which must occur exactly once
+proc variant {description path from to} {
+    set text [read_text $description]
+    if {[llength [regexp -all -inline -indices $from $text]] != 1} {
+        error "'$from' is not found once in $description"
+    }
+    regsub $from $text $to text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # Resistance between two nodes through the netlist's R lines, by nodal analysis of the nodes joined to them
@@ -239,6 +252,230 @@ test layout-deck-2 {a missing resistance deck fails} -body {
     lassign [extract $missing $legal --reuse [file join $missing magic]] status output
     list $status [regexp {Magic left no \S*resistance.spice} $output] [file exists [file join $missing build extract quad_filter.spice]]
 } -result {1 1 0}
+
+test layout-deck-3 {a net that Magic names otherwise in its capacitance run is paired by its devices} -body {
+    set renamed [makeDirectory layout_renamed_net]
+    file delete -force [file join $renamed magic]
+    file copy $magic [file join $renamed magic]
+    set deck [file join $renamed magic capacitance capacitance.spice]
+    set ext [file join $renamed magic capacitance quad_filter.ext]
+    if {![regexp {\m(a_[n0-9_]+#)} [read_text $deck] -> net]} {
+        error "no unlabelled net in $deck"
+    }
+    foreach path [list $deck $ext] {
+        set text [string map [list $net renamed_net#] [read_text $path]]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    lassign [extract $renamed $legal --reuse [file join $renamed magic]] status output
+    if {$status} {
+        error "extraction failed: $output"
+    }
+    list [string equal [read_text [file join $renamed build extract quad_filter.spice]] \
+        [read_text [file join $folder build extract quad_filter.spice]]] \
+        [string first renamed_net [read_text [file join $renamed build extract quad_filter.spice]]]
+} -result {1 -1}
+
+test layout-deck-4 {a device that Magic's two runs see with other sizes fails} -body {
+    set changed [makeDirectory layout_changed_device]
+    file delete -force [file join $changed magic]
+    file copy $magic [file join $changed magic]
+    set deck [file join $changed magic capacitance capacitance.spice]
+    set text [read_text $deck]
+    if {[regsub -line {^(X\S+ .* cap_cmim .*\ml=)(\S+)} $text {\1999u} text] != 1} {
+        error "no cmim in $deck"
+    }
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [extract $changed $legal --reuse [file join $changed magic]] status output
+    list $status [regexp {capacitance and resistance runs disagree on the devices} $output] \
+        [file exists [file join $changed build extract quad_filter.spice]]
+} -result {1 1 0}
+
+test layout-describe-1 {a device count one off Magic's, either way, fails} -body {
+    set counted [makeDirectory layout_device_count]
+    set result {}
+    foreach count {15 17} {
+        set description [variant $legal [file join $counted devices_$count.json] {"devices": 16} "\"devices\": $count"]
+        lassign [extract $counted $description --reuse $magic] status output
+        lappend result $status [regexp "Magic found 16 devices in quad_filter, not $count" $output] \
+            [file exists [file join $counted build extract quad_filter.spice]]
+    }
+    set result
+} -result {1 1 0 1 1 0}
+
+test layout-describe-2 {a description with one spiral fewer than the layout fails before Magic runs} -body {
+    set fewer [makeDirectory layout_spiral_count]
+    file mkdir [file join $fewer build gds]
+    file copy -force [file join $folder build gds quad_filter.gds] [file join $fewer build gds quad_filter.gds]
+    set description [variant $legal [file join $fewer one_spiral.json] {,\s*\{\s*"name": "XLQ"[^\}]*\}} {}]
+    lassign [extract $fewer $description --keep [file join $fewer magic]] status output
+    list $status [regexp {quad_filter holds 2 spirals, not 1} $output] [file exists [file join $fewer magic capacitance magic.log]] \
+        [file exists [file join $fewer build extract quad_filter.spice]]
+} -result {1 1 0 0}
+
+test layout-describe-3 {a spiral on a net that is no port, or a missing device count, fails} -body {
+    set wrong [makeDirectory layout_wrong_description]
+    set result {}
+    foreach {name from to message} {
+        tap {"tap": "bias_q"} {"tap": "bias_x"} {puts spiral XLQ on bias_x, which no port is}
+        count {"devices": 16,} {} {cannot read the description .*KeyError\('devices'\)}
+    } {
+        set description [variant $legal [file join $wrong $name.json] $from $to]
+        lassign [extract $wrong $description --reuse $magic] status output
+        lappend result $status [regexp $message $output] [file exists [file join $wrong build extract quad_filter.spice]]
+    }
+    set result
+} -result {1 1 0 1 1 0}
+
+test layout-describe-4 {the middle nets are named only for a description that asks for quad_filter's naming} -body {
+    set plain [makeDirectory layout_plain_names]
+    set description [variant $legal [file join $plain plain.json] {,\s*"quad_filter_middles": \{[^\}]*\}[^\}]*\}} {}]
+    lassign [extract $plain $description --reuse $magic] status output
+    if {$status} {
+        error "extraction failed: $output"
+    }
+    set result {}
+    foreach path [list [file join $folder build extract quad_filter.spice] [file join $plain build extract quad_filter.spice]] {
+        set resistors [lsearch -all -inline -regexp [split [read_text $path] \n] {^X\S+ \S+ \S+ vss rppd }]
+        lappend result [llength [lsearch -all -regexp $resistors {\ma[0-3](_t\d+)? }]] \
+            [llength [lsearch -all -regexp $resistors {\ma_\S+ }]]
+    }
+    set result
+} -result {8 0 0 8}
+
+# The hand-made deck of parallel fingers, through the extraction with --reuse
+proc merge_case {folder description {source {}}} {
+    if {$source eq ""} {
+        set source [file join $::cases merge]
+    }
+    run_tool $folder [python] [file join $::root layout extract.py] [file join $folder none.gds] $description \
+        [file join $folder merge_case.spice] --reuse $source
+}
+
+test layout-merge-1 {parallel fingers merge with their sums, a turned finger among them, and the dummy is left out} -body {
+    set merging [makeDirectory layout_merge]
+    puts "layout: merging the hand-made deck of tests/cases/layout/merge"
+    lassign [merge_case $merging [file join $cases merge.json]] status output
+    if {$status} {
+        error "extraction failed: $output"
+    }
+    puts $output
+    set text [read_text [file join $merging merge_case.spice]]
+    list [regexp {Magic found 7 devices and fingers besides 1 dummy finger; the description holds 7} $output] \
+        [regexp -line {^X0 d_t0 g s vss sg13_lv_nmos ad=1\.6p pd=9\.5u as=1\.1p ps=7u w=6u l=0\.13u ng=3$} $text] \
+        [regexp -line {^X3 d_t0 h s vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.4p ps=2\.5u w=2u l=0\.13u$} $text] \
+        [regexp -line {^X4 d_t1 g s vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.4p ps=2\.5u w=2u l=0\.13u$} $text] \
+        [regexp -line {^X5 h g h vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.5p ps=3u w=4u l=0\.13u ng=2$} $text] \
+        [regexp -all -line {^X} $text] [regexp -all -line {^X\S+ .* m=} $text] \
+        [regexp -line {^\* 7 MOS fingers in 4 instances, .*1 dummy finger with every terminal on vss left out$} $text]
+} -result {1 1 1 1 1 4 0 1}
+
+test layout-merge-2 {the device count leaves the dummy out, and one off either way fails} -body {
+    set counting [makeDirectory layout_merge_count]
+    set result {}
+    foreach count {6 8} {
+        set description [variant [file join $cases merge.json] [file join $counting merge_$count.json] \
+            {"devices": 7} "\"devices\": $count"]
+        lassign [merge_case $counting $description] status output
+        lappend result $status [regexp "Magic found 7 devices in merge_case, not $count" $output] \
+            [file exists [file join $counting merge_case.spice]]
+    }
+    set result
+} -result {1 1 0 1 1 0}
+
+test layout-merge-3 {a garbled junction area of a finger fails} -body {
+    set garbled [makeDirectory layout_merge_garbled]
+    file delete -force [file join $garbled magic]
+    file copy [file join $cases merge] [file join $garbled magic]
+    set deck [file join $garbled magic capacitance capacitance.spice]
+    set text [read_text $deck]
+    if {[regsub -line {^(X1 .* ad=)0\.5p} $text {\1half} text] != 1} {
+        error "no X1 in $deck"
+    }
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [merge_case $garbled [file join $cases merge.json] [file join $garbled magic]] status output
+    list $status [regexp {cannot read the value 'half'} $output] [file exists [file join $garbled merge_case.spice]]
+} -result {1 1 0}
+
+set chosen [file join $folder build resistive]
+
+test layout-resistive-1 {resistive_nets gives wire resistance to the nets it names alone, the same as the full run} -body {
+    puts "layout: extracting with Magic, wire resistance on ip and in only"
+    set description [variant $legal [file join $folder ipin.json] {"devices": 16,} \
+        "\"devices\": 16,\n  \"resistive_nets\": \[\"ip\", \"in\"\],"]
+    file mkdir $chosen
+    lassign [run_tool $folder [python] [file join $root layout extract.py] [file join $folder build gds quad_filter.gds] \
+        $description [file join $chosen quad_filter.spice] --keep [file join $chosen magic]] status output
+    if {$status} {
+        error "extraction failed: $output"
+    }
+    set text [read_text [file join $chosen quad_filter.spice]]
+    set full [read_text [file join $folder build extract quad_filter.spice]]
+    set nets {}
+    foreach {- a b} [regexp -all -inline -line {^R\S* (\S+) (\S+) \S+$} $text] {
+        foreach node [list $a $b] {
+            regsub {_[tn]\d+$} $node {} net
+            dict incr nets $net
+        }
+    }
+    set mine [lsort [lmap {- line} [regexp -all -inline -line {^R\S* ((?:ip|in)(?:_\S+)? .*)$} $text] {set line}]]
+    set theirs [lsort [lmap {- line} [regexp -all -inline -line {^R\S* ((?:ip|in)(?:_\S+)? .*)$} $full] {set line}]]
+    regexp -line {^\* wire resistors .*\((\S+) fF\)$} $text -> farads
+    regexp -line {^\* wire resistors .*\((\S+) fF\)$} $full -> all
+    puts "layout: [llength $mine] resistors on ip and in, $farads fF against $all fF of the full run"
+    list [regexp -line {^\* wire resistance on ip in only$} $text] [lsort [dict keys $nets]] \
+        [expr {[llength $mine] > 0 && $mine eq $theirs}] [expr {$farads == $all}] \
+        [regexp -all -line {^X\S+ \S+ \S+ vss rppd } $text] [regexp -all -line {^X\S+ \S+ \S+ cap_cmim } $text] \
+        [regexp -line {^XLQ qp bias_q qn vss inductor3 } $text]
+} -result {1 {in ip} 1 1 8 8 1}
+
+test layout-resistive-2 {a net in resistive_nets that no label names fails before Magic runs} -body {
+    set nowhere [makeDirectory layout_resistive_nonet]
+    set description [variant $legal [file join $nowhere nonet.json] {"devices": 16,} \
+        "\"devices\": 16,\n  \"resistive_nets\": \[\"ip\", \"nonet\"\],"]
+    file mkdir [file join $nowhere build extract]
+    lassign [run_tool $nowhere [python] [file join $root layout extract.py] [file join $folder build gds quad_filter.gds] \
+        $description [file join $nowhere build extract quad_filter.spice] --keep [file join $nowhere magic]] status output
+    list $status [regexp {no label of quad_filter in \S+ names nonet, which resistive_nets asks for} $output] \
+        [file exists [file join $nowhere magic capacitance magic.log]] \
+        [file exists [file join $nowhere build extract quad_filter.spice]]
+} -result {1 1 0 0}
+
+test layout-resistive-3 {Magic's runs without the asked net, or with resistors on other nets, fail} -body {
+    set reused [makeDirectory layout_resistive_reuse]
+    set result {}
+    foreach {name nets message magic} [list \
+        nonet {"ip", "nonet"} {no net of Magic's is named nonet, which resistive_nets asks for} [file join $chosen magic] \
+        full {"ip", "in"} {puts wire resistors on .*, which resistive_nets leaves out} $magic] {
+        set description [variant $legal [file join $reused $name.json] {"devices": 16,} \
+            "\"devices\": 16,\n  \"resistive_nets\": \[$nets\],"]
+        lassign [run_tool $reused [python] [file join $root layout extract.py] none.gds $description \
+            [file join $reused $name.spice] --reuse $magic] status output
+        lappend result $status [regexp $message $output] [file exists [file join $reused $name.spice]]
+    }
+    set result
+} -result {1 1 0 1 1 0}
+
+test layout-resistive-4 {a resistive_nets that is no list of lower-case nets, or that holds vss, is refused} -body {
+    set refused [makeDirectory layout_resistive_refused]
+    set result {}
+    foreach {name value message} {
+        word {"ip"} {lists the resistive_nets}
+        upper {["IP"]} {lists the resistive_nets}
+        ground {["ip", "vss"]} {asks for wire resistance on vss}
+    } {
+        set description [variant $legal [file join $refused $name.json] {"devices": 16,} \
+            "\"devices\": 16,\n  \"resistive_nets\": $value,"]
+        lassign [extract $refused $description --reuse $magic] status output
+        lappend result $status [regexp $message $output] [file exists [file join $refused build extract quad_filter.spice]]
+    }
+    set result
+} -result {1 1 0 1 1 0 1 1 0}
 
 test layout-extract-2 {the extraction of a missing layout fails} -body {
     set empty [makeDirectory layout_missing]

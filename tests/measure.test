@@ -251,14 +251,27 @@ test measure-post-3 {the post script refuses a missing port impedance} -body {
     list $code [string match {usage:*} $message]
 } -result {1 1}
 
-# The bench in ngspice with a resistive stand-in for the filter: 200 ohm across the input, so S11 = 1/3
-# and 9.5424 dB, and VI copied from the input at 200/300 of the EMF, 20 log10(4/3) = 2.4988 dB
+# The bench in ngspice with resistive stand-ins: 200 ohm across the filter's input behind the ideal DC blocks, so
+# S11 = 1/3 and 9.5424 dB (the blocks move it by under 1e-4 dB), and VI copied from the input at 200/300 of the EMF,
+# 20 log10(4/3) = 2.4988 dB. The modulator's stand-in holds vcm and loads the outputs.
 test measure-bench-1 {the bench's table gives the hand-computed match and gain} -body {
-    puts "measure: the filter bench with a resistive stand-in"
-    set bench [gomid::netlist::filter_bench [gomid::spec::read [file join $root specs xband.tcl]] test]
+    puts "measure: the filter bench with resistive stand-ins"
+    set spec [gomid::spec::read [file join $root specs xband.tcl]]
+    set controls {}
+    for {set state 0} {$state < 32} {incr state} {
+        lappend controls [dict create sign_i 1 sign_q 1 dac_i 63 dac_q 0 bank_i 0 bank_q 3]
+    }
+    set design [dict create dac_bits 6 bank_bits 4 iref 76e-6 irep 80e-6]
+    set bench [gomid::bench::filter $spec $design $controls 0 test]
+    set pins [gomid::modulator::pins 6 1]
     set standin [list ".subckt quad_filter inp inn ip qp in qn bias_i bias_q vss" \
         "Rdiff inp inn 200" "Eip ip vss inp vss 1" "Ein in vss inn vss 1" \
-        "Rqp qp vss 1k" "Rqn qn vss 1k" "Rbi bias_i vss 1k" "Rbq bias_q vss 1k" ".ends quad_filter"]
+        "Rqp qp vss 1k" "Rqn qn vss 1k" "Rbi bias_i vss 1k" "Rbq bias_q vss 1k" ".ends quad_filter" \
+        ".subckt vector_modulator [join $pins]" "Vcm vcm vss 0.6" "Routp outp vdd 50" "Routn outn vdd 50"]
+    foreach pin [lsearch -all -inline -not -regexp $pins {^(vcm|vss|vdd|outp|outn)$}] {
+        lappend standin "R$pin $pin vss 1meg"
+    }
+    lappend standin ".ends vector_modulator"
     set lines [split $bench \n]
     set deck [join [linsert $lines 1 {*}$standin] \n]
     set saved [gomid::ngspice::root]

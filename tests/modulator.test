@@ -202,14 +202,14 @@ test modulator-codes-1 {codes of ideal paths are the rounded cosine and sine} -b
 
 # Netlist
 
-test modulator-netlist-1 {the built cell holds kit devices only, no m=, and its pins in order} -body {
+test modulator-netlist-1 {the built cell holds kit devices and its banks only, no m=, and its pins in order} -body {
     set path [file join $root build xband cells vector_modulator.spice]
     set channel [open $path]
     set text [read $channel]
     close $channel
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp {^[Xx]\S+\s} $line] && ![regexp {\s(sg13_lv_nmos|rppd|inductor3)\s} $line]} {
+        if {[regexp {^[Xx]\S+\s} $line] && ![regexp {\s(sg13_lv_nmos|rppd|inductor3)\s|\scap_bank$} $line]} {
             lappend bad $line
         }
         if {[regexp -nocase {^[^*].*\sm\s*=} $line] || [regexp -nocase {^[rcldegfbvi]} $line]} {
@@ -218,7 +218,7 @@ test modulator-netlist-1 {the built cell holds kit devices only, no m=, and its 
     }
     regexp {\.subckt vector_modulator ([^\n]*)} $text -> pins
     list $bad [lrange $pins 0 14] [llength $pins]
-} -result {{} {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb} 27}
+} -result {{} {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb} 35}
 
 # Prediction against the states bench
 

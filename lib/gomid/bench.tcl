@@ -1,7 +1,7 @@
 # Phase shifter benches
 
 namespace eval gomid::bench {
-    namespace export states compression compression_study available_emf
+    namespace export states compression compression_study banks filter available_emf
 
     # Ideal DC block at each port (F), 0.2 ohm at 8 GHz. With 10 nF the transient of the real modulator stalled
     # in its first 20 fs, with time steps of about 1e-19 s.
@@ -10,8 +10,8 @@ namespace eval gomid::bench {
     # States sweep: points over the band, an odd count so the band's middle lies on the grid
     variable band_points 9
 
-    # Compression bench, short form: the reference step and four steps about the -6 dBm row (dBm)
-    variable compression_steps {-26 -8 -6 -4 -2}
+    # Compression bench, short form: the reference step, the -6 dBm row and two steps above it (dBm)
+    variable compression_steps {-26 -6 -4 -2}
     variable compression_most 5
 
     # Compression study: the same reference, then 1 dB steps over the range a state may compress in
@@ -137,22 +137,50 @@ proc gomid::bench::Includes {files} {
     return $lines
 }
 
-proc gomid::bench::Pins {bits} {
+proc gomid::bench::Pins {bits banks} {
     set pins {ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb}
     foreach path {i q} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend pins dac_$path$bit
         }
     }
+    if {$banks} {
+        lappend pins {*}[gomid::banks::pins]
+    }
     return $pins
 }
 
+# Whether the modulator carries banks, and each state then its bank units
+proc gomid::bench::Banks {design controls} {
+    if {![dict exists $design bank_bits] || [dict get $design bank_bits] == 0} {
+        return 0
+    }
+    if {[dict get $design bank_bits] != $gomid::banks::bits} {
+        Fail bank_bits "bench: bank_bits '[dict get $design bank_bits]' is not the cell's $gomid::banks::bits"
+    }
+    set top [expr {(1 << $gomid::banks::bits) - 1}]
+    set state 0
+    foreach entry $controls {
+        foreach key {bank_i bank_q} {
+            if {![dict exists $entry $key]} {
+                Fail controls "bench: state $state of the control table has no $key"
+            }
+            set units [dict get $entry $key]
+            if {![string is integer -strict $units] || $units < 0 || $units > $top} {
+                Fail controls "bench: state $state: $key is '$units', not a bank setting from 0 to $top"
+            }
+        }
+        incr state
+    }
+    return 1
+}
+
 # Filter, modulator, supply, references and control lines, common to both benches
-proc gomid::bench::Core {design bits} {
-    set pins [Pins $bits]
+proc gomid::bench::Core {design bits banks {filter 1}} {
+    set pins [Pins $bits $banks]
     set lines [list \
         "* Devices under test" \
-        "Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter" \
+        {*}[expr {$filter ? [list "Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter"] : {}}] \
         "Xmodulator [join [lrange $pins 0 14]]" \
         "+ [join [lrange $pins 15 end]] vector_modulator" \
         "" \
@@ -180,7 +208,7 @@ proc gomid::bench::Core {design bits} {
 }
 
 # Title, header, includes, the nominal supply and the core of a deck
-proc gomid::bench::Head {spec design bits title source options} {
+proc gomid::bench::Head {spec design bits banks title source options {filter 1}} {
     return [list \
         "* $title" \
         "* Written by gomid (lib/gomid/bench.tcl) from $source. Do not edit." \
@@ -189,7 +217,11 @@ proc gomid::bench::Head {spec design bits title source options} {
         "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
         ".param vdd = [Supply $spec]" \
         "" \
-        {*}[Core $design $bits] \
+        "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
+        "* node nearly floating" \
+        ".options rshunt=1e12" \
+        "" \
+        {*}[Core $design $bits $banks $filter] \
         ""]
 }
 
@@ -221,7 +253,7 @@ proc gomid::bench::Ports {port} {
 
 # Control vectors, one value a driven state, in the const plot so that every analysis sees them. Each ends in an
 # unused 0, because ngspice refuses to index a vector of one value.
-proc gomid::bench::Compose {controls states bits} {
+proc gomid::bench::Compose {controls states bits banks} {
     set lines {}
     set columns {}
     foreach state $states {
@@ -234,6 +266,13 @@ proc gomid::bench::Compose {controls states bits} {
                 dict lappend columns ctl_dac_$path$bit [expr {($code >> $bit) & 1}]
             }
         }
+        # a bank bit of 1 drives its pin low
+        foreach path [expr {$banks ? {i q} : {}}] {
+            set units [dict get $entry bank_$path]
+            for {set bit 0} {$bit < $gomid::banks::bits} {incr bit} {
+                dict lappend columns ctl_bank_${path}b$bit [expr {1 - (($units >> $bit) & 1)}]
+            }
+        }
     }
     dict for {name values} $columns {
         lappend lines "compose $name values [join $values] 0"
@@ -242,7 +281,7 @@ proc gomid::bench::Compose {controls states bits} {
 }
 
 # Gains of the control line sources for the state at position row
-proc gomid::bench::Alters {bits row} {
+proc gomid::bench::Alters {bits banks row} {
     set lines {}
     foreach path {i q} {
         lappend lines "  alter esign_$path gain = ctl_sign_$path\[$row\]"
@@ -252,6 +291,9 @@ proc gomid::bench::Alters {bits row} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend lines "  alter edac_$path$bit gain = ctl_dac_$path$bit\[$row\]"
         }
+    }
+    foreach pin [expr {$banks ? [gomid::banks::pins] : {}}] {
+        lappend lines "  alter e$pin gain = ctl_$pin\[$row\]"
     }
     return $lines
 }
@@ -263,6 +305,7 @@ proc gomid::bench::states {spec design controls source args} {
     set options [Options {-include {}} $args]
     set bits [Design $design]
     Controls $spec $controls $bits
+    set banks [Banks $design $controls]
     lassign [dict get $spec band] low high
     set port [Number [dict get $spec port_impedance]]
     set count [llength $controls]
@@ -273,7 +316,7 @@ proc gomid::bench::states {spec design controls source args} {
     }
 
     set lines [list \
-        {*}[Head $spec $design $bits \
+        {*}[Head $spec $design $bits $banks \
             "States bench: quad_filter and vector_modulator over $count states, S21, S11, S22 and supply current" \
             $source $options] \
         "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
@@ -282,7 +325,7 @@ proc gomid::bench::states {spec design controls source args} {
         {*}[Ports $port] \
         ".control" \
         "* Control table, one value a state" \
-        {*}[Compose $controls $all $bits] \
+        {*}[Compose $controls $all $bits $banks] \
         "" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -290,7 +333,7 @@ proc gomid::bench::states {spec design controls source args} {
         "let row = 0" \
         "while row < $count" \
         "  * Set the state" \
-        {*}[Alters $bits row] \
+        {*}[Alters $bits $banks row] \
         "" \
         "  * Supply current at the operating point" \
         "  op" \
@@ -367,6 +410,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
     variable window
     set bits [Design $design]
     Controls $spec $controls $bits
+    set banks [Banks $design $controls]
     set states [Driven $controls $states]
     Steps $steps $most
     lassign [dict get $spec band] low high
@@ -383,7 +427,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
     set tran "tran [Number $time_step] $stop [Number $settling] [Number $time_step]"
 
     set lines [list \
-        {*}[Head $spec $design $bits \
+        {*}[Head $spec $design $bits $banks \
             "Compression bench: quad_filter and vector_modulator, a $tone Hz tone at [join $steps {, }] dBm available, states [join $states {, }]" \
             $source $options] \
         "* Input port: a tone of unit EMF, scaled for each step by the gains of two sources, $port ohm per side" \
@@ -396,7 +440,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
         "" \
         ".control" \
         "* Driven states and the EMF amplitude of each step (V)" \
-        {*}[Compose $controls $states $bits] \
+        {*}[Compose $controls $states $bits $banks] \
         "compose ctl_emf values [join $emf]" \
         "" \
         "save portoutp portoutn srcp srcn" \
@@ -405,7 +449,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
         "unset appendwrite" \
         "let row = 0" \
         "while row < [llength $states]" \
-        {*}[Alters $bits row] \
+        {*}[Alters $bits $banks row] \
         "  let step = 0" \
         "  while step < [llength $steps]" \
         "    alter esrcp gain = 0.5 * ctl_emf\[step\]" \
@@ -441,4 +485,124 @@ proc gomid::bench::compression_study {spec design controls states source args} {
     variable study_steps
     set options [Options [list -include {} -steps $study_steps] $args]
     return [Compression $spec $design $controls $states [dict get $options -steps] "" $source $options]
+}
+
+# Banks bench: the modulator between ideal sources that drive both paths differentially about vcm, every state
+# with its bank bits at the band's middle, each a row of the four gates' currents and voltages in banks_ac.txt.
+# A lone cap_bank on the same gate bias gives the smallest unit, off then on, in banks_unit.txt.
+proc gomid::bench::banks {spec design controls source args} {
+    set options [Options {-include {}} $args]
+    set bits [Design $design]
+    Controls $spec $controls $bits
+    set banks [Banks $design $controls]
+    if {!$banks} {
+        Fail bank_bits "bench: the banks bench needs a modulator with banks"
+    }
+    lassign [dict get $spec band] low high
+    set middle [Number [expr {($low + $high) / 2.0}]]
+    set port [Number [dict get $spec port_impedance]]
+    set count [llength $controls]
+    set all {}
+    for {set state 0} {$state < $count} {incr state} {
+        lappend all $state
+    }
+    set unitBits [lmap bit [lsearch -all [lrepeat $gomid::banks::bits x] x] {string cat ub $bit}]
+    set lines [list \
+        {*}[Head $spec $design $bits $banks \
+            "Banks bench: vector_modulator input capacitance per side of every state with its bank bits, and a cap_bank unit" \
+            $source $options 0] \
+        "* Gates driven differentially about vcm, as the filter's centre taps bias them" \
+        "Vip ip vcm dc 0 ac 0.5" \
+        "Vin in vcm dc 0 ac 0.5 180" \
+        "Vqp qp vcm dc 0 ac 0.5" \
+        "Vqn qn vcm dc 0 ac 0.5 180" \
+        "" \
+        {*}[OutputPort $port] \
+        "" \
+        "* A lone bank on the same gate bias, every unit off" \
+        "Xunit up un [join $unitBits] 0 cap_bank" \
+        "Eunit ucm 0 vcm 0 1" \
+        "Vup up ucm dc 0 ac 0.5" \
+        "Vun un ucm dc 0 ac 0.5 180"]
+    foreach line $unitBits {
+        lappend lines "E$line $line 0 vdd 0 1"
+    }
+    lappend lines \
+        ".control" \
+        "* Control table, one value a state" \
+        {*}[Compose $controls $all $bits $banks] \
+        "" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "unset appendwrite" \
+        "let row = 0" \
+        "while row < $count" \
+        {*}[Alters $bits $banks row] \
+        "  ac lin 1 $middle $middle" \
+        "  let state = 0 * frequency + ctl_state\[row\]" \
+        "  let iip = -i(vip)" \
+        "  let iin = -i(vin)" \
+        "  let iqp = -i(vqp)" \
+        "  let iqn = -i(vqn)" \
+        "  wrdata banks_ac.txt state iip v(ip) iin v(in) iqp v(qp) iqn v(qn)" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let row = row + 1" \
+        "end" \
+        "" \
+        "* Smallest unit: bit 0 of the lone bank off, then on" \
+        "unset appendwrite" \
+        "let unit = 0" \
+        "while unit < 2" \
+        "  alter eub0 gain = 1 - unit" \
+        "  ac lin 1 $middle $middle" \
+        "  let state = 0 * frequency + unit" \
+        "  let iup = -i(vup)" \
+        "  let iun = -i(vun)" \
+        "  wrdata banks_unit.txt state iup v(up) iun v(un)" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let unit = unit + 1" \
+        "end" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# Filter bench: quad_filter from the input port, loaded by vector_modulator in one state with its bank bits, as in
+# the phase shifter. Writes VI and VQ at the modulator's gates, the port's voltage and current, and the EMF.
+proc gomid::bench::filter {spec design controls state source args} {
+    set options [Options {-include {}} $args]
+    set bits [Design $design]
+    Controls $spec $controls $bits
+    set banks [Banks $design $controls]
+    set state [Driven $controls [list $state]]
+    lassign [dict get $spec band] low high
+    set port [Number [dict get $spec port_impedance]]
+    set lines [list \
+        {*}[Head $spec $design $bits $banks \
+            "Filter bench: quad_filter from $port ohm per side, loaded by vector_modulator in state $state" \
+            $source $options] \
+        "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
+        "Vsrcp srcp 0 dc 0 ac 0.5" \
+        "Vsrcn srcn 0 dc 0 ac 0.5 180" \
+        {*}[Ports $port] \
+        ".control" \
+        "* Control lines of the loading state" \
+        {*}[Compose $controls [list $state] $bits $banks] \
+        {*}[Alters $bits $banks 0] \
+        "ac lin 41 [Number $low] [Number $high]" \
+        "let vi = v(ip) - v(in)" \
+        "let vq = v(qp) - v(qn)" \
+        "let vin = v(portinp) - v(portinn)" \
+        "* ngspice counts a source's current from its positive node through the source to its negative" \
+        "* node, so the current that Vsrcp drives into the port is -i(vsrcp)" \
+        "let iin = -i(vsrcp)" \
+        "let vs = v(srcp) - v(srcn)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata filter_ac.txt vi vq vin iin vs" \
+        ".endc" \
+        ".end"]
+    return "[join $lines \n]\n"
 }

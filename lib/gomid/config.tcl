@@ -174,23 +174,23 @@ proc gomid::config::configuration {spec name source} {
     set tone [gomid::netlist::number [expr {($low + $high) / 2.0}]]
     set compression "tclsh benches/compression_post.tcl $tone [gomid::netlist::number [dict get $spec port_impedance]] [join $gomid::flow::driven]"
     return [join [list \
-        "# Sign-off of the quad_filter and vector_modulator of $source" \
+        "# Sign-off of the quad_filter, cap_bank and vector_modulator of $source" \
         "# Written by gomid netlist (lib/gomid/config.tcl) from $source. Do not edit." \
         "include = \"$folder/signoff/phase_shifter_$name.limits.toml\"" \
         "" \
         "\[library\]" \
-        "cells = \[\"quad_filter\", \"vector_modulator\"\]" \
+        "cells = \[\"quad_filter\", \"cap_bank\", \"vector_modulator\"\]" \
         "layout = \"$folder/gds/{cell}.gds\"" \
         "schematic = \"$folder/cells/{cell}.spice\"" \
+        "parasitics = \"rc\"" \
         "" \
         "\[\[cell\]\]" \
         "name = \"quad_filter\"" \
         "extracted = \"$folder/extract/quad_filter.spice\"" \
-        "parasitics = \"rc\"" \
         "" \
         "\[\[cell\]\]" \
         "name = \"vector_modulator\"" \
-        "layout = \"\"" \
+        "extracted = \"$folder/extract/vector_modulator.spice\"" \
         "" \
         "\[spice\]" \
         "include = \[\"$folder/models/spiral.lib\"\]" \
@@ -209,5 +209,10 @@ proc gomid::config::configuration {spec name source} {
         "name = \"compression\"" \
         "deck = \"$folder/benches/compression.sp\"" \
         "post = \"$compression\"" \
+        "" \
+        "\[\[bench\]\]" \
+        "name = \"banks\"" \
+        "deck = \"$folder/benches/banks.sp\"" \
+        "post = \"tclsh benches/banks_post.tcl\"" \
         ""] \n]
 }

@@ -12,9 +12,10 @@ namespace eval gomid::flow {
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
 
-    # States that the compression bench drives: those whose 1 dB point was least at every corner in the study,
-    # state 3 and its twin in the second quadrant, 11 (states 19 and 27 repeat them with both signs turned)
-    variable driven {3 11}
+    # State that the compression bench drives: the one whose 1 dB point was least at every corner in the study
+    # (state 19 repeats it with both signs turned). Each transient on the extracted modulator takes minutes, so
+    # the next least, state 11, is left to the study.
+    variable driven {3}
 
     variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
 Each step writes under build/NAME/, NAME the root name of the specification file.
@@ -22,8 +23,10 @@ steps:
   tables    write gm/ID tables of sg13_lv_nmos, gmid/CORNER.tsv (-per-length: one run a length, gmid_per_length/)
   size      size the filter over trial layouts in tune/, then the modulator from the tables, write design/
   netlist   write cells/, models/, benches/, design/control.txt and the sign-off configuration signoff/
-  layout    draw gds/quad_filter.gds with KLayout
-  extract   write the own extraction extract/quad_filter.spice
+  layout    draw gds/ (quad_filter, cap_bank, vector_modulator) with KLayout, and check the modulator's ring
+  extract   write the own extractions extract/quad_filter.spice and vector_modulator.spice
+  retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
+  banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
   study     run the one-time compression study of every state at three corners into study/"
 }
 
@@ -156,23 +159,22 @@ proc gomid::flow::size {specfile} {
     return [list $spec $design]
 }
 
-# The written sizing, or a new one where it is missing or older than the specification or the tool's sources
+# The written sizing. It is read as written even where the specification or the tool's sources are newer, so that
+# a netlist, layout or extraction can be made again from one sizing; the size step makes a new one.
 proc gomid::flow::design {specfile} {
+    name $specfile
+    set spec [gomid::spec::read $specfile]
     set file [path $specfile design sizing.tcl]
-    set sources [concat [list $specfile] [glob -nocomplain lib/gomid/*.tcl layout/*.py]]
-    set stale [expr {![file exists $file]}]
-    foreach source $sources {
-        if {!$stale && [file mtime $source] > [file mtime $file]} {
-            puts "$source is newer than $file, so the filter is sized again"
-            set stale 1
+    if {![file exists $file]} {
+        return -code error -errorcode {GOMID FLOW sizing} "$file is missing, run gomid size first"
+    }
+    foreach source [concat [list $specfile] [glob -nocomplain lib/gomid/*.tcl]] {
+        if {[file mtime $source] > [file mtime $file]} {
+            puts "note: $source is newer than $file, which is used as written"
+            break
         }
     }
-    if {$stale} {
-        return [size $specfile]
-    }
-    name $specfile
     gomid::ngspice::root [file join [root] [path $specfile runs]]
-    set spec [gomid::spec::read $specfile]
     set sizing [interp create -safe]
     try {
         set channel [open $file]
@@ -202,9 +204,13 @@ proc gomid::flow::netlist {specfile} {
     set files [list \
         [path $specfile cells quad_filter.spice] [gomid::netlist::quad_filter $design $source] \
         [path $specfile models spiral.lib] [gomid::spiral::model_text $q $frequency $qtemp $source] \
-        [path $specfile benches filter.sp] [gomid::netlist::filter_bench $spec $source] \
+        [path $specfile benches filter.sp] [gomid::bench::filter $spec $bench $control [dict get $modulator bank worst_code] $source] \
         [path $specfile cells vector_modulator.spice] [gomid::modulator::netlist $modulator $source] \
+        [path $specfile cells cap_bank.spice] [gomid::banks::netlist [dict get $modulator bank] $source] \
+        [path $specfile design vector_modulator.json] [gomid::modulator::description $modulator] \
         [path $specfile design control.txt] [gomid::modulator::control_text $control $source] \
+        [path $specfile design bank_table.txt] [gomid::banks::table_text [gomid::modulator::bank_table $modulator] [dict get $modulator bank unit_farad] $source] \
+        [path $specfile benches banks.sp] [gomid::bench::banks $spec $bench $control $source] \
         [path $specfile benches states.sp] [gomid::bench::states $spec $bench $control $source] \
         [path $specfile benches compression.sp] [gomid::bench::compression $spec $bench $control $driven $source] \
         [path $specfile signoff phase_shifter_$name.limits.toml] [gomid::config::limits $locked $spec $source] \
@@ -254,7 +260,7 @@ proc gomid::flow::extract_to {gds json netlist} {
     }
     file mkdir [file dirname $netlist]
     file delete $netlist
-    tool extract [python] layout/extract_quad_filter.py $gds $json $netlist
+    tool extract [python] layout/extract.py $gds $json $netlist
     if {![file exists $netlist]} {
         return -code error -errorcode {GOMID TOOL failed} "extract: no $netlist was written"
     }
@@ -264,6 +270,35 @@ proc gomid::flow::layout {specfile} {
     design $specfile
     set gds [path $specfile gds quad_filter.gds]
     draw [path $specfile design quad_filter.json] $gds
+    puts "wrote $gds"
+
+    # The bank and the modulator from their netlists, then the modulator's substrate ring
+    set cells [path $specfile cells]
+    foreach cell {cap_bank vector_modulator} {
+        set netlist [file join $cells $cell.spice]
+        if {![file exists $netlist]} {
+            return -code error -errorcode {GOMID TOOL failed} "layout: $netlist is missing, run gomid netlist first"
+        }
+    }
+    draw_cell cap_bank [path $specfile gds cap_bank.gds] netlist=[file join $cells cap_bank.spice]
+    draw_cell vector_modulator [path $specfile gds vector_modulator.gds] netlist=[file join $cells vector_modulator.spice] \
+        bank=[file join $cells cap_bank.spice]
+    tool ring [python] layout/ring_check.py [path $specfile gds vector_modulator.gds] vector_modulator
+}
+
+# Draw one cell with its own script, from the given script variables
+proc gomid::flow::draw_cell {cell gds args} {
+    kit_environment
+    file mkdir [file dirname $gds]
+    file delete $gds
+    set variables {}
+    foreach setting $args {
+        lappend variables -rd $setting
+    }
+    tool layout klayout -zz -r layout/$cell.py {*}$variables -rd out=$gds
+    if {![file exists $gds]} {
+        return -code error -errorcode {GOMID TOOL failed} "layout: KLayout left no $gds"
+    }
     puts "wrote $gds"
 }
 
@@ -275,9 +310,120 @@ proc gomid::flow::python {} {
 }
 
 proc gomid::flow::extract {specfile} {
-    set netlist [path $specfile extract quad_filter.spice]
-    extract_to [path $specfile gds quad_filter.gds] [path $specfile design quad_filter.json] $netlist
-    puts "wrote $netlist"
+    foreach cell {quad_filter vector_modulator} {
+        set netlist [path $specfile extract $cell.spice]
+        extract_to [path $specfile gds $cell.gds] [path $specfile design $cell.json] $netlist
+        puts "wrote $netlist"
+    }
+}
+
+# The output spiral again with the drawn output node: ngspice gives the output admittance of the schematic and of
+# the extracted modulator at the nominal point, and their difference is the wiring's. Where it moves the node by
+# more than 2 %, the spiral and its rppd are sized again for the node with its wiring, and the netlist, layout
+# and extraction are made again. One pass.
+proc gomid::flow::retune {specfile} {
+    lassign [design $specfile] spec design
+    set modulator [dict get $design modulator]
+    set extracted [path $specfile extract vector_modulator.spice]
+    set folder [file join [root] [path $specfile tune modulator]]
+    set schematic [file join $folder vector_modulator.spice]
+    set modelfile [file join $folder spiral.lib]
+    foreach file [list $extracted $schematic $modelfile] {
+        if {![file exists $file]} {
+            return -code error -errorcode {GOMID TOOL failed} "retune: $file is missing, run gomid size and gomid extract first"
+        }
+    }
+    set drawn [file join $folder extracted.spice]
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    gomid::netlist::write_file $drawn "$text[gomid::banks::netlist [dict get $modulator bank] [label $specfile]]"
+
+    set centre [dict get $design centre]
+    set point [lindex [lsearch -all -inline -index 1 [lmap point [gomid::modulator::points $spec] {list [dict get $point temperature] [dict get $point corner] $point}] tt] 1 2]
+    set jobs {}
+    foreach {name cellfile} [list schematic $schematic drawn $drawn] {
+        lappend jobs [dict create name retune/node_$name measures {out_farad out_siemens} \
+            deck [gomid::modulator::node_deck $spec $modulator $point $cellfile $modelfile [gomid::netlist::number $centre]]]
+    }
+    set results [gomid::ngspice::run $jobs]
+    set wiring [expr {[dict get $results retune/node_drawn measures out_farad] - [dict get $results retune/node_schematic measures out_farad]}]
+    set conductance [expr {[dict get $results retune/node_drawn measures out_siemens] - [dict get $results retune/node_schematic measures out_siemens]}]
+    # a load sized again already holds the wiring it was sized for
+    set load [dict get $modulator load]
+    set node [expr {[dict get $load node_farad] - ([dict exists $load wiring_farad] ? [dict get $load wiring_farad] : 0.0)}]
+    set siemens [expr {[dict get $load node_siemens] - ([dict exists $load wiring_siemens] ? [dict get $load wiring_siemens] : 0.0)}]
+    puts [format "retune: the drawn output node holds %.1f fF and %.3f mS a side more than the schematic's %.1f fF" \
+        [expr {$wiring * 1e15}] [expr {$conductance * 1e3}] [expr {$node * 1e15}]]
+    if {abs($wiring) <= 0.02 * $node} {
+        return
+    }
+    set tuned [gomid::modulator::load_for $spec [expr {$node + $wiring}] [expr {$siemens + $conductance}] $centre]
+    dict set tuned wiring_farad $wiring
+    dict set tuned wiring_siemens $conductance
+    dict set modulator load $tuned
+    dict set design modulator $modulator
+    set coil [dict get $tuned spiral]
+    puts [format "retune: output spiral %.3f nH (d %.2f um), rppd %s a side" [expr {[dict get $coil inductance] * 1e9}] \
+        [dict get $coil d] [expr {[dict exists $tuned ohm] ? [format "%.1f ohm" [dict get $tuned ohm]] : "none"}]]
+    write_design $specfile $design
+    netlist $specfile
+    layout $specfile
+    extract $specfile
+}
+
+# Bank table again after extraction: the layout moves each state's C_I - C_Q, which the extracted modulator shows
+# at tt and the nominal temperature. That shift is added to the schematic study at every point, the table is
+# chosen again, checked on the extracted cell, and the sizing, table and benches are written again.
+proc gomid::flow::banks {specfile} {
+    lassign [design $specfile] spec design
+    set modulator [dict get $design modulator]
+    set extracted [path $specfile extract vector_modulator.spice]
+    if {![file exists $extracted]} {
+        return -code error -errorcode {GOMID TOOL failed} "banks: $extracted is missing, run gomid extract first"
+    }
+    set folder [file join [root] [path $specfile tune modulator]]
+    set schematic [file join $folder vector_modulator.spice]
+    set modelfile [file join $folder spiral.lib]
+    if {![file exists $schematic] || ![file exists $modelfile]} {
+        return -code error -errorcode {GOMID TOOL failed} "banks: the sizing's cell file or spiral model under $folder is missing, run gomid size first"
+    }
+    set drawn [file join $folder extracted.spice]
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    gomid::netlist::write_file $drawn "$text[gomid::banks::netlist [dict get $modulator bank] [label $specfile]]"
+
+    set nominal [lindex [dict get $spec temperature] 1]
+    set control [dict get $modulator control]
+    set plain [lmap state $control {dict merge $state {bank_i 0 bank_q 0}}]
+    set study [gomid::banks::study $spec $modulator $schematic $modelfile $plain plain]
+    set layout [lindex [gomid::banks::study $spec $modulator $drawn $modelfile $plain drawn {tt typ} [list $nominal]] 0]
+    set reference [lsearch -inline -not -exact [lmap point $study {expr {[dict get $point process] eq "tt" && [dict get $point temperature] == $nominal ? $point : "-"}}] -]
+    set shifts [lmap ci [dict get $layout ci] cq [dict get $layout cq] si [dict get $reference ci] sq [dict get $reference cq] {
+        expr {($ci - $cq) - ($si - $sq)}
+    }]
+    set stepScale [expr {[dict get $layout step] / [dict get $reference step]}]
+    set unitScale [expr {[dict get $layout unit] / [dict get $reference unit]}]
+    set moved [gomid::banks::shifted $study $shifts $stepScale $unitScale]
+    set chosen [gomid::banks::choose $moved]
+    set control [lmap state $control entry [dict get $chosen table] {
+        dict merge $state [dict create bank_i [lindex $entry 0] bank_q [lindex $entry 1]]
+    }]
+    set checked [gomid::banks::study $spec $modulator $drawn $modelfile $control checked {tt typ} [list $nominal]]
+    set worst [gomid::banks::residue [gomid::banks::applied $moved [dict get $chosen table]]]
+    set found [gomid::banks::residue $checked]
+    dict set modulator control $control
+    dict set modulator bank worst_code [dict get $worst code]
+    dict set modulator bank layout [dict create shifts $shifts predicted [dict get $worst worst] predicted_code [dict get $worst code] \
+        residue [dict get $found worst] code [dict get $found code] unit_farad [dict get [lindex $checked 0] unit] \
+        largest_shift [tcl::mathfunc::max {*}[lmap shift $shifts {expr {abs($shift)}}]]]
+    dict set design modulator $modulator
+    puts [format "banks: the layout moves C_I - C_Q by up to %.1f fF a state at tt; with the new table the extracted cell holds %.2f units (state %d) at tt, %g C, and the schematic study moved by the layout %.2f units (state %d) over every point" \
+        [expr {[dict get $modulator bank layout largest_shift] * 1e15}] [dict get $found worst] [dict get $found code] $nominal \
+        [dict get $worst worst] [dict get $worst code]]
+    write_design $specfile $design
+    netlist $specfile
 }
 
 # gm/ID tables of sg13_lv_nmos, one file a corner
@@ -305,7 +451,8 @@ proc gomid::flow::with_models {specfile spec corner deck} {
         ".temp $temperature" \
         ".include [file join [root] [path $specfile models spiral.lib]]" \
         ".include [file join [root] [path $specfile extract quad_filter.spice]]" \
-        ".include [file join [root] [path $specfile cells vector_modulator.spice]]"]
+        ".include [file join [root] [path $specfile cells vector_modulator.spice]]" \
+        ".include [file join [root] [path $specfile cells cap_bank.spice]]"]
     set body [join [lrange $lines 1 end] \n]
     if {![regsub -line {^\.param vdd = \S+$} $body ".param vdd = $vdd" body]} {
         return -code error -errorcode {GOMID FLOW deck} "the deck has no '.param vdd' line to set for $corner"
@@ -399,7 +546,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract study}} {
+    if {$step ni {tables size netlist layout extract retune banks study}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }

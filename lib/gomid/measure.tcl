@@ -756,3 +756,70 @@ proc gomid::measure::least_p1db {results} {
     }
     return [dict create p1db_dbm $least state $worst bound [dict get $results $worst bound]]
 }
+
+# Banks
+
+# Per-side capacitance (F) of each gate in a row of frequency and, for each gate, its current's and voltage's
+# real and imaginary parts: Im(I / V) / omega
+proc gomid::measure::gate_capacitances {row} {
+    set values [lassign $row f]
+    if {![string is double -strict $f] || $f <= 0} {
+        Fail garbled "bank row: frequency '$f' is not positive"
+    }
+    if {[llength $values] == 0 || [llength $values] % 4} {
+        Fail garbled "bank row: [llength $values] values, not a current and a voltage a gate"
+    }
+    set farads {}
+    foreach {ire iim vre vim} $values {
+        set squared [expr {$vre * $vre + $vim * $vim}]
+        if {$squared == 0.0} {
+            Fail garbled "bank row: a gate voltage of zero"
+        }
+        lappend farads [expr {($iim * $vre - $ire * $vim) / $squared / (2.0 * acos(-1) * $f)}]
+    }
+    return $farads
+}
+
+# Smallest bank unit per side from a unit table of state 0 (off) and state 1 (on), each one row of the p and n
+# gates: the mean of their on less off capacitance
+proc gomid::measure::bank_unit {states} {
+    if {[dict size $states] != 2} {
+        Fail states "bank unit: [dict size $states] states, not off and on"
+    }
+    set off [gate_capacitances [lindex [dict get $states 0] 0]]
+    set on [gate_capacitances [lindex [dict get $states 1] 0]]
+    if {[llength $off] != 2} {
+        Fail garbled "bank unit: [llength $off] gates, not p and n"
+    }
+    set unit [expr {([lindex $on 0] - [lindex $off 0] + [lindex $on 1] - [lindex $off 1]) / 2.0}]
+    if {$unit <= 0} {
+        Fail unit [format "bank unit: on less off is %.4g F, not positive" $unit]
+    }
+    return $unit
+}
+
+# Largest |C_I - C_Q| per side over the states, in units, from one row a state of the ip, in, qp and qn gates
+proc gomid::measure::bank_balance {states unit} {
+    if {![string is double -strict $unit] || $unit <= 0} {
+        Fail unit "bank balance: unit '$unit' is not a positive capacitance"
+    }
+    set worst -1.0
+    dict for {state rows} $states {
+        if {[llength $rows] != 1} {
+            Fail garbled "bank balance: state $state has [llength $rows] rows, not one"
+        }
+        set farads [gate_capacitances [lindex $rows 0]]
+        if {[llength $farads] != 4} {
+            Fail garbled "bank balance: [llength $farads] gates, not ip, in, qp and qn"
+        }
+        lassign $farads ip in qp qn
+        set ci [expr {($ip + $in) / 2.0}]
+        set cq [expr {($qp + $qn) / 2.0}]
+        set units [expr {abs($ci - $cq) / $unit}]
+        if {$units > $worst} {
+            set worst $units
+            set result [dict create units $units state $state ci $ci cq $cq]
+        }
+    }
+    return $result
+}

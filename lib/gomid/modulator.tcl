@@ -7,8 +7,10 @@ namespace eval gomid::modulator {
     # Pins of the cell, the DAC bits appended per path
     variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
 
-    # Finger width of every transistor (um), as the gm/ID tables are drawn
+    # Finger width of every transistor (um), as the gm/ID tables are drawn, but the DAC switches, whose drains
+    # all land on the tail's wiring, each finger a node of the extraction's resistance network
     variable finger 2.5
+    variable switch_finger 10.0
 
     # Least margin of VDS over VDSAT (V) of every device that carries current
     variable margin 0.05
@@ -26,6 +28,11 @@ namespace eval gomid::modulator {
     # Return loss (dB) that the output's rppd brings the node to at the centre frequency
     variable output_return_loss 7.0
 
+    # Nets whose wiring resistance the own extraction keeps: the gates, and the tails, whose wiring degenerates
+    # the pairs. Every net keeps its capacitance. Each finger on a resistive net is a device of its own in the
+    # extracted deck, and the benches on it must fit the sign-off's time.
+    variable resistive_nets {ip in qp qn ti tq}
+
     # Points of the path characterisation and the states figures (Hz)
     variable points {8e9 8.5e9 9e9 9.5e9 10e9 10.5e9 11e9 11.5e9 12e9}
 }
@@ -34,7 +41,7 @@ proc gomid::modulator::Fail {what message} {
     return -code error -level 2 -errorcode [list GOMID MODULATOR $what] $message
 }
 
-proc gomid::modulator::pins {bits} {
+proc gomid::modulator::pins {bits {banks 0}} {
     variable ports
     set pins $ports
     foreach path {i q} {
@@ -42,7 +49,14 @@ proc gomid::modulator::pins {bits} {
             lappend pins dac_$path$bit
         }
     }
+    if {$banks} {
+        lappend pins {*}[gomid::banks::pins]
+    }
     return $pins
+}
+
+proc gomid::modulator::banked {sizing} {
+    return [dict exists $sizing bank]
 }
 
 # Kit transistor and resistor cards
@@ -57,9 +71,12 @@ proc gomid::modulator::Rppd {name a b resistor {bulk vss}} {
 }
 
 # A device of count fingers of the finger width at length l
-proc gomid::modulator::device {fingers l} {
+proc gomid::modulator::device {fingers l {width ""}} {
     variable finger
-    return [dict create w [expr {$fingers * $finger}] l $l ng $fingers]
+    if {$width eq ""} {
+        set width $finger
+    }
+    return [dict create w [expr {$fingers * $width}] l $l ng $fingers]
 }
 
 # The cell: I and Q pairs on binary DAC tails, sign cascodes, spiral load with rppd, DAC reference and replica
@@ -68,7 +85,7 @@ proc gomid::modulator::netlist {sizing source} {
     set lines [list \
         "* vector_modulator: I and Q pairs on binary DAC tails, sign-select cascodes, spiral load" \
         "* Written by gomid netlist (lib/gomid/modulator.tcl) from $source. Do not edit." \
-        ".subckt vector_modulator [join [pins $bits]]"]
+        ".subckt vector_modulator [join [pins $bits [banked $sizing]]]"]
     set pair [dict get $sizing pair]
     set cascode [dict get $sizing cascode]
     set unit [dict get $sizing dac unit]
@@ -76,6 +93,10 @@ proc gomid::modulator::netlist {sizing source} {
     foreach path {i q} letter {I Q} {
         set p [expr {$path eq "i" ? "ip" : "qp"}]
         set n [expr {$path eq "i" ? "in" : "qn"}]
+        if {[banked $sizing]} {
+            lappend lines "* $letter bank at the pair gates"
+            lappend lines "XB$letter $p $n [join [lsearch -all -inline [gomid::banks::pins] bank_${path}b*]] vss cap_bank"
+        }
         lappend lines "* $letter pair, drains d${path}p and d${path}n, tail t$path"
         lappend lines [Mos XP${letter}P d${path}p $p t$path vss $pair]
         lappend lines [Mos XP${letter}N d${path}n $n t$path vss $pair]
@@ -169,6 +190,9 @@ proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
         ".include $modelfile" \
         ".include $cellfile" \
         ".temp $temperature" \
+        "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
+        "* node nearly floating; it moves the bank study's capacitances by under 1e-5" \
+        ".options rshunt=1e12" \
         "Vdd vdd 0 dc $vdd" \
         "Iref vdd iref dc [gomid::netlist::number [dict get $sizing iref]]" \
         "* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's" \
@@ -179,7 +203,7 @@ proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
     foreach path {i q} {
         set p [expr {$path eq "i" ? "ip" : "qp"}]
         set n [expr {$path eq "i" ? "in" : "qn"}]
-        if {$path eq $drive} {
+        if {$path eq $drive || $drive eq "both"} {
             lappend lines "V$p $p vcm dc 0 ac 0.5" "V$n $n vcm dc 0 ac 0.5 180"
         } else {
             lappend lines "V$p $p vcm dc 0" "V$n $n vcm dc 0"
@@ -189,8 +213,13 @@ proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
             lappend lines "Vdac_$path$bit dac_$path$bit 0 dc 0"
         }
     }
+    if {[banked $sizing]} {
+        foreach pin [gomid::banks::pins] {
+            lappend lines "V$pin $pin 0 dc $vdd"
+        }
+    }
     lappend lines "Cblockp outp loadp 1" "Cblockn outn loadn 1" "Rloadp loadp 0 $port" "Rloadn loadn 0 $port"
-    lappend lines "Xdut [join [lreplace [pins $bits] 7 7 0]] vector_modulator"
+    lappend lines "Xdut [join [lreplace [pins $bits [banked $sizing]] 7 7 0]] vector_modulator"
     return $lines
 }
 
@@ -203,6 +232,13 @@ proc gomid::modulator::alters {bits vdd state} {
         set code [dict get $state dac_$path]
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend lines "alter vdac_$path$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        # a bank bit of 1 drives its pin low
+        if {[dict exists $state bank_$path]} {
+            set units [dict get $state bank_$path]
+            for {set bit 0} {$bit < $gomid::banks::bits} {incr bit} {
+                lappend lines "alter vbank_${path}b$bit dc = [expr {($units >> $bit) & 1 ? 0 : $vdd}]"
+            }
         }
     }
     return $lines
@@ -224,6 +260,16 @@ proc gomid::modulator::path_deck {spec sizing point cellfile modelfile partners}
         lappend lines "ac lin [llength $points] [gomid::netlist::number [lindex $points 0]] [gomid::netlist::number [lindex $points end]]"
         lappend lines "let vo = v(loadp) - v(loadn)" "let vg = v(ip) - v(in)" "let ig = -i(vip)" "let vp = v(ip)"
         lappend lines "wrdata path.txt vo vg ig vp"
+    }
+
+    # The I bank's gate admittance with every unit off, then on, at full code
+    if {[banked $sizing]} {
+        set full [expr {(1 << $bits) - 1}]
+        foreach units [list 0 [expr {(1 << $gomid::banks::bits) - 1}]] {
+            lappend lines {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i $full dac_q [lindex $partners $full] bank_i $units bank_q 0]]
+            lappend lines "ac lin [llength $points] [gomid::netlist::number [lindex $points 0]] [gomid::netlist::number [lindex $points end]]"
+            lappend lines "let ig = -i(vip)" "let vp = v(ip)" "wrdata bank.txt ig vp"
+        }
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -443,6 +489,7 @@ proc gomid::modulator::load_for {spec farad siemens centre} {
     set inductance [dict get $geometry inductance]
     set series [expr {[gomid::spiral::series_r $inductance $q $qfreq] / (1.0 + $gomid::spiral::metal_tc * ($qtemp - 27.0))}]
     dict set geometry c_end $own
+    dict set geometry c_tap [expr {2.0 * $own}]
     dict set geometry r_series $series
     dict set geometry resonance [expr {sqrt(2.0 / ($inductance * ($farad + $own))) / (2.0 * $pi)}]
 
@@ -511,7 +558,23 @@ proc gomid::modulator::characterise {spec sizing cellfile modelfile {partners {}
             }
             lappend entries [dict create idd [dict get $values idd$code] gain $gains admittance $admittances]
         }
-        lappend paths [dict merge $point [dict create codes $entries]]
+        set path [dict merge $point [dict create codes $entries]]
+
+        # Admittance of one bank unit at each frequency, from all units less none
+        if {[banked $sizing]} {
+            set blocks [read_blocks [file join $folder bank.txt] {ig vp}]
+            if {[llength $blocks] != 2 || [llength [lindex $blocks 0]] != [llength $points] || [llength [lindex $blocks 1]] != [llength $points]} {
+                Fail table "$folder/bank.txt does not hold two sweeps of [llength $points] points"
+            }
+            set count [expr {(1 << $gomid::banks::bits) - 1}]
+            set steps {}
+            foreach off [lindex $blocks 0] on [lindex $blocks 1] {
+                set difference [gomid::filter::csub [gomid::filter::cdiv [lindex $on 1] [lindex $on 2]] [gomid::filter::cdiv [lindex $off 1] [lindex $off 2]]]
+                lappend steps [list [expr {[lindex $difference 0] / $count}] [expr {[lindex $difference 1] / $count}]]
+            }
+            dict set path bank_step $steps
+        }
+        lappend paths $path
     }
     return $paths
 }
@@ -597,6 +660,13 @@ proc gomid::modulator::state_gain {path model index state} {
     set cq [lindex $codes [dict get $state dac_q]]
     set yi [lindex [dict get $ci admittance] $index]
     set yq [lindex [dict get $cq admittance] $index]
+    if {[dict exists $path bank_step]} {
+        lassign [lindex [dict get $path bank_step] $index] re im
+        foreach side {i q} {
+            set units [expr {[dict exists $state bank_$side] ? [dict get $state bank_$side] : 0}]
+            set y$side [gomid::filter::cadd [set y$side] [list [expr {$units * $re}] [expr {$units * $im}]]]
+        }
+    }
     lassign [gomid::filter::loaded_outputs $model [list $yi $yq $yi $yq]] vip vqp vin vqn
     set vi [gomid::filter::csub $vip $vin]
     set vq [gomid::filter::csub $vqp $vqn]
@@ -606,6 +676,25 @@ proc gomid::modulator::state_gain {path model index state} {
         [gomid::filter::cmul [list $si 0.0] [gomid::filter::cmul [lindex [dict get $ci gain] $index] $vi]] \
         [gomid::filter::cmul [list $sq 0.0] [gomid::filter::cmul [lindex [dict get $cq gain] $index] $vq]]]
     return $out
+}
+
+# Index of the nominal point among the characterisation points
+proc gomid::modulator::Nominal {spec paths} {
+    return [lsearch -exact [lmap path $paths {expr {[dict get $path corner] eq "tt" && [dict get $path temperature] == [lindex [dict get $spec temperature] 1]}}] 1]
+}
+
+# A state with the bank bits that balance its input capacitance at one point and frequency index, where the
+# path was characterised with its banks
+proc gomid::modulator::with_bank {path index state} {
+    if {![dict exists $path bank_step]} {
+        return $state
+    }
+    set codes [dict get $path codes]
+    set yi [lindex [dict get [lindex $codes [dict get $state dac_i]] admittance] $index]
+    set yq [lindex [dict get [lindex $codes [dict get $state dac_q]] admittance] $index]
+    set step [lindex [dict get $path bank_step] $index]
+    lassign [gomid::banks::balance [lindex $yi 1] [lindex $yq 1] [lindex $step 1]] bi bq
+    return [dict merge $state [dict create bank_i $bi bank_q $bq]]
 }
 
 # The Q code that goes with each I code in a control table, the mean where several states share an I code, and
@@ -669,11 +758,11 @@ proc gomid::modulator::choose_codes {spec paths models window} {
     set middle [lsearch $points 10e9]
 
     # Magnitude against code at the nominal point and the band centre
-    set nominal [lsearch -exact [lmap path $paths {expr {[dict get $path corner] eq "tt" && [dict get $path temperature] == [lindex [dict get $spec temperature] 1]}}] 1]
+    set nominal [Nominal $spec $paths]
     set magnitudes [lmap entry [dict get [lindex $paths $nominal] codes] {gomid::filter::cabs [lindex [dict get $entry gain] $middle]}]
     set top [lindex $magnitudes $full]
 
-    set first [dict create sign_i 1 sign_q 1 dac_i $full dac_q 0]
+    set first [with_bank [lindex $paths $nominal] $middle [dict create sign_i 1 sign_q 1 dac_i $full dac_q 0]]
     set references {}
     foreach path $paths model $models {
         lappend references [lmap m $model index [lsearch -all $model *] {state_gain $path $m $index $first}]
@@ -691,7 +780,7 @@ proc gomid::modulator::choose_codes {spec paths models window} {
         set bestError Inf
         foreach ci [near_codes $magnitudes [expr {abs($cosine) * $top}] $window] {
             foreach cq [near_codes $magnitudes [expr {abs($sine) * $top}] $window] {
-                set state [dict merge $signs [dict create dac_i $ci dac_q $cq]]
+                set state [with_bank [lindex $paths $nominal] $middle [dict merge $signs [dict create dac_i $ci dac_q $cq]]]
                 set worst 0.0
                 foreach path $paths model $models reference $references {
                     foreach m $model index [lsearch -all $model *] {
@@ -728,6 +817,8 @@ proc gomid::modulator::choose_reference {spec paths models control} {
     variable reference_trim
     lassign [dict get $spec band] low high
     set full [dict get [lindex $control 0] dac_i]
+    set nominalPath [lindex $paths [Nominal $spec $paths]]
+    set middle [lsearch $points 10e9]
     set others {}
     foreach path $paths model $models {
         set columns {}
@@ -741,7 +832,7 @@ proc gomid::modulator::choose_reference {spec paths models control} {
     foreach ci [list $full [expr {$full - 1}] [expr {$full - 2}]] {
         for {set cq 0} {$cq <= $reference_trim} {incr cq} {
             foreach sq [expr {$cq ? {1 0} : {1}}] {
-                set first [dict create sign_i 1 sign_q $sq dac_i $ci dac_q $cq]
+                set first [with_bank $nominalPath $middle [dict create sign_i 1 sign_q $sq dac_i $ci dac_q $cq]]
                 set worst 0.0
                 foreach path $paths model $models columns $others {
                     set gains {}
@@ -841,9 +932,12 @@ proc gomid::modulator::at_current {table corner temp l vsb vds w id} {
     return [dict merge [dict create vgs $high] [gomid::gmid::point $table $corner $temp $l $vsb $vds $high $w]]
 }
 
-proc gomid::modulator::fingers_of {w} {
+proc gomid::modulator::fingers_of {w {width ""}} {
     variable finger
-    return [expr {max(1, int(ceil($w * 1e6 / $finger - 1e-6)))}]
+    if {$width eq ""} {
+        set width $finger
+    }
+    return [expr {max(1, int(ceil($w * 1e6 / $width - 1e-6)))}]
 }
 
 # Devices from the gm/ID tables: pair by gm/ID, DAC unit by VDSAT, the tail voltage line over temperature,
@@ -859,6 +953,7 @@ proc gomid::modulator::devices {spec tables} {
     variable guard
     variable margin
     variable finger
+    variable switch_finger
     variable replica_fingers
     lassign [dict get $spec temperature] cold nominal hot
     set low [lindex [dict get $spec supply] 0]
@@ -931,7 +1026,7 @@ proc gomid::modulator::devices {spec tables} {
     set probe [gomid::gmid::point $ss ss $hot $cascode_l 0.2 0.04 $gate 10e-6]
     set perMetre [expr {[dict get $probe id] / 0.04 / 10e-6}]
     set switchW [expr {$unit / ($guard / 4.0) / $perMetre}]
-    set switchFingers [fingers_of $switchW]
+    set switchFingers [fingers_of $switchW $switch_finger]
 
     # Reference branch at the unit current, its cascode near the pair's density; replica at the pair's density
     set referenceFingers [expr {max(1, round($pairFingers * $unit / $drain))}]
@@ -939,7 +1034,7 @@ proc gomid::modulator::devices {spec tables} {
     return [dict create full $full drain $drain unit_current $unit \
         pair [device $pairFingers [expr {$pair_l * 1e6}]] pair_point $pair \
         cascode [device $cascodeFingers [expr {$cascode_l * 1e6}]] \
-        dac [dict create bits $dac_bits unit [device $unitFingers [expr {$dac_l * 1e6}]] switch [device $switchFingers [expr {$cascode_l * 1e6}]]] \
+        dac [dict create bits $dac_bits unit [device $unitFingers [expr {$dac_l * 1e6}]] switch [device $switchFingers [expr {$cascode_l * 1e6}] $switch_finger]] \
         tail [dict create volts $volts tc $tc cold $coldTail hot $hotTail] \
         reference_fingers $referenceFingers replica_current $replicaCurrent]
 }
@@ -1061,26 +1156,34 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     set node [dict get $result modulator/node measures]
     dict set sizing load [load_for $spec [dict get $node out_farad] [dict get $node out_siemens] $centre]
 
-    # Paths, codes and figures
+    # Paths and codes without banks, for the spread of the input capacitance
     set cellfile [file normalize [file join $folder vector_modulator.spice]]
     gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
     set paths [characterise $spec $sizing $cellfile $modelfile]
     set models [filter_ports $spec $paths $filternet $modelfile]
     lassign [choose_codes $spec $paths $models $window] control errors
+
+    # Banks whose fifteen units cover the largest I and Q difference of those codes, then paths and codes again
+    dict set sizing bank [bank_unit $spec $plan [dict get $tables tt] $paths $control]
+    gomid::netlist::write_file $cellfile [cells $sizing "the modulator sizing"]
     set paths [characterise $spec $sizing $cellfile $modelfile [partners $control [expr {1 << [dict get $sizing dac bits]}]] 2]
     lassign [choose_codes $spec $paths $models $window] control errors
     set control [choose_reference $spec $paths $models $control]
+
+    # Bank table from the study of every state without banks, then the study again with the table applied
+    set plain [lmap state $control {dict merge $state {bank_i 0 bank_q 0}}]
+    set study [gomid::banks::study $spec $sizing $cellfile $modelfile $plain plain]
+    set chosen [gomid::banks::choose $study]
+    set control [lmap state $control entry [dict get $chosen table] {
+        dict merge $state [dict create bank_i [lindex $entry 0] bank_q [lindex $entry 1]]
+    }]
+    set checked [gomid::banks::study $spec $sizing $cellfile $modelfile $control table]
+    dict set sizing bank [dict merge [dict get $sizing bank] [bank_figures $spec $study $checked [dict get $chosen worst]]]
     set predicted [predict $spec $paths $models $control]
 
-    # Input capacitance per side at the nominal point and the band centre, over the codes in use
-    set middle [lsearch $points 10e9]
-    set farads {}
-    foreach state $control {
-        foreach path {i q} {
-            set y [lindex [dict get [lindex [dict get [lindex $paths $nominal] codes] [dict get $state dac_$path]] admittance] $middle]
-            lappend farads [expr {[lindex $y 1] / (2.0 * acos(-1) * 10e9)}]
-        }
-    }
+    # Input capacitance per side at the nominal point with the table applied, over the states
+    set nominalPoint [lsearch -exact [lmap point $checked {expr {[dict get $point process] eq "tt" && [dict get $point temperature] == 27 && [dict get $point vdd] == [lindex [dict get $spec supply] 1]}}] 1]
+    set farads [concat [dict get [lindex $checked $nominalPoint] ci] [dict get [lindex $checked $nominalPoint] cq]]
     set input [dict create least [tcl::mathfunc::min {*}$farads] greatest [tcl::mathfunc::max {*}$farads] \
         mean [expr {[tcl::mathop::+ {*}$farads] / [llength $farads]}]]
 
@@ -1093,9 +1196,95 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
         input_farad $input headroom [dict remove $room failures] plan [dict remove $plan pair_point]]]
 }
 
+# Bank unit from the tables: fifteen units cover the largest |C_I - C_Q| per side over the codes in use, at
+# every characterisation point and the band's middle, with one unit to spare
+proc gomid::modulator::bank_unit {spec plan table paths control} {
+    variable points
+    set middle [lsearch $points 10e9]
+    set largest 0.0
+    foreach path $paths {
+        set codes [dict get $path codes]
+        foreach state $control {
+            set yi [lindex [dict get [lindex $codes [dict get $state dac_i]] admittance] $middle]
+            set yq [lindex [dict get [lindex $codes [dict get $state dac_q]] admittance] $middle]
+            set largest [expr {max($largest, abs([gomid::banks::capacitance $yi 10e9] - [gomid::banks::capacitance $yq 10e9]))}]
+        }
+    }
+    set gate [expr {[dict get $plan tail volts] + [dict get $plan pair_point vgs]}]
+    set target [expr {$largest / $gomid::banks::cover}]
+    set unit [gomid::banks::unit_device $table $gate $target]
+    return [dict create unit [dict create w [dict get $unit w] l [dict get $unit l] ng [dict get $unit ng]] \
+        target $target spread $largest gate $gate estimate [dict get $unit estimate]]
+}
+
+# What the study found: the table, the unit and step at the nominal point, the largest difference before and
+# after, and each point's residue with the table applied
+proc gomid::modulator::bank_figures {spec study checked chosen} {
+    set nominal [lindex [dict get $spec supply] 1]
+    set table {}
+    foreach point $checked {
+        if {[dict get $point process] eq "tt" && [dict get $point temperature] == 27 && [dict get $point vdd] == $nominal} {
+            set unit [dict get $point unit]
+            set step [dict get $point step]
+        }
+    }
+    set residues {}
+    foreach point $checked {
+        set worst [gomid::banks::residue [list $point]]
+        lappend residues [dict create process [dict get $point process] temperature [dict get $point temperature] \
+            vdd [dict get $point vdd] units [dict get $worst worst] code [dict get $worst code] unit [dict get $point unit]]
+    }
+    set overall [gomid::banks::residue $checked]
+    set before [gomid::banks::residue $study]
+    return [dict create unit_farad $unit step_farad $step chosen $chosen residue [dict get $overall worst] \
+        worst_code [dict get $overall code] unbanked [dict get $before worst] residues $residues]
+}
+
+# The cell file of the modulator's own decks: the modulator and its banks
+proc gomid::modulator::cells {sizing source} {
+    return "[netlist $sizing $source][gomid::banks::netlist [dict get $sizing bank] $source]"
+}
+
+# The own extraction's description of the cell: ports, the fingers and resistors that Magic must find (each bank
+# counted from its own cell), the output spiral, and the nets that keep their wiring resistance
+proc gomid::modulator::description {sizing} {
+    variable resistive_nets
+    set fingers 0
+    set banks 0
+    foreach line [split [netlist $sizing description] \n] {
+        if {[regexp {^X\S+ .* sg13_lv_nmos .*ng=(\d+)} $line -> ng]} {
+            incr fingers $ng
+        } elseif {[regexp {^X\S+ .* rppd } $line]} {
+            incr fingers
+        } elseif {[regexp {^X\S+ .* cap_bank$} $line]} {
+            incr banks
+        }
+    }
+    foreach line [split [gomid::banks::netlist [dict get $sizing bank] description] \n] {
+        if {[regexp {^X\S+ .* sg13_lv_nmos .*ng=(\d+)} $line -> ng]} {
+            incr fingers [expr {$banks * $ng}]
+        }
+    }
+    set coil [dict get $sizing load spiral]
+    set ports [lmap pin [pins [dict get $sizing dac bits] [banked $sizing]] {json::write string $pin}]
+    set nets [lmap net $resistive_nets {json::write string $net}]
+    json::write indented true
+    return "[json::write object \
+        cell [json::write string vector_modulator] \
+        ports [json::write array {*}$ports] \
+        devices $fingers \
+        spirals [json::write array [gomid::netlist::spiral_json XLOUT outp vdd outn $coil]] \
+        resistive_nets [json::write array {*}$nets]]\n"
+}
+
+# The bank table of a sizing, code to {I bits, Q bits}
+proc gomid::modulator::bank_table {sizing} {
+    return [lmap state [dict get $sizing control] {list [dict get $state bank_i] [dict get $state bank_q]}]
+}
+
 # What the benches need of a modulator sizing
 proc gomid::modulator::bench_design {sizing} {
-    return [dict create dac_bits [dict get $sizing dac bits] iref [dict get $sizing iref] irep [dict get $sizing irep] \
+    return [dict create dac_bits [dict get $sizing dac bits] bank_bits [expr {[banked $sizing] ? $gomid::banks::bits : 0}] iref [dict get $sizing iref] irep [dict get $sizing irep] \
         tail [dict get $sizing tail] replica_resistor [dict get $sizing replica resistor]]
 }
 
@@ -1128,6 +1317,14 @@ proc gomid::modulator::describe {sizing} {
     set input [dict get $sizing input_farad]
     lappend lines [format "  input %.1f to %.1f fF a side over the codes in use, mean %.1f fF" \
         [expr {[dict get $input least] * 1e15}] [expr {[dict get $input greatest] * 1e15}] [expr {[dict get $input mean] * 1e15}]]
+    if {[dict exists $sizing bank]} {
+        set bank [dict get $sizing bank]
+        lappend lines [format "  banks: unit %s, %.2f fF on less off at tt and 27 C (table estimate %.2f fF, target %.2f fF for %.1f fF of spread)" \
+            [Describe [dict get $bank unit]] [expr {[dict get $bank unit_farad] * 1e15}] [expr {[dict get $bank estimate] * 1e15}] \
+            [expr {[dict get $bank target] * 1e15}] [expr {[dict get $bank spread] * 1e15}]]
+        lappend lines [format "  bank table: largest |C_I - C_Q| %.2f units without banks, %.2f units predicted and %.2f units simulated with the table (state %d)" \
+            [dict get $bank unbanked] [dict get $bank chosen] [dict get $bank residue] [dict get $bank worst_code]]
+    }
     set room [dict get $sizing headroom]
     lappend lines [format "  headroom: least VDS - VDSAT %.1f mV (%s), least tail %.0f mV" [expr {[dict get $room least] * 1e3}] \
         [dict get $room where] [expr {[dict get $room tail] * 1e3}]]

@@ -3,10 +3,18 @@
 package require json::write
 
 namespace eval gomid::netlist {
-    namespace export quad_filter filter_bench sizing_json write_file number
+    namespace export quad_filter sizing_json spiral_json write_file number
 
     variable ports {inp inn ip qp in qn bias_i bias_q vss}
     variable keepout 20.0
+
+    # Each spiral across an output pair, its centre tap on the bias line
+    variable spirals {XLI ip bias_i in XLQ qp bias_q qn}
+
+    # Middle net k between the stages, fed from input k, and the output it drives
+    variable inputs {inp inp inn inn}
+    variable middles {a0 a1 a2 a3}
+    variable outputs {ip qp in qn}
 }
 
 # Write a file only when its text changes, so make sees no false updates
@@ -47,6 +55,10 @@ proc gomid::netlist::number {value} {
 # The filter: stage 1 from the differential input, stage 2, and a spiral across each output pair
 proc gomid::netlist::quad_filter {sizing source} {
     variable ports
+    variable spirals
+    variable inputs
+    variable middles
+    variable outputs
     set r1 [dict get $sizing stage1 r]
     set c1 [dict get $sizing stage1 c]
     set r2 [dict get $sizing stage2 r]
@@ -60,33 +72,51 @@ proc gomid::netlist::quad_filter {sizing source} {
 
     # Phase k of a stage takes R from input k and C from input k-1; the input drives phases 0 and 1
     # from inp and phases 2 and 3 from inn. The cmim top plate (first pin) faces the stage output.
-    set inputs {inp inp inn inn}
-    set middle {a0 a1 a2 a3}
-    set outputs {ip qp in qn}
     set lines [list \
         "* quad_filter: two-stage RC polyphase filter with shunt spirals" \
         "* Written by gomid netlist (lib/gomid/netlist.tcl) from $source. Do not edit." \
         ".subckt quad_filter [join $ports]"]
     foreach k {0 1 2 3} letter {A B C D} {
         set previous [expr {($k + 3) % 4}]
-        lappend lines "XR1$letter [lindex $inputs $k] [lindex $middle $k] vss $res1"
-        lappend lines "XC1$letter [lindex $middle $k] [lindex $inputs $previous] $cap1"
+        lappend lines "XR1$letter [lindex $inputs $k] [lindex $middles $k] vss $res1"
+        lappend lines "XC1$letter [lindex $middles $k] [lindex $inputs $previous] $cap1"
     }
     foreach k {0 1 2 3} letter {A B C D} {
         set previous [expr {($k + 3) % 4}]
-        lappend lines "XR2$letter [lindex $middle $k] [lindex $outputs $k] vss $res2"
-        lappend lines "XC2$letter [lindex $outputs $k] [lindex $middle $previous] $cap2"
+        lappend lines "XR2$letter [lindex $middles $k] [lindex $outputs $k] vss $res2"
+        lappend lines "XC2$letter [lindex $outputs $k] [lindex $middles $previous] $cap2"
     }
-    lappend lines "XLI ip bias_i in vss $coil"
-    lappend lines "XLQ qp bias_q qn vss $coil"
+    foreach {name a tap b} $spirals {
+        lappend lines "$name $a $tap $b vss $coil"
+    }
     lappend lines ".ends quad_filter"
     return "[join $lines \n]\n"
 }
 
-# The sizing as JSON for the layout and the extraction
+# One spiral of a cell as the extraction takes it: instance, nets, geometry and the capacitance at its ends and tap
+proc gomid::netlist::spiral_json {name a tap b spiral} {
+    return [json::write object \
+        name [json::write string $name] \
+        a [json::write string $a] \
+        tap [json::write string $tap] \
+        b [json::write string $b] \
+        w_um [format %.3f [dict get $spiral w]] \
+        s_um [format %.3f [dict get $spiral s]] \
+        d_um [format %.3f [dict get $spiral d]] \
+        nr_r [dict get $spiral nr_r] \
+        c_end_fF [format %.3f [expr {[dict get $spiral c_end] * 1e15}]] \
+        c_tap_fF [format %.3f [expr {[dict get $spiral c_tap] * 1e15}]]]
+}
+
+# The sizing as JSON for the layout and the extraction, which reads cell, ports, devices, spirals and
+# quad_filter_middles
 proc gomid::netlist::sizing_json {sizing} {
     variable ports
     variable keepout
+    variable spirals
+    variable inputs
+    variable middles
+    variable outputs
     set stages {}
     foreach stage {stage1 stage2} {
         set r [dict get $sizing $stage r]
@@ -106,6 +136,21 @@ proc gomid::netlist::sizing_json {sizing} {
     foreach port $ports {
         lappend quoted [json::write string $port]
     }
+    set coils {}
+    foreach {name a tap b} $spirals {
+        lappend coils [spiral_json $name $a $tap $b $spiral]
+    }
+    set named {}
+    foreach output $outputs middle $middles {
+        lappend named $output [json::write string $middle]
+    }
+    set fed {}
+    foreach input [lsort -unique $inputs] {
+        lappend fed [json::write string $input]
+    }
+
+    # Magic finds the eight rppd and eight cmim of the two stages
+    set devices [expr {2 * 2 * [llength $middles]}]
     json::write indented true
     return "[json::write object \
         cell [json::write string quad_filter] \
@@ -120,51 +165,10 @@ proc gomid::netlist::sizing_json {sizing} {
             nh [format %.4f [expr {[dict get $spiral inductance] * 1e9}]] \
             c_end_fF [format %.3f [expr {[dict get $spiral c_end] * 1e15}]] \
             c_tap_fF [format %.3f [expr {[dict get $spiral c_tap] * 1e15}]]] \
-        keepout_um [format %.1f $keepout]]\n"
-}
-
-# The filter bench of a specification: band, port impedance and load from it
-proc gomid::netlist::filter_bench {spec source} {
-    lassign [dict get $spec band] low high
-    set port [number [dict get $spec port_impedance]]
-    set femto [number [expr {[dict get $spec filter_load] * 1e15}]]
-    set load ${femto}f
-    set lines [list \
-        "* Filter bench: quad_filter from $port ohm per side, each output loaded with $femto fF" \
-        "* Written by gomid netlist (lib/gomid/netlist.tcl) from $source. Do not edit." \
-        ".param vbias = 0.6" \
-        "" \
-        "* Device under test" \
-        "Xdut inp inn ip qp in qn bias bias 0 quad_filter" \
-        "" \
-        "* Differential source of 1 V EMF, $port ohm per side, at the bias level" \
-        "Vsrcp srcp 0 dc {vbias} ac 0.5" \
-        "Vsrcn srcn 0 dc {vbias} ac 0.5 180" \
-        "Rsrcp srcp inp $port" \
-        "Rsrcn srcn inn $port" \
-        "" \
-        "* Centre taps held at the pair gate bias" \
-        "Vbias bias 0 dc {vbias}" \
-        "" \
-        "* Load per side until the modulator replaces it"]
-    foreach node {ip qp in qn} {
-        lappend lines "Cload$node $node 0 $load"
-    }
-    lappend lines \
-        "" \
-        ".control" \
-        "ac lin 41 [number $low] [number $high]" \
-        "let vi = v(ip) - v(in)" \
-        "let vq = v(qp) - v(qn)" \
-        "let vin = v(inp) - v(inn)" \
-        "* ngspice counts a source's current from its positive node through the source to its negative" \
-        "* node, so the current that Vsrcp drives through Rsrcp into inp is -i(vsrcp)" \
-        "let iin = -i(vsrcp)" \
-        "let vs = v(srcp) - v(srcn)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata filter_ac.txt vi vq vin iin vs" \
-        ".endc" \
-        ".end"
-    return "[join $lines \n]\n"
+        keepout_um [format %.1f $keepout] \
+        devices $devices \
+        spirals [json::write array {*}$coils] \
+        quad_filter_middles [json::write object \
+            outputs [json::write object {*}$named] \
+            inputs [json::write array {*}$fed]]]\n"
 }

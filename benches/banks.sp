@@ -1,0 +1,155 @@
+* Banks bench: vector_modulator input capacitance per side of every state with its bank bits, and a cap_bank unit
+* Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
+
+* Nominal supply, which the sign-off overrides for each corner with a later .param
+.param vdd = 1.2
+
+* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating
+.options rshunt=1e12
+
+* Devices under test
+Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5 bank_ib0 bank_ib1 bank_ib2 bank_ib3 bank_qb0 bank_qb1 bank_qb2 bank_qb3 vector_modulator
+
+* Supply, which feeds the reference currents too
+Vdd vdd 0 dc {vdd}
+Iref vdd iref 76.1904761905e-6
+* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's
+Bptat ptat 0 v = 211.74889646e-3 * (1 + 0.0012507487249188976 * (temper - 27))
+Vsense ptat sense 0
+XRptat sense 0 0 rppd w=1u l=9.97u b=0
+Firep vdd irep Vsense 1
+
+* Control lines at 0 or vdd, each set by the gain of its source
+Esign_i sign_i 0 vdd 0 0
+Esign_ib sign_ib 0 vdd 0 0
+Esign_q sign_q 0 vdd 0 0
+Esign_qb sign_qb 0 vdd 0 0
+Edac_i0 dac_i0 0 vdd 0 0
+Edac_i1 dac_i1 0 vdd 0 0
+Edac_i2 dac_i2 0 vdd 0 0
+Edac_i3 dac_i3 0 vdd 0 0
+Edac_i4 dac_i4 0 vdd 0 0
+Edac_i5 dac_i5 0 vdd 0 0
+Edac_q0 dac_q0 0 vdd 0 0
+Edac_q1 dac_q1 0 vdd 0 0
+Edac_q2 dac_q2 0 vdd 0 0
+Edac_q3 dac_q3 0 vdd 0 0
+Edac_q4 dac_q4 0 vdd 0 0
+Edac_q5 dac_q5 0 vdd 0 0
+Ebank_ib0 bank_ib0 0 vdd 0 0
+Ebank_ib1 bank_ib1 0 vdd 0 0
+Ebank_ib2 bank_ib2 0 vdd 0 0
+Ebank_ib3 bank_ib3 0 vdd 0 0
+Ebank_qb0 bank_qb0 0 vdd 0 0
+Ebank_qb1 bank_qb1 0 vdd 0 0
+Ebank_qb2 bank_qb2 0 vdd 0 0
+Ebank_qb3 bank_qb3 0 vdd 0 0
+
+* Gates driven differentially about vcm, as the filter's centre taps bias them
+Vip ip vcm dc 0 ac 0.5
+Vin in vcm dc 0 ac 0.5 180
+Vqp qp vcm dc 0 ac 0.5
+Vqn qn vcm dc 0 ac 0.5 180
+
+* Output port, 50 ohm per side behind ideal DC blocks
+Cblockoutp outp portoutp 100p
+Cblockoutn outn portoutn 100p
+Rportoutp portoutp loadp 50
+Rportoutn portoutn loadn 50
+Vloadp loadp 0 dc 0 ac 0
+Vloadn loadn 0 dc 0 ac 0 180
+
+* A lone bank on the same gate bias, every unit off
+Xunit up un ub0 ub1 ub2 ub3 0 cap_bank
+Eunit ucm 0 vcm 0 1
+Vup up ucm dc 0 ac 0.5
+Vun un ucm dc 0 ac 0.5 180
+Eub0 ub0 0 vdd 0 1
+Eub1 ub1 0 vdd 0 1
+Eub2 ub2 0 vdd 0 1
+Eub3 ub3 0 vdd 0 1
+.control
+* Control table, one value a state
+compose ctl_state values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
+compose ctl_sign_i values 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0
+compose ctl_dac_i0 values 1 1 1 0 0 1 1 0 0 1 1 1 0 0 1 1 1 1 1 0 0 1 1 0 1 1 1 1 0 0 1 1 0
+compose ctl_dac_i1 values 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 0 1 1 1 0 0 0 1 1 1 0 1 0
+compose ctl_dac_i2 values 1 0 1 0 0 1 1 1 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 1 0 1 0 0 1 1 1 1 0
+compose ctl_dac_i3 values 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 0
+compose ctl_dac_i4 values 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 0
+compose ctl_dac_i5 values 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 0
+compose ctl_sign_q values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose ctl_dac_q0 values 0 0 1 1 0 0 1 1 0 1 1 0 0 1 0 1 0 0 1 1 0 0 1 1 1 1 1 0 0 1 0 1 0
+compose ctl_dac_q1 values 1 0 0 1 1 1 0 1 1 1 1 0 1 1 1 1 0 0 0 1 1 1 0 1 1 1 1 0 1 1 1 1 0
+compose ctl_dac_q2 values 1 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 0 1 1 1 1 1 0 1 0 0 1 1 0 0
+compose ctl_dac_q3 values 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 1 0 1 0
+compose ctl_dac_q4 values 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 1 1 0 0
+compose ctl_dac_q5 values 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0
+compose ctl_bank_ib0 values 1 1 1 1 0 1 1 0 1 0 0 0 1 1 1 1 1 1 1 1 0 1 1 0 0 0 0 0 1 1 1 1 0
+compose ctl_bank_ib1 values 1 1 1 1 1 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 0 1 1 1 1 1 0
+compose ctl_bank_ib2 values 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 0
+compose ctl_bank_ib3 values 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 0
+compose ctl_bank_qb0 values 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0
+compose ctl_bank_qb1 values 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 0 0
+compose ctl_bank_qb2 values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0
+compose ctl_bank_qb3 values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
+
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+let row = 0
+while row < 32
+  alter esign_i gain = ctl_sign_i[row]
+  alter esign_ib gain = 1 - ctl_sign_i[row]
+  alter esign_q gain = ctl_sign_q[row]
+  alter esign_qb gain = 1 - ctl_sign_q[row]
+  alter edac_i0 gain = ctl_dac_i0[row]
+  alter edac_i1 gain = ctl_dac_i1[row]
+  alter edac_i2 gain = ctl_dac_i2[row]
+  alter edac_i3 gain = ctl_dac_i3[row]
+  alter edac_i4 gain = ctl_dac_i4[row]
+  alter edac_i5 gain = ctl_dac_i5[row]
+  alter edac_q0 gain = ctl_dac_q0[row]
+  alter edac_q1 gain = ctl_dac_q1[row]
+  alter edac_q2 gain = ctl_dac_q2[row]
+  alter edac_q3 gain = ctl_dac_q3[row]
+  alter edac_q4 gain = ctl_dac_q4[row]
+  alter edac_q5 gain = ctl_dac_q5[row]
+  alter ebank_ib0 gain = ctl_bank_ib0[row]
+  alter ebank_ib1 gain = ctl_bank_ib1[row]
+  alter ebank_ib2 gain = ctl_bank_ib2[row]
+  alter ebank_ib3 gain = ctl_bank_ib3[row]
+  alter ebank_qb0 gain = ctl_bank_qb0[row]
+  alter ebank_qb1 gain = ctl_bank_qb1[row]
+  alter ebank_qb2 gain = ctl_bank_qb2[row]
+  alter ebank_qb3 gain = ctl_bank_qb3[row]
+  ac lin 1 10e9 10e9
+  let state = 0 * frequency + ctl_state[row]
+  let iip = -i(vip)
+  let iin = -i(vin)
+  let iqp = -i(vqp)
+  let iqn = -i(vqn)
+  wrdata banks_ac.txt state iip v(ip) iin v(in) iqp v(qp) iqn v(qn)
+  destroy all
+  set appendwrite
+  let row = row + 1
+end
+
+* Smallest unit: bit 0 of the lone bank off, then on
+unset appendwrite
+let unit = 0
+while unit < 2
+  alter eub0 gain = 1 - unit
+  ac lin 1 10e9 10e9
+  let state = 0 * frequency + unit
+  let iup = -i(vup)
+  let iun = -i(vun)
+  wrdata banks_unit.txt state iup v(up) iun v(un)
+  destroy all
+  set appendwrite
+  let unit = unit + 1
+end
+.endc
+.end

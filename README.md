@@ -6,17 +6,18 @@ boosted RC polyphase filter with shunt spirals, capacitor banks, a cascoded vect
 sign switches and DAC tails, a bias generator and a Verilog decoder. A variable-gain amplifier on
 the same tool is planned.
 
-This release builds the quadrature filter (cell quad_filter) with its spirals from
-specification to sign-off, and sizes the vector modulator (cell vector_modulator) from gm/ID
-tables to a schematic that the states and compression benches judge behind the extracted
-filter. The modulator is not drawn yet. The other cells, benches and views are listed in
-signoff/pending with the reason each is still open.
+This release takes three cells from specification to sign-off: the quadrature filter (cell
+quad_filter) with its spirals, the capacitor banks (cell cap_bank), and the vector modulator (cell
+vector_modulator) with its banks, output spiral and substrate ring. The states, compression,
+banks and filter benches judge the extracted modulator behind the extracted filter. The bias
+generator, decoder and top cell are not built yet. The other cells, benches and views are listed
+in signoff/pending with the reason each is still open.
 
 ## Use
 
 Two commands take a fresh checkout to a result:
 
-    make        # tables, size, netlist, layout, extraction and sign-off of the default specification
+    make        # tables, size, netlist, layout, extraction, retune, banks and sign-off of the default specification
     make test   # the tcltest suite (tests/all.tcl)
 
 Each flow step is a Makefile target and a `gomid` subcommand, so you can stop after any step and
@@ -28,14 +29,19 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 |---|---|---|
 | tables | `bin/gomid tables -spec FILE` | build/NAME/gmid/CORNER.tsv for tt, ss, ff, sf and fs, the gm/ID tables of sg13_lv_nmos, from ngspice runs in build/NAME/runs/gmid/. With -per-length, one run a length into gmid_per_length/ |
 | size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, trial layouts in build/NAME/tune/ and ngspice runs in build/NAME/runs/, and prints what it chose and why. It makes the tables first where they are missing |
-| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice and vector_modulator.spice, models/spiral.lib, benches/filter.sp, states.sp and compression.sp, design/control.txt (the DAC codes of the 32 states), and signoff/ with the limits and configuration phase_shifter_NAME |
-| layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds (KLayout, layout/quad_filter.py) |
-| extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice, the project's own extraction |
+| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, vector_modulator.spice and cap_bank.spice, models/spiral.lib, benches/filter.sp, states.sp, compression.sp and banks.sp, design/control.txt (the DAC codes of the 32 states), design/bank_table.txt, the extraction's descriptions design/quad_filter.json and vector_modulator.json, and signoff/ with the limits and configuration phase_shifter_NAME |
+| layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds, cap_bank.gds and vector_modulator.gds (KLayout, layout/*.py), then the substrate-ring check of the modulator |
+| extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice and vector_modulator.spice, the project's own extraction |
+| retune | `bin/gomid retune -spec FILE` | the output spiral and its rppd sized again for the drawn output node (the extracted modulator's output admittance against the schematic's), then the netlist, layout and extract steps again; one pass |
+| banks | `bin/gomid banks -spec FILE` | the bank table chosen again with the shift of each state's C_I - C_Q that the extracted modulator shows at tt, then the netlist step again |
+| redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
-The netlist and layout steps take the written sizing. Where it is missing, or older than the
-specification or any file in lib/gomid/ or layout/, they size again first.
+The netlist, layout and extract steps take the written sizing as it is. Where it is missing
+they stop and ask for the size step, and where it is older than the specification or a file in
+lib/gomid/ they say so and go on. `make` always runs the size step, which reuses every ngspice run
+whose deck and inputs are unchanged.
 
 `make SPEC=FILE` takes another specification through the same steps. The default is
 specs/xband.tcl, which `make` signs off with the committed signoff/phase_shifter.toml. Any other
@@ -45,7 +51,8 @@ stops the tool with a message that names the key, before anything is written. He
 written files name the specification by its path from the project's root, or by its file name
 alone when it lies outside the project.
 
-The committed cells/, models/spiral.lib and the three benches are copies of build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
+The committed cells/, models/spiral.lib, the four benches and design/bank_table.txt are copies of
+build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
 the default specification and copies them over, for you to commit. The sign-off compares the
 netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
 other than as Liberty, so the test flow-views-1 compares the spiral model instead.
@@ -135,7 +142,68 @@ ngspice runs of its own netlist.
    cases.
 
 The sizing warns when the modulator's mean input capacitance differs from filter_load by more
-than 10 %, because the filter is sized and benched with filter_load.
+than 10 %, because the filter is sized with filter_load.
+
+## Capacitor banks
+
+Each pair's input capacitance grows with its DAC current, so the filter would see different loads
+on I and Q in most states. Each differential input carries a cap_bank: four binary bits a side,
+bit k of 2^k unit devices. A unit is an sg13_lv_nmos gate on the input with its source and drain
+on the bit's line, bank_ibk or bank_qbk. With the line low the channel is inverted and the unit adds
+its gate capacitance; with the line at vdd it is depleted. Because the unit is the pair's own kind
+of gate, it follows the pair over process.
+
+1. The first path characterisation, without banks, gives the largest |C_I - C_Q| per side over
+   the codes in use at every point. Fifteen units must cover it with one to spare, so the unit is
+   that spread over 14. The unit's width at L 0.5 um comes from the tt table at 27 C: the total
+   gate capacitance with the gate at the pair's bias and VDS 0, less the least that the table
+   holds (VGS 0 at its largest VSB).
+2. The paths are characterised again with the banks in the cell, with each bank's admittance a
+   unit, and the codes are chosen again, each candidate with the bank units that balance it.
+3. The bank study runs the modulator between ideal sources that drive both paths
+   differentially about vcm, every state at tt, ss, ff, sf and fs, each at the three temperatures and
+   the nominal supply. The per-side capacitance of each gate is Im(Y)/omega at 10 GHz, and C_I and C_Q
+   are the means of the p and n gates. The one table (state to I and Q units) takes, for each
+   state, the units that make the largest |C_I - C_Q| over the fifteen points least, in units of each
+   point's smallest unit (bit 0 on less off). The study then runs again with the table applied.
+
+After extraction, the banks step measures the drawn modulator's C_I - C_Q of every state at tt and
+the nominal temperature, adds its shift from the schematic's to every point of the study, scales
+each point's unit as the drawn banks scale it, and chooses the table again. It checks the table
+on the extracted cell at tt. The table is design/bank_table.txt, a committed view that the
+netlist step writes. A bit of 1
+adds its units and drives its pin low. The test invariant-4 runs the study on the built cells
+with the committed table and asks for one unit or less at every state and point.
+
+## Modulator layout and extraction
+
+layout/cap_bank.py and layout/vector_modulator.py draw their cells from the built netlists, so
+every width, length, finger count and the spiral's size follow the sizing, and a netlist line
+that they cannot draw stops them. Both place SG13_dev PCells and route them on their own. The
+I half lies above the output axis and the Q half is its mirror image below. Each half stacks,
+from the axis outward, its sign cascodes, its pair with the bank units beside it, and its DAC
+rows of switch and unit, with the reference branch in the outermost Q row. The pair's p and n
+fingers alternate, and the two gate tracks swap places halfway along it, so that each input sees
+the other alike. A Metal4 bridge takes the pair's source straight to the first DAC row. The inputs
+enter on Metal5 at the left. The outputs leave on TopMetal1 to the right, past the output spiral
+and its rppd loads. A closed p+ ring (Activ, pSD, Cont, Metal1) tied to
+vss surrounds the cell, and every port is labelled on metal in the top cell. The pair drains and
+tails carry labels too, for the extraction.
+
+`$PYTHON_EXE layout/ring_check.py GDS CELL` is the project's own check of that ring: a merged
+p+ loop with a hole, contacts along all of it under Metal1 that reaches a vss label through the
+metal stack, and every gate of the cell inside the hole. It prints each finding and a last line
+`ring: pass` or `ring: FAIL` with the reason, and exits non-zero on a fail or on any input it
+cannot read. The layout step runs it on the drawn modulator and stops when it fails.
+
+layout/extract.py extracts both cells with spirals the same way: Magic runs on a copy with the
+spirals cut down to their pins, once for capacitance and once for resistance, and each spiral
+comes back as an inductor3 with cpar=0 and its own capacitance as explicit capacitors, so that
+it is counted once. The description that the netlist step writes (design/CELL.json) names the
+ports, the spirals with their sizes, the number of fingers Magic must find, and, for the
+modulator, the nets that keep their wiring resistance: the gates and the tails. Parallel fingers
+whose nets all agree become one device with their widths, fingers and junctions summed, and
+dummies (every terminal on vss) are left out.
 
 ## States and compression benches
 
@@ -153,14 +221,23 @@ S21 and S11 over 8, 8.5 ... 12 GHz, and S22 with the output driven. The control 
 | supply_current_ma | largest DC current from vdd over the states, the reference stand-ins included |
 | input_return_loss_db, output_return_loss_db | least over the states and the band |
 
-benches/compression.sp drives a tone at the band's middle at -26, -8, -6, -4 and -2 dBm of
-available power in one ngspice run, for states 3 and 11, with a 1 ps largest step, 1.5 ns of
-settling and a 1 ns window. `tclsh benches/compression_post.tcl TONE ZPORT STATE...` takes each
+Each state sets its bank bits from the bank table as well as its signs and DAC codes.
+
+benches/compression.sp drives a tone at the band's middle at -26, -6, -4 and -2 dBm of available
+power in one ngspice run, for state 3, with a 1 ps largest step, 1.5 ns of settling and a 1 ns
+window. `tclsh benches/compression_post.tcl TONE ZPORT STATE...` takes each
 gain from the tone's Fourier coefficient over whole periods, against the -26 dBm step, and
 interpolates the 1 dB point in dB between the two steps that straddle it. Where no step
 compresses by 1 dB, it prints the top step and a note that the figure is a lower bound. The
-driven states are those that the one-time study found least at every corner (states 19 and 27
-repeat them with both signs turned).
+driven state is the one that the one-time study found least at every corner (state 19 repeats it
+with both signs turned). On the extracted modulator each transient takes minutes, so the next
+least state, 11, is left to the study.
+
+benches/banks.sp drives the four gates of the modulator from ideal sources, differentially about
+vcm, and writes the currents and voltages of each gate at the band's middle for every state with
+its bank bits. A lone cap_bank on the same bias gives the smallest unit, bit 0 on less off.
+`tclsh benches/banks_post.tcl` prints cap_difference_units, the largest |C_I - C_Q| per side over
+the states divided by that unit.
 
 ## Sign-off configuration of a specification
 
@@ -174,11 +251,10 @@ a corner's vdd or temp, or the supply_current row, or that holds a line the tool
 stops the netlist step with a message.
 
 The configuration includes only those limits, so `signoff run` reports that its limits are
-its own and not the locked ones. It names the folder build/NAME/ for the schematics, the layout,
-the extraction, the spiral model and the three benches, and passes the band and the port
-impedance to the post scripts. vector_modulator is listed with no layout, so signoff judges the
-states and compression rows on its schematic (the items ROW/schematic) and keeps the rows
-after extraction open. It has no [[fault]] and no [[rebuilt]] entry, which the
+its own and not the locked ones. It names the folder build/NAME/ for the schematics, the layouts,
+the extractions, the spiral model and the four benches, and passes the band and the port
+impedance to the post scripts. quad_filter and vector_modulator are signed off on the own
+extraction, cap_bank on Magic's. It has no [[fault]] and no [[rebuilt]] entry, which the
 committed configuration keeps for the default specification. The rows of blocks that are not
 built yet stay open through signoff/pending, whose keys phase_shifter*:... cover every
 configuration named phase_shifter_NAME.
@@ -186,8 +262,10 @@ configuration named phase_shifter_NAME.
 ## Filter bench
 
 benches/filter.sp (for a specification, build/NAME/benches/filter.sp) drives quad_filter from a
-differential source of 1 V EMF with port_impedance per side, loads each output with
-filter_load, holds the centre taps at 0.6 V, and sweeps `ac lin 41` over the band. The odd count
+differential source of 1 V EMF with port_impedance per side behind ideal DC blocks, loads its
+outputs with vector_modulator, whose vcm holds the centre taps, and sweeps `ac lin 41` over the
+band. The modulator is set to the state that the bank study finds worst, with its bank bits, so
+the filter sees the modulator's own input, its conductance included. The odd count
 puts the band's arithmetic middle on the grid. The post script, `tclsh benches/filter_post.tcl
 LOW HIGH ZPORT`, reads the deck's table and prints four figures.
 
@@ -215,7 +293,7 @@ The specification is a Tcl file of `key value` lines, in SI units.
 | port_impedance | 50 | port impedance per side (ohm) |
 | corner_libraries | mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib | the kit's corner libraries |
 | bits | 5 | phase bits |
-| filter_load | 190e-15 | load of each filter output per side (F), the modulator's mean input capacitance |
+| filter_load | 244e-15 | load of each filter output per side (F), the mean input capacitance of the modulator with its banks |
 | spiral_q | 10 10e9 27 | spiral quality factor, the frequency (Hz) and temperature (C) at which it holds |
 
 Every key is checked. In this release the keys change the following.
@@ -253,11 +331,12 @@ unchanged.
 | folder | contents |
 |---|---|
 | bin/gomid | command line |
-| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, netlist, bench, measure, config, flow) |
+| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, banks, netlist, bench, measure, config, flow) |
 | specs/ | specifications, xband.tcl the default |
-| cells/, models/ | the filter and modulator netlists and the spiral model, copies of the default specification's |
-| benches/ | the filter, states and compression benches, copies of the default specification's, and their post scripts |
-| layout/ | KLayout Python for the layout and the own extraction |
+| cells/, models/ | the filter, bank and modulator netlists and the spiral model, copies of the default specification's |
+| benches/ | the filter, states, compression and banks benches, copies of the default specification's, and their post scripts |
+| layout/ | KLayout Python: the three cells' drawings (quad_filter.py, cap_bank.py, vector_modulator.py), the own extraction (extract.py) and the substrate-ring check (ring_check.py) |
+| design/ | the bank table, a copy of the default specification's |
 | signoff/ | phase_shifter.toml for the default specification, the locked limits copy, pending |
 | tests/ | tcltest files and all.tcl, own inputs in tests/cases/, fault patches in tests/faults/ |
 | doc/ | report.md and design_review.rst |

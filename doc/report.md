@@ -127,11 +127,13 @@ The `in` bridge stays one column wide, because the shield and the `qn` lane leav
 wider pad.
 
 Magic cannot extract a spiral, so the cell names the project's own extraction as `extracted`.
-layout/extract_quad_filter.py cuts the spirals down to their terminals in a copy of the GDS and
-runs Magic on the rest twice. The resistance run gives the wiring's resistors, with a node under
-each spiral pin where the spiral is attached. The capacitance run gives the capacitances, because
-Magic's resistance run counts a labelled net's capacitance twice and drops the couplings of the
-middle nets. Each net's capacitance is spread over its resistance nodes in the proportion that
+layout/extract.py cuts the spirals down to their terminals in a copy of the GDS and runs Magic on
+the rest twice. It takes the cell, its ports, its spirals and the number of devices Magic must find
+from the sizing JSON, and names the filter's middle nets as the schematic does only where that JSON
+asks for it (quad_filter_middles). The resistance run gives the wiring's resistors, with a node
+under each spiral pin where the spiral is attached. The capacitance run gives the capacitances,
+because Magic's resistance run counts a labelled net's capacitance twice and drops the couplings of
+the middle nets. Each net's capacitance is spread over its resistance nodes in the proportion that
 Magic gives them. The rppd are written with postsim=1, so that the kit's model leaves their
 contacts to the extraction. Each spiral is an inductor3 instance with cpar=0, and its own
 capacitance is written as explicit capacitors, so it is counted once.
@@ -336,9 +338,10 @@ build/xband/design/control.txt) gives each state's signed I and Q codes, + for a
 
 ### Figures on the schematic
 
-The states and compression benches of the sign-off run take the schematic modulator behind the
-extracted filter (signoff's items ROW/schematic), with the reference currents from the
-stand-ins. The rows after extraction stay open until the modulator is drawn.
+Before the modulator was drawn and carried banks, the sign-off run took the schematic modulator
+behind the extracted filter (signoff's items ROW/schematic), with the reference currents from the
+stand-ins. This section keeps that release's figures, with the 190 fF filter load and states 3 and
+11 driven; the drawn modulator's figures are in the layout section below.
 
 | figure (sign-off run, schematic modulator) | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -390,6 +393,106 @@ went the other way: the output rppd matches only to 7 dB of return loss, which g
 of gain at the cost of the output return loss stretch row, because the mean gain at slow was
 the tighter row (0.46 dB to spare). Degeneration, or a lower gm/ID, stays the lever if the layout
 costs P1dB.
+
+## Capacitor banks
+
+The banks hold the filter's I and Q loads equal while the pairs' input capacitance follows their
+DAC currents. Without banks, C_I and C_Q differ by up to 98.7 fF a side over the codes in use and
+the nine characterisation points (`make size`, first pass), 13.5 units over the bank study's
+points. A unit is one sg13_lv_nmos of 1.52/0.5 um, ng 1, on each side; bit k holds 2^k of them.
+The tables put it at 7.08 fF on less off, and the bank study simulates **7.22 fF** a side at tt
+and 27 C, the unit that every figure below is counted in (`make size`). Over the fifteen points it
+spreads from 6.79 fF (ss, 125 C) to 7.65 fF (ff, -40 C). No cmim trims it.
+
+The table, state to I and Q units (`make size`, design/bank_table.txt):
+
+| states | I/Q units |
+|---|---|
+| 0 to 7 | 0/9, 0/6, 0/3, 0/1, 1/0, 2/0, 4/0, 6/0 |
+| 8 to 15 | 12/0, 6/0, 3/0, 1/0, 0/0, 0/2, 0/4, 0/7 |
+| 16 to 23 | 0/12, 0/6, 0/3, 0/1, 1/0, 2/0, 4/0, 6/0 |
+| 24 to 31 | 11/0, 6/0, 3/0, 1/0, 0/0, 0/2, 0/4, 0/7 |
+
+With the table applied, the study gives this largest |C_I - C_Q| over the states, in units of each
+point's own unit (`make size`, nominal supply):
+
+| process | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1.06 (state 16) | 0.69 (1) | 0.95 (8) |
+| ss | 1.54 (16) | 0.81 (16) | 0.64 (1) |
+| ff | 0.82 (16) | 0.73 (1) | 1.21 (8) |
+| sf | 1.31 (16) | 0.65 (1) | 0.70 (8) |
+| fs | 0.95 (16) | 0.71 (1) | 1.07 (8) |
+
+The residue peaks on the axes (states 8 and 16), where one pair carries full current and the
+other none. There the units track the pair over process but not over temperature. The pair's
+input capacitance at full current falls about 8 % from -40 to 125 C, because at a fixed current
+it moves toward weak inversion as it warms, while a bank unit, strongly inverted, falls about 4 %.
+One table therefore leaves six of the fifteen points above one unit, which invariant 4 lists as a
+miss. The locked corners sit inside that spread (tt at 27 C, slow at 125 C and fast at -40 C).
+
+## Vector modulator layout
+
+layout/vector_modulator.py draws the cell from its netlist. The I half lies above the output axis
+and the Q half is its mirror image below, each with its sign cascodes at the axis, its pair and
+bank units beyond them, and its sixteen DAC rows outward, the reference branch in the outermost Q
+row. The pair's p and n fingers alternate, so that each inner source strip carries one finger of
+each, and the gate tracks swap places halfway along the pair and again in the bank. The output
+spiral sits at the right above the output lanes, with its rppd loads, and a closed p+ ring tied
+to vss surrounds everything. The ring check passes it with 7,409 gates inside (`make`). The cell
+measures AREA um2 in the sign-off run, against 141,420 um2 for the filter.
+
+| node, per side | sizing | drawn |
+|---|---|---|
+| modulator input, codes in use (tt, 27 C) | 236.5 to 248.9 fF (schematic) | 52 fF of wiring capacitance on each input, 9.7 fF of it to the other input of the pair |
+| output node | 484.4 fF and 0.82 mS | 294.4 fF and 0.54 mS more |
+| output spiral | 1.057 nH | 0.669 nH after the retune step, rppd 720.7 ohm |
+
+The input figure is the sum of the extraction's capacitors on each input (`make`). The output
+figures come from the retune step, which compares the output admittance of the schematic and of
+the extracted modulator at tt. The drawn output node is the larger miss: each cascode's drain
+strips and the outputs' coupling to each other (56.5 fF) and to the pair drains (25 fF each) add
+up, and the extraction writes the cascode fingers one by one on the resistive nets, which the
+model charges with more capacitance than a multi-finger device.
+
+The extraction keeps wire resistance on the gates and the tails, merges parallel fingers and
+leaves the 50 dummy fingers out: 582 devices, 1,394 wire resistors and 1,641 capacitors against
+7,364 fingers in the schematic (`make`).
+
+The states rows before and after extraction at tt (`signoff sim ... --schematic --corner tt` on
+the released netlists, and the sign-off run):
+
+| figure at tt | schematic modulator | extracted modulator | limit |
+|---|---|---|---|
+| states.rms_phase_error_deg | 2.67 | 3.08 | 7 max |
+| states.rms_gain_error_db | 0.874 | 0.850 | 1.0 max |
+| states.mean_gain_10ghz_db | -7.58 | -13.69 | -10 min |
+| states.supply_current_ma | 6.94 | 6.82 | 8 max |
+| states.input_return_loss_db | 7.01 | 6.46 | 10 min (stretch) |
+| states.output_return_loss_db | 2.11 | 2.70 | 10 min (stretch) |
+| banks.cap_difference_units | 2.54 | 0.56 | 1 max |
+
+The schematic column takes the released spiral, which the retune step sized for the drawn node,
+so its own gain and output match read low. On the extracted cells at the three corners the rows
+give:
+
+| figure (sign-off run, extracted) | tt | slow | fast | limit |
+|---|---|---|---|---|
+| states.rms_phase_error_deg | 3.08 | 3.16 | 3.52 | 7 max (4 stretch) |
+| states.rms_gain_error_db | 0.850 | 0.836 | 0.875 | 1.0 max |
+| states.mean_gain_10ghz_db | -13.69 | -15.87 | -12.40 | -10 min |
+| states.supply_current_ma | 6.82 | 6.74 | 6.91 | 8 max |
+| compression.input_p1db_dbm (state 3) | -2.0 or more | -2.0 or more | -2.0 or more | -6 min |
+| banks.cap_difference_units | 0.56 | 0.76 | 0.46 | 1 max |
+| filter.iq_phase_error_deg (state 16 as load) | 7.93 | 5.94 | 8.16 | 4 max |
+| filter.iq_amplitude_error_db | 1.44 | 1.26 | 1.57 | 1 max |
+| states.input_return_loss_db | 6.46 | 6.56 | 6.35 | 10 min (stretch) |
+| states.output_return_loss_db | 2.70 | 3.04 | 2.44 | 10 min (stretch) |
+
+The mean gain misses by 2.4 to 5.9 dB, and the filter's balance with state 16 as its load misses,
+because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
+power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
+the top step, a lower bound.
 
 ## Budgets
 
