@@ -439,3 +439,21 @@ entry names the release's own run.
        average and lost 0.4 dB at slow in the sizing's prediction.
      - filter_load of the default specification is 244e-15.
      - The sizing printout (input capacitance over the codes in use).
+   * - E9
+     - high
+     - The drawing puts the p and n fingers of each pair in shared PCells, one finger width for
+       both, so it refuses an I pair whose p device has half the fingers. The halved_device fault
+       therefore stops in its layout step and is not judged.
+     - Not fixed. The drawing needs a form for unlike pair devices, with the free finger places
+       left empty or drawn as dummies.
+     - signoff/pending (faults:halved_device).
+   * - E10
+     - medium
+     - On the nets that keep wire resistance each finger of the pair and the cascodes stays a
+       device of its own (ng 1), and the model charges 60 single fingers of 2.5 um with 241 fF of
+       gate capacitance where one device of 150 um in 60 fingers shows 183 fF. Even without any
+       wiring the extracted modulator then reads about 55 fF more a side at the inputs, 174 fF more
+       at each output and 1.7 dB less gain than its schematic.
+     - Not fixed. The extraction could merge the fingers of one device whose nodes lie on the same
+       nets into one multi-finger device, at the cost of the resistance between them.
+     - The states bench at the three corners (mean_gain on signoff/pending).

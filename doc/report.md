@@ -440,7 +440,8 @@ row. The pair's p and n fingers alternate, so that each inner source strip carri
 each, and the gate tracks swap places halfway along the pair and again in the bank. The output
 spiral sits at the right above the output lanes, with its rppd loads, and a closed p+ ring tied
 to vss surrounds everything. The ring check passes it with 7,409 gates inside (`make`). The cell
-measures AREA um2 in the sign-off run, against 141,420 um2 for the filter.
+measures 452.9 by 565.3 um, 256,030 um2 (`make`), against 141,420 um2 for the filter, so the two
+alone exceed the 0.3 mm2 stretch row of the phase shifter.
 
 | node, per side | sizing | drawn |
 |---|---|---|
@@ -498,14 +499,13 @@ the top step, a lower bound.
 
 | budget | plan | measured | run |
 |---|---|---|---|
-| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.79, 6.72 and 6.88 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | sign-off run, states on the schematic |
-| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | filter -2.84, -3.42 and -2.38 dB; phase shifter -7.49, -9.54 and -6.32 dB at tt, slow and fast | sign-off run, filter bench and states on the schematic |
-| input P1dB | -6 dBm with about 2 dB traded | -2.31, -2.00 or more and -3.00 dBm, no degeneration | sign-off run, compression on the schematic |
-| phase error | 7 deg (4 stretch) | 2.76, 2.21 and 4.17 deg rms | sign-off run, states on the schematic |
-| headroom | 50 mV over VDSAT at every drift point | least 61.5 mV, least tail 164 mV | `make size` |
+| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.82, 6.74 and 6.91 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | sign-off run, states on the extracted cells |
+| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | phase shifter -13.69, -15.87 and -12.40 dB at tt, slow and fast, against -7.58 dB at tt on the schematic | sign-off run, states on the extracted cells; `signoff sim --schematic` |
+| input P1dB | -6 dBm with about 2 dB traded | -2.0 dBm or more at the three corners (the short form's top step), no degeneration | sign-off run, compression of state 3 on the extracted cells |
+| phase error | 7 deg (4 stretch) | 3.08, 3.16 and 3.52 deg rms | sign-off run, states on the extracted cells |
+| headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV | `make size` |
 | `make tables` | | 21.8 s on 2 cores (taskset -c 2,3), from empty folders | `gomid tables` |
-| `make size` | | 229 s on 2 cores (taskset -c 2,3), from empty folders, tables made | `gomid size` |
-| `make` (tables to sign-off) | sign-off at most 25 min on 2 cores | 871 s on 2 cores, the equal_stages fault 424 s of it, because its copy sizes the filter and the modulator again | `.ci/run` on a clean clone, empty HOME, taskset -c 0,1 |
-| `make test` | at most 10 min on 2 cores | 317 s on 2 cores, 387 tests and one listed miss | the same `.ci/run` |
-| `.ci/run` | at most 45 min on 2 cores | 1188 s on 2 cores | the same `.ci/run` |
+| `make size` | | 229 s on 2 cores (taskset -c 2,3), from empty folders, tables made, before the banks; with the banks about 20 min of processor time (5 min 28 s on 8 cores, cached tables) | `gomid size` |
+| `make views` and `signoff run` | sign-off at most 25 min on 2 cores | 38 min 19 s on the machine's 8 cores, shared with other runs (67 min of processor time): the sign-off's spec group 193 s, its faults 1,584 s, because the equal_stages copy sizes, draws, extracts, retunes and chooses the banks again | `make views` and `signoff run` in a copy of the tree |
+| `.ci/run` | at most 45 min on 2 cores | CIBUDGET | `.ci/run` on a clean clone, empty HOME |
 | memory | at most 8 GB a step | 468 MB largest resident size for reading the five tables in one process, in 7.4 s | a Tcl process that reads them through gomid::gmid::read |
