@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract retune banks redraw signoff study views test clean
+.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study views copy-views test clean
 
 all: signoff
 
@@ -45,6 +45,13 @@ redraw:
 	$(GOMID) layout -spec $(SPEC)
 	$(GOMID) extract -spec $(SPEC)
 
+# The filter sized again with the written modulator kept, its DAC codes and bank table included, then drawn and
+# extracted with the modulator
+filter:
+	$(GOMID) filter -spec $(SPEC)
+	$(GOMID) layout -spec $(SPEC)
+	$(GOMID) extract -spec $(SPEC)
+
 # The one-time compression study over every state, outside the default flow
 study: banks
 	$(GOMID) study -spec $(SPEC)
@@ -52,6 +59,10 @@ study: banks
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:
 	$(MAKE) banks SPEC=specs/xband.tcl
+	$(MAKE) copy-views
+
+# Copy the default specification's built views over the committed ones, as they are
+copy-views:
 	cp build/xband/cells/quad_filter.spice cells/quad_filter.spice
 	cp build/xband/models/spiral.lib models/spiral.lib
 	cp build/xband/benches/filter.sp benches/filter.sp

@@ -431,7 +431,8 @@ entry names the release's own run.
      - Operating points of the modulator failed to converge in some study decks ("timestep too
        small", trouble at iref), and every operating point went through gmin stepping.
      - Every deck of the sizing and every bench carries rshunt of 1e12 ohm, which moves the bank
-       study's capacitances by under 1e-5.
+       study's capacitances by under 1e-5. The headroom check's operating points are the
+       exception (E14).
      - Every sizing run.
    * - E8
      - medium
@@ -444,9 +445,13 @@ entry names the release's own run.
      - The drawing puts the p and n fingers of each pair in shared PCells, one finger width for
        both, so it refuses an I pair whose p device has half the fingers. The halved_device fault
        therefore stops in its layout step and is not judged.
-     - Not fixed. The drawing needs a form for unlike pair devices, with the free finger places
-       left empty or drawn as dummies.
-     - signoff/pending (faults:halved_device).
+     - Each of the pair's two PCells holds as many places of each side as the larger device
+       needs, and the free places of the smaller device are dummies with gate, drain and source on
+       the tail, which the kit's lvs and the own extraction leave out. The fault's build makes the
+       netlist, layout and extraction again and copies the halved schematic over the committed
+       one. bank_balance catches it with 9.66, 10.14 and 9.37 units at tt, slow and fast
+       (sign-off run, faults).
+     - layout-pair-1 (the halved pair passes drc and lvs); the halved_device fault.
    * - E10
      - medium
      - On the nets that keep wire resistance each finger of the pair and the cascodes stays a
@@ -457,3 +462,43 @@ entry names the release's own run.
      - Not fixed. The extraction could merge the fingers of one device whose nodes lie on the same
        nets into one multi-finger device, at the cost of the resistance between them.
      - The states bench at the three corners (mean_gain on signoff/pending).
+   * - E11
+     - high
+     - The second specification sized its pairs at 45 fingers, an odd count, which the drawing
+       cannot put two at a time around drain strips, and at 90 fingers the Metal4 bridges of the
+       two drains met where the pair ran past the cascodes' crossover (a short between dip and
+       din and a Metal4 space error).
+     - The sizing rounds the pair up to an even finger count (the default's 60 stays), the second
+       PCell takes one pair fewer of each side where the count of finger pairs is odd, and each
+       drain bridge keeps clear of every crossover and of the other drain's bridges.
+     - layout-pair-2 (pairs of 90 fingers pass drc and lvs); layout-pair-3 (an odd finger count is
+       refused); flow-second-1.
+   * - E12
+     - high
+     - Every ngspice pool ran one process at a time wherever OMP_NUM_THREADS was 1, as in CI,
+       because nproc counts that variable. The modulator's sizing took 20 min of one core on a
+       machine of 8 (`make banks` from empty folders).
+     - The default pool counts the processors without OMP_NUM_THREADS and OMP_THREAD_LIMIT; an
+       affinity mask still limits it.
+     - ngspice-1.6.
+   * - E13
+     - medium
+     - With the clean DAC codes and bank table kept, the equal_stages fault moves the loaded
+       filter's phase error to 3.66, 5.57 and 5.14 deg at tt, slow and fast, below the clean
+       design's 7.93, 5.94 and 8.16 deg at tt and fast, because its own error and the load's
+       conductance imbalance at state 16 partly cancel. It reaches 8.33 deg of rms phase error at
+       slow.
+     - Not fixed. The fault's build no longer sizes the modulator again (one minute instead of
+       26), and it stays aimed at filter_phase_balance, on the pending list until the clean design
+       meets that row.
+     - signoff/pending (faults:equal_stages); the report's table of planted faults.
+   * - E14
+     - medium
+     - Once the second test specification's pairs took 46 fingers, its headroom check failed to
+       converge at one operating point of fs (27 C, 1.14 V, state 14): gmin stepping, source
+       stepping and the transient fallback all failed. KLU, a 1 fF cshunt and a larger itl4 each
+       mended that point and failed at another. Only the rshunt of E7 taken out, with gmin at
+       1e-15, converged at all 1,440 points of both specifications.
+     - The headroom deck has gmin of 1e-15 and no rshunt. On the default specification the two
+       set-ups agree within 40 uV at every node and device voltage at tt and fs.
+     - flow-folder-3 (the second specification's sizing); every sizing run.

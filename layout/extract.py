@@ -430,9 +430,10 @@ def parallel_key(model, sizes, terminals):
     return model, round(sizes["l"] * 1e12), round(sizes["w"] / sizes["ng"] * 1e12), gate, bulk, frozenset((drain, source))
 
 
-def merge(devices, grounded):
+def merge(devices, grounded, net=lambda node: node):
     """Parallel MOS fingers as one instance each, with w, ng and the junctions summed, and without the dummies, whose
-    every terminal is grounded. Returns the devices, the fingers and other devices kept, and the dummy fingers."""
+    every terminal is grounded or whose drain, gate and source lie on one net. Returns the devices, the fingers and
+    other devices kept, and the dummy fingers."""
     slots, groups, count, dummies = [], {}, 0, 0
     for name, terminals, model, parameters in devices:
         if not MOS.fullmatch(model):
@@ -442,7 +443,7 @@ def merge(devices, grounded):
         if len(terminals) != 4:
             raise SystemExit(f"extract: Magic's device {name} has {len(terminals)} terminals, not 4")
         sizes = sizes_of(name, parameters)
-        if all(grounded(node) for node in terminals):
+        if all(grounded(node) for node in terminals) or len({net(node) for node in terminals[:3]}) == 1:
             dummies += sizes["ng"]
             continue
         count += sizes["ng"]
@@ -620,7 +621,7 @@ def netlist(cell, folder):
                     key = tuple(sorted((rename(one), rename(other))))
                     spread_caps[key] = spread_caps.get(key, 0.0) + farads * a * b
 
-    instances, count, dummies = merge(kept, lambda node: names.get(net_of(node)) == GROUND)
+    instances, count, dummies = merge(kept, lambda node: names.get(net_of(node)) == GROUND, net_of)
     body = []
     for name, terminals, model, parameters in instances:
         # the extraction carries the heads' contacts, so the model leaves them out
@@ -652,8 +653,8 @@ def netlist(cell, folder):
         fingers = count - sum(1 for device in kept if not MOS.fullmatch(device[2]))
         merged = sum(1 for device in instances if MOS.fullmatch(device[2]))
         header.append(f"* {counted(fingers, 'MOS finger')} in {counted(merged, 'instance')}, parallel fingers merged with "
-                      f"w, ng, ad, as, pd and ps summed, and {counted(dummies, 'dummy finger')} with every terminal on "
-                      f"{GROUND} left out")
+                      f"w, ng, ad, as, pd and ps summed, and {counted(dummies, 'dummy finger')} left out (every terminal on "
+                      f"{GROUND}, or drain, gate and source on one net)")
     header.append(f".subckt {cell.name} {' '.join(cell.ports)}")
     deck = "\n".join(header + body + [f".ends {cell.name}", ""])
     return deck, count, dummies, len(instances), len(resistors), len(spread_caps)

@@ -36,12 +36,17 @@ OUTER_BAR = (-2.6, -2.3)
 TAP_EVERY = 3
 TAP_MARGIN = 2.5
 
+# a dummy's Metal1 from its gate contacts up into its drain strip
+DUMMY_LINK = 0.16
+DUMMY_REACH = 0.3
+
 # the cascodes' drain tracks, the Metal4 bridges of the tail, extra space around the drain tracks, and the spacing of
-# the Metal4 bridges between the pair's and the cascodes' drain tracks
+# the Metal4 bridges between the pair's and the cascodes' drain tracks and the least room between two of them
 DRAIN_TRACK = 2.0
 TAIL_BRIDGE = 2.0
 DRAIN_GAP = 1.5
 BRIDGE_PITCH = 10.0
+BRIDGE_SPACE = 0.5
 
 # the crossovers of two tracks: jog and jumper width, the room one takes, and the room left for one between the
 # bank's two blocks
@@ -103,6 +108,11 @@ def split(device, parts, pieces, gate, a, b):
             for index, size in enumerate(sizes)]
 
 
+def spread(count, places):
+    """Which of the places hold one of count items, spread evenly along them."""
+    return [count * (index + 1) // places > count * index // places for index in range(places)]
+
+
 class Interleaved(Transistor):
     """Both devices of a differential pair in one PCell: fingers two at a time on alternate gates, each pair of
     fingers around its own drain strip, so that every inner source strip is shared by a finger of each side and the
@@ -112,11 +122,21 @@ class Interleaved(Transistor):
     further out, which their fingers reach under the inner bar; each bar runs the PCell's length and is tapped by a
     few straps."""
 
-    def __init__(self, parts, name, finger, length, fingers, gates, drains, source, first, inner):
-        if fingers % 4:
-            raise ValueError(f"{name}: {fingers} fingers do not make an even count of finger pairs")
-        super().__init__(parts, name, finger, length, fingers, gates[0], source, drains[0], a_side="far")
-        self.sides = [(first + index) % 2 for index in range(fingers // 2)]
+    def __init__(self, parts, name, finger, length, counts, slots, gates, drains, source, first, inner):
+        if max(counts) > slots:
+            raise ValueError(f"{name}: {max(counts)} pairs of fingers of one side do not fit in {slots} places")
+        super().__init__(parts, name, finger, length, 4 * slots, gates[0], source, drains[0], a_side="far")
+        self.sides = [(first + index) % 2 for index in range(2 * slots)]
+
+        # a side with fewer pairs of fingers than places leaves the rest as dummies, spread along the PCell, with gate,
+        # drain and source on the source net
+        taken = {side: spread(counts[side], slots) for side in (0, 1)}
+        seen = {0: 0, 1: 0}
+        self.dummies = set()
+        for group, own in enumerate(self.sides):
+            if not taken[own][seen[own]]:
+                self.dummies.add(group)
+            seen[own] += 1
         self.gate_nets = gates
         self.drain_nets = drains
         self.inner = inner
@@ -125,7 +145,7 @@ class Interleaved(Transistor):
     def taps(self, side):
         """Drain strips at which a side's bar is strapped: every TAP_EVERY-th pair of fingers of that side, none
         within TAP_MARGIN of the PCell's ends, where the gate tracks may cross over."""
-        groups = [index for index, own in enumerate(self.sides) if own == side
+        groups = [index for index, own in enumerate(self.sides) if own == side and index not in self.dummies
                   and TAP_MARGIN <= self.strips[2 * index + 1] - self.origin <= self.width - TAP_MARGIN]
         chosen = groups[TAP_EVERY // 2::TAP_EVERY] or groups[len(groups) // 2:len(groups) // 2 + 1]
         if not chosen:
@@ -144,7 +164,7 @@ class Interleaved(Transistor):
             index = int(round((x - x0 + self.origin - self.strips[0]) / (self.strips[1] - self.strips[0])))
             if side == "far":
                 if index % 2:
-                    net = self.drain_nets[self.sides[index // 2]]
+                    net = self.nets["a"] if index // 2 in self.dummies else self.drain_nets[self.sides[index // 2]]
                 found.append((x, side, net, start))
         for side in (0, 1):
             via, _ = self.bar(side)
@@ -163,7 +183,7 @@ class Interleaved(Transistor):
             contact = (poly[0] + 0.07, poly[1] - 0.07) if outer else GATE_CONTACT
             centres = []
             for group, own in enumerate(self.sides):
-                if own != side:
+                if own != side or group in self.dummies:
                     continue
                 gates = self.gates[2 * group:2 * group + 2]
                 middles = [(gate.left + gate.right) / 2 for gate in gates]
@@ -187,12 +207,27 @@ class Interleaved(Transistor):
                 for x in taps:
                     canvas.box("Via1", x0 + x - VIA_HALF, via - VIA_HALF, x0 + x + VIA_HALF, via + VIA_HALF)
                 continue
-            drains = [self.strips[2 * group + 1] for group, own in enumerate(self.sides) if own == side]
+            drains = [self.strips[2 * group + 1] for group, own in enumerate(self.sides)
+                      if own == side and group not in self.dummies]
             for first_gate, drain in zip(centres[::2], drains):
                 reach = [first_gate - CONTACT / 2 - 0.05, first_gate + 0.51 + CONTACT / 2 + 0.05]
                 canvas.box("Metal1", x0 + min(reach), metal[0], x0 + max(reach), metal[1])
                 canvas.box("Via1", x0 + drain - VIA_HALF, via - VIA_HALF, x0 + drain + VIA_HALF, via + VIA_HALF)
             canvas.box("Metal2", x0 + drains[0] - VIA_HALF - 0.05, metal[0], x0 + drains[-1] + VIA_HALF + 0.05, metal[1])
+
+        # join each dummy's gates by an inner poly bar, and its contacts by Metal1 up to its drain strip
+        for group in sorted(self.dummies):
+            gates = self.gates[2 * group:2 * group + 2]
+            middles = [(gate.left + gate.right) / 2 for gate in gates]
+            drain = self.strips[2 * group + 1]
+            left = min(gates[0].left, middles[0] - CONTACT / 2 - 0.07)
+            right = max(gates[1].right, middles[1] + CONTACT / 2 + 0.07)
+            canvas.box("GatPoly", x0 + left, POLY_BAR[0], x0 + right, POLY_BAR[1])
+            for middle in middles:
+                canvas.box("Cont", x0 + middle - CONTACT / 2, GATE_CONTACT[0], x0 + middle + CONTACT / 2, GATE_CONTACT[1])
+            canvas.box("Metal1", x0 + middles[0] - CONTACT / 2 - 0.05, GATE_BAR[0], x0 + middles[1] + CONTACT / 2 + 0.05,
+                       GATE_BAR[1])
+            canvas.box("Metal1", x0 + drain - DUMMY_LINK / 2, GATE_BAR[0], x0 + drain + DUMMY_LINK / 2, DUMMY_REACH)
         self.draw_pads(canvas, x0)
 
 
@@ -451,11 +486,19 @@ class Modulator:
         # pair: two PCells with one sequence of finger pairs from the left end of the cascodes, the p gates' bar inside
         # in the first and outside in the second; then the bank's n units and its p units, each block under the gate
         # track that lies nearer to it
-        fingers, finger, length = fingers_of(path.pair["p"])
-        if fingers_of(path.pair["n"]) != (fingers, finger, length):
-            fail(path.pair["n"].where, f"the {path.name} pair devices differ in fingers or size")
-        pair = [Interleaved(self.parts, f"{path.pair['p'].name}_{path.pair['n'].name}_{index}", finger, length, fingers,
-                            tuple(path.inputs), (own[d_p], own[d_n]), path.tail, first=0, inner=index) for index in range(2)]
+        _, finger, length = fingers_of(path.pair["p"])
+        groups = []
+        for side in "pn":
+            fingers, other_finger, other_length = fingers_of(path.pair[side])
+            if (other_finger, other_length) != (finger, length):
+                fail(path.pair[side].where, f"the {path.name} pair devices differ in finger width or length")
+            if fingers % 2:
+                fail(path.pair[side].where, f"{path.pair[side].name} has {fingers} fingers, no whole count of finger pairs")
+            groups.append(fingers // 2)
+        slots = (max(groups) + 1) // 2
+        pair = [Interleaved(self.parts, f"{path.pair['p'].name}_{path.pair['n'].name}_{index}", finger, length,
+                            [(count + 1 - index) // 2 for count in groups], slots, tuple(path.inputs),
+                            (own[d_p], own[d_n]), path.tail, first=0, inner=index) for index in range(2)]
         if abs(pair[0].strips[1] - pair[0].strips[0] - pitch / 2) > 1e-6:
             raise ValueError(f"the {path.name} pair and its cascodes have unlike strip pitches")
         x = start - first.origin + first.strips[0] + pair[0].origin - pair[0].strips[0]
@@ -465,6 +508,7 @@ class Modulator:
             at.append(x)
             x += aligned(item.width + CROSSOVER, pitch)
         twists = [(at[0] + pair[0].width + at[1]) / 2]
+        pair_at = at[:]
         x = at[-1] + pair[-1].width + GAP
         p_units, n_units = (self.bank.row_items(self.parts, nets, only=side) for side in self.bank.inputs)
         for block in (n_units, p_units):
@@ -507,12 +551,13 @@ class Modulator:
         for x in twists:
             stack.shapes += self.cross(stack, path.inputs, x)
         stack.shapes += self.cross(stack, tuple(own.values()), twists[0])
-        stack.shapes += self.cross(stack, (d_p, d_n), (cascode_at[middle - 1] + first.width + cascode_at[middle]) / 2)
+        crossings = twists + [(cascode_at[middle - 1] + first.width + cascode_at[middle]) / 2]
+        stack.shapes += self.cross(stack, (d_p, d_n), crossings[-1])
 
         # bridge the pair's source track in Metal4 over the pair to the first DAC row's tail track, so that the tail
         # current reaches the DAC without the long way round through the riser
         tails = sorted(stack.track(path.tail), key=lambda track: track.y)[:2]
-        for item, x in zip(pair, at):
+        for item, x in zip(pair, pair_at):
             for share in (0.2, 0.5, 0.8):
                 middle = snap(x + item.width * share)
                 if abs(middle - twists[0]) < CROSSOVER:
@@ -524,22 +569,38 @@ class Modulator:
                     stack.shapes.append(("Via3", (box[0], track.y - track.width / 2, box[2], track.y + track.width / 2)))
 
         # bridge each drain's own tracks to its cascode track in Metal4, the two drains' bridges staggered and clear
-        # of the crossover
+        # of every crossover, each to the part of the cascode track that passes over it
+        bridged = []
         for index, net in enumerate((d_p, d_n)):
-            far = stack.track(net)[0]
             for near in stack.track(own[net]):
                 count = max(1, int((near.x2 - near.x1) / BRIDGE_PITCH))
                 step = (near.x2 - near.x1 - SIGNAL_TRACK) / count
-                for slot in range(count):
-                    x = snap(near.x1 + step * (slot + 0.25 + 0.5 * index))
-                    if abs(x + SIGNAL_TRACK / 2 - twists[0]) < CROSSOVER:
+                placed = 0
+                spots = [snap(near.x1 + step * (slot + 0.25 + 0.5 * index)) for slot in range(count)]
+                # a short track whose regular spots are all taken tries every um along it, for one bridge
+                spots += [snap(near.x1 + offset) for offset in range(int(near.x2 - near.x1 - SIGNAL_TRACK) + 1)]
+                for number, x in enumerate(spots):
+                    if number >= count and placed:
+                        break
+                    if any(abs(x + SIGNAL_TRACK / 2 - crossing) < CROSSOVER for crossing in crossings):
                         continue
+                    if any(abs(x - other) < SIGNAL_TRACK + BRIDGE_SPACE for other in bridged):
+                        continue
+                    over = [track for track in stack.track(net) if track.x1 <= x and x + SIGNAL_TRACK <= track.x2]
+                    if not over:
+                        continue
+                    far = over[0]
+                    bridged.append(x)
+                    placed += 1
                     low, high = sorted((near, far), key=lambda track: track.y)
                     stack.shapes.append(("Metal4", (x, low.y - low.width / 2, x + SIGNAL_TRACK,
                                                     high.y + high.width / 2)))
                     for track in (near, far):
                         box = (x, track.y - track.width / 2, x + SIGNAL_TRACK, track.y + track.width / 2)
                         stack.shapes.append(("Via3", box))
+                if not placed:
+                    raise ValueError(f"the {path.name} track of {own[net]} from x={near.x1:.3f} to {near.x2:.3f} has no "
+                                     f"place for a bridge to {net}")
 
         # the axis tracks, drawn once for both halves: outp above the axis, so below it in Q's mirrored frame
         side = -1.0 if reference else 1.0

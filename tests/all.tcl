@@ -55,11 +55,9 @@ proc tcltest::test {name args} {
     }
 }
 
-# Hold ngspice to two processes at once, because CI machines may have only two cores
+# ngspice runs as many processes at once as the machine's processors that the tests may use
 if {[catch {package require gomid} message]} {
     puts "package gomid does not load: $message"
-} else {
-    set gomid::ngspice::jobs 2
 }
 
 # Pick the test files

@@ -355,7 +355,7 @@ proc merge_case {folder description {source {}}} {
         [file join $folder merge_case.spice] --reuse $source
 }
 
-test layout-merge-1 {parallel fingers merge with their sums, a turned finger among them, and the dummy is left out} -body {
+test layout-merge-1 {parallel fingers merge with their sums, a turned finger among them, and the grounded and the shorted dummy are left out} -body {
     set merging [makeDirectory layout_merge]
     puts "layout: merging the hand-made deck of tests/cases/layout/merge"
     lassign [merge_case $merging [file join $cases merge.json]] status output
@@ -364,13 +364,13 @@ test layout-merge-1 {parallel fingers merge with their sums, a turned finger amo
     }
     puts $output
     set text [read_text [file join $merging merge_case.spice]]
-    list [regexp {Magic found 7 devices and fingers besides 1 dummy finger; the description holds 7} $output] \
+    list [regexp {Magic found 7 devices and fingers besides 2 dummy fingers; the description holds 7} $output] \
         [regexp -line {^X0 d_t0 g s vss sg13_lv_nmos ad=1\.6p pd=9\.5u as=1\.1p ps=7u w=6u l=0\.13u ng=3$} $text] \
         [regexp -line {^X3 d_t0 h s vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.4p ps=2\.5u w=2u l=0\.13u$} $text] \
         [regexp -line {^X4 d_t1 g s vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.4p ps=2\.5u w=2u l=0\.13u$} $text] \
         [regexp -line {^X5 h g h vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.5p ps=3u w=4u l=0\.13u ng=2$} $text] \
         [regexp -all -line {^X} $text] [regexp -all -line {^X\S+ .* m=} $text] \
-        [regexp -line {^\* 7 MOS fingers in 4 instances, .*1 dummy finger with every terminal on vss left out$} $text]
+        [regexp -line {^\* 7 MOS fingers in 4 instances, .*2 dummy fingers left out \(every terminal on vss, or drain, gate and source on one net\)$} $text]
 } -result {1 1 1 1 1 4 0 1}
 
 test layout-merge-2 {the device count leaves the dummy out, and one off either way fails} -body {
@@ -538,5 +538,83 @@ include = ["models/spiral.lib"]}
     puts $output
     lmap check {drc lvs pex} {regexp -line "^PASS +$check " $output}
 } -result {1 1 1}
+
+# The committed modulator with its pair devices changed, drawn and judged by the machine's drc and lvs
+proc modulator_variant {name changes} {
+    set folder [makeDirectory layout_pair_$name]
+    file mkdir [file join $folder cells] [file join $folder build gds]
+    set text [read_text [file join $::root cells vector_modulator.spice]]
+    foreach {device to} $changes {
+        if {[regsub -line "^($device \\S+ \\S+ \\S+ vss sg13_lv_nmos) w=150u l=0\\.13u ng=60\$" $text "\\1 $to" text] != 1} {
+            error "no $device of 150/0.13 um in 60 fingers in cells/vector_modulator.spice"
+        }
+    }
+    set netlist [file join $folder cells vector_modulator.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel $text
+    close $channel
+    file copy -force [file join $::root cells cap_bank.spice] [file join $folder cells cap_bank.spice]
+    lassign [run_tool $folder klayout -zz -r [file join $::root layout vector_modulator.py] -rd netlist=$netlist \
+        -rd bank=[file join $folder cells cap_bank.spice] -rd out=[file join $folder build gds vector_modulator.gds]] \
+        status output
+    return [list $folder $status $output]
+}
+
+proc modulator_signoff {folder} {
+    file copy -force [file join $::root cells cap_bank.spice] [file join $folder cells cap_bank.spice]
+    lassign [run_tool $folder klayout -zz -r [file join $::root layout cap_bank.py] \
+        -rd netlist=[file join $folder cells cap_bank.spice] -rd out=[file join $folder build gds cap_bank.gds]] status output
+    if {$status} {
+        error "cap_bank was not drawn: $output"
+    }
+    set channel [open [file join $folder pair.toml] w]
+    puts $channel {kind = "analog"
+kit = "ihp-sg13g2"
+[library]
+cells = ["cap_bank", "vector_modulator"]
+layout = "build/gds/{cell}.gds"
+schematic = "cells/{cell}.spice"}
+    close $channel
+    set here [pwd]
+    cd $folder
+    lassign [run_tool $folder signoff run pair.toml --only drc,lvs] status output
+    cd $here
+    puts $output
+    return [lmap check {drc lvs} {regexp -line "^PASS +$check " $output}]
+}
+
+test layout-pair-1 {an I pair whose p device has half the fingers is drawn with dummies in the free places, and passes drc and lvs} -body {
+    puts "layout: the modulator with XPIP halved"
+    lassign [modulator_variant halved {XPIP {w=75u l=0.13u ng=30}}] folder status output
+    if {$status} {
+        error "the modulator was not drawn: $output"
+    }
+    modulator_signoff $folder
+} -result {1 1}
+
+test layout-pair-2 {pairs of 90 fingers, an odd count of finger pairs a PCell, are drawn and pass drc and lvs} -body {
+    puts "layout: the modulator with pairs of 90 fingers"
+    set changes {}
+    foreach device {XPIP XPIN XPQP XPQN} {
+        lappend changes $device {w=225u l=0.13u ng=90}
+    }
+    lassign [modulator_variant ninety $changes] folder status output
+    if {$status} {
+        error "the modulator was not drawn: $output"
+    }
+    modulator_signoff $folder
+} -result {1 1}
+
+test layout-pair-3 {a pair device of an odd finger count, or of another finger width, is refused} -body {
+    set result {}
+    foreach {name change pattern} {
+        odd {XPIN {w=147.5u l=0.13u ng=59}} {XPIN has 59 fingers, no whole count of finger pairs}
+        finger {XPIN {w=120u l=0.13u ng=60}} {the I pair devices differ in finger width or length}
+    } {
+        lassign [modulator_variant $name $change] folder status output
+        lappend result $status [regexp $pattern $output] [file exists [file join $folder build gds vector_modulator.gds]]
+    }
+    set result
+} -result {1 1 0 1 1 0}
 
 cleanupTests

@@ -112,6 +112,24 @@ apply {{} {
         list [dict size $results] $gomid::ngspice::peak [expr {$values eq [lsort -real $values]}]
     } -result {4 2 1}
 
+    test ngspice-1.6 {the default pool is the processor count, with OMP_NUM_THREADS=1 set as the runs set it} -setup {
+        set saved [array get ::env OMP_NUM_THREADS]
+        set ::env(OMP_NUM_THREADS) 1
+    } -body {
+        set count [exec env -u OMP_NUM_THREADS nproc]
+        set jobs {}
+        foreach length {5e-6 7e-6 9e-6 11e-6} {
+            lappend jobs [dict create name pool_default/l$length deck [string map [list l=10e-6 l=$length] [deck rppd_op.sp]] \
+                measures resistance]
+        }
+        set results [gomid::ngspice::run $jobs]
+        puts "    $count processors, at most $gomid::ngspice::peak runs at once"
+        list [dict size $results] [expr {$gomid::ngspice::peak == min(4, $count)}]
+    } -cleanup {
+        unset ::env(OMP_NUM_THREADS)
+        array set ::env $saved
+    } -result {4 1}
+
     # Reuse of finished folders
 
     test ngspice-2.1 {an unchanged finished run is reused} -body {

@@ -27,6 +27,7 @@ steps:
   extract   write the own extractions extract/quad_filter.spice and vector_modulator.spice
   retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
   banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
+  filter    size the filter again over its trial layouts, keep the written modulator, and write the netlist step again
   study     run the one-time compression study of every state at three corners into study/"
 }
 
@@ -83,18 +84,10 @@ proc gomid::flow::relative {path} {
 # Read the specification and size the filter, then draw and extract a trial of the sizing and size it again with
 # what its wiring adds, a fixed number of passes; nothing but the trials is written until all succeed
 proc gomid::flow::sizing {specfile} {
-    variable passes
     name $specfile
     gomid::ngspice::root [file join [root] [path $specfile runs]]
     set spec [gomid::spec::read $specfile]
-    set design [gomid::filter::size $spec]
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set parasitics [trial $specfile $spec $design $pass]
-        puts [format "trial %d: %.2f fF of wiring on each output and %.2f fF on each input, wiring R %.2f and %.2f ohm with R1 and R2, %.2f and %.2f ohm with C1 and C2" \
-            $pass [expr {[dict get $parasitics node] * 1e15}] [expr {[dict get $parasitics input] * 1e15}] \
-            {*}[lmap kind {r1 r2 c1 c2} {dict get $parasitics wire $kind}]]
-        set design [gomid::filter::size $spec $parasitics]
-    }
+    set design [filter_sizing $specfile $spec]
 
     # The modulator behind the sized filter, from the gm/ID tables, which are made first where they are missing
     gomid::gmid::generate $spec [path $specfile gmid] [label $specfile]
@@ -112,6 +105,32 @@ proc gomid::flow::sizing {specfile} {
             [expr {$load * 1e15}] [expr {$mean * 1e15}]]
     }
     return [list $spec $design]
+}
+
+# The filter over its trial layouts
+proc gomid::flow::filter_sizing {specfile spec} {
+    variable passes
+    set design [gomid::filter::size $spec]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set parasitics [trial $specfile $spec $design $pass]
+        puts [format "trial %d: %.2f fF of wiring on each output and %.2f fF on each input, wiring R %.2f and %.2f ohm with R1 and R2, %.2f and %.2f ohm with C1 and C2" \
+            $pass [expr {[dict get $parasitics node] * 1e15}] [expr {[dict get $parasitics input] * 1e15}] \
+            {*}[lmap kind {r1 r2 c1 c2} {dict get $parasitics wire $kind}]]
+        set design [gomid::filter::size $spec $parasitics]
+    }
+    return $design
+}
+
+# The filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC
+# codes and bank table included), then the netlist step. A change to the filter alone then costs minutes, not the
+# modulator's characterisation.
+proc gomid::flow::filter {specfile} {
+    lassign [design $specfile] spec design
+    set filter [filter_sizing $specfile $spec]
+    dict set filter modulator [dict get $design modulator]
+    puts [gomid::filter::describe $filter]
+    write_design $specfile $filter
+    netlist $specfile
 }
 
 # Draw and extract one sizing under tune/ and measure its parasitics
@@ -546,7 +565,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks study}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }

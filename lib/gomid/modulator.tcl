@@ -178,8 +178,15 @@ proc gomid::modulator::transistors {sizing} {
 }
 
 # The modulator between ideal sources: supply, references, control pins, gates driven about vcm, outputs into the
-# port impedance through ideal DC blocks. drive names the path whose gates carry 1 V of differential AC.
-proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
+# port impedance through ideal DC blocks. drive names the path whose gates carry 1 V of differential AC, and
+# options are the deck's convergence options with the comment that gives their reason.
+proc gomid::modulator::harness {spec sizing point cellfile modelfile drive {options ""}} {
+    if {$options eq ""} {
+        set options [list \
+            "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
+            "* node nearly floating; it moves the bank study's capacitances by under 1e-5" \
+            ".options rshunt=1e12"]
+    }
     set bits [dict get $sizing dac bits]
     set port [gomid::netlist::number [dict get $spec port_impedance]]
     dict with point {}
@@ -190,9 +197,7 @@ proc gomid::modulator::harness {spec sizing point cellfile modelfile drive} {
         ".include $modelfile" \
         ".include $cellfile" \
         ".temp $temperature" \
-        "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
-        "* node nearly floating; it moves the bank study's capacitances by under 1e-5" \
-        ".options rshunt=1e12" \
+        {*}$options \
         "Vdd vdd 0 dc $vdd" \
         "Iref vdd iref dc [gomid::netlist::number [dict get $sizing iref]]" \
         "* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's" \
@@ -279,7 +284,10 @@ proc gomid::modulator::path_deck {spec sizing point cellfile modelfile partners}
 # transistor
 proc gomid::modulator::headroom_deck {spec sizing point cellfile modelfile control} {
     set bits [dict get $sizing dac bits]
-    set lines [harness $spec $sizing $point $cellfile $modelfile none]
+    # Operating points alone, with a smaller gmin and without the other decks' rshunt, under which some points of
+    # tests/cases/spec/nine_to_eleven.tcl failed every stepping method (fs, 27 C, 1.14 V, state 14); on the default
+    # specification the two set-ups agree within 40 uV at every node and device of tt and fs
+    set lines [harness $spec $sizing $point $cellfile $modelfile none [list ".options gmin=1e-15"]]
     lappend lines ".control"
     set names [dict keys [transistors $sizing]]
     foreach temperature [dict get $spec temperature] {
@@ -963,9 +971,10 @@ proc gomid::modulator::devices {spec tables} {
     set tt [dict get $tables tt]
     set ss [dict get $tables ss]
 
-    # Pair at the nominal point
+    # Pair at the nominal point, in an even count of fingers, because the drawing puts them two at a time around
+    # their own drain strips
     set pair [gomid::gmid::size $tt tt $nominal $pair_l 0.2 0.28 $pair_gmid $drain]
-    set pairFingers [fingers_of [dict get $pair w]]
+    set pairFingers [expr {2 * (([fingers_of [dict get $pair w]] + 1) / 2)}]
     set pairW [expr {$pairFingers * $finger * 1e-6}]
 
     # DAC unit: bisect gm/ID for the VDSAT at ss and cold

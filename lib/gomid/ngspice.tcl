@@ -108,7 +108,10 @@ proc ::gomid::ngspice::DefaultJobs {} {
     if {$jobs ne ""} {
         return $jobs
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    # nproc takes OMP_NUM_THREADS for the count it prints, and every run sets that to 1, so it is left out here;
+    # the processors that the process may use still count
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count]
+            || $count < 1} {
         return 1
     }
     return $count

@@ -34,6 +34,7 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice and vector_modulator.spice, the project's own extraction |
 | retune | `bin/gomid retune -spec FILE` | the output spiral and its rppd sized again for the drawn output node (the extracted modulator's output admittance against the schematic's), then the netlist, layout and extract steps again; one pass |
 | banks | `bin/gomid banks -spec FILE` | the bank table chosen again with the shift of each state's C_I - C_Q that the extracted modulator shows at tt, then the netlist step again |
+| filter | `bin/gomid filter -spec FILE` | the filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC codes and bank table too), then the netlist step. `make filter` adds the layout and extract steps |
 | redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
@@ -53,7 +54,8 @@ alone when it lies outside the project.
 
 The committed cells/, models/spiral.lib, the four benches and design/bank_table.txt are copies of
 build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
-the default specification and copies them over, for you to commit. The sign-off compares the
+the default specification and copies them over, for you to commit. `make copy-views` copies
+what is built without building it, which the planted faults use after their own build. The sign-off compares the
 netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
 other than as Liberty, so the test flow-views-1 compares the spiral model instead.
 
@@ -183,8 +185,13 @@ that they cannot draw stops them. Both place SG13_dev PCells and route them on t
 I half lies above the output axis and the Q half is its mirror image below. Each half stacks,
 from the axis outward, its sign cascodes, its pair with the bank units beside it, and its DAC
 rows of switch and unit, with the reference branch in the outermost Q row. The pair's p and n
-fingers alternate, and the two gate tracks swap places halfway along it, so that each input sees
-the other alike. A Metal4 bridge takes the pair's source straight to the first DAC row. The inputs
+fingers alternate two at a time around their own drain strips in two PCells, and the two gate
+tracks swap places between the PCells, so that each input sees the other alike. Each PCell has
+as many places for each side as the larger device needs, and a device with fewer fingers (a
+pair of unlike devices, or an odd count of finger pairs, which the second PCell takes one fewer
+of) leaves its free places as dummies, spread along the PCell, whose gate, drain and source lie
+on the tail. A pair device of an odd finger count, or of another finger width or length than its
+partner, stops the drawing. A Metal4 bridge takes the pair's source straight to the first DAC row. The inputs
 enter on Metal5 at the left. The outputs leave on TopMetal1 to the right, past the output spiral
 and its rppd loads. A closed p+ ring (Activ, pSD, Cont, Metal1) tied to
 vss surrounds the cell, and every port is labelled on metal in the top cell. The pair drains and
@@ -203,7 +210,7 @@ it is counted once. The description that the netlist step writes (design/CELL.js
 ports, the spirals with their sizes, the number of fingers Magic must find, and, for the
 modulator, the nets that keep their wiring resistance: the gates and the tails. Parallel fingers
 whose nets all agree become one device with their widths, fingers and junctions summed, and
-dummies (every terminal on vss) are left out.
+dummies (every terminal on vss, or drain, gate and source on one net) are left out.
 
 ## States and compression benches
 
@@ -321,7 +328,9 @@ OPEN means that all that failed is on the pending list, which is not a sign-off.
 Set PDK_ROOT to the folder that holds ihp-sg13g2. The tool sets PDK=ihp-sg13g2 for every run,
 because the machine's default kit is another one.
 
-Every ngspice run has a folder of its own, with its deck, log, exit code and inputs.key. That key
+Every ngspice run has a folder of its own, with its deck, log, exit code and inputs.key. A step
+runs as many ngspice processes at once as the processors it may use (what `nproc` prints without
+OMP_NUM_THREADS, which every run sets to 1), or N with `-j N`. That key
 holds the ngspice version and a SHA-256 hash of every file that the deck reads, the kit's model
 and OSDI files included. A finished folder is used again only while its deck and its key are
 unchanged.

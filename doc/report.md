@@ -436,8 +436,12 @@ miss. The locked corners sit inside that spread (tt at 27 C, slow at 125 C and f
 layout/vector_modulator.py draws the cell from its netlist. The I half lies above the output axis
 and the Q half is its mirror image below, each with its sign cascodes at the axis, its pair and
 bank units beyond them, and its sixteen DAC rows outward, the reference branch in the outermost Q
-row. The pair's p and n fingers alternate, so that each inner source strip carries one finger of
-each, and the gate tracks swap places halfway along the pair and again in the bank. The output
+row. The pair's p and n fingers alternate two at a time, so that each inner source strip carries
+one finger of each, and the gate tracks swap places between the pair's two PCells and again in
+the bank. Where one device has fewer fingers than the other, or a device has an odd count of
+finger pairs, the free places of the shorter side become dummies with gate, drain and source on
+the tail, so the pair keeps its length and its neighbours (tests layout-pair-1 and layout-pair-2:
+an I pair with XPIP halved, and pairs of 90 fingers, both pass drc and lvs). The output
 spiral sits at the right above the output lanes, with its rppd loads, and a closed p+ ring tied
 to vss surrounds everything. The ring check passes it with 7,409 gates inside (`make`). The cell
 measures 452.9 by 565.3 um, 256,030 um2 (`make`), against 141,420 um2 for the filter, so the two
@@ -494,6 +498,30 @@ The mean gain misses by 2.4 to 5.9 dB, and the filter's balance with state 16 as
 because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
 power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
 the top step, a lower bound.
+
+## Planted faults
+
+Each fault's build remakes what its patch feeds and keeps the clean design's DAC codes and bank
+table, as a chip built from the fault's netlist would carry them.
+
+| fault | build | must fail | result (sign-off run) |
+|---|---|---|---|
+| halved_device: XPIP, the I path's p input device, at half its width (75/0.13 um, 30 fingers) | `make redraw copy-views` | bank_balance | caught: 9.66, 10.14 and 9.37 units at tt, slow and fast |
+| equal_stages: stage 2 takes stage 1's R and C | `make filter copy-views` | filter_phase_balance | not judged: the clean design misses the row |
+
+The halved device is drawn in the place of the clean one, with its 15 free pairs of fingers as
+dummies on the tail, so the drawing around it does not move. The extraction finds 7,334 fingers
+and leaves 80 dummy fingers out (50 in the clean cell), and drc and lvs of the drawn fault pass
+(`signoff run --only drc,lvs` on it).
+
+The equal_stages build sizes the filter again over its trial layouts and draws and extracts it,
+about one minute on 8 cores, where the earlier build sized the modulator again (1,584 s). Built
+that way in a copy and run with `signoff run --only spec`, the fault gives a filter phase error
+of 3.66, 5.57 and 5.14 deg at tt, slow and fast, less than the clean design's 7.93, 5.94 and
+8.16 deg at tt and fast. With state 16 as the load, the equal stages' own error and the load's
+conductance imbalance partly cancel, so this row cannot catch the fault until the clean design
+balances the load's conductance. The same run gives 5.24, 8.33 and 3.63 deg of rms phase error,
+above the 7 deg row at slow.
 
 ## Budgets
 
