@@ -449,8 +449,8 @@ entry names the release's own run.
        needs, and the free places of the smaller device are dummies with gate, drain and source on
        the tail, which the kit's lvs and the own extraction leave out. The fault's build makes the
        netlist, layout and extraction again and copies the halved schematic over the committed
-       one. bank_balance catches it with 9.66, 10.14 and 9.37 units at tt, slow and fast
-       (sign-off run, faults).
+       one. bank_balance catches it with 9.62, 10.11 and 9.32 units at tt, slow and fast
+       (sign-off run of `.ci/run` on a clean clone).
      - layout-pair-1 (the halved pair passes drc and lvs); the halved_device fault.
    * - E10
      - medium
@@ -467,10 +467,13 @@ entry names the release's own run.
      - The second specification sized its pairs at 45 fingers, an odd count, which the drawing
        cannot put two at a time around drain strips, and at 90 fingers the Metal4 bridges of the
        two drains met where the pair ran past the cascodes' crossover (a short between dip and
-       din and a Metal4 space error).
+       din and a Metal4 space error). The tail's Metal4 bridges stood at the last DAC row's cell
+       positions instead of along the pair, and two of them met in a Via3 space error there.
      - The sizing rounds the pair up to an even finger count (the default's 60 stays), the second
        PCell takes one pair fewer of each side where the count of finger pairs is odd, and each
-       drain bridge keeps clear of every crossover and of the other drain's bridges.
+       drain bridge keeps clear of every crossover and of the other drain's bridges. The tail's
+       bridges take the pair's own positions; on the default specification that moved the
+       sign-off figures by under 0.05 deg, 0.02 mA and 0.02 units.
      - layout-pair-2 (pairs of 90 fingers pass drc and lvs); layout-pair-3 (an odd finger count is
        refused); flow-second-1.
    * - E12
@@ -484,9 +487,9 @@ entry names the release's own run.
    * - E13
      - medium
      - With the clean DAC codes and bank table kept, the equal_stages fault moves the loaded
-       filter's phase error to 3.66, 5.57 and 5.14 deg at tt, slow and fast, below the clean
-       design's 7.93, 5.94 and 8.16 deg at tt and fast, because its own error and the load's
-       conductance imbalance at state 16 partly cancel. It reaches 8.33 deg of rms phase error at
+       filter's phase error to 3.66, 5.59 and 5.14 deg at tt, slow and fast, below the clean
+       design's 7.92, 5.94 and 8.15 deg at tt and fast, because its own error and the load's
+       conductance imbalance at state 16 partly cancel. It reaches 8.36 deg of rms phase error at
        slow.
      - Not fixed. The fault's build no longer sizes the modulator again (one minute instead of
        26), and it stays aimed at filter_phase_balance, on the pending list until the clean design
