@@ -185,16 +185,7 @@ class Interleaved(Transistor):
             for group, own in enumerate(self.sides):
                 if own != side or group in self.dummies:
                     continue
-                gates = self.gates[2 * group:2 * group + 2]
-                middles = [(gate.left + gate.right) / 2 for gate in gates]
-                centres += middles
-                left = min(gates[0].left, middles[0] - CONTACT / 2 - 0.07)
-                right = max(gates[1].right, middles[1] + CONTACT / 2 + 0.07)
-                canvas.box("GatPoly", x0 + left, poly[0], x0 + right, poly[1])
-                for gate, middle in zip(gates, middles):
-                    if outer:
-                        canvas.box("GatPoly", x0 + gate.left, poly[1] - 0.01, x0 + gate.right, gate.bottom + 0.01)
-                    canvas.box("Cont", x0 + middle - CONTACT / 2, contact[0], x0 + middle + CONTACT / 2, contact[1])
+                centres += self.gate_bar(canvas, x0, group, poly, contact, outer)
 
             # outside, one Metal1 bar over the side's contacts with Via1 at its taps; inside, a Metal1 piece over each
             # pair of fingers, Via1 at its drain strip, and one Metal2 bar over them all
@@ -217,18 +208,26 @@ class Interleaved(Transistor):
 
         # join each dummy's gates by an inner poly bar, and its contacts by Metal1 up to its drain strip
         for group in sorted(self.dummies):
-            gates = self.gates[2 * group:2 * group + 2]
-            middles = [(gate.left + gate.right) / 2 for gate in gates]
+            middles = self.gate_bar(canvas, x0, group, POLY_BAR, GATE_CONTACT, outer=False)
             drain = self.strips[2 * group + 1]
-            left = min(gates[0].left, middles[0] - CONTACT / 2 - 0.07)
-            right = max(gates[1].right, middles[1] + CONTACT / 2 + 0.07)
-            canvas.box("GatPoly", x0 + left, POLY_BAR[0], x0 + right, POLY_BAR[1])
-            for middle in middles:
-                canvas.box("Cont", x0 + middle - CONTACT / 2, GATE_CONTACT[0], x0 + middle + CONTACT / 2, GATE_CONTACT[1])
             canvas.box("Metal1", x0 + middles[0] - CONTACT / 2 - 0.05, GATE_BAR[0], x0 + middles[1] + CONTACT / 2 + 0.05,
                        GATE_BAR[1])
             canvas.box("Metal1", x0 + drain - DUMMY_LINK / 2, GATE_BAR[0], x0 + drain + DUMMY_LINK / 2, DUMMY_REACH)
         self.draw_pads(canvas, x0)
+
+    def gate_bar(self, canvas, x0, group, poly, contact, outer):
+        """The poly bar and gate contacts of one pair of fingers, the fingers run out to an outer bar; returns the
+        gates' middles."""
+        gates = self.gates[2 * group:2 * group + 2]
+        middles = [(gate.left + gate.right) / 2 for gate in gates]
+        left = min(gates[0].left, middles[0] - CONTACT / 2 - 0.07)
+        right = max(gates[1].right, middles[1] + CONTACT / 2 + 0.07)
+        canvas.box("GatPoly", x0 + left, poly[0], x0 + right, poly[1])
+        for gate, middle in zip(gates, middles):
+            if outer:
+                canvas.box("GatPoly", x0 + gate.left, poly[1] - 0.01, x0 + gate.right, gate.bottom + 0.01)
+            canvas.box("Cont", x0 + middle - CONTACT / 2, contact[0], x0 + middle + CONTACT / 2, contact[1])
+        return middles
 
 
 class Path:
