@@ -4,9 +4,9 @@
 * Nominal supply, which the sign-off overrides for each corner with a later .param
 .param vdd = 1.2
 
-* A gmin of 1e-15 lets the operating point converge where an off branch leaves a node nearly floating.
-* The 1e12 ohm rshunt used before failed on some of Magic's resistance networks of the same drawing
-.options gmin=1e-15
+* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating
+.options rshunt=1e12
 
 * Devices under test
 Xmodulator ip in qp qn outp outn vdd 0 vcm iref irep sign_i sign_ib sign_q sign_qb

@@ -430,9 +430,9 @@ entry names the release's own run.
      - medium
      - Operating points of the modulator failed to converge in some study decks ("timestep too
        small", trouble at iref), and every operating point went through gmin stepping.
-     - Every deck of the sizing carries rshunt of 1e12 ohm, which moves the bank study's
-       capacitances by under 1e-5. The headroom check's operating points and the sign-off benches
-       are the exception (E14).
+     - Every deck of the sizing and every bench carries rshunt of 1e12 ohm, which moves the bank
+       study's capacitances by under 1e-5. The headroom check's operating points are the
+       exception (E14).
      - Every sizing run.
    * - E8
      - medium
@@ -505,14 +505,3 @@ entry names the release's own run.
      - The headroom deck has gmin of 1e-15 and no rshunt. On the default specification the two
        set-ups agree within 40 uV at every node and device voltage at tt and fs.
      - flow-folder-3 (the second specification's sizing); every sizing run.
-   * - E15
-     - high
-     - Magic's resistance run numbers its network differently from run to run on the same drawing,
-       so each extraction of the modulator differs in its sub-node names and in the last digit of
-       some capacitors. On one such extraction the banks bench's operating point at tt failed
-       every stepping method under rshunt of 1e12 ohm, and the sign-off failed. Two earlier
-       clean-clone runs of the same code had passed.
-     - The four benches take gmin of 1e-15 and no rshunt. On the extraction that failed and on a
-       second one, every bench ran at the three corners, and the figures agree with the earlier
-       run's to four digits (bank balance 0.5375 against 0.5377 units at tt).
-     - The sign-off run of `.ci/run`.

@@ -217,9 +217,9 @@ proc gomid::bench::Head {spec design bits banks title source options {filter 1}}
         "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
         ".param vdd = [Supply $spec]" \
         "" \
-        "* A gmin of 1e-15 lets the operating point converge where an off branch leaves a node nearly floating." \
-        "* The 1e12 ohm rshunt used before failed on some of Magic's resistance networks of the same drawing" \
-        ".options gmin=1e-15" \
+        "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
+        "* node nearly floating" \
+        ".options rshunt=1e12" \
         "" \
         {*}[Core $design $bits $banks $filter] \
         ""]
