@@ -505,3 +505,15 @@ entry names the release's own run.
      - The headroom deck has gmin of 1e-15 and no rshunt. On the default specification the two
        set-ups agree within 40 uV at every node and device voltage at tt and fs.
      - flow-folder-3 (the second specification's sizing); every sizing run.
+   * - E15
+     - high
+     - Magic's resistance run numbers its network differently from run to run on the same drawing,
+       so every extraction of the modulator differs in sub-node names and in the last digit of
+       some capacitors. On one such extraction the banks bench's operating point at tt failed every
+       stepping method under rshunt of 1e12 ohm, and the sign-off failed, where two clean-clone
+       runs of the same drawing had passed. The benches were tried with gmin of 1e-15 and no
+       rshunt: the failing extraction and a second one then ran, but the spec group took 832 s
+       instead of about 178 s, and the halved_device fault's own extraction failed at tt instead.
+     - Not fixed. The benches keep rshunt, which passed on three of four extractions. A sign-off
+       run can therefore fail on a convergence error of one bench; it never passes on one.
+     - The sign-off run of `.ci/run`.
