@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import platform
 import re
 import shutil
 import subprocess
@@ -232,6 +233,12 @@ def run_magic(cell, source, folder, kept):
         raise SystemExit(f"extract: no Magic start-up file at {rcfile}")
     if shutil.which("magic") is None:
         raise SystemExit("extract: magic is not installed")
+    # Magic's resistance networks follow its memory addresses: with address randomisation on, the same GDS gave six
+    # different decks in seven runs, and one of them stopped the banks bench's operating point at tt
+    if shutil.which("setarch") is None:
+        raise SystemExit("extract: setarch is not installed, and Magic is run under it without address randomisation")
+    command = ["setarch", platform.machine(), "--addr-no-randomize", "magic", "-dnull", "-noconsole", "-rcfile",
+               str(rcfile), "extract.tcl"]
     for name, resistance in (("capacitance", False), ("resistance", True)):
         run = folder / name
         shutil.rmtree(run, ignore_errors=True)
@@ -242,8 +249,7 @@ def run_magic(cell, source, folder, kept):
         log = f"see {run / 'magic.log'}" if kept else "run again with --keep FOLDER to keep its log"
         start = time.monotonic()
         try:
-            done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], cwd=run,
-                                  capture_output=True, text=True, timeout=1800)
+            done = subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=1800)
         except subprocess.TimeoutExpired:
             raise SystemExit(f"extract: Magic's {name} run did not finish in 1800 s; {log}")
         (run / "magic.log").write_text(done.stdout + done.stderr)
