@@ -1,4 +1,4 @@
-* Filter bench: quad_filter from 50 ohm per side, loaded by vector_modulator in state 8
+* Filter bench: quad_filter from 50 ohm per side, loaded by vector_modulator in state 16
 * Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
 
 * Nominal supply, which the sign-off overrides for each corner with a later .param
@@ -66,29 +66,29 @@ Vloadn loadn 0 dc 0 ac 0 180
 
 .control
 * Control lines of the loading state
-compose ctl_state values 8 0
-compose ctl_sign_i values 1 0
-compose ctl_dac_i0 values 0 0
-compose ctl_dac_i1 values 0 0
-compose ctl_dac_i2 values 0 0
-compose ctl_dac_i3 values 0 0
-compose ctl_dac_i4 values 0 0
-compose ctl_dac_i5 values 0 0
+compose ctl_state values 16 0
+compose ctl_sign_i values 0 0
+compose ctl_dac_i0 values 1 0
+compose ctl_dac_i1 values 1 0
+compose ctl_dac_i2 values 1 0
+compose ctl_dac_i3 values 1 0
+compose ctl_dac_i4 values 1 0
+compose ctl_dac_i5 values 1 0
 compose ctl_sign_q values 1 0
 compose ctl_dac_q0 values 0 0
-compose ctl_dac_q1 values 1 0
-compose ctl_dac_q2 values 1 0
-compose ctl_dac_q3 values 1 0
-compose ctl_dac_q4 values 1 0
-compose ctl_dac_q5 values 1 0
+compose ctl_dac_q1 values 0 0
+compose ctl_dac_q2 values 0 0
+compose ctl_dac_q3 values 0 0
+compose ctl_dac_q4 values 0 0
+compose ctl_dac_q5 values 0 0
 compose ctl_bank_ib0 values 1 0
-compose ctl_bank_ib1 values 0 0
+compose ctl_bank_ib1 values 1 0
 compose ctl_bank_ib2 values 1 0
-compose ctl_bank_ib3 values 0 0
-compose ctl_bank_qb0 values 1 0
+compose ctl_bank_ib3 values 1 0
+compose ctl_bank_qb0 values 0 0
 compose ctl_bank_qb1 values 1 0
 compose ctl_bank_qb2 values 1 0
-compose ctl_bank_qb3 values 1 0
+compose ctl_bank_qb3 values 0 0
   alter esign_i gain = ctl_sign_i[0]
   alter esign_ib gain = 1 - ctl_sign_i[0]
   alter esign_q gain = ctl_sign_q[0]

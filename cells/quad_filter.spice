@@ -17,6 +17,6 @@ XR2C a2 in vss rppd w=4u l=1.785u b=0
 XC2C in a1 cap_cmim w=7.645u l=7.645u
 XR2D a3 qn vss rppd w=4u l=1.785u b=0
 XC2D qn a2 cap_cmim w=7.645u l=7.645u
-XLI ip bias_i in vss inductor3 w=4u s=2.1u d=134.2u nr_r=2
-XLQ qp bias_q qn vss inductor3 w=4u s=2.1u d=134.2u nr_r=2
+XLI ip bias_i in vss inductor3 w=4u s=2.1u d=104.77u nr_r=2
+XLQ qp bias_q qn vss inductor3 w=4u s=2.1u d=104.77u nr_r=2
 .ends quad_filter

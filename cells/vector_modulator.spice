@@ -58,7 +58,7 @@ XREP irep irep rep vss sg13_lv_nmos w=5u l=0.13u ng=2
 XRREP rep vss vss rppd w=1u l=9.97u b=0
 XRISO irep vcm vss rppd w=1u l=10u b=0
 * Output spiral, centre tap at vdd, and rppd to vdd for the match
-XLOUT outp vdd outn vss inductor3 w=4u s=2.1u d=74.11u nr_r=2
-XRLP outp vdd vss rppd w=4u l=10.835u b=0
-XRLN outn vdd vss rppd w=4u l=10.835u b=0
+XLOUT outp vdd outn vss inductor3 w=4u s=2.1u d=74.09u nr_r=2
+XRLP outp vdd vss rppd w=4u l=10.435u b=0
+XRLN outn vdd vss rppd w=4u l=10.435u b=0
 .ends vector_modulator

@@ -49,6 +49,7 @@ class Cell(NamedTuple):
     spirals: list
     middles: dict
     resistive: list
+    devices_on_resistive: list
 
 
 def say(text):
@@ -92,6 +93,7 @@ def describe(path):
         if middles is not None:
             middles = {"outputs": dict(middles["outputs"]), "inputs": list(middles["inputs"])}
         resistive = data.get("resistive_nets")
+        whole = [(entry["gate"], entry["net"], entry["fingers"]) for entry in data.get("multi_finger", [])]
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SystemExit(f"extract: cannot read the description {path}: {error!r}")
 
@@ -134,7 +136,12 @@ def describe(path):
             refuse(f"lists the resistive_nets {resistive}")
         if GROUND in resistive:
             refuse(f"asks for wire resistance on {GROUND}, which the extraction leaves out")
-    return Cell(name, ports, devices, spirals, middles, resistive)
+    for gate, net, fingers in whole:
+        if not word(gate) or not word(net) or type(fingers) is not int or fingers < 2 or net not in (resistive or ()):
+            refuse(f"lists a multi_finger device with gate {gate!r}, net {net!r} and {fingers!r} fingers")
+    if len({entry[:2] for entry in whole}) != len(whole):
+        refuse("lists a multi_finger device twice")
+    return Cell(name, ports, devices, spirals, middles, resistive, whole)
 
 
 def add_probes(layout, top, pads):
@@ -493,6 +500,42 @@ def merge(devices, grounded, net=lambda node: node):
     return merged, count, dummies
 
 
+def shares(devices, net, whole):
+    """The instances of each device of whole (gate net, one of its drain and source nets, its finger count) as
+    shares of the one device: its w and ng, each instance's junctions scaled up to the whole, and m the instance's
+    part. Fingers on several nodes of a resistive net stay apart, and the kit's model would give each of them the
+    outer fringe capacitance of a whole device."""
+    result = list(devices)
+    for gate, side, fingers in whole:
+        found = []
+        for index, (name, terminals, model, parameters) in enumerate(result):
+            if MOS.fullmatch(model) and net(terminals[1]) == gate and side in (net(terminals[0]), net(terminals[2])):
+                found.append((index, sizes_of(name, parameters)))
+        if not found:
+            raise SystemExit(f"extract: no device of Magic's has its gate on {gate} and a terminal on {side}")
+        counted_fingers = sum(sizes["ng"] for _, sizes in found)
+        if counted_fingers != fingers:
+            raise SystemExit(f"extract: the device with its gate on {gate} and a terminal on {side} has "
+                             f"{counted(counted_fingers, 'finger')} in Magic's deck, not {fingers}")
+        shapes = {(round(sizes["l"] * 1e12), round(sizes["w"] / sizes["ng"] * 1e12)) for _, sizes in found}
+        if len(shapes) != 1 or any(not {"w", "l", *JUNCTIONS} <= set(sizes) for _, sizes in found):
+            raise SystemExit(f"extract: the fingers of the device with its gate on {gate} differ in length, width "
+                             f"or junctions")
+        if len(found) == 1:
+            continue
+        width = sum(sizes["w"] for _, sizes in found)
+        for index, sizes in found:
+            name, terminals, model, parameters = result[index]
+            scale = fingers / sizes["ng"]
+            device = {"w": width, "ng": fingers, **{part: sizes[part] * scale for part in JUNCTIONS}}
+            written = [rewritten(word, device) for word in parameters]
+            if "ng" not in {word.split("=")[0].lower() for word in parameters}:
+                written.append(f"ng={fingers}")
+            written.append(f"m={sizes['ng'] / fingers:.12g}")
+            result[index] = (name, terminals, model, written)
+    return result
+
+
 def rewritten(word, sizes):
     """A MOS parameter with its value from sizes, in Magic's units: lengths in um, junction areas in pm^2."""
     key = word.split("=")[0]
@@ -628,6 +671,7 @@ def netlist(cell, folder):
                     spread_caps[key] = spread_caps.get(key, 0.0) + farads * a * b
 
     instances, count, dummies = merge(kept, lambda node: names.get(net_of(node)) == GROUND, net_of)
+    instances = shares(instances, lambda node: names.get(net_of(node), net_of(node)), cell.devices_on_resistive)
     body = []
     for name, terminals, model, parameters in instances:
         # the extraction carries the heads' contacts, so the model leaves them out
@@ -659,8 +703,9 @@ def netlist(cell, folder):
         fingers = count - sum(1 for device in kept if not MOS.fullmatch(device[2]))
         merged = sum(1 for device in instances if MOS.fullmatch(device[2]))
         header.append(f"* {counted(fingers, 'MOS finger')} in {counted(merged, 'instance')}, parallel fingers merged with "
-                      f"w, ng, ad, as, pd and ps summed, and {counted(dummies, 'dummy finger')} left out (every terminal on "
-                      f"{GROUND}, or drain, gate and source on one net)")
+                      f"w, ng, ad, as, pd and ps summed, fingers of one device on several nodes of a resistive net written as its "
+                      f"shares (its w and ng, m the finger's part), and {counted(dummies, 'dummy finger')} left out "
+                      f"(every terminal on {GROUND}, or drain, gate and source on one net)")
     header.append(f".subckt {cell.name} {' '.join(cell.ports)}")
     deck = "\n".join(header + body + [f".ends {cell.name}", ""])
     return deck, count, dummies, len(instances), len(resistors), len(spread_caps)

@@ -21,11 +21,11 @@ OUTPUT_TRACK = 1.0
 SIGNAL_TRACK = 1.0
 
 # gate tracks, the extra space between them and between the far one and the next track, the input lines on Metal5
-GATE_TRACK = 1.0
+GATE_TRACK = 2.5
 TRACK_GAP = 0.3
 INPUT_GAP = 2.7
 TAIL_GAP = 2.0
-INPUT_LINE = 1.5
+INPUT_LINE = 4.0
 INPUT_STACK = 3.0
 
 # cascode pieces per device

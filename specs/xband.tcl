@@ -18,8 +18,9 @@ corner_libraries {mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib}
 # Phase resolution
 bits             5
 
-# Load of each filter output (F per side), the mean input of the modulator that the sizing reports
-filter_load      244e-15
+# Load of each filter output (F per side): the drawn modulator's input with its banks, which the extraction puts
+# about 130 fF above the schematic's 244 fF mean
+filter_load      380e-15
 
 # Spiral quality factor, frequency (Hz) and temperature (C) it is stated at
 spiral_q         {10 10e9 27}

@@ -386,6 +386,40 @@ test layout-merge-2 {the device count leaves the dummy out, and one off either w
     set result
 } -result {1 1 0 1 1 0}
 
+test layout-merge-4 {the fingers of one device on two nodes of a resistive net are written as shares of the device} -body {
+    set sharing [makeDirectory layout_merge_shares]
+    set description [variant [file join $cases merge.json] [file join $sharing shares.json] \
+        {"resistive_nets": \["d"\]} {"resistive_nets": ["d"], "multi_finger": [{"gate": "g", "net": "d", "fingers": 4}]}]
+    lassign [merge_case $sharing $description] status output
+    if {$status} {
+        error "extraction failed: $output"
+    }
+    set text [read_text [file join $sharing merge_case.spice]]
+    # each share times its m adds up to the drawn sums: 0.75 x 2.1333 + 0.25 x 2 = 2.1 pm2 of drain
+    list [regexp -line {^X0 d_t0 g s vss sg13_lv_nmos ad=2\.13333333p pd=12\.6666667u as=1\.46666667p ps=9\.33333333u w=8u l=0\.13u ng=4 m=0\.75$} $text] \
+        [regexp -line {^X4 d_t1 g s vss sg13_lv_nmos ad=2p pd=12u as=1\.6p ps=10u w=8u l=0\.13u ng=4 m=0\.25$} $text] \
+        [regexp -line {^X3 d_t0 h s vss sg13_lv_nmos ad=0\.5p pd=3u as=0\.4p ps=2\.5u w=2u l=0\.13u$} $text] \
+        [regexp -all -line {^X\S+ .* m=} $text]
+} -result {1 1 1 2}
+
+test layout-merge-5 {a multi-finger device of another finger count, on a net without resistance, or garbled fails} -body {
+    set refusing [makeDirectory layout_merge_shares_wrong]
+    set result {}
+    foreach {name entry message} {
+        five {{"gate": "g", "net": "d", "fingers": 5}} {has 4 fingers in Magic's deck, not 5}
+        plain {{"gate": "g", "net": "s", "fingers": 4}} {lists a multi_finger device with gate 'g', net 's'}
+        garbled {{"gate": "g", "net": "d", "fingers": "four"}} {lists a multi_finger device with gate 'g', net 'd' and 'four'}
+        absent {{"gate": "s", "net": "d", "fingers": 2}} {no device of Magic's has its gate on s and a terminal on d}
+    } {
+        set description [variant [file join $cases merge.json] [file join $refusing $name.json] \
+            {"resistive_nets": \["d"\]} "\"resistive_nets\": \[\"d\"\], \"multi_finger\": \[$entry\]"]
+        lassign [merge_case $refusing $description] status output
+        lappend result $name $status [string match "*$message*" $output]
+        file delete -force [file join $refusing merge_case.spice]
+    }
+    set result
+} -result {five 1 1 plain 1 1 garbled 1 1 absent 1 1}
+
 test layout-merge-3 {a garbled junction area of a finger fails} -body {
     set garbled [makeDirectory layout_merge_garbled]
     file delete -force [file join $garbled magic]
@@ -538,6 +572,34 @@ include = ["models/spiral.lib"]}
     puts $output
     lmap check {drc lvs pex} {regexp -line "^PASS +$check " $output}
 } -result {1 1 1}
+
+# The flow's modulator, which CI draws and extracts before the tests
+test layout-repeat-1 {two extractions of the flow's modulator drawing give one deck} -body {
+    set gds [file join $root build xband gds vector_modulator.gds]
+    set description [file join $root build xband design vector_modulator.json]
+    foreach file [list $gds $description] {
+        if {![file exists $file]} {
+            error "$file is missing: the flow has not drawn the modulator"
+        }
+    }
+    set folder [makeDirectory layout_repeat]
+    set ::env(PDK) ihp-sg13g2
+    set channels {}
+    foreach run {1 2} {
+        file mkdir [file join $folder run$run]
+        lappend channels [open |[list [python] [file join $root layout extract.py] $gds $description \
+            [file join $folder run$run vector_modulator.spice] --keep [file join $folder run$run magic] 2>@1]]
+    }
+    puts "layout: extracting the modulator twice at once"
+    foreach channel $channels run {1 2} {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            error "extraction $run failed: $output $message"
+        }
+    }
+    set decks [lmap run {1 2} {read_text [file join $folder run$run vector_modulator.spice]}]
+    list [expr {[lindex $decks 0] eq [lindex $decks 1]}] [regexp -all -line {^R} [lindex $decks 0]]
+} -match regexp -result {^1 [1-9]\d+$}
 
 # The committed modulator with its pair devices changed, drawn and judged by the machine's drc and lvs
 proc modulator_variant {name changes} {

@@ -100,8 +100,9 @@ proc gomid::flow::sizing {specfile} {
     dict set design modulator $modulator
     set mean [dict get $modulator input_farad mean]
     set load [dict get $spec filter_load]
-    if {abs($mean - $load) > 0.1 * $load} {
-        puts [format "warning: the filter is sized for filter_load %.1f fF, but the modulator's input is %.1f fF a side on average" \
+    # the drawing only adds to the schematic's input, so a load below it is a mistake
+    if {$load < 0.9 * $mean} {
+        puts [format "warning: the filter is sized for filter_load %.1f fF, under the schematic modulator's mean input of %.1f fF a side" \
             [expr {$load * 1e15}] [expr {$mean * 1e15}]]
     }
     return [list $spec $design]

@@ -1260,9 +1260,18 @@ proc gomid::modulator::description {sizing} {
     variable resistive_nets
     set fingers 0
     set banks 0
+    set whole {}
     foreach line [split [netlist $sizing description] \n] {
-        if {[regexp {^X\S+ .* sg13_lv_nmos .*ng=(\d+)} $line -> ng]} {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_nmos .*ng=(\d+)} $line -> drain gate source ng]} {
             incr fingers $ng
+            # a device of several fingers on a resistive net, whose fingers Magic finds on its sub-nodes
+            set side [lsearch -inline -exact $resistive_nets $source]
+            if {$side eq ""} {
+                set side [lsearch -inline -exact $resistive_nets $drain]
+            }
+            if {$ng > 1 && $side ne ""} {
+                lappend whole [json::write object gate [json::write string $gate] net [json::write string $side] fingers $ng]
+            }
         } elseif {[regexp {^X\S+ .* rppd } $line]} {
             incr fingers
         } elseif {[regexp {^X\S+ .* cap_bank$} $line]} {
@@ -1283,7 +1292,8 @@ proc gomid::modulator::description {sizing} {
         ports [json::write array {*}$ports] \
         devices $fingers \
         spirals [json::write array [gomid::netlist::spiral_json XLOUT outp vdd outn $coil]] \
-        resistive_nets [json::write array {*}$nets]]\n"
+        resistive_nets [json::write array {*}$nets] \
+        multi_finger [json::write array {*}$whole]]\n"
 }
 
 # The bank table of a sizing, code to {I bits, Q bits}

@@ -208,9 +208,18 @@ spirals cut down to their pins, once for capacitance and once for resistance, an
 comes back as an inductor3 with cpar=0 and its own capacitance as explicit capacitors, so that
 it is counted once. The description that the netlist step writes (design/CELL.json) names the
 ports, the spirals with their sizes, the number of fingers Magic must find, and, for the
-modulator, the nets that keep their wiring resistance: the gates and the tails. Parallel fingers
-whose nets all agree become one device with their widths, fingers and junctions summed, and
-dummies (every terminal on vss, or drain, gate and source on one net) are left out.
+modulator, the nets that keep their wiring resistance (the gates and the tails) and each device
+of several fingers on them. Parallel fingers whose nodes all agree become one instance with
+their widths, fingers and junctions summed, and dummies (every terminal on vss, or drain, gate
+and source on one net) are left out. The fingers of a pair or a DAC switch lie on different
+nodes of the resistive gate or tail, so they stay apart, and each is written as its share of the
+whole device: the device's w and ng, its own junctions scaled up to the device, and m its part
+of the fingers. The kit's model gives every instance the outer fringe capacitance of a whole
+device, and the pair's 60 fingers written one by one carried about 59 fF more gate capacitance
+a device than the schematic's single card.
+
+Magic runs under `setarch -R`, without address randomisation. With it, the same GDS gave six
+different resistance networks in seven runs, and one of them stopped a bench's operating point.
 
 ## States and compression benches
 
@@ -321,7 +330,7 @@ Every key is checked. In this release the keys change the following.
 ## Tools
 
 The flow needs tclsh 8.6 with tcllib, ngspice 45, KLayout with the kit's PCells, Magic (for the
-own extraction), GNU make and patch, and the machine's `signoff` command. `signoff` is the
+own extraction), setarch from util-linux, GNU make and patch, and the machine's `signoff` command. `signoff` is the
 project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF
 OPEN means that all that failed is on the pending list, which is not a sign-off.
 
