@@ -54,6 +54,13 @@ def region(layout, cell, layer, datatype):
     return shapes
 
 
+def merge(shapes, corners_apart=True):
+    """The shapes merged; corners_apart keeps shapes that touch only at a corner as separate polygons."""
+    # Pass the coherence to every merge rather than set the region's flag, because KLayout 0.30.8 skips the
+    # merge of a region it has merged before under the other coherence, and its booleans drop the flag.
+    return shapes.merged(corners_apart, 0)
+
+
 def where(box, dbu):
     box = box.to_dtype(dbu)
     return f"({box.center().x:.3f}, {box.center().y:.3f}) um"
@@ -152,8 +159,7 @@ def vss_metal1(layout, cell, labels):
         if net.cluster_id not in nets:
             nets.add(net.cluster_id)
             tied += extractor.shapes_of_net(net, metals[0], True)
-    tied.min_coherence = True
-    return tied.merged()
+    return merge(tied)
 
 
 def substrate_pplus(layout, cell):
@@ -164,9 +170,7 @@ def find_loops(layout, cell, substrate):
     """Every closed loop of p+. GatPoly cuts the p+, because the gate blocks the implant, as the kit's LVS deck
     takes it for its substrate taps."""
     dbu = layout.dbu
-    pplus = substrate - region(layout, cell, *GATPOLY)
-    pplus.min_coherence = True
-    pplus = pplus.merged()
+    pplus = merge(substrate - region(layout, cell, *GATPOLY))
     if pplus.is_empty():
         raise Failure("no p+ (Activ and pSD outside NWell)")
     loops = [polygon for polygon in pplus.each() if polygon.holes() > 0]
@@ -174,9 +178,7 @@ def find_loops(layout, cell, substrate):
         return loops
 
     # find loops that close only where p+ shapes touch at a corner
-    touching = pplus.dup()
-    touching.min_coherence = False
-    if any(polygon.holes() > 0 for polygon in touching.merged().each()):
+    if any(polygon.holes() > 0 for polygon in merge(pplus, corners_apart=False).each()):
         seen = collections.Counter()
         for polygon in pplus.each():
             seen.update(polygon.each_point_hull())
@@ -189,11 +191,10 @@ def find_loops(layout, cell, substrate):
     # locate the openings by the least closing of the p+ that makes a loop
     for step in OPENING_STEPS:
         grow = round(step / dbu)
-        closed = pplus.sized(grow).sized(-grow)
-        closed.min_coherence = True
-        looped = db.Region([polygon for polygon in closed.merged().each() if polygon.holes() > 0])
+        closed = merge(pplus.sized(grow).sized(-grow))
+        looped = db.Region([polygon for polygon in closed.each() if polygon.holes() > 0])
         if not looped.is_empty():
-            for line in pieces("p+ opening", (looped - pplus).merged(), dbu):
+            for line in pieces("p+ opening", merge(looped - pplus, corners_apart=False), dbu):
                 say(line)
             raise Failure(f"p+ ring open (closes across openings up to {2 * step:g} um)")
     raise Failure("no closed p+ ring")
@@ -210,7 +211,7 @@ def judge(layout, loop, substrate, gates, metal1, tied_metal1, contacts):
     # contacts on the ring under Metal1, and their tie to vss
     contacts = contacts.inside(ring)
     tied = contacts.inside(tied_metal1)
-    loose = contacts - tied
+    loose = merge(contacts - tied)
     findings.append(f"ring contacts under Metal1: {contacts.count()}, tied to vss: {tied.count()}")
     if contacts.is_empty():
         failures.append("no contact under Metal1 on the ring")
@@ -222,7 +223,7 @@ def judge(layout, loop, substrate, gates, metal1, tied_metal1, contacts):
 
     # reach of the tied contacts along the ring
     if not tied.is_empty():
-        bare = (ring - tied.sized(round(CONTACT_REACH / dbu))).merged()
+        bare = merge(ring - tied.sized(round(CONTACT_REACH / dbu)), corners_apart=False)
         if not bare.is_empty():
             findings += pieces(f"ring stretch over {CONTACT_REACH:g} um from a tied contact", bare, dbu)
             failures.append(f"ring contacts too sparse ({bare.count()} stretches)")
@@ -232,7 +233,7 @@ def judge(layout, loop, substrate, gates, metal1, tied_metal1, contacts):
     on_ring = gates.inside(body)
     if not on_ring.is_empty():
         findings += pieces("GatPoly on the ring itself, not a gate", on_ring, dbu)
-    gates = gates - on_ring
+    gates = merge(gates - on_ring)
     outside = gates.not_inside(inside)
     findings.append(f"gates: {gates.count()}, inside the ring: {gates.count() - outside.count()}")
     if gates.is_empty():
@@ -251,19 +252,17 @@ def check(path, name):
     cell.flatten(True)
 
     # gates
-    gates = (region(layout, cell, *GATPOLY) & region(layout, cell, *ACTIV)) - region(layout, cell, *RES) \
-        - region(layout, cell, *POLYRES)
-    gates.min_coherence = True
-    gates = gates.merged()
+    gates = merge((region(layout, cell, *GATPOLY) & region(layout, cell, *ACTIV)) - region(layout, cell, *RES)
+                  - region(layout, cell, *POLYRES))
 
     # p+ loops
-    substrate = substrate_pplus(layout, cell).merged()
+    substrate = merge(substrate_pplus(layout, cell), corners_apart=False)
     loops = find_loops(layout, cell, substrate)
 
     # Metal1 and contacts under it, and the Metal1 tied to vss
-    metal1 = (region(layout, cell, METALS[0][1], 0) - region(layout, cell, METALS[0][1], SLIT)
-              - region(layout, cell, METALS[0][1], METAL_RES)).merged()
-    contacts = region(layout, cell, *CONT).merged().inside(metal1)
+    metal1 = merge(region(layout, cell, METALS[0][1], 0) - region(layout, cell, METALS[0][1], SLIT)
+                   - region(layout, cell, METALS[0][1], METAL_RES))
+    contacts = merge(region(layout, cell, *CONT)).inside(metal1)
     tied_metal1 = vss_metal1(layout, cell, labels)
 
     # judge every loop as the ring; a passing loop is taken, else the one with the most gates inside is reported
