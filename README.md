@@ -203,6 +203,14 @@ metal stack, and every gate of the cell inside the hole. It prints each finding 
 `ring: pass` or `ring: FAIL` with the reason, and exits non-zero on a fail or on any input it
 cannot read. The layout step runs it on the drawn modulator and stops when it fails.
 
+The check and the extraction run under `$PYTHON_EXE`, or the first python3 on PATH when it is
+not set, while the drawings run inside the klayout binary. Their KLayout versions can differ, so
+.ci/run prints the Python and its KLayout module first, and tests/ring.test runs every case under
+that Python and again under every other python3 on PATH that imports klayout (on the CI machine
+/opt/eda/bin/python3 with KLayout 0.30.12 and /usr/bin/python3 with 0.30.8). Each merge in the
+check names its corner coherence, because KLayout 0.30.8 does not merge a region again after its
+coherence is changed, which hid the corner touch of a kissing ring.
+
 layout/extract.py extracts both cells with spirals the same way: Magic runs on a copy with the
 spirals cut down to their pins, once for capacitance and once for resistance, and each spiral
 comes back as an inductor3 with cpar=0 and its own capacitance as explicit capacitors, so that
