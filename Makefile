@@ -64,7 +64,7 @@ views:
 # Copy the default specification's built views over the committed ones, as they are
 copy-views:
 	cp build/xband/cells/quad_filter.spice cells/quad_filter.spice
-	cp build/xband/models/spiral.lib models/spiral.lib
+	cp build/xband/models/spiral.inc models/spiral.inc
 	cp build/xband/benches/filter.sp benches/filter.sp
 	cp build/xband/cells/vector_modulator.spice cells/vector_modulator.spice
 	cp build/xband/cells/cap_bank.spice cells/cap_bank.spice

@@ -199,7 +199,7 @@ of `make` on specs/xband.tcl and from `make test`, both with this release.
    * - B1
      - high
      - `make extract SPEC=FILE` rewrote the committed cells/quad_filter.spice and
-       models/spiral.lib with a trial design, with the absolute path of FILE in their headers,
+       models/spiral.lib (now models/spiral.inc) with a trial design, with the absolute path of FILE in their headers,
        so the next sign-off would have judged the trial design.
      - Every step writes under build/NAME/ only. The committed netlist, spiral model and filter
        bench are copies of build/xband/, which `make views` refreshes. Headers name a
@@ -207,8 +207,8 @@ of `make` on specs/xband.tcl and from `make test`, both with this release.
        project.
      - Test flow-second-1 (a second specification through size, netlist, layout and extract
        changes no tracked file), flow-headers-1 and flow-headers-2. The sign-off's rebuilt check
-       holds the netlist and the bench, and flow-views-1 holds the spiral model, because the
-       rebuilt check reads every .lib file as Liberty (pending row gomid:rebuilt_spiral_model).
+       holds the netlist, the bench and the spiral model, which is named .inc because that check
+       reads every .lib file as Liberty.
    * - B2
      - high
      - A specification with a 9 to 11 GHz band was sized for its band but judged by a bench that

@@ -207,7 +207,7 @@ test invariant-4 {with the table applied, I and Q differ by at most one unit at 
     set design [design_of $root]
     set table [gomid::banks::read_table [file join $root design bank_table.txt] 32]
     set points [gomid::banks::study $spec [dict get $design modulator] [cellfile $root] \
-        [file join $root build xband models spiral.lib] [banked $design $table] invariant]
+        [file join $root build xband models spiral.inc] [banked $design $table] invariant]
     set failures [gomid::banks::check $points]
     list [llength $points] [llength $failures] [lrange $failures 0 4]
 } -result {15 0 {}}
@@ -216,7 +216,7 @@ test invariant-4-two-apart {a hand-made table that leaves one code two units apa
     set design [design_of $root]
     set table [gomid::banks::read_table [file join $cases two_apart.txt] 32]
     set points [gomid::banks::study $spec [dict get $design modulator] [cellfile $root] \
-        [file join $root build xband models spiral.lib] [banked $design $table] two_apart {tt typ}]
+        [file join $root build xband models spiral.inc] [banked $design $table] two_apart {tt typ}]
     set failures [lsearch -all -inline -index 1 [gomid::banks::check $points] 5]
     list [llength $failures] [expr {[tcl::mathfunc::min {*}[lmap failure $failures {lindex $failure 2}]] >= 2.0}]
 } -result {3 1}

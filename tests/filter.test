@@ -315,7 +315,7 @@ test filter-nodes-1 {wiring capacitance of a netlist with known capacitors added
     set folder [file join [gomid::ngspice::root] .. filter_nodes]
     file mkdir $folder
     lassign [dict get $spec spiral_q] q qfrequency qtemp
-    set model [gomid::spiral::write_model [file join $folder spiral.lib] $q $qfrequency $qtemp test]
+    set model [gomid::spiral::write_model [file join $folder spiral.inc] $q $qfrequency $qtemp test]
     set path [write_case known.spice [wired_netlist $sizing {} {"Cknown ip vss 10f" "Cinput inp vss 7f"}]]
     set added [gomid::filter::node_capacitance $spec $sizing $path $model]
     puts "    added: [lmap value [concat [dict get $added outputs] [dict get $added inputs]] {format %.3f [expr {$value * 1e15}]}] fF"

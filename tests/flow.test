@@ -104,13 +104,6 @@ test flow-label-1 {a specification is named relative to the root inside the proj
 
 # Committed views
 
-# Signoff's [[rebuilt]] reads a .lib as Liberty, so this test holds the spiral model in its place
-test flow-views-1 {the committed spiral model is the one the default specification writes} -body {
-    puts "flow: gomid netlist -spec specs/xband.tcl"
-    exec tclsh $gomid netlist -spec specs/xband.tcl
-    string equal [contents [file join $root models spiral.lib]] [contents [file join $root build xband models spiral.lib]]
-} -result 1
-
 # Limits and configuration
 
 test flow-limits-1 {the default specification writes the locked limits byte for byte} -body {
@@ -174,7 +167,7 @@ test flow-second-1 {a second specification writes only under build/nine_to_eleve
         exec tclsh $gomid $step -spec $second
     }
     set missing {}
-    foreach file {design/sizing.tcl design/quad_filter.json cells/quad_filter.spice models/spiral.lib
+    foreach file {design/sizing.tcl design/quad_filter.json cells/quad_filter.spice models/spiral.inc
             benches/filter.sp gds/quad_filter.gds extract/quad_filter.spice cells/cap_bank.spice
             cells/vector_modulator.spice design/bank_table.txt benches/banks.sp gds/cap_bank.gds
             gds/vector_modulator.gds extract/vector_modulator.spice

@@ -11,7 +11,7 @@ set sizing [gomid::filter::size $spec]
 set folder [file normalize [file join [gomid::ngspice::root] .. tests invariants]]
 file mkdir $folder
 lassign [dict get $spec spiral_q] q qfrequency qtemp
-set model [gomid::spiral::write_model [file join $folder spiral.lib] $q $qfrequency $qtemp test]
+set model [gomid::spiral::write_model [file join $folder spiral.inc] $q $qfrequency $qtemp test]
 set netlist [gomid::netlist::quad_filter $sizing test]
 
 # Equation (1) at f with a lossless L, and with the spiral model's own impedance and end capacitance

@@ -495,7 +495,7 @@ test layout-signoff-1 {the machine's drc, lvs and pex pass} -body {
     puts "layout: signoff drc, lvs and pex"
     file mkdir [file join $folder cells] [file join $folder models]
     schematic $legal [file join $folder cells quad_filter.spice]
-    file copy -force [file join $cases spiral_stub.lib] [file join $folder models spiral.lib]
+    file copy -force [file join $cases spiral_stub.inc] [file join $folder models spiral.inc]
     set channel [open [file join $folder layout.toml] w]
     puts $channel {kind = "analog"
 kit = "ihp-sg13g2"
@@ -529,7 +529,7 @@ name = "quad_filter"
 extracted = "build/extract/quad_filter.spice"
 parasitics = "rc"
 [spice]
-include = ["models/spiral.lib"]}
+include = ["models/spiral.inc"]}
     close $channel
     set here [pwd]
     cd $folder

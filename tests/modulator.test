@@ -132,7 +132,7 @@ test modulator-path-1 {path gain and gate capacitance of a known stand-in agains
     set sizing [dict create dac [dict create bits 2] iref 10e-6 irep 10e-6 tail {volts 0.2 tc 0} \
         replica [dict create resistor {w 1 l 10}]]
     set paths [gomid::modulator::characterise $spec $sizing [file join $cases standin.spice] \
-        [file join $root models spiral.lib]]
+        [file join $root models spiral.inc]]
     set entry [lindex [dict get [lindex $paths 1] codes] 3]
     set gain [lindex [dict get $entry gain] 4]
     set farad [expr {[lindex [lindex [dict get $entry admittance] 4] 1] / (2.0 * acos(-1) * 10e9)}]
@@ -147,7 +147,7 @@ test modulator-node-1 {output node of a known stand-in against the hand values} 
         replica [dict create resistor {w 1 l 10}]]
     set point [lindex [gomid::modulator::points $spec] 1]
     set deck [gomid::modulator::node_deck $spec $sizing $point [file join $cases standin_node.spice] \
-        [file join $root models spiral.lib] 10e9]
+        [file join $root models spiral.inc] 10e9]
     set result [gomid::ngspice::run [list [dict create name modulator/node_standin deck $deck measures {out_farad out_siemens}]]]
     set measured [dict get $result modulator/node_standin measures]
     puts [format "    stand-in node: %.2f fF against 50, %.3f mS against 10" [expr {[dict get $measured out_farad] * 1e15}] \
@@ -161,7 +161,7 @@ test modulator-ports-1 {the filter's port model by ngspice against the nodal mod
     set design [design_of $root]
     set point [lindex [gomid::modulator::points $spec] 1]
     set ngspice [lindex [gomid::modulator::filter_ports $spec [list $point] [file join $root build xband cells quad_filter.spice] \
-        [file join $root models spiral.lib]] 0 4]
+        [file join $root models spiral.inc]] 0 4]
     set plain [dict replace $design parasitics [gomid::filter::no_parasitics]]
     set nodal [lindex [gomid::modulator::filter_models $spec $plain [list $point]] 0 4]
     set open [lindex [dict get $ngspice open] 0]

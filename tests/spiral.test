@@ -195,7 +195,7 @@ test spiral-input-6 {a stated Q that is no number and a geometry without nr_r ar
 proc model_runs {spec geometry temps} {
     set folder [file join [gomid::ngspice::root] .. tests spiral]
     file mkdir $folder
-    set model [file join $folder spiral.lib]
+    set model [file join $folder spiral.inc]
     lassign [dict get $spec spiral_q] q frequency qtemp
     gomid::spiral::write_model $model $q $frequency $qtemp test
     set jobs {}

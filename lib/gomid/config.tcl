@@ -193,7 +193,7 @@ proc gomid::config::configuration {spec name source} {
         "extracted = \"$folder/extract/vector_modulator.spice\"" \
         "" \
         "\[spice\]" \
-        "include = \[\"$folder/models/spiral.lib\"\]" \
+        "include = \[\"$folder/models/spiral.inc\"\]" \
         "" \
         "\[\[bench\]\]" \
         "name = \"filter\"" \

@@ -138,7 +138,7 @@ proc gomid::flow::trial {specfile spec design pass} {
     set folder [path $specfile tune pass$pass]
     file mkdir $folder
     set json [file join $folder quad_filter.json]
-    set model [file join $folder spiral.lib]
+    set model [file join $folder spiral.inc]
     set gds [file join $folder quad_filter.gds]
     set netlist [file join $folder quad_filter.spice]
     lassign [dict get $spec spiral_q] q frequency qtemp
@@ -222,7 +222,7 @@ proc gomid::flow::netlist {specfile} {
     variable driven
     set files [list \
         [path $specfile cells quad_filter.spice] [gomid::netlist::quad_filter $design $source] \
-        [path $specfile models spiral.lib] [gomid::spiral::model_text $q $frequency $qtemp $source] \
+        [path $specfile models spiral.inc] [gomid::spiral::model_text $q $frequency $qtemp $source] \
         [path $specfile benches filter.sp] [gomid::bench::filter $spec $bench $control [dict get $modulator bank worst_code] $source] \
         [path $specfile cells vector_modulator.spice] [gomid::modulator::netlist $modulator $source] \
         [path $specfile cells cap_bank.spice] [gomid::banks::netlist [dict get $modulator bank] $source] \
@@ -346,7 +346,7 @@ proc gomid::flow::retune {specfile} {
     set extracted [path $specfile extract vector_modulator.spice]
     set folder [file join [root] [path $specfile tune modulator]]
     set schematic [file join $folder vector_modulator.spice]
-    set modelfile [file join $folder spiral.lib]
+    set modelfile [file join $folder spiral.inc]
     foreach file [list $extracted $schematic $modelfile] {
         if {![file exists $file]} {
             return -code error -errorcode {GOMID TOOL failed} "retune: $file is missing, run gomid size and gomid extract first"
@@ -403,7 +403,7 @@ proc gomid::flow::banks {specfile} {
     }
     set folder [file join [root] [path $specfile tune modulator]]
     set schematic [file join $folder vector_modulator.spice]
-    set modelfile [file join $folder spiral.lib]
+    set modelfile [file join $folder spiral.inc]
     if {![file exists $schematic] || ![file exists $modelfile]} {
         return -code error -errorcode {GOMID TOOL failed} "banks: the sizing's cell file or spiral model under $folder is missing, run gomid size first"
     }
@@ -468,7 +468,7 @@ proc gomid::flow::with_models {specfile spec corner deck} {
         ".lib [gomid::spec::corner_lib $spec res] res_$section" \
         ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
         ".temp $temperature" \
-        ".include [file join [root] [path $specfile models spiral.lib]]" \
+        ".include [file join [root] [path $specfile models spiral.inc]]" \
         ".include [file join [root] [path $specfile extract quad_filter.spice]]" \
         ".include [file join [root] [path $specfile cells vector_modulator.spice]]" \
         ".include [file join [root] [path $specfile cells cap_bank.spice]]"]

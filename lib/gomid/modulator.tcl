@@ -1146,7 +1146,7 @@ proc gomid::modulator::tune_tail {spec sizing plan point cellfile modelfile} {
 proc gomid::modulator::size {spec filter tables folder filternet} {
     variable points
     variable window
-    set modelfile [file normalize [file join $folder spiral.lib]]
+    set modelfile [file normalize [file join $folder spiral.inc]]
     lassign [dict get $spec spiral_q] q qfreq qtemp
     gomid::netlist::write_file $modelfile [gomid::spiral::model_text $q $qfreq $qtemp modulator]
     set plan [devices $spec $tables]

@@ -29,7 +29,7 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 |---|---|---|
 | tables | `bin/gomid tables -spec FILE` | build/NAME/gmid/CORNER.tsv for tt, ss, ff, sf and fs, the gm/ID tables of sg13_lv_nmos, from ngspice runs in build/NAME/runs/gmid/. With -per-length, one run a length into gmid_per_length/ |
 | size | `bin/gomid size -spec FILE` | build/NAME/design/sizing.tcl and quad_filter.json, trial layouts in build/NAME/tune/ and ngspice runs in build/NAME/runs/, and prints what it chose and why. It makes the tables first where they are missing |
-| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, vector_modulator.spice and cap_bank.spice, models/spiral.lib, benches/filter.sp, states.sp, compression.sp and banks.sp, design/control.txt (the DAC codes of the 32 states), design/bank_table.txt, the extraction's descriptions design/quad_filter.json and vector_modulator.json, and signoff/ with the limits and configuration phase_shifter_NAME |
+| netlist | `bin/gomid netlist -spec FILE` | build/NAME/cells/quad_filter.spice, vector_modulator.spice and cap_bank.spice, models/spiral.inc, benches/filter.sp, states.sp, compression.sp and banks.sp, design/control.txt (the DAC codes of the 32 states), design/bank_table.txt, the extraction's descriptions design/quad_filter.json and vector_modulator.json, and signoff/ with the limits and configuration phase_shifter_NAME |
 | layout | `bin/gomid layout -spec FILE` | build/NAME/gds/quad_filter.gds, cap_bank.gds and vector_modulator.gds (KLayout, layout/*.py), then the substrate-ring check of the modulator |
 | extract | `bin/gomid extract -spec FILE` | build/NAME/extract/quad_filter.spice and vector_modulator.spice, the project's own extraction |
 | retune | `bin/gomid retune -spec FILE` | the output spiral and its rppd sized again for the drawn output node (the extracted modulator's output admittance against the schematic's), then the netlist, layout and extract steps again; one pass |
@@ -52,12 +52,12 @@ stops the tool with a message that names the key, before anything is written. He
 written files name the specification by its path from the project's root, or by its file name
 alone when it lies outside the project.
 
-The committed cells/, models/spiral.lib, the four benches and design/bank_table.txt are copies of
+The committed cells/, models/spiral.inc, the four benches and design/bank_table.txt are copies of
 build/xband/. After a change to the sizing or the bench writer, `make views` rebuilds them from
 the default specification and copies them over, for you to commit. `make copy-views` copies
-what is built without building it, which the planted faults use after their own build. The sign-off compares the
-netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
-other than as Liberty, so the test flow-views-1 compares the spiral model instead.
+what is built without building it, which the planted faults use after their own build. The sign-off compares each
+of them with the built one in its rebuilt check. The spiral model is named .inc, because that
+check reads every .lib file as Liberty.
 
 ## Sizing
 

@@ -79,7 +79,7 @@ space of 0.
 ### Spiral model
 
 No field solver is installed, so each spiral is the kit's inductor3 PCell with the project's own
-lumped subcircuit of the same name in models/spiral.lib. The inductance comes from the geometry
+lumped subcircuit of the same name in models/spiral.inc. The inductance comes from the geometry
 by the current-sheet expression of Mohan et al., the series R from the stated Q of 10 at 10 GHz
 and 27 C with TopMetal2's 3800 ppm/K from the kit's process specification (the landed model used
 3500 ppm/K), and the capacitance to substrate from TopMetal2's area and edge figures in the
