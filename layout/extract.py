@@ -31,7 +31,8 @@ TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 PATCH = 20.0
 
-USAGE = "usage: extract.py LAYOUT.gds DESCRIPTION.json OUTPUT.spice [--keep FOLDER | --reuse FOLDER]"
+USAGE = ("usage: extract.py LAYOUT.gds DESCRIPTION.json OUTPUT.spice [--keep FOLDER | --reuse FOLDER]\n"
+         "       extract.py LAYOUT.gds DESCRIPTION.json --cut CUT.gds")
 
 
 class Spiral(NamedTuple):
@@ -669,6 +670,17 @@ def netlist(cell, folder):
 def main(argv):
     arguments = argv[1:]
     keep = reuse = None
+
+    # the layout as Magic gets it, for an extraction of the same geometry by another tool
+    if len(arguments) == 4 and arguments[2] == "--cut":
+        gds, description, target = Path(arguments[0]), Path(arguments[1]), Path(arguments[3])
+        cell = describe(description)
+        if not gds.exists():
+            raise SystemExit(f"extract: no layout {gds}")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        count = cut_spirals(cell, gds.resolve(), target)
+        say(f"wrote {target}: {cell.name} without its {counted(count, 'spiral')}")
+        return
     if len(arguments) == 5 and arguments[3] in ("--keep", "--reuse"):
         keep, reuse = (Path(arguments[4]), None) if arguments[3] == "--keep" else (None, Path(arguments[4]))
         arguments = arguments[:3]

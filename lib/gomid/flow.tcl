@@ -28,7 +28,8 @@ steps:
   retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
   banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
   filter    size the filter again over its trial layouts, keep the written modulator, and write the netlist step again
-  study     run the one-time compression study of every state at three corners into study/"
+  study     run the one-time compression study of every state at three corners into study/
+  budget    split the output node's capacitance and conductance into its parts, studies/node_budget.md"
 }
 
 proc gomid::flow::root {} {
@@ -445,6 +446,92 @@ proc gomid::flow::banks {specfile} {
     netlist $specfile
 }
 
+# Output node budget at tt, the nominal temperature and supply, full code on the I path: the node's admittance on the
+# schematic and on the own extraction, split into its parts, against a direct measurement; then the own extraction's
+# capacitance on the node against Magic's in signoff extract of the same layout without its spiral
+proc gomid::flow::budget {specfile} {
+    lassign [design $specfile] spec design
+    set modulator [dict get $design modulator]
+    set name [name $specfile]
+    set cell vector_modulator
+    set inputs [dict create schematic [path $specfile cells $cell.spice] extraction [path $specfile extract $cell.spice]]
+    set bank [path $specfile cells cap_bank.spice]
+    set modelfile [file join [root] [path $specfile models spiral.lib]]
+    foreach file [list {*}[dict values $inputs] $bank $modelfile [path $specfile gds $cell.gds] [path $specfile design $cell.json]] {
+        if {![file exists $file]} {
+            return -code error -errorcode {GOMID TOOL failed} "budget: $file is missing, run make extract first"
+        }
+    }
+    set folder [path $specfile studies node_budget]
+    set banks [Read $bank]
+    set point [lindex [lsearch -all -inline -index 1 [lmap point [gomid::modulator::points $spec] {list [dict get $point temperature] [dict get $point corner] $point}] tt] 1 2]
+
+    set netlists [dict map {label input} $inputs {Read $input}]
+    set budgets [gomid::budget::measure $spec $modulator $point $netlists $cell $banks [file join [root] $folder] $modelfile]
+
+    # Magic's capacitance on the node in signoff extract, of the layout that the own extraction gives Magic
+    set magic [file join $folder magic]
+    set cut [file join $magic $cell.gds]
+    kit_environment
+    tool budget [python] layout/extract.py [path $specfile gds $cell.gds] [path $specfile design $cell.json] --cut $cut
+    set schematic [file join $magic $cell.spice]
+    gomid::netlist::write_file $schematic [join [lsearch -all -inline -not -regexp [split [Read [dict get $inputs schematic]] \n] {^X\S+ .* inductor3 }] \n]
+    set config [file join $magic $cell.toml]
+    gomid::netlist::write_file $config [join [list \
+        "# Magic's extraction of $cell without its spiral, written by gomid budget from [label $specfile]. Do not edit." \
+        "include = \"[path $specfile signoff phase_shifter_$name.limits.toml]\"" "" \
+        {[library]} "cells = \[\"cap_bank\", \"$cell\"\]" "layout = \"[path $specfile gds {{cell}.gds}]\"" \
+        "schematic = \"[path $specfile cells {{cell}.spice}]\"" "" \
+        {[[cell]]} "name = \"$cell\"" "layout = \"$cut\"" "schematic = \"$schematic\"" "parasitics = \"c\"" "" \
+        {[spice]} "include = \[\"[path $specfile models spiral.lib]\"\]" ""] \n]
+    set written [file join build extracted $cell.spice]
+    file delete $written
+    tool budget signoff extract $config $cell
+    if {![file exists $written]} {
+        return -code error -errorcode {GOMID TOOL failed} "budget: signoff extract wrote no $written"
+    }
+    set theirs [file join $magic ${cell}_magic.spice]
+    file copy -force $written $theirs
+    set ownText [dict get [gomid::budget::unloaded [Read [dict get $inputs extraction]] $cell] text]
+    set theirText [Read $theirs]
+    set own [gomid::budget::magic_total $ownText $cell]
+    set total [gomid::budget::magic_total $theirText $cell]
+    set compared [gomid::budget::compare $own $total]
+    set magic [dict create file $theirs compared $compared own [gomid::budget::by_net $ownText $cell] \
+        theirs [gomid::budget::by_net $theirText $cell] \
+        own_junctions [gomid::budget::junctions $ownText $cell] their_junctions [gomid::budget::junctions $theirText $cell]]
+    dict set magic ports [gomid::modulator::pins [dict get $modulator dac bits] [gomid::modulator::banked $modulator]]
+
+    set report [path $specfile studies node_budget.md]
+    gomid::netlist::write_file $report [gomid::budget::report $budgets $modulator $point $magic [label $specfile] [Commit]]
+    puts [gomid::budget::table $budgets]
+    puts [format "budget: %.1f fF on %s in the own extraction, %.1f fF in Magic's (signoff extract), %+.1f %%" \
+        [expr {$own * 1e15}] $gomid::budget::node [expr {$total * 1e15}] [expr {[dict get $compared difference] * 100}]]
+    puts "wrote $report"
+    if {![dict get $compared within]} {
+        return -code error -errorcode {GOMID BUDGET compare} [format "budget: the own extraction's %.1f fF on %s is more than %g %% from Magic's %.1f fF" \
+            [expr {$own * 1e15}] $gomid::budget::node [expr {$gomid::budget::magic_limit * 100}] [expr {$total * 1e15}]]
+    }
+}
+
+proc gomid::flow::Read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The commit that a study ran on, marked where the worktree holds changes
+proc gomid::flow::Commit {} {
+    if {[catch {exec git -C [root] rev-parse --short HEAD} commit]} {
+        return "no git commit"
+    }
+    if {![catch {exec git -C [root] status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 # gm/ID tables of sg13_lv_nmos, one file a corner
 proc gomid::flow::tables {specfile args} {
     name $specfile
@@ -565,7 +652,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study budget}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }

@@ -442,19 +442,23 @@ proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
     return [dict create least $least where $where failures $failures]
 }
 
-# Output node: the cell without its load, full code on the I path, outputs driven differentially at the supply
-proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency} {
+# Output node: the cell without its load, full code on the I path, outputs driven differentially at the supply.
+# Control lines in operating run after an op at the same state, and those in probes after the AC run.
+proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency {operating {}} {probes {}}} {
     set bits [dict get $sizing dac bits]
     set vdd [dict get $point vdd]
     set lines [harness $spec $sizing $point $cellfile $modelfile none]
     set lines [lsearch -all -inline -not -regexp $lines {^(Cblock|Rload)}]
     lappend lines "Voutp outp 0 dc $vdd ac 0.5" "Voutn outn 0 dc $vdd ac 0.5 180"
     lappend lines ".control" {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]]
+    if {[llength $operating]} {
+        lappend lines "op" {*}$operating
+    }
     lappend lines "ac lin 1 $frequency $frequency" \
         "let yout = -i(voutp) / 0.5" \
         "let out_farad = imag(yout) / (2 * pi * $frequency)" \
         "let out_siemens = real(yout)" \
-        "print out_farad out_siemens" ".endc" ".end"
+        "print out_farad out_siemens" {*}$probes ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
