@@ -37,6 +37,7 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | filter | `bin/gomid filter -spec FILE` | the filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC codes and bank table too), then the netlist step. `make filter` adds the layout and extract steps |
 | redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
+| budget | `bin/gomid budget -spec FILE` | the output node's capacitance and conductance at tt, 27 C and 10 GHz on the built schematic and own extraction, split into cascode junctions, overlaps, channel and wiring and checked against node_deck within 1 %, and the own extraction's capacitance on outp against Magic's in `signoff extract` of the layout without its spiral (within 10 %), into build/NAME/studies/node_budget.md. `make node-budget`, outside the default flow |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
 The netlist, layout and extract steps take the written sizing as it is. Where it is missing
