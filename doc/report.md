@@ -455,10 +455,8 @@ alone exceed the 0.3 mm2 stretch row of the phase shifter.
 
 The input figure is the sum of the extraction's capacitors on each input (`make`). The output
 figures come from the retune step, which compares the output admittance of the schematic and of
-the extracted modulator at tt. The drawn output node is the larger miss: each cascode's drain
-strips and the outputs' coupling to each other (56.5 fF) and to the pair drains (25 fF each) add
-up, and the extraction writes the cascode fingers one by one on the resistive nets, which the
-model charges with more capacitance than a multi-finger device.
+the extracted modulator at tt. The drawn output node is the larger miss, which the section Output
+node budget below splits into its parts.
 
 The extraction keeps wire resistance on the gates and the tails, merges parallel fingers and
 leaves the 50 dummy fingers out: 582 devices, 1,394 wire resistors and 1,641 capacitors against
@@ -501,6 +499,56 @@ wider pair. The figures moved by under 0.05 deg, 0.02 mA and 0.02 units. The mea
 because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
 power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
 the top step, a lower bound.
+
+### Output node budget
+
+`make node-budget` (the budget step) measures outp with node_deck's set-up: tt, 27 C and 1.2 V,
+full code on the I path and code 0 on the Q path, both signs 1, and outp and outn driven in
+antiphase at 10 GHz. The spiral, the capacitors that the extraction adds for it and the two rppd
+loads are taken out of each netlist first. A zero-volt source in series with each cascode's
+terminal on outp gives that cascode's current. PSP's operating point gives its junction (cjd, gjd)
+and its gate-drain overlap (cgdol) on the side that PSP takes as the drain, which is outp for every
+cascode here, whichever way the extraction names its terminals. The rest of the cascode's current
+is the channel row. Each wiring capacitor counts as C (1 - V_net / V_outp), so the coupling to outn
+counts twice and a coupling to a node that follows outp counts less. The step fails when the parts
+do not sum to node_deck's direct measurement within 1 % in C and in G. The table below was written
+by `make node-budget` on beab230, with the build of dd1c285's flow
+(build/xband/studies/node_budget.md):
+
+| part, outp | schematic C (fF) | schematic G (mS) | extraction C (fF) | extraction G (mS) |
+|---|---:|---:|---:|---:|
+| cascode drain junctions (PSP cjd and gjd) | 143.5 | 0.000 | 143.5 | 0.000 |
+| cascode gate-drain overlap (PSP cgdol) | 324.5 | 0.000 | 324.5 | 0.000 |
+| rest of the cascodes (channel, intrinsic charge) | 16.1 | 0.835 | 15.6 | 1.338 |
+| wiring to vss and vdd | 0.0 | 0.000 | 54.7 | 0.000 |
+| coupling to outn | 0.0 | 0.000 | 112.9 | 0.000 |
+| coupling to the pair drains | 0.0 | 0.000 | 101.7 | 0.003 |
+| wiring to the sign lines and other nets | 0.0 | 0.000 | 20.9 | 0.000 |
+| sum of the parts | 484.2 | 0.835 | 773.9 | 1.342 |
+| node measured directly (node_deck) | 484.2 | 0.835 | 773.9 | 1.342 |
+
+The four cascodes on outp are the same devices in both netlists, with 167.2 pm2 and 1013.8 um of
+junction on outp, and their overlap is two thirds of the schematic node. The wiring adds 290 fF:
+56.5 fF drawn to outn, which counts 112.9 fF under antiphase drive, 101.6 fF drawn to the four pair
+drains, 54.7 fF to vss and vdd, and 20.9 fF to the sign lines. Its capacitors are lossless, but the
+cascodes' conductance rises from 0.835 to 1.338 mS in the extraction, because the wiring on the
+pair drains loads the cascodes' sources. Taking the 46 capacitors between the pair drains and nets
+other than the outputs out of the unloaded extraction gives 1.01 mS, in one ngspice run of the
+step's direct deck on an edited copy, outside the step. The sizing's node_farad of 778.9 fF
+(wiring_farad 294.5 fF) and node_siemens of 1.354 mS were measured by the retune step at 9.80 GHz
+on the layout before the retune, with the spiral in both netlists.
+
+The same step compares the own extraction's capacitance on outp with Magic's in `signoff extract`,
+run on the layout that layout/extract.py gives its own Magic runs (the spiral cut out) against the
+schematic without its spiral, with `parasitics = "c"`. The own extraction holds 233.7 fF on outp to
+ground and to every other net, and Magic's 231.3 fF, 1.0 % less (the limit is 10 %). The couplings
+to outn, to the pair drains and to the sign lines agree to 0.01 fF, and the 2.4 fF difference lies
+on vss and vdd. It is the body of the outp rppd. Magic keeps the body as a net of its own, with
+4.75 fF to vss, 0.63 fF to vdd and 0.59 fF to outp, while layout/extract.py gives half of a body's
+capacitance to each of its two heads. The budget's extraction column therefore keeps 3.0 fF of the
+removed load's body on outp. The `signoff extract` run with the library's `parasitics = "rc"` was
+stopped after 40 minutes of Magic's resistance extraction of every net without a result, so only
+the C run is compared.
 
 ## Planted faults
 
