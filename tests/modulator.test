@@ -67,12 +67,13 @@ test modulator-headroom-5 {a device missing from the operating point fails} -bod
     gomid::modulator::judge_headroom [dict create {27 1.08 0} $devices] [kinds] tt
 } -returnCodes error -match glob -result {no operating point of XDI0*}
 
-test modulator-headroom-6 {a garbled log line, an empty log and a missing log fail} -body {
+test modulator-headroom-6 {a garbled log line, a point that did not converge, an empty log and a missing log fail} -body {
     set garbled [makeFile "point 27 1.08 0\n@n.xdut.xpip.nsg13_lv_nmos\[vds\] = abc\n" garbled.log]
+    set lost [makeFile "point 27 1.08 0\n@n.xdut.xpip.nsg13_lv_nmos\[vds\] = -nan\n" lost.log]
     set empty [makeFile "" empty.log]
-    list [catch {gomid::modulator::read_headroom $garbled}] [catch {gomid::modulator::read_headroom $empty}] \
-        [catch {gomid::modulator::read_headroom [file join $cases none.log]}]
-} -result {1 1 1}
+    list [catch {gomid::modulator::read_headroom $garbled}] [catch {gomid::modulator::read_headroom $lost}] \
+        [catch {gomid::modulator::read_headroom $empty}] [catch {gomid::modulator::read_headroom [file join $cases none.log]}]
+} -result {1 1 1 1}
 
 test modulator-headroom-7 {a DAC source 1 mV over the VDSAT limit fails at ss and the coldest point only} -body {
     set kinds {XPIP pair XSI0 switch XDI0 source}
@@ -84,6 +85,42 @@ test modulator-headroom-7 {a DAC source 1 mV over the VDSAT limit fails at ss an
         [llength [dict get [gomid::modulator::judge_headroom $cold $kinds tt -40] failures]] \
         [llength [dict get [gomid::modulator::judge_headroom $over $kinds ss -40] failures]]
 } -result {1 0 0 0}
+
+# Two switches and a pair at one drift point, each switch on with the given drop
+proc switches {first second} {
+    set devices [dict create XPIP {vds 0.3 vdss 0.2 ids 1e-3}]
+    dict set devices XSI0 [dict create vds $first vdss 0.3 ids 1e-3]
+    dict set devices XSQ0 [dict create vds $second vdss 0.3 ids 1e-3]
+    return [dict create {27 1.08 0} $devices]
+}
+
+test modulator-headroom-8 {the greatest switch drop is found whichever switch holds it} -body {
+    set kinds {XPIP pair XSI0 switch XSQ0 switch}
+    set first [gomid::modulator::judge_headroom [switches 0.012 0.011] $kinds tt]
+    set second [gomid::modulator::judge_headroom [switches 0.011 0.012] $kinds tt]
+    list [dict get $first drop] [lindex [dict get $first drop_where] 1] [dict get $second drop] [lindex [dict get $second drop_where] 1]
+} -result {0.012 XSI0 0.012 XSQ0}
+
+test modulator-headroom-9 {a switch that is off gives no drop} -body {
+    set devices [dict create XPIP {vds 0.3 vdss 0.2 ids 1e-3} XSI0 {vds 0.5 vdss 0.3 ids 1e-12}]
+    set result [gomid::modulator::judge_headroom [dict create {27 1.08 0} $devices] {XPIP pair XSI0 switch} tt]
+    list [dict get $result drop] [dict get $result drop_where] [llength [dict get $result failures]]
+} -result {-Inf {} 0}
+
+test modulator-room-1 {corners merge to the least margin, the greatest drop and the least tail, in either order} -body {
+    set empty [dict create least Inf where "" drop -Inf drop_where "" tail Inf failures {}]
+    set ss [dict create least 0.06 where {ss XDQ0} drop 0.010 drop_where {ss XSI0} failures {one}]
+    set ff [dict create least 0.08 where {ff XPIP} drop 0.014 drop_where {ff XSQ1} failures {}]
+    set ssTails {least 0.17 failures {}}
+    set ffTails {least 0.16 failures {two}}
+    set forward [gomid::modulator::merge_room [gomid::modulator::merge_room $empty $ss $ssTails] $ff $ffTails]
+    set backward [gomid::modulator::merge_room [gomid::modulator::merge_room $empty $ff $ffTails] $ss $ssTails]
+    foreach room [list $forward $backward] {
+        lappend found [dict get $room least] [dict get $room where] [dict get $room drop] [dict get $room drop_where] \
+            [dict get $room tail] [lsort [dict get $room failures]]
+    }
+    set found
+} -result {0.06 {ss XDQ0} 0.014 {ff XSQ1} 0.16 {one two} 0.06 {ss XDQ0} 0.014 {ff XSQ1} 0.16 {one two}}
 
 # Tail nodes
 

@@ -2,7 +2,7 @@
 
 namespace eval gomid::modulator {
     namespace export netlist pins points characterise filter_ports choose_codes choose_reference predict \
-        headroom size describe bench_design control_text
+        headroom cell_text size describe bench_design control_text
 
     # Pins of the cell, the DAC bits appended per path
     variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
@@ -331,7 +331,8 @@ proc gomid::modulator::read_log {log} {
         } else {
             continue
         }
-        if {$key eq "" || ![string is double -strict $value]} {
+        # ngspice prints nan for a point that did not converge, which Tcl would take as a number
+        if {$key eq "" || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             close $channel
             Fail headroom "headroom log $log: cannot read '$line'"
         }
@@ -384,7 +385,8 @@ proc gomid::modulator::judge_tails {tails control corner} {
 
 # Judge the operating points: a device that carries current must have VDS - VDSAT of at least the margin, and a
 # switch that is on a drop of at most switch_drop. A DAC source must also show a VDSAT of dac_limit or less at the
-# temperature given as cold, when the corner is ss. Returns the least margin and every failure.
+# temperature given as cold, when the corner is ss. Returns the least margin, the greatest drop of a switch that
+# is on, where each was found, and every failure.
 proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
     variable margin
     variable off_current
@@ -393,6 +395,8 @@ proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
     set failures {}
     set least Inf
     set where ""
+    set drop -Inf
+    set dropWhere ""
 
     # A device under 1 % of its own largest current is off: an off switch leaks into the source below it
     set largest {}
@@ -417,6 +421,10 @@ proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
                 continue
             }
             if {$kind eq "switch"} {
+                if {$vds > $drop} {
+                    set drop $vds
+                    set dropWhere [list $corner $name $temperature $supply $state]
+                }
                 if {$vds > $switch_drop} {
                     lappend failures [format "%s switch %s drops %.0f mV at %s C, %s V, state %s (at most %.0f mV)" \
                         $corner $name [expr {$vds * 1e3}] $temperature $supply $state [expr {$switch_drop * 1e3}]]
@@ -439,7 +447,7 @@ proc gomid::modulator::judge_headroom {points kinds corner {cold ""}} {
             }
         }
     }
-    return [dict create least $least where $where failures $failures]
+    return [dict create least $least where $where drop $drop drop_where $dropWhere failures $failures]
 }
 
 # Output node: the cell without its load, full code on the I path, outputs driven differentially at the supply
@@ -1070,23 +1078,20 @@ proc gomid::modulator::assemble {spec plan} {
         load {}]
 }
 
-# Every state at the drift points of the five process corners; fails with the worst cases when a device that
-# carries current has less than the margin
-proc gomid::modulator::headroom {spec sizing cellfile modelfile control} {
+# Every state at the drift points of the five process corners, run under prefix: the least margin, the greatest
+# drop of a switch, the least tail, where each was found, and every failure
+proc gomid::modulator::headroom {spec sizing cellfile modelfile control {prefix modulator}} {
     set nominal [lindex [dict get $spec temperature] 1]
     set jobs {}
     foreach {process section} {tt typ ss wcs ff bcs sf typ fs typ} {
         set point [dict create corner $process process $process section $section vdd [lindex [dict get $spec supply] 1] temperature $nominal]
-        lappend jobs [dict create name modulator/headroom_$process deck [headroom_deck $spec $sizing $point $cellfile $modelfile $control]]
+        lappend jobs [dict create name $prefix/headroom_$process deck [headroom_deck $spec $sizing $point $cellfile $modelfile $control]]
     }
     set results [gomid::ngspice::run $jobs]
     set kinds [transistors $sizing]
-    set least Inf
-    set where ""
-    set tail Inf
-    set failures {}
+    set room [dict create least Inf where "" drop -Inf drop_where "" tail Inf failures {}]
     foreach {process section} {tt typ ss wcs ff bcs sf typ fs typ} {
-        set folder [dict get $results modulator/headroom_$process folder]
+        set folder [dict get $results $prefix/headroom_$process folder]
         set log [read_log [file join $folder run.log]]
         set points [dict get $log points]
         set expected [expr {[llength [dict get $spec temperature]] * [llength [dict get $spec supply]] * [llength $control]}]
@@ -1094,16 +1099,24 @@ proc gomid::modulator::headroom {spec sizing cellfile modelfile control} {
             Fail headroom "$folder/run.log holds [dict size $points] operating points, not $expected"
         }
         set judged [judge_headroom $points $kinds $process [lindex [dict get $spec temperature] 0]]
-        if {[dict get $judged least] < $least} {
-            set least [dict get $judged least]
-            set where [dict get $judged where]
-        }
-        lappend failures {*}[dict get $judged failures]
-        set tails [judge_tails [dict get $log tails] $control $process]
-        set tail [expr {min($tail, [dict get $tails least])}]
-        lappend failures {*}[dict get $tails failures]
+        set room [merge_room $room $judged [judge_tails [dict get $log tails] $control $process]]
     }
-    return [dict create least $least where $where tail $tail failures $failures]
+    return $room
+}
+
+# A headroom result with one more corner's judgement and tails taken in
+proc gomid::modulator::merge_room {room judged tails} {
+    if {[dict get $judged least] < [dict get $room least]} {
+        dict set room least [dict get $judged least]
+        dict set room where [dict get $judged where]
+    }
+    if {[dict get $judged drop] > [dict get $room drop]} {
+        dict set room drop [dict get $judged drop]
+        dict set room drop_where [dict get $judged drop_where]
+    }
+    dict set room tail [expr {min([dict get $room tail], [dict get $tails least])}]
+    dict lappend room failures {*}[dict get $judged failures] {*}[dict get $tails failures]
+    return $room
 }
 
 # The replica's current follows its PTAT source while the pair's does not, so its VGS adds to the tail's slope.
@@ -1252,6 +1265,43 @@ proc gomid::modulator::bank_figures {spec study checked chosen} {
 # The cell file of the modulator's own decks: the modulator and its banks
 proc gomid::modulator::cells {sizing source} {
     return "[netlist $sizing $source][gomid::banks::netlist [dict get $sizing bank] $source]"
+}
+
+# A modulator netlist written elsewhere, as a cell file for the sizing's own decks: it must define the cell with
+# the sizing's pins and hold each of its transistors once, as a kit device. The sizing's banks are added where
+# the netlist has none.
+proc gomid::modulator::cell_text {sizing text name} {
+    set pins [pins [dict get $sizing dac bits] [banked $sizing]]
+    set defined ""
+    set ended 0
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+vector_modulator\s+(.*)$} $line -> defined]} {
+            set defined [string trim $defined]
+        } elseif {[regexp -nocase {^\.ends(\s+vector_modulator)?\s*$} $line] && $defined ne ""} {
+            set ended 1
+        } elseif {$defined ne "" && !$ended && [regexp {^(X\S+)\s.*\ssg13_lv_nmos\s} $line -> device]} {
+            dict incr found $device
+        }
+    }
+    if {$defined eq "" || !$ended} {
+        Fail netlist "$name holds no .subckt vector_modulator with its .ends"
+    }
+    if {[regexp -all -inline {\S+} $defined] ne $pins} {
+        Fail netlist "$name: the pins of vector_modulator are not the sizing's ([join $pins])"
+    }
+    foreach device [dict keys [transistors $sizing]] {
+        if {![dict exists $found $device]} {
+            Fail netlist "$name has no transistor $device"
+        }
+        if {[dict get $found $device] > 1} {
+            Fail netlist "$name holds $device [dict get $found $device] times"
+        }
+    }
+    if {[banked $sizing] && ![regexp -nocase -line {^\.subckt\s+cap_bank\s} $text]} {
+        append text [expr {[string index $text end] eq "\n" ? "" : "\n"}] [gomid::banks::netlist [dict get $sizing bank] "the sizing"]
+    }
+    return $text
 }
 
 # The own extraction's description of the cell: ports, the fingers and resistors that Magic must find (each bank
