@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study views copy-views test clean
+.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study headroom views copy-views test clean
 
 all: signoff
 
@@ -55,6 +55,10 @@ filter:
 # The one-time compression study over every state, outside the default flow
 study: banks
 	$(GOMID) study -spec $(SPEC)
+
+# The sizing's headroom check on the built modulator, or on the netlist NETLIST=FILE
+headroom:
+	$(GOMID) headroom -spec $(SPEC) $(if $(NETLIST),-netlist $(NETLIST))
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:

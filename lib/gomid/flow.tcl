@@ -17,7 +17,7 @@ namespace eval gomid::flow {
     # the next least, state 11, is left to the study.
     variable driven {3}
 
-    variable usage "usage: gomid STEP ?-spec FILE? ?-j N?
+    variable usage "usage: gomid STEP ?-spec FILE? ?-j N? ?-netlist FILE?
 Each step writes under build/NAME/, NAME the root name of the specification file.
 steps:
   tables    write gm/ID tables of sg13_lv_nmos, gmid/CORNER.tsv (-per-length: one run a length, gmid_per_length/)
@@ -28,7 +28,9 @@ steps:
   retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
   banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
   filter    size the filter again over its trial layouts, keep the written modulator, and write the netlist step again
-  study     run the one-time compression study of every state at three corners into study/"
+  study     run the one-time compression study of every state at three corners into study/
+  headroom  check the headroom of cells/vector_modulator.spice, or of the netlist given by -netlist FILE, with the
+            written sizing and control table at every state and drift point of the five process corners"
 }
 
 proc gomid::flow::root {} {
@@ -445,6 +447,65 @@ proc gomid::flow::banks {specfile} {
     netlist $specfile
 }
 
+# The sizing's headroom check on a modulator netlist, the built cell where none is given: every state of the
+# written control table at the drift points of the five process corners, under the sizing's own bias
+proc gomid::flow::check_headroom {specfile {netlist ""}} {
+    lassign [design $specfile] spec design
+    if {$netlist eq ""} {
+        set netlist [file join [root] [path $specfile cells vector_modulator.spice]]
+    }
+    if {![file isfile $netlist]} {
+        return -code error -errorcode {GOMID FLOW headroom} "headroom: $netlist is missing"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set modulator [dict get $design modulator]
+    set cell [gomid::modulator::cell_text $modulator $text [file tail $netlist]]
+
+    # One folder a netlist name, so that the runs of several netlists stand side by side
+    set tag [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $netlist]] _]
+    set folder [file join [root] [path $specfile headroom $tag]]
+    set cellfile [file join $folder vector_modulator.spice]
+    set modelfile [file join $folder spiral.lib]
+    lassign [dict get $spec spiral_q] q frequency qtemp
+    gomid::netlist::write_file $cellfile $cell
+    gomid::netlist::write_file $modelfile [gomid::spiral::model_text $q $frequency $qtemp [label $specfile]]
+    return [gomid::modulator::headroom $spec $modulator $cellfile $modelfile [dict get $modulator control] headroom/$tag]
+}
+
+# The figures of a headroom check, one line each
+proc gomid::flow::headroom_text {room} {
+    set lines {}
+    lappend lines [format "least VDS - VDSAT %.1f mV (at least %.0f mV): %s" [expr {[dict get $room least] * 1e3}] \
+        [expr {$gomid::modulator::margin * 1e3}] [Where [dict get $room where]]]
+    if {[dict get $room drop_where] eq ""} {
+        lappend lines "greatest switch drop: no switch is on"
+    } else {
+        lappend lines [format "greatest switch drop %.1f mV (at most %.0f mV): %s" [expr {[dict get $room drop] * 1e3}] \
+            [expr {$gomid::modulator::switch_drop * 1e3}] [Where [dict get $room drop_where]]]
+    }
+    lappend lines [format "least tail %.0f mV (at least %.0f mV)" [expr {[dict get $room tail] * 1e3}] \
+        [expr {$gomid::modulator::tail_floor * 1e3}]]
+    return [join $lines \n]
+}
+
+proc gomid::flow::Where {where} {
+    lassign $where corner device temperature supply state
+    return "$device at $corner, $temperature C, $supply V, state $state"
+}
+
+proc gomid::flow::headroom {specfile {netlist ""}} {
+    set room [check_headroom $specfile $netlist]
+    puts [headroom_text $room]
+    set failures [dict get $room failures]
+    if {[llength $failures]} {
+        return -code error -errorcode {GOMID FLOW headroom} \
+            "headroom check failed in [llength $failures] cases, among them:\n  [join [lrange $failures 0 9] "\n  "]"
+    }
+    puts "headroom check passed"
+}
+
 # gm/ID tables of sg13_lv_nmos, one file a corner
 proc gomid::flow::tables {specfile args} {
     name $specfile
@@ -552,6 +613,14 @@ proc gomid::flow::main {argv} {
         switch -- $option {
             -spec { set specfile [relative $value] }
             -j { set jobs $value }
+            -netlist {
+                if {$step ne "headroom"} {
+                    puts stderr "gomid: -netlist belongs to the headroom step\n$usage"
+                    exit 2
+                }
+                variable start
+                set flags [list [file normalize [file join $start $value]]]
+            }
             default {
                 puts stderr "gomid: unknown option '$option'\n$usage"
                 exit 2
@@ -565,7 +634,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study headroom}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }

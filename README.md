@@ -37,6 +37,7 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | filter | `bin/gomid filter -spec FILE` | the filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC codes and bank table too), then the netlist step. `make filter` adds the layout and extract steps |
 | redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
+| headroom | `bin/gomid headroom -spec FILE ?-netlist NETLIST?` | the sizing's headroom check (below) on build/NAME/cells/vector_modulator.spice, or on another modulator netlist with the same pins and transistors, under the written sizing, bias and control table. It prints the least margin, the greatest switch drop and the least tail with where each was found, and fails with the cases that break a rule. Runs go to build/NAME/runs/headroom/, one folder a netlist name. `make headroom NETLIST=FILE` |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
 The netlist, layout and extract steps take the written sizing as it is. Where it is missing
