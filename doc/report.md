@@ -302,6 +302,29 @@ that carries current has VDS at least 50 mV over PSP's VDSAT, every switch that 
 with current has its tail at 0.12 V or more. The least margin is 61.5 mV (a Q DAC source at ss, 125 C and
 1.08 V), and the least tail 164 mV (`make size`).
 
+`gomid headroom -netlist FILE` runs the same check on another modulator netlist under the written
+sizing and control table. It was run on the committed schematic and on three faults drawn at random
+on the committed schematics (seed 1222), each one switch of the DAC scaled in width and fingers,
+under which every sign-off row at tt, slow and fast had moved by less than 0.01. The faults are
+kept as patches in tests/cases/modulator/, and the figures below come from tests/headroom.test on
+commit 88f9f02 with the build of the default specification.
+
+| netlist | least VDS - VDSAT | faulted switch's greatest drop (clean) | least tail | check |
+|---|---|---|---|---|
+| committed schematic | 62.1 mV, XDQ0 at ss, 125 C, 1.08 V, state 7 | greatest of all, 12.4 mV (XSI0, ss, 125 C, 1.08 V, state 24) | 164 mV | passes |
+| XSI5 doubled | 62.1 mV, XDI0 at ss, 125 C, 1.08 V, state 15 | 2.18 mV (4.34 mV) | 164 mV | passes |
+| XSI0 doubled | 62.1 mV, XDI1 at ss, 125 C, 1.08 V, state 15 | 6.35 mV (12.38 mV) | 164 mV | passes |
+| XSQ1 halved | 58.7 mV, XDQ1 at ss, 125 C, 1.08 V, state 7, over 1,439 points | 14.47 mV (7.41 mV) | 164 mV | stops |
+| XSQ1 at one finger | 45.3 mV, XDQ1 at ss, 125 C, 1.08 V, state 7 | 40.1 mV | 164 mV | fails, 17 cases |
+
+A doubled switch is a legal variant with less drop and more capacitance on its tail, so the check
+passes it. The halved XSQ1 stays well inside the 30 mV rule, but the check stops on it, because the
+operating point at tt, 27 C, 1.20 V and state 22 (where XSQ1 is off) does not converge under the
+check's gmin of 1e-15 without rshunt. The same point converges with rshunt, as the other modulator
+decks run. Each drop scales with the inverse of the switch's width, 0.503 for XSI5 doubled and
+1.953 for XSQ1 halved at ss. A cold run of the check takes 4.4 to 10 minutes on two cores, so the
+tests run each netlist once and reuse the ngspice runs while their inputs stay the same.
+
 ### DAC codes
 
 The codes come from ngspice runs of the cell itself. At tt, slow (ss, 1.08 V) and fast (ff,
