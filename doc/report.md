@@ -322,7 +322,7 @@ passes it. The halved XSQ1 stays well inside the 30 mV rule, but the check stops
 operating point at tt, 27 C, 1.20 V and state 22 (where XSQ1 is off) does not converge under the
 check's gmin of 1e-15 without rshunt. The same point converges with rshunt, as the other modulator
 decks run. Each drop scales with the inverse of the switch's width, 0.503 for XSI5 doubled and
-1.953 for XSQ1 halved at ss. A cold run of the check takes 4.4 to 10 minutes on two cores, so the
+1.953 for XSQ1 halved at ss. A cold run of the check took between 4.4 and 10.6 minutes on two cores, so the
 tests run each netlist once and reuse the ngspice runs while their inputs stay the same.
 
 ### DAC codes
