@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study node-budget views copy-views test clean
+.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study node-budget headroom views copy-views test clean
 
 all: signoff
 
@@ -59,6 +59,10 @@ study: banks
 # The output node's capacitance and conductance split into parts, on the built netlists as they are
 node-budget:
 	$(GOMID) budget -spec $(SPEC)
+
+# The sizing's headroom check on the built modulator, or on the netlist NETLIST=FILE
+headroom:
+	$(GOMID) headroom -spec $(SPEC) $(if $(NETLIST),-netlist $(NETLIST))
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:
