@@ -1,0 +1,23 @@
+* finger case: the small schematic's extraction in the form layout/extract.py writes, by hand
+* Pair fingers one by one on the nodes of the gate and tail networks, a PCell's end strip on the tail side of
+* XPIP's fingers 1 and 3 and of XPIN's fingers 2 and 4; cascodes merged, XCIXP and XCIXN turned round
+.subckt vector_modulator ip in outp outn vdd vss sign_i sign_ib dac_i0
+X0 dip ip_t0 ti_t0 vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.85p ps=5.68u w=2.5u l=0.13u
+X1 ti_t1 ip_t1 dip vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+X2 din in_t0 ti_t1 vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+X3 ti_t2 in_t1 din vss sg13_lv_nmos ad=0.85p pd=5.68u as=0.475p ps=2.88u w=2.5u l=0.13u
+X4 dip ip_t2 ti_t3 vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.85p ps=5.68u w=2.5u l=0.13u
+X5 ti_t4 ip_t3 dip vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+X6 din in_t2 ti_t4 vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+X7 ti_t5 in_t3 din vss sg13_lv_nmos ad=0.85p pd=5.68u as=0.475p ps=2.88u w=2.5u l=0.13u
+X8 outn sign_i dip vss sg13_lv_nmos ad=3.8p pd=23.04u as=6.8p ps=45.44u w=20u l=0.13u ng=8
+X9 outp sign_i din vss sg13_lv_nmos ad=3.8p pd=23.04u as=6.8p ps=45.44u w=20u l=0.13u ng=8
+X10 dip sign_ib outp vss sg13_lv_nmos ad=6.8p pd=45.44u as=3.8p ps=23.04u w=20u l=0.13u ng=8
+X11 din sign_ib outn vss sg13_lv_nmos ad=6.8p pd=45.44u as=3.8p ps=23.04u w=20u l=0.13u ng=8
+X12 ti_t6 dac_i0 ui0 vss sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.13u
+X13 ti_t7 dac_i0 ui0 vss sg13_lv_nmos ad=3.8p pd=20.76u as=5.3p ps=31.06u w=20u l=0.13u ng=2
+R0 ip ip_t0 2.5
+R1 ip_t0 ip_t1 1.25
+C0 dip vss 3.1f
+C1 ip_t0 in_t0 0.42f
+.ends vector_modulator
