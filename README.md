@@ -209,8 +209,12 @@ comes back as an inductor3 with cpar=0 and its own capacitance as explicit capac
 it is counted once. The description that the netlist step writes (design/CELL.json) names the
 ports, the spirals with their sizes, the number of fingers Magic must find, and, for the
 modulator, the nets that keep their wiring resistance: the gates and the tails. Parallel fingers
-whose nets all agree become one device with their widths, fingers and junctions summed, and
-dummies (every terminal on vss, or drain, gate and source on one net) are left out.
+whose nodes all agree become one device with their widths, fingers and junctions summed, and
+dummies (every terminal on vss, or drain, gate and source on one net) are left out. Each pair
+finger sits on a gate node and a tail node of its own, so it stays an instance of its own, while
+each cascode becomes one device. tests/finger.test holds the extraction to that form, and the
+study deck studies/finger_model.sp compares it with the schematic's card at 10 GHz (run
+`OMP_NUM_THREADS=1 ngspice -b studies/finger_model.sp` from the project root).
 
 ## States and compression benches
 

@@ -457,8 +457,8 @@ The input figure is the sum of the extraction's capacitors on each input (`make`
 figures come from the retune step, which compares the output admittance of the schematic and of
 the extracted modulator at tt. The drawn output node is the larger miss: each cascode's drain
 strips and the outputs' coupling to each other (56.5 fF) and to the pair drains (25 fF each) add
-up, and the extraction writes the cascode fingers one by one on the resistive nets, which the
-model charges with more capacitance than a multi-finger device.
+up. The extraction writes each cascode as one instance of all its fingers, so the model adds no
+capacitance there beyond the schematic's cards (see Finger model).
 
 The extraction keeps wire resistance on the gates and the tails, merges parallel fingers and
 leaves the 50 dummy fingers out: 582 devices, 1,394 wire resistors and 1,641 capacitors against
@@ -501,6 +501,72 @@ wider pair. The figures moved by under 0.05 deg, 0.02 mA and 0.02 units. The mea
 because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
 power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
 the top step, a lower bound.
+
+### Finger model
+
+The extraction writes the pair devices differently from the schematic. Each of the 60 fingers of
+XPIP, XPIN, XPQP and XPQN is an instance of its own, w=2.5u without ng, with the junctions that
+Magic gives that finger in its capacitance run: half of a shared strip on each side (0.475 pm2,
+2.88 um), and a whole end strip (0.85 pm2, 5.68 um) on the tail side of the device's two fingers
+that end a PCell. This is because merge() in layout/extract.py joins only fingers whose
+nodes agree, and the gates and tails carry wire resistance (resistive_nets ip, in, qp, qn, ti and
+tq), so every pair finger sits on a gate node and a tail node of its own. The cascodes lie on nets
+without wire resistance and are merged into one instance each, w=220u ng=88 with ad 41.8 and as
+44.8 pm2 (or turned round), the sums of their drawn strips. This was read from
+build/xband/extract/vector_modulator.spice written by `gomid extract -spec specs/xband.tcl` at
+dd1c285, and from Magic's raw decks of the same run (`layout/extract.py ... --keep`).
+
+The study deck studies/finger_model.sp puts six forms of one pair device side by side at the
+pair's bias from the sizing: tt, 27 C, source 0.190 V on the tail line, drain 0.5 V, and the gate
+at 0.8006 V, where the card carries 2.40 mA. You run it from the project root with
+`OMP_NUM_THREADS=1 ngspice -b studies/finger_model.sp`. The figures below come from that command
+at 2a3c224. The merged form is what merge() writes for parallel fingers on one set of nodes, the
+bare and unsummed forms show what a lost or unsummed junction would do, and the shares form is the
+change proposed below.
+
+| form (one pair device) | gate G at 10 GHz | gate C | drain G | drain C | gate-drain C |
+|---|---|---|---|---|---|
+| card, w=150u ng=60 as the schematic writes it | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+| merged, w=150u ng=60 with the drawn junctions summed | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+| fingers, 60 instances as the extraction writes them | 158.20 uS (+73.1 %) | 244.92 fF (+31.6 %) | 2.2649 mS (+0.64 %) | 124.17 fF (+31.7 %) | 94.37 fF |
+| bare, 60 instances without junctions | 158.20 uS (+73.1 %) | 244.92 fF (+31.6 %) | 2.2649 mS (+0.64 %) | 146.71 fF (+55.6 %) | 94.37 fF |
+| unsummed, w=150u ng=60 with one finger's junctions | 91.40 uS | 186.17 fF | 2.2505 mS | 70.39 fF (-25.3 %) | 64.99 fF |
+| shares, 60 instances of w=150u ng=60 m=1/60 | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+
+Every form carries the same drain current (2.4001 mA) and gm (26.618 mS at 100 MHz), and the
+merged and shares forms match the card within 1e-4 %. The kit's formula for the junctions of an
+ng=60 card gives exactly the drawn sums (ad 28.5 pm2, as 29.25 pm2, pd 172.8 um, ps 178.4 um), so
+the junctions are not the cause. The cause is the kit's model card, which sets the outer fringe
+capacitance to cfrw = 2e-16/ng F per um of gate width on each side. A device of ng fingers
+therefore gets the fringe of one finger's width, and sixty instances of one finger get sixty. By
+hand that is 59 x 0.2 fF/um x 2.5 um = 29.5 fF more on each side, against 29.38 fF more
+gate-drain and 58.75 fF more gate capacitance in the run. Two more hand checks hold: gm lies
+within 1 % of gm/ID x ID = 11 x 2.4 mA = 26.4 mS from the sizing, and the card's gate-drain
+capacitance within 5 % of the overlap W x LOV x eps_ox/TOXOV = 150 um x 29.4 nm x 15.4 fF/um2 =
+68.0 fF.
+
+The forms differ by far more than a few percent, so the finger form is not a harmless choice.
+The kit's card is calibrated for devices described by ng, and a comment in its subcircuit asks
+the extractor to give as and ad adjusted for ng. The drawn pair is one interdigitated array, so
+the card with ng=60 is the form that the kit's calibration covers. The extraction's form adds 59 fF to the gate of
+every pair device (+31.6 %), 30 fF to its drain, and 73 % to its gate conductance at 10 GHz. By
+the same rule, counted by hand and not run, the DAC switches, which the extraction writes as 126
+instances a path on the tail network, carry about 240 fF more between each tail and its DAC lines
+than their six cards. The extraction is left as it is, and the miss is on signoff/pending
+(gomid:finger_model). The proposed change to merge() keeps each finger on its own nodes
+and writes the fingers that share their nets as shares of one device: w and ng of the whole group,
+m=1/n for n fingers, and each finger's junctions times n. The shares form shows that the kit then
+gives the card's admittances. Merging the fingers by net into one instance would give the same
+admittances too, but it gives up the gate and tail networks that the extraction keeps on purpose.
+
+tests/finger.test holds the extraction to its present form. It reads the built extraction and
+cells, and fails when a pair device is not 60 single-finger instances, when a cascode is not one
+instance with the schematic's w and ng, when a finger's width disagrees with its ng, or when the
+junctions, each instance turned round to the schematic's drain, do not sum to the drawn strips
+within 1e-6. Its cases in tests/cases/layout/finger are a small extraction in the present form,
+which passes, the same with the pair merged and with one cascode split into fingers, which fail,
+and a garbled junction area, which fails. If the change above is made, the pair's entry in the
+test's table of forms changes with it.
 
 ## Planted faults
 
