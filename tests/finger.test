@@ -114,7 +114,7 @@ proc schematic_devices {path} {
                 error "$path: $name has no $key"
             }
         }
-        lappend devices [list $name $kind $nodes $model {*}[dict values [dict filter $parameters key w l ng]]]
+        lappend devices [list $name $kind $nodes $model [dict get $parameters w] [dict get $parameters l] [dict get $parameters ng]]
     }
     if {[llength $devices] == 0} {
         error "$path holds no pair or cascode device"
