@@ -226,7 +226,9 @@ nodes of the resistive gate or tail, so they stay apart, and each is written as 
 whole device: the device's w and ng, its own junctions scaled up to the device, and m its part
 of the fingers. The kit's model gives every instance the outer fringe capacitance of a whole
 device, and the pair's 60 fingers written one by one carried about 59 fF more gate capacitance
-a device than the schematic's single card.
+a device than the schematic's single card. The study deck studies/finger_model.sp compares the forms
+at 10 GHz (run `OMP_NUM_THREADS=1 ngspice -b studies/finger_model.sp` from the project root), and
+tests/finger.test holds the extraction to the shares form.
 
 Magic runs under `setarch -R`, without address randomisation. With it, the same GDS gave six
 different resistance networks in seven runs, and one of them stopped a bench's operating point.

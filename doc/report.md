@@ -573,6 +573,67 @@ removed load's body on outp. The `signoff extract` run with the library's `paras
 stopped after 40 minutes of Magic's resistance extraction of every net without a result, so only
 the C run is compared.
 
+### Finger model
+
+The extraction writes the pair devices differently from the schematic. Each of the 60 fingers of
+XPIP, XPIN, XPQP and XPQN is an instance of its own, w=2.5u without ng, with the junctions that
+Magic gives that finger in its capacitance run: half of a shared strip on each side (0.475 pm2,
+2.88 um), and a whole end strip (0.85 pm2, 5.68 um) on the tail side of the device's two fingers
+that end a PCell. This is because merge() in layout/extract.py joins only fingers whose
+nodes agree, and the gates and tails carry wire resistance (resistive_nets ip, in, qp, qn, ti and
+tq), so every pair finger sits on a gate node and a tail node of its own. The cascodes lie on nets
+without wire resistance and are merged into one instance each, w=220u ng=88 with ad 41.8 and as
+44.8 pm2 (or turned round), the sums of their drawn strips. This was read from
+build/xband/extract/vector_modulator.spice written by `gomid extract -spec specs/xband.tcl` at
+dd1c285, and from Magic's raw decks of the same run (`layout/extract.py ... --keep`).
+
+The study deck studies/finger_model.sp puts six forms of one pair device side by side at the
+pair's bias from the sizing: tt, 27 C, source 0.190 V on the tail line, drain 0.5 V, and the gate
+at 0.8006 V, where the card carries 2.40 mA. You run it from the project root with
+`OMP_NUM_THREADS=1 ngspice -b studies/finger_model.sp`. The figures below come from that command
+at 2a3c224. The merged form is what merge() writes for parallel fingers on one set of nodes, the
+bare and unsummed forms show what a lost or unsummed junction would do, and the shares form is the
+change proposed below.
+
+| form (one pair device) | gate G at 10 GHz | gate C | drain G | drain C | gate-drain C |
+|---|---|---|---|---|---|
+| card, w=150u ng=60 as the schematic writes it | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+| merged, w=150u ng=60 with the drawn junctions summed | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+| fingers, 60 instances as the extraction writes them | 158.20 uS (+73.1 %) | 244.92 fF (+31.6 %) | 2.2649 mS (+0.64 %) | 124.17 fF (+31.7 %) | 94.37 fF |
+| bare, 60 instances without junctions | 158.20 uS (+73.1 %) | 244.92 fF (+31.6 %) | 2.2649 mS (+0.64 %) | 146.71 fF (+55.6 %) | 94.37 fF |
+| unsummed, w=150u ng=60 with one finger's junctions | 91.40 uS | 186.17 fF | 2.2505 mS | 70.39 fF (-25.3 %) | 64.99 fF |
+| shares, 60 instances of w=150u ng=60 m=1/60 | 91.40 uS | 186.17 fF | 2.2505 mS | 94.27 fF | 64.99 fF |
+
+Every form carries the same drain current (2.4001 mA) and gm (26.618 mS at 100 MHz), and the
+merged and shares forms match the card within 1e-4 %. The kit's formula for the junctions of an
+ng=60 card gives exactly the drawn sums (ad 28.5 pm2, as 29.25 pm2, pd 172.8 um, ps 178.4 um), so
+the junctions are not the cause. The cause is the kit's model card, which sets the outer fringe
+capacitance to cfrw = 2e-16/ng F per um of gate width on each side. A device of ng fingers
+therefore gets the fringe of one finger's width, and sixty instances of one finger get sixty. By
+hand that is 59 x 0.2 fF/um x 2.5 um = 29.5 fF more on each side, against 29.38 fF more
+gate-drain and 58.75 fF more gate capacitance in the run. Two more hand checks hold: gm lies
+within 1 % of gm/ID x ID = 11 x 2.4 mA = 26.4 mS from the sizing, and the card's gate-drain
+capacitance within 5 % of the overlap W x LOV x eps_ox/TOXOV = 150 um x 29.4 nm x 15.4 fF/um2 =
+68.0 fF.
+
+The forms differ by far more than a few percent, so the finger form is not a harmless choice.
+The kit's card is calibrated for devices described by ng, and a comment in its subcircuit asks
+the extractor to give as and ad adjusted for ng. The drawn pair is one interdigitated array, so
+the card with ng=60 is the form that the kit's calibration covers. The finger form added 59 fF to
+the gate of every pair device (+31.6 %), 30 fF to its drain, and 73 % to its gate conductance at
+10 GHz.
+
+The extraction now writes the shares form. The netlist step lists in the cell's description each
+device of several fingers on a resistive net (its gate net, its net among the tails and its finger
+count), and layout/extract.py writes every instance of such a device with the device's w and ng,
+its own junctions scaled up to the device, and m its part of the fingers. The fingers keep their
+own gate and tail nodes, so the wire resistance stays. The pair devices and the DAC switches of
+both paths are written this way (492 instances in the extraction of `make` at 876f376). Tests
+layout-merge-4 and layout-merge-5 hold the rewriting on a hand-made deck, and tests/finger.test
+reads the built extraction and fails when a pair device is not 60 shares of one 150 um card or a
+cascode is not one instance with the schematic's w and ng. The effect on the states rows is in the
+section Output gain attempts.
+
 ## Planted faults
 
 Each fault's build remakes what its patch feeds and keeps the clean design's DAC codes and bank
