@@ -514,6 +514,9 @@ entry names the release's own run.
        runs of the same drawing had passed. The benches were tried with gmin of 1e-15 and no
        rshunt: the failing extraction and a second one then ran, but the spec group took 832 s
        instead of about 178 s, and the halved_device fault's own extraction failed at tt instead.
-     - Not fixed. The benches keep rshunt, which passed on three of four extractions. A sign-off
-       run can therefore fail on a convergence error of one bench; it never passes on one.
-     - The sign-off run of `.ci/run`.
+     - Fixed. The numbering follows Magic's memory addresses: with address randomisation on, seven
+       extractions of one GDS gave six different decks, and under `setarch -R` nine gave one.
+       layout/extract.py runs Magic that way and stops when setarch is missing. The benches keep
+       rshunt.
+     - Test layout-repeat-1 (two extractions of the flow's modulator at once give one deck); the
+       sign-off run of `.ci/run` on dd1c285, green in 1,215 s.

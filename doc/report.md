@@ -14,6 +14,10 @@ The filter is a two-stage RC polyphase filter of rppd and cap_cmim, driven diffe
 an inductor3 spiral across each output pair. The spirals' centre taps are the ports bias_i and
 bias_q, which will carry the pair gate bias from the modulator's replica.
 
+The default specification now sizes the filter for a load of 380 fF a side, the drawn
+modulator's input (section Output gain attempts). The figures of this chapter come from the runs
+that they name, which sized it for 244 fF, unless a figure says otherwise.
+
 The size step first takes the kit's RC spread from ngspice runs of the sized rppd and cmim at
 typ, wcs and bcs and at -40, 27 and 125 C, with the wiring resistance in series. The rppd's
 contact ends (17.5 ohm at w 4 um) follow neither the sheet corner nor its temperature
@@ -467,7 +471,7 @@ the tail, so the pair keeps its length and its neighbours (tests layout-pair-1 a
 an I pair with XPIP halved, and pairs of 90 fingers, both pass drc and lvs). The output
 spiral sits at the right above the output lanes, with its rppd loads, and a closed p+ ring tied
 to vss surrounds everything. The ring check passes it with 7,409 gates inside (`make`). The cell
-measures 452.9 by 565.3 um, 256,030 um2 (`make`), against 141,420 um2 for the filter, so the two
+measures 452.9 by 571.3 um, 258,740 um2 (`make` at 876f376), against 111,120 um2 for the filter, so the two
 alone exceed the 0.3 mm2 stretch row of the phase shifter.
 
 | node, per side | sizing | drawn |
@@ -485,8 +489,9 @@ The extraction keeps wire resistance on the gates and the tails, merges parallel
 leaves the 50 dummy fingers out: 582 devices, 1,394 wire resistors and 1,641 capacitors against
 7,364 fingers in the schematic (`make`).
 
-The states rows before and after extraction at tt (`signoff sim ... --schematic --corner tt` on
-the released netlists, and the sign-off run of `.ci/run` on a clean clone of 5946477):
+The states rows before and after extraction at tt, from the previous release (`signoff sim ...
+--schematic --corner tt` on its netlists, and the sign-off run of `.ci/run` on a clean clone of
+5946477), before the attempts of the section Output gain attempts:
 
 | figure at tt | schematic modulator | extracted modulator | limit |
 |---|---|---|---|
@@ -502,26 +507,23 @@ The schematic column takes the released spiral, which the retune step sized for 
 so its own gain and output match read low. On the extracted cells at the three corners the rows
 give:
 
-| figure (sign-off run of `.ci/run`, 5946477, extracted) | tt | slow | fast | limit |
+| figure (`make` and `signoff run` at 876f376, extracted) | tt | slow | fast | limit |
 |---|---|---|---|---|
-| states.rms_phase_error_deg | 3.12 | 3.20 | 3.56 | 7 max (4 stretch) |
-| states.rms_gain_error_db | 0.849 | 0.835 | 0.875 | 1.0 max |
-| states.mean_gain_10ghz_db | -13.69 | -15.87 | -12.39 | -10 min |
-| states.supply_current_ma | 6.84 | 6.76 | 6.93 | 8 max |
+| states.rms_phase_error_deg | 3.03 | 2.45 | 3.44 | 7 max (4 stretch) |
+| states.rms_gain_error_db | 0.690 | 0.677 | 0.733 | 1.0 max |
+| states.mean_gain_10ghz_db | -11.51 | -14.14 | -9.80 | -10 min |
+| states.supply_current_ma | 6.70 | 6.62 | 6.79 | 8 max |
 | compression.input_p1db_dbm (state 3) | -2.0 or more | -2.0 or more | -2.0 or more | -6 min |
-| banks.cap_difference_units | 0.54 | 0.74 | 0.44 | 1 max |
-| filter.iq_phase_error_deg (state 16 as load) | 7.92 | 5.94 | 8.15 | 4 max |
-| filter.iq_amplitude_error_db | 1.44 | 1.26 | 1.57 | 1 max |
-| states.input_return_loss_db | 6.46 | 6.56 | 6.36 | 10 min (stretch) |
-| states.output_return_loss_db | 2.70 | 3.04 | 2.44 | 10 min (stretch) |
+| banks.cap_difference_units | 0.55 | 0.52 | 0.72 | 1 max |
+| filter.iq_phase_error_deg (state 16 as load) | 6.38 | 5.84 | 5.49 | 4 max |
+| filter.iq_amplitude_error_db | 1.29 | 1.07 | 1.47 | 1 max |
+| states.input_return_loss_db | 6.36 | 6.44 | 6.27 | 10 min (stretch) |
+| states.output_return_loss_db | 2.75 | 3.07 | 2.49 | 10 min (stretch) |
 
-The tail's Metal4 bridges now span the pair as they were meant to. The previous release placed
-them at the last DAC row's cell positions, which left them on the tail tracks but not where the
-pair's current leaves, and which met at a Via3 space error on the second specification's
-wider pair. The figures moved by under 0.05 deg, 0.02 mA and 0.02 units. The mean gain misses by 2.4 to 5.9 dB, and the filter's balance with state 16 as its load misses,
-because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
-power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
-the top step, a lower bound.
+The mean gain misses at tt and slow by 1.5 and 4.1 dB and holds at fast, and the filter's
+balance with state 16 as its load misses, because the I pair at full current takes about 2 mS a
+side that the Q pair, off, does not. No power step of the short form compresses state 3 by 1 dB
+on the extracted cells, so its figure is the top step, a lower bound.
 
 ### Output node budget
 
@@ -633,6 +635,52 @@ layout-merge-4 and layout-merge-5 hold the rewriting on a hand-made deck, and te
 reads the built extraction and fails when a pair device is not 60 shares of one 150 um card or a
 cascode is not one instance with the schematic's w and ng. The effect on the states rows is in the
 section Output gain attempts.
+
+### Output gain attempts
+
+The mean gain after extraction is the row that the layout costs most. A state-0 deck at tt (the
+sign-off's states deck cut to one state, with the schematic or the extracted filter and
+modulator) first showed where it went on the previous release (views of dd1c285): the extracted
+modulator took 5.6 mS and 340 fF on ip against 2.0 mS and 250 fF on the schematic, and 5.4 mS
+against 0.66 mS on qp. The filter's output fell 3 dB behind the extracted modulator, and the
+modulator's own gain from ip to the outputs 1.3 dB. About 6.4 ohm of gate wiring lay between each
+input port and its pair and bank gates (3.9 ohm of it on the Metal5 lead), and with 300 to 400 fF
+behind it that is 1.5 to 4.4 mS. The finger form of the extraction (section Finger model) gave the
+rest of the excess.
+
+Each attempt below was run through the flow and the sign-off's spec group on the extracted cells
+(mean gain at tt, slow and fast; limit -10 dB):
+
+| attempt | tt | slow | fast | kept |
+|---|---|---|---|---|
+| previous release (sign-off run of `.ci/run`, dd1c285) | -13.69 | -15.87 | -12.39 | |
+| 1. input gate tracks 2.5 um instead of 1 um and the Metal5 input lead 4 um instead of 1.5 um | state 0 only: -12.07 to -11.70 | | | yes |
+| 2. the filter sized for the drawn modulator's input, filter_load 380 fF instead of 244 fF | state 0 only: -13.16 to -12.13 | | | yes |
+| 1 and 2 with the extraction's shares form (`make` and `signoff run` at 876f376) | -11.51 | -14.14 | -9.80 | yes |
+| 3. the cascode at its least width with a 10 mV guard instead of 20 mV: 180 um, 54.0 mV of headroom | -11.30 | -13.84 | -9.70 | no |
+| 4. the output lanes 6 um apart instead of 1.8 um, the cascode rows 2.1 um further out | -13.38 | -15.74 | -11.88 | no |
+
+Attempt 1 took the input conductance at state 0 from 5.6 to 4.3 mS on ip and from 5.4 to 3.1 mS
+on qp, with 27 fF more capacitance from the wider tracks. For attempt 2 the filter was sized for
+330, 380 and 440 fF, drawn and extracted, and state 0 gave -12.27, -12.13 and -12.40 dB; 380 fF
+also balanced the filter's two outputs best (-13.15 and -13.27 dB against -14.18 and -15.37 dB),
+and it shrank the filter from 141,420 to 111,120 um2. The sizing's model of the filter now reads
+-4.14 dB at slow (pending row gomid:filter_gain_slow). Attempt 3 gained 0.1 to 0.3 dB but moved
+filter_phase_balance from 6.38 to 6.53 deg at tt and from 5.84 to 6.25 deg at slow, the rms phase
+error from 3.44 to 3.63 deg at fast, and the least headroom margin from 62.1 to 54.0 mV. Its path
+characterisation needed gmin of 1e-15 instead of rshunt to converge at fast, -40 C. It is not
+kept. Attempt 4 passed drc and lvs, but the retune step then read the drawn output node 33 fF
+below the schematic's, sized a 1.13 nH spiral, and the gain fell; the banks bench's operating
+point at tt also failed on that extraction. Why the retune misread that drawing was not found, and
+the attempt is not kept.
+
+The outputs on the inner drain strips and short output lanes with the I and Q cascodes beside one
+axis were not drawn. The output node budget shows what is left: two thirds of the schematic's node
+is the overlap of the four 220 um sign cascodes on each output (324.5 fF), and the coupling to the
+other output and to the pair drains adds 215 fF under antiphase drive. The spiral's stated Q stays
+10, so a spiral of more turns or width changes nothing in its model. The lever left is the other
+stack of the plan, two pairs a path on switched tails with one cascode per output and path, which
+halves the cascode overlap on each output at the cost of a second pair's gate on each input.
 
 ## Planted faults
 
