@@ -520,3 +520,79 @@ entry names the release's own run.
        rshunt.
      - Test layout-repeat-1 (two extractions of the flow's modulator at once give one deck); the
        sign-off run of `.ci/run` on dd1c285, green in 1,215 s.
+
+Sixth round: the output node, the filter's load and the hour of CI
+-------------------------------------------------------------------
+
+This round takes the findings R4-1, R4-4 and R4-5 of the review of revision 4 of the plan, and
+the cases that came up while the mean gain after extraction was worked on. Each figure names the
+run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1 (R4-1)
+     - high
+     - The drawn output node holds 774 fF a side (`make node-budget` on the build of dd1c285):
+       143.5 fF of cascode drain junction, 324.5 fF of cascode gate-drain overlap, 16 fF of
+       channel, and 290 fF of wiring, of which the coupling to the other output counts 112.9 fF
+       under antiphase drive and the coupling to the pair drains 101.7 fF. The mean gain after
+       extraction was -13.69, -15.87 and -12.39 dB at tt, slow and fast against -10 dB.
+     - Not met. Four attempts are recorded in the report (section Output gain attempts). With the
+       wider input tracks, the filter sized for the drawn load and the extraction's shares form
+       the row gives -11.51, -14.14 and -9.80 dB (876f376). The cascode at its least width with a
+       10 mV guard (180 um) gained 0.1 to 0.3 dB and cost filter balance and 8 mV of headroom, and
+       the output lanes drawn apart lost gain through the retune step (F6). The stack was never
+       changed and the headroom rule was never relaxed. The other stack of the plan is the lever
+       left.
+     - signoff/pending (spec:mean_gain, gomid:gain_sizing); the report's output node budget and
+       attempts; tests budget-* (tests/budget.test).
+   * - F2 (R4-4)
+     - high
+     - The clean design misses filter_phase_balance with state 16 as the filter's load, so the
+       equal_stages fault, aimed at that row, cannot catch.
+     - Not met. The filter sized for the drawn modulator's input moved the row from 7.92, 5.94 and
+       8.15 deg to 6.38, 5.84 and 5.49 deg at tt, slow and fast (876f376). The fault stays aimed
+       at filter_phase_balance and stays on the pending list with its figures.
+     - signoff/pending (spec:filter_phase_balance, faults:equal_stages).
+   * - F3 (R4-5)
+     - high
+     - CI took 67 min 38 s on 8 cores, 1,175 to 1,584 s of it the equal_stages fault sizing the
+       whole modulator again.
+     - The fault builds with `make filter copy-views`, which keeps the modulator as written.
+       `.ci/run` on a clean clone of dd1c285 with an empty HOME took 1,215 s.
+     - The report's budget table.
+   * - F4
+     - high
+     - The extraction wrote each of the pair's 60 fingers as an instance of its own, because
+       they lie on different nodes of the resistive gate and tail. The kit's card gives every
+       instance the outer fringe capacitance of a whole device (cfrw/ng), so each pair device
+       carried 59 fF more gate capacitance (+31.6 %), 30 fF more at its drain, and 73 % more gate
+       conductance at 10 GHz than the schematic's card (studies/finger_model.sp at 2a3c224).
+     - Fixed. The description lists each device of several fingers on a resistive net, and the
+       extraction writes its instances as shares of the device (its w and ng, m the instance's
+       part), which the study puts within 1e-4 % of the card.
+     - Tests layout-merge-4 and layout-merge-5, finger-1 to finger-13.
+   * - F5
+     - medium
+     - About 6.4 ohm of wiring lay between each modulator input port and its pair and bank gates,
+       3.9 ohm of it on the 1.5 um Metal5 lead, which with 300 to 400 fF behind it gave 1.5 to
+       4.4 mS of input conductance at 10 GHz. The extracted modulator took 5.6 mS on ip at state 0
+       against 2.0 mS on the schematic (state-0 deck at tt on the views of dd1c285).
+     - Partly fixed. The gate tracks are 2.5 um and the lead 4 um wide, which took ip to 4.3 mS
+       and qp from 5.4 to 3.1 mS at state 0 (same deck, new drawing).
+     - The report's section Output gain attempts; signoff/pending (spec:filter_phase_balance).
+   * - F6
+     - medium
+     - With the output lanes drawn 6 um apart, drc and lvs passed but the retune step read the
+       drawn output node 33 fF below the schematic's, sized a 1.13 nH spiral, and the mean gain
+       fell by 1.9 dB. The banks bench's operating point at tt failed on that extraction under
+       rshunt. Why the retune misread the drawing was not found.
+     - Not fixed. The lanes stay 1.8 um apart.
+     - The report's section Output gain attempts (attempt 4).
