@@ -5,9 +5,7 @@ GOMID = tclsh bin/gomid
 
 # The default specification is signed off by the committed configuration, any other by its own
 ifeq ($(abspath $(SPEC)),$(abspath specs/xband.tcl))
-CONFIG = signoff/phase_shifter.toml
-else
-CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
+DEFAULT = yes
 endif
 
 .PHONY: all tables size netlist layout extract retune banks filter redraw signoff study views copy-views test clean
@@ -36,8 +34,19 @@ retune: extract
 banks: retune
 	$(GOMID) banks -spec $(SPEC)
 
+ifdef DEFAULT
 signoff: banks
-	signoff run $(CONFIG)
+	signoff run signoff/phase_shifter.toml
+else
+# Another specification is signed off from build/NAME/, which signoff takes as the root, so that its open items are
+# build/NAME/signoff/pending. A first run without the list may end in FAIL (exit 1), and its report gives the list;
+# any other exit stops here. The second run is the sign-off.
+signoff: banks
+	rm -f build/$(NAME)/signoff/pending
+	cd build/$(NAME) && { signoff run signoff/phase_shifter_$(NAME).toml --out ../signoff/phase_shifter_$(NAME).first || test $$? -eq 1; }
+	$(GOMID) pending -spec $(SPEC)
+	cd build/$(NAME) && signoff run signoff/phase_shifter_$(NAME).toml --out ../signoff/phase_shifter_$(NAME)
+endif
 
 # Netlists, layouts and extractions again from the written sizing, without sizing again
 redraw:

@@ -193,15 +193,33 @@ test flow-second-2 {the second specification's filter bench takes its band and p
         [regexp -all -line {^Cload} $bench]
 } -result {1 1 1 1 0}
 
-test flow-second-3 {the second specification's configuration is its own} -body {
-    set text [contents [file join $root build nine_to_eleven signoff phase_shifter_nine_to_eleven.toml]]
-    set paths [regexp -all -inline {"[^"]*/[^"]*"} $text]
+test flow-second-3 {the second specification's configuration is its own, its paths from build/nine_to_eleven} -body {
+    set folder [file join $root build nine_to_eleven]
+    set text [contents [file join $folder signoff phase_shifter_nine_to_eleven.toml]]
+
+    # Every file it names, read from the folder that signoff runs in
+    set missing {}
+    set paths [regexp -all -inline -line {^(?:include|layout|schematic|extracted|deck) = "([^"]*)"$} $text]
+    lappend paths - [lindex [regexp -inline -line {^include = \["([^"]*)"\]$} $text] 1]
+    foreach {- path} $paths {
+        foreach cell {quad_filter cap_bank vector_modulator} {
+            set file [string map [list "{cell}" $cell] $path]
+            if {![file isfile [file join $folder $file]] && $file ni $missing} {
+                lappend missing $file
+            }
+        }
+    }
+    foreach {- script} [regexp -all -inline -line {^post = "tclsh ([^"\s]+)} $text] {
+        if {![file isfile [file join $folder $script]]} {
+            lappend missing $script
+        }
+    }
     list [regexp -all -line {^include = "} $text] \
-        [regexp -line {^include = "build/nine_to_eleven/signoff/phase_shifter_nine_to_eleven.limits.toml"$} $text] \
-        [regexp {\[\[(fault|rebuilt)\]\]} $text] \
-        [lsearch -all -inline -not -glob $paths {"build/nine_to_eleven/*"}] \
-        [regexp -line {^post = "tclsh benches/filter_post.tcl 9e9 11e9 60"$} $text]
-} -result {1 1 0 {{"tclsh benches/filter_post.tcl 9e9 11e9 60"} {"tclsh benches/states_post.tcl 9e9 11e9 60"} {"tclsh benches/compression_post.tcl 10e9 60 3"} {"tclsh benches/banks_post.tcl"}} 1}
+        [regexp -line {^include = "signoff/phase_shifter_nine_to_eleven.limits.toml"$} $text] \
+        [regexp {\[\[(fault|rebuilt)\]\]} $text] [llength $paths] $missing \
+        [regexp -line {^post = "tclsh ../../benches/filter_post.tcl 9e9 11e9 60"$} $text] \
+        [regexp -line {^post = "tclsh ../../benches/compression_post.tcl 10e9 60 3"$} $text]
+} -result {1 1 0 20 {} 1 1}
 
 test flow-headers-1 {headers of the written files hold no absolute path} -body {
     set found {}

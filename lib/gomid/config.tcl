@@ -1,7 +1,7 @@
 # Sign-off limits and configuration of a specification
 
 namespace eval gomid::config {
-    namespace export read_locked limits configuration
+    namespace export read_locked limits configuration rows misses
 
     # The corners of the locked limits, and which end of the supply and temperature ranges each takes
     variable corners {
@@ -155,64 +155,168 @@ proc gomid::config::limits {locked spec source} {
     Replace lines [lindex [dict get $current_row keys max] 0] \
         [plain [expr {[dict get $spec current_budget] * 1e3}]] $path
 
+    # Put the specification's band, ranges and state count in each row's text
+    foreach entry [Scan $path $text] {
+        if {[dict get $entry table] ne "spec" || ![dict exists $entry keys about]} {
+            continue
+        }
+        set index [expr {[lindex [dict get $entry keys about] 0] - 1}]
+        lset lines $index [Reword [lindex $lines $index] $spec]
+    }
+
     # A copy that differs from the lock says what wrote it, under the lock's title
     set result [join $lines \n]
     if {$result ne $text} {
         set lines [linsert $lines 1 \
-            "# Written by gomid netlist (lib/gomid/config.tcl) from $source: the locked limits with its corners and current budget. Do not edit."]
+            "# Written by gomid netlist (lib/gomid/config.tcl) from $source: the locked limits with its corners, current budget and band. Do not edit."]
         set result [join $lines \n]
     }
     return $result
 }
 
-# The sign-off configuration of a specification, its files all under build/NAME/
+# A row's text with the band, the middle of the band, the temperature and supply ranges and the state count of a
+# specification in place of the locked ones
+proc gomid::config::Reword {text spec} {
+    lassign [dict get $spec band] low high
+    lassign [dict get $spec supply] lowest - highest
+    lassign [dict get $spec temperature] cold - hot
+    set middle [expr {($low + $high) / 2.0}]
+    set states [expr {1 << [dict get $spec bits]}]
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    regsub -all -- "from $number to $number GHz" $text [format "from %g to %g GHz" [expr {$low / 1e9}] [expr {$high / 1e9}]] text
+    regsub -all -- "\\mat $number GHz" $text [format "at %g GHz" [expr {$middle / 1e9}]] text
+    regsub -all -- "over $number to $number C\\M" $text [format "over %g to %g C" $cold $hot] text
+    regsub -all -- "$number to $number V\\M" $text [format "%g to %g V" $lowest $highest] text
+    regsub -all {\m[0-9]+ state} $text "$states state" text
+    return $text
+}
+
+# The spec rows of a limits text: name, figure, min and max where given, unit, stretch and corners
+proc gomid::config::rows {path text} {
+    set found {}
+    foreach entry [Scan $path $text] {
+        if {[dict get $entry table] ne "spec"} {
+            continue
+        }
+        set row [dict create stretch 0 corners {} unit ""]
+        foreach key {name figure unit} {
+            set value [Value $entry $key]
+            if {$value ne ""} {
+                dict set row $key [string trim $value \"']
+            }
+        }
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                Fail garbled "limits $path: the spec row at line [dict get $entry first] has no $key"
+            }
+        }
+        foreach key {min max} {
+            set value [Value $entry $key]
+            if {$value eq ""} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                Fail garbled "limits $path: spec row [dict get $row name] has $key '$value', which is not a number"
+            }
+            dict set row $key $value
+        }
+        dict set row stretch [expr {[Value $entry stretch] eq "true"}]
+        set corners [Value $entry corners]
+        if {$corners ne ""} {
+            dict set row corners [regexp -all -inline {[A-Za-z0-9_]+} $corners]
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# Each row that a predicted figure misses, with its margin. The predictions are a dict of corner to figure name
+# (as in the rows, bench.figure) to value.
+proc gomid::config::misses {rows predicted} {
+    set lines {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        set unit [dict get $row unit]
+        set label [expr {[dict get $row stretch] ? "stretch row" : "row"}]
+        dict for {corner figures} $predicted {
+            if {![dict exists $figures $figure]} {
+                continue
+            }
+            if {[llength [dict get $row corners]] && $corner ni [dict get $row corners]} {
+                continue
+            }
+            set value [dict get $figures $figure]
+            foreach {bound sense} {max 1 min -1} {
+                if {![dict exists $row $bound]} {
+                    continue
+                }
+                set limit [dict get $row $bound]
+                set margin [expr {$sense * ($value - $limit)}]
+                if {$margin <= 0} {
+                    continue
+                }
+
+                # Print as many decimals as the margin needs, at least two
+                set digits [expr {max(2, int(ceil(-log10($margin) - 1e-6)))}]
+                lappend lines [format "%s %s: predicted %.*f %s at %s misses the %s of %s %s by %.*f %s" \
+                    $label [dict get $row name] $digits $value $unit $corner [dict get {max maximum min minimum} $bound] \
+                    [plain $limit] $unit $digits $margin $unit]
+            }
+        }
+    }
+    return $lines
+}
+
+# The sign-off configuration of a specification. It is run from build/NAME/, which signoff takes as the project's
+# root, so that its list of open items is build/NAME/signoff/pending and not the default specification's; its
+# paths are relative to that folder, and the post scripts are the project's, two folders up.
 proc gomid::config::configuration {spec name source} {
-    set folder build/$name
     lassign [dict get $spec band] low high
     set band "[gomid::netlist::number $low] [gomid::netlist::number $high] [gomid::netlist::number [dict get $spec port_impedance]]"
-    set post "tclsh benches/filter_post.tcl $band"
+    set post "tclsh ../../benches/filter_post.tcl $band"
     set tone [gomid::netlist::number [expr {($low + $high) / 2.0}]]
-    set compression "tclsh benches/compression_post.tcl $tone [gomid::netlist::number [dict get $spec port_impedance]] [join $gomid::flow::driven]"
+    set compression "tclsh ../../benches/compression_post.tcl $tone [gomid::netlist::number [dict get $spec port_impedance]] [join $gomid::flow::driven]"
     return [join [list \
         "# Sign-off of the quad_filter, cap_bank and vector_modulator of $source" \
         "# Written by gomid netlist (lib/gomid/config.tcl) from $source. Do not edit." \
-        "include = \"$folder/signoff/phase_shifter_$name.limits.toml\"" \
+        "# Run it from build/$name/ (make signoff SPEC=$source): signoff run signoff/phase_shifter_$name.toml" \
+        "include = \"signoff/phase_shifter_$name.limits.toml\"" \
         "" \
         "\[library\]" \
         "cells = \[\"quad_filter\", \"cap_bank\", \"vector_modulator\"\]" \
-        "layout = \"$folder/gds/{cell}.gds\"" \
-        "schematic = \"$folder/cells/{cell}.spice\"" \
+        "layout = \"gds/{cell}.gds\"" \
+        "schematic = \"cells/{cell}.spice\"" \
         "parasitics = \"rc\"" \
         "" \
         "\[\[cell\]\]" \
         "name = \"quad_filter\"" \
-        "extracted = \"$folder/extract/quad_filter.spice\"" \
+        "extracted = \"extract/quad_filter.spice\"" \
         "" \
         "\[\[cell\]\]" \
         "name = \"vector_modulator\"" \
-        "extracted = \"$folder/extract/vector_modulator.spice\"" \
+        "extracted = \"extract/vector_modulator.spice\"" \
         "" \
         "\[spice\]" \
-        "include = \[\"$folder/models/spiral.lib\"\]" \
+        "include = \[\"models/spiral.lib\"\]" \
         "" \
         "\[\[bench\]\]" \
         "name = \"filter\"" \
-        "deck = \"$folder/benches/filter.sp\"" \
+        "deck = \"benches/filter.sp\"" \
         "post = \"$post\"" \
         "" \
         "\[\[bench\]\]" \
         "name = \"states\"" \
-        "deck = \"$folder/benches/states.sp\"" \
-        "post = \"tclsh benches/states_post.tcl $band\"" \
+        "deck = \"benches/states.sp\"" \
+        "post = \"tclsh ../../benches/states_post.tcl $band\"" \
         "" \
         "\[\[bench\]\]" \
         "name = \"compression\"" \
-        "deck = \"$folder/benches/compression.sp\"" \
+        "deck = \"benches/compression.sp\"" \
         "post = \"$compression\"" \
         "" \
         "\[\[bench\]\]" \
         "name = \"banks\"" \
-        "deck = \"$folder/benches/banks.sp\"" \
-        "post = \"tclsh benches/banks_post.tcl\"" \
+        "deck = \"benches/banks.sp\"" \
+        "post = \"tclsh ../../benches/banks_post.tcl\"" \
         ""] \n]
 }

@@ -9,6 +9,9 @@ namespace eval gomid::flow {
     # Folders under build/ that other tools own, so no specification may take their name
     variable reserved {signoff tests extracted runs}
 
+    # Output folder of a specification's first sign-off run, after build/signoff/phase_shifter_NAME
+    variable first_run .first
+
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
 
@@ -28,7 +31,9 @@ steps:
   retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
   banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
   filter    size the filter again over its trial layouts, keep the written modulator, and write the netlist step again
-  study     run the one-time compression study of every state at three corners into study/"
+  study     run the one-time compression study of every state at three corners into study/
+  pending   write signoff/pending, the open items of the specification's own sign-off, from the report of its
+            first run in build/signoff/phase_shifter_NAME.first/"
 }
 
 proc gomid::flow::root {} {
@@ -173,9 +178,59 @@ proc gomid::flow::size {specfile} {
     lassign [sizing $specfile] spec design
     puts [gomid::filter::describe $design]
     puts [gomid::modulator::describe [dict get $design modulator]]
+    puts [join [prediction_misses $specfile $spec $design] \n]
     write_design $specfile $design
     puts "wrote [path $specfile design]"
     return [list $spec $design]
+}
+
+# Figures of a sizing that rows of the limits judge, a dict of corner to bench.figure to value: the modulator's
+# from its path gains behind the extracted filter, the filter's from its model loaded by filter_load
+proc gomid::flow::predictions {design} {
+    set figures {}
+    dict for {corner values} [dict get $design modulator predicted] {
+        foreach key {rms_phase_error_deg rms_gain_error_db mean_gain_10ghz_db supply_current_ma} {
+            dict set figures $corner states.$key [dict get $values $key]
+        }
+    }
+    dict for {corner values} [dict get $design predicted] {
+        dict set figures $corner filter.iq_phase_error_deg [dict get $values phase_error]
+        dict set figures $corner filter.iq_amplitude_error_db [dict get $values amplitude_error]
+    }
+    return $figures
+}
+
+# Each row of the specification's generated limits that a predicted figure misses, with its margin
+proc gomid::flow::prediction_misses {specfile spec design} {
+    set locked [gomid::config::read_locked [file join [root] signoff phase_shifter.limits.toml]]
+    set rows [gomid::config::rows [lindex $locked 0] [gomid::config::limits $locked $spec [label $specfile]]]
+    set misses [gomid::config::misses $rows [predictions $design]]
+    if {![llength $misses]} {
+        return [list "predicted against the limits: every predicted figure meets its row"]
+    }
+    return [concat [list "predicted against the limits: [llength $misses] misses"] [lmap miss $misses {string cat "  " $miss}]]
+}
+
+# The list of open items of a specification's own sign-off, from the report of its first run (made without a
+# list) and the committed list's rows of the plan
+proc gomid::flow::pending {specfile} {
+    variable first_run
+    set name [name $specfile]
+    set source [label $specfile]
+    set where [file join build signoff phase_shifter_$name$first_run report.json]
+    set report [gomid::pending::read_report $where]
+    if {[dict get $report name] ne "phase_shifter_$name"} {
+        return -code error -errorcode {GOMID PENDING name} \
+            "$where is the report of [dict get $report name], not of phase_shifter_$name"
+    }
+    set committed [gomid::pending::read_list [file join signoff pending]]
+    lassign [gomid::pending::entries $report $committed $source $where] rows left measured
+    set file [path $specfile signoff pending]
+    gomid::netlist::write_file $file [gomid::pending::text $rows $left $source $where]
+    puts "wrote $file: [expr {[llength $rows] / 2}] rows, $measured of them measured misses of this design"
+    foreach item $left {
+        puts "left failing, with no row: $item"
+    }
 }
 
 # The written sizing. It is read as written even where the specification or the tool's sources are newer, so that
@@ -565,7 +620,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study pending}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }
