@@ -37,7 +37,8 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | filter | `bin/gomid filter -spec FILE` | the filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC codes and bank table too), then the netlist step. `make filter` adds the layout and extract steps |
 | redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
-| signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
+| signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ with report.json and spec/table.md. For another specification, two runs and the pending step (see Your own specification) |
+| pending | `bin/gomid pending -spec FILE` | build/NAME/signoff/pending, the open items of another specification's sign-off, from the report of its first run in build/signoff/phase_shifter_NAME.first/ |
 
 The netlist, layout and extract steps take the written sizing as it is. Where it is missing
 they stop and ask for the size step, and where it is older than the specification or a file in
@@ -47,7 +48,8 @@ whose deck and inputs are unchanged.
 `make SPEC=FILE` takes another specification through the same steps. The default is
 specs/xband.tcl, which `make` signs off with the committed signoff/phase_shifter.toml. Any other
 specification is signed off with the configuration that the netlist step wrote for it,
-build/NAME/signoff/phase_shifter_NAME.toml. An unknown, missing, mistyped or out-of-range key
+build/NAME/signoff/phase_shifter_NAME.toml, and its own list of open items (see Your own
+specification). An unknown, missing, mistyped or out-of-range key
 stops the tool with a message that names the key, before anything is written. Headers of the
 written files name the specification by its path from the project's root, or by its file name
 alone when it lies outside the project.
@@ -58,6 +60,45 @@ the default specification and copies them over, for you to commit. `make copy-vi
 what is built without building it, which the planted faults use after their own build. The sign-off compares the
 netlist and the bench with the built ones in its rebuilt check. It cannot read a .lib file
 other than as Liberty, so the test flow-views-1 compares the spiral model instead.
+
+## Your own specification
+
+Copy specs/xband.tcl, change the keys (see Specification), and run the whole flow on it:
+
+    make SPEC=myspec.tcl
+
+Every step writes under build/myspec/. The sign-off of your design is judged by the limits that
+the netlist step wrote for it, build/myspec/signoff/phase_shifter_myspec.limits.toml, which hold
+your corners, current budget and band. It takes about half an hour on two cores, most of it in the
+size step and the two sign-off runs.
+
+The sign-off target runs `signoff` twice from build/myspec/, which signoff takes as the project's
+root, so that its list of open items is build/myspec/signoff/pending and not the committed
+signoff/pending of the default design.
+
+1. The first run has no list. Its report goes to build/signoff/phase_shifter_myspec.first/, and
+   it may end in SIGNOFF FAIL.
+2. `gomid pending` writes the list from that report. A spec row that your design misses by a
+   measured figure gets a row that quotes the figure and the limit from the report. A spec row
+   whose bench is not built yet (gain_drift, bias_current_drift and the model rows) gets the
+   committed list's row, and the cells and views that are not built yet get theirs. Any other
+   failure, such as a crashed bench, a missing file or a DRC or LVS error, gets no row. It is
+   named in a comment at the top of the list and fails the second run.
+3. The second run is your sign-off. Its report goes to build/signoff/phase_shifter_myspec/.
+
+SIGNOFF OPEN at the end means that everything that failed is on your list, because your design
+misses a row or because a block of the plan is not built yet. It is not a sign-off. Read the
+list to see which rows your design misses and by how much. SIGNOFF PASS would mean that nothing
+failed. SIGNOFF FAIL means that something failed that no row covers. A row that was written
+from a figure of the first run and no longer fails in the second also fails the run, because
+signoff does not accept a row under which nothing fails.
+
+The list is written from the report of a run rather than from the sizing's predictions, because
+the extracted design departs from the predictions, so a list made in advance would name rows
+that pass and miss rows that fail. For the default design (build/xband/ at commit dd1c285) the
+size step predicts a mean gain of -7.6 dB and a filter phase balance of 2.1 deg at tt, where the
+sign-off measures -13.7 dB and 7.9 deg on the extracted cells. The size step still prints each row that its
+predictions miss, with the margin, so that you can see a likely miss before you draw anything.
 
 ## Sizing
 
@@ -145,6 +186,13 @@ ngspice runs of its own netlist.
 
 The sizing warns when the modulator's mean input capacitance differs from filter_load by more
 than 10 %, because the filter is sized with filter_load.
+
+Last, the size step compares its predictions with the rows of the limits that the netlist step
+will write for the specification. These are the modulator's rms phase and gain error, mean gain
+and supply current at each corner, and the filter model's I/Q phase and amplitude error with
+filter_load as its load. It prints each row that a prediction misses, with the margin. For
+tests/cases/spec/nine_to_eleven.tcl it prints
+`row mean_gain: predicted -10.22 dB at slow misses the minimum of -10 dB by 0.22 dB`.
 
 ## Capacitor banks
 
@@ -252,19 +300,21 @@ The netlist step writes the limits and the configuration of every specification.
 are the locked signoff/phase_shifter.limits.toml with three changes. The corner tt takes the
 nominal supply and temperature, slow takes the lowest supply and the highest temperature, and
 fast the highest supply and the lowest temperature. The supply_current row takes its maximum
-from current_budget. Process, rppd and cmim corners stay as locked. For specs/xband.tcl the
-result equals the locked file byte for byte. A locked copy that lacks one of the three corners,
+from current_budget. The text of each row gives the specification's band, the band's middle,
+its temperature and supply ranges and its number of states. Process, rppd and cmim corners stay
+as locked. For specs/xband.tcl the result equals the locked file byte for byte. A locked copy that lacks one of the three corners,
 a corner's vdd or temp, or the supply_current row, or that holds a line the tool cannot read,
 stops the netlist step with a message.
 
-The configuration includes only those limits, so `signoff run` reports that its limits are
-its own and not the locked ones. It names the folder build/NAME/ for the schematics, the layouts,
-the extractions, the spiral model and the four benches, and passes the band and the port
-impedance to the post scripts. quad_filter and vector_modulator are signed off on the own
-extraction, cap_bank on Magic's. It has no [[fault]] and no [[rebuilt]] entry, which the
-committed configuration keeps for the default specification. The rows of blocks that are not
-built yet stay open through signoff/pending, whose keys phase_shifter*:... cover every
-configuration named phase_shifter_NAME.
+The configuration includes only those limits. It is run from build/NAME/, which signoff takes
+as the project's root, so its paths (the schematics, the layouts, the extractions, the spiral
+model and the four benches) are relative to that folder, and the post scripts are named as
+../../benches/. It passes the band and the port impedance to the post scripts. quad_filter and
+vector_modulator are signed off on the own extraction, cap_bank on Magic's. It has no [[fault]]
+and no [[rebuilt]] entry, which the committed configuration keeps for the default
+specification. Because the root is build/NAME/, signoff finds no ../shared/lock there, and its
+lock check is not applicable. The open items of such a run are build/NAME/signoff/pending (see
+Your own specification).
 
 ## Filter bench
 
@@ -340,7 +390,7 @@ unchanged.
 | folder | contents |
 |---|---|
 | bin/gomid | command line |
-| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, banks, netlist, bench, measure, config, flow) |
+| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, banks, netlist, bench, measure, config, pending, flow) |
 | specs/ | specifications, xband.tcl the default |
 | cells/, models/ | the filter, bank and modulator netlists and the spiral model, copies of the default specification's |
 | benches/ | the filter, states, compression and banks benches, copies of the default specification's, and their post scripts |
