@@ -109,6 +109,50 @@ namespace eval ::gomid::test::pending {
         file delete -force $outside
     } -result {1 1 0}
 
+    # A specification outside the project named NAME, with the case report as its first run's report under name
+    proc step_case {name reported} {
+        variable repo
+        variable second
+        variable cases
+        set outside [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gomid_pending_[pid]]
+        file mkdir $outside
+        file copy -force $second [file join $outside $name.tcl]
+        set folder [file join $repo build signoff phase_shifter_$name.first]
+        file mkdir $folder
+        set channel [open [file join $cases report.json]]
+        set text [string map [list phase_shifter_case $reported] [read $channel]]
+        close $channel
+        set channel [open [file join $folder report.json] w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "pending: gomid pending -spec [file join $outside $name.tcl]"
+        set code [catch {exec tclsh [file join $repo bin gomid] pending -spec [file join $outside $name.tcl]} message]
+        file delete -force $outside $folder
+        return [list $code $message]
+    }
+
+    test pending-step-2 {the pending step refuses the report of another configuration} -body {
+        variable repo
+        lassign [step_case pending_other phase_shifter_case] code message
+        list $code [regexp {is the report of phase_shifter_case, not of phase_shifter_pending_other} $message] \
+            [file exists [file join $repo build pending_other]]
+    } -result {1 1 0}
+
+    test pending-step-3 {the pending step writes the list under the specification's folder, keyed by its configuration} -body {
+        variable repo
+        lassign [step_case pending_own phase_shifter_pending_own] code message
+        set channel [open [file join $repo build pending_own signoff pending]]
+        set text [read $channel]
+        close $channel
+        set committed [gomid::pending::read_list [file join $repo signoff pending]]
+        set planned [llength [lmap row $gomid::pending::plan {expr {[dict exists $committed $row] ? $row : [continue]}}]]
+        list $code [regexp -all -line {^phase_shifter_pending_own:spec:} $text] \
+            [expr {[regexp -all -line {^gomid:} $text] == $planned}] \
+            [regexp -all -line {^# Left failing, with no row: } $text] [regexp {left failing, with no row: drc:cap_bank} $message]
+    } -cleanup {
+        file delete -force [file join $repo build pending_own]
+    } -result {0 3 1 3 1}
+
     # Predicted misses
 
     test predicted-1 {a prediction just past each limit prints each row with its margin} -body {
