@@ -178,8 +178,8 @@ proc gomid::flow::size {specfile} {
     lassign [sizing $specfile] spec design
     puts [gomid::filter::describe $design]
     puts [gomid::modulator::describe [dict get $design modulator]]
-    puts [join [prediction_misses $specfile $spec $design] \n]
     write_design $specfile $design
+    puts [join [prediction_misses $specfile $spec $design] \n]
     puts "wrote [path $specfile design]"
     return [list $spec $design]
 }
@@ -208,7 +208,7 @@ proc gomid::flow::prediction_misses {specfile spec design} {
     if {![llength $misses]} {
         return [list "predicted against the limits: every predicted figure meets its row"]
     }
-    return [concat [list "predicted against the limits: [llength $misses] misses"] [lmap miss $misses {string cat "  " $miss}]]
+    return [concat [list "predicted against the limits, the rows missed:"] [lmap miss $misses {string cat "  " $miss}]]
 }
 
 # The list of open items of a specification's own sign-off, from the report of its first run (made without a
