@@ -70,9 +70,10 @@ Copy specs/xband.tcl, change the keys (see Specification), and run the whole flo
 Every step writes under build/myspec/. The sign-off of your design is judged by the limits that
 the netlist step wrote for it, build/myspec/signoff/phase_shifter_myspec.limits.toml, which hold
 your corners, current budget and band. `make SPEC=tests/cases/spec/nine_to_eleven.tcl` on a clean
-build/ (commit 5d13ab5, two cores) took 32 minutes, 23 of them in the two sign-off runs, and ended
+build/ (commit 5d13ab5, two cores) took 32 minutes, and ended
 in SIGNOFF OPEN with mean_gain, filter_phase_balance and filter_amplitude_balance missed by the
-design and the rows of unbuilt benches open.
+design and the rows of unbuilt benches open. The sign-off target alone, run apart on the same
+two cores, took 23 minutes.
 
 The sign-off target runs `signoff` twice from build/myspec/, which signoff takes as the project's
 root, so that its list of open items is build/myspec/signoff/pending and not the committed
