@@ -69,11 +69,10 @@ Copy specs/xband.tcl, change the keys (see Specification), and run the whole flo
 
 Every step writes under build/myspec/. The sign-off of your design is judged by the limits that
 the netlist step wrote for it, build/myspec/signoff/phase_shifter_myspec.limits.toml, which hold
-your corners, current budget and band. `make SPEC=tests/cases/spec/nine_to_eleven.tcl` on a clean
-build/ (commit 5d13ab5, two cores) took 32 minutes, and ended
-in SIGNOFF OPEN with mean_gain, filter_phase_balance and filter_amplitude_balance missed by the
-design and the rows of unbuilt benches open. The sign-off target alone, run apart on the same
-two cores, took 23 minutes.
+your corners, current budget and band. `make SPEC=tests/cases/spec/nine_to_eleven.tcl` on a
+clean build/ (commit 5d13ab5, two cores) took 32 minutes and ended in SIGNOFF OPEN, with
+mean_gain, filter_phase_balance and filter_amplitude_balance missed by the design and the rows of
+unbuilt benches open. The sign-off target alone, run apart on the same two cores, took 23 minutes.
 
 The sign-off target runs `signoff` twice from build/myspec/, which signoff takes as the project's
 root, so that its list of open items is build/myspec/signoff/pending and not the committed
@@ -99,9 +98,11 @@ signoff does not accept a row under which nothing fails.
 The list is written from the report of a run rather than from the sizing's predictions, because
 the extracted design departs from the predictions, so a list made in advance would name rows
 that pass and miss rows that fail. For the default design (build/xband/ at commit dd1c285) the
-size step predicts a mean gain of -7.6 dB and a filter phase balance of 2.1 deg at tt, where the
-sign-off measures -13.7 dB and 7.9 deg on the extracted cells. The size step still prints each row that its
-predictions miss, with the margin, so that you can see a likely miss before you draw anything.
+size step predicts a mean gain of -7.6 dB and a filter phase balance of 2.1 deg at tt, where
+signoff/pending gives -13.7 dB and 7.9 deg on the extracted cells. For nine_to_eleven the size
+step predicts -10.22 dB at slow and the sign-off measures -16.18 dB. The size step still prints
+each row that its predictions miss, with the margin, so that you can see a likely miss before
+you draw anything.
 
 ## Sizing
 
