@@ -279,7 +279,7 @@ proc gomid::config::configuration {spec name source} {
     return [join [list \
         "# Sign-off of the quad_filter, cap_bank and vector_modulator of $source" \
         "# Written by gomid netlist (lib/gomid/config.tcl) from $source. Do not edit." \
-        "# Run it from build/$name/ (make signoff SPEC=$source): signoff run signoff/phase_shifter_$name.toml" \
+        "# signoff takes build/$name/ as the root: cd build/$name && signoff run signoff/phase_shifter_$name.toml" \
         "include = \"signoff/phase_shifter_$name.limits.toml\"" \
         "" \
         "\[library\]" \
