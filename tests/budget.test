@@ -186,7 +186,7 @@ test budget-node-1 {the stand-in's split by ngspice against its drawn wiring and
     set point [lindex [gomid::modulator::points $spec] 1]
     set folder [makeDirectory budget_standin]
     set budgets [gomid::budget::measure $spec $sizing $point [dict create standin [read_text [file join $cases standin.spice]]] \
-        vector_modulator "" $folder [file join $root models spiral.lib]]
+        vector_modulator "" $folder [file join $root models spiral.inc]]
     set budget [dict get $budgets standin]
     set parts [dict get $budget parts]
     lassign [dict get $budget total] farad siemens
@@ -208,7 +208,7 @@ test budget-node-2 {the extracted modulator's split against the direct measureme
     set folder [makeDirectory budget_extracted]
     set budgets [gomid::budget::measure $spec $modulator $point \
         [dict create extraction [read_text [file join $root build xband extract vector_modulator.spice]]] vector_modulator \
-        [read_text [file join $root build xband cells cap_bank.spice]] $folder [file join $root build xband models spiral.lib]]
+        [read_text [file join $root build xband cells cap_bank.spice]] $folder [file join $root build xband models spiral.inc]]
     set budget [dict get $budgets extraction]
     lassign [dict get $budget total] farad siemens
     lassign [dict get $budget direct] direct conductance

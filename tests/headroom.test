@@ -170,7 +170,7 @@ test headroom-clean-2 {a switch's drop equals its drain less its source node in 
     set folder [file join $root build xband headroom vector_modulator]
     set point [dict create corner tt process tt section typ vdd 1.2 temperature 27]
     set lines [gomid::modulator::harness $spec $modulator $point [file join $folder vector_modulator.spice] \
-        [file join $folder spiral.lib] none [list ".options gmin=1e-15"]]
+        [file join $folder spiral.inc] none [list ".options gmin=1e-15"]]
     lappend lines ".control" {*}[gomid::modulator::alters [dict get $modulator dac bits] 1.2 [lindex $control $state]] \
         "op" "let drop = v(xdut.ti) - v(xdut.ui5)" "print drop" ".endc" ".end"
     set saved [gomid::ngspice::root]

@@ -9,6 +9,9 @@ namespace eval gomid::flow {
     # Folders under build/ that other tools own, so no specification may take their name
     variable reserved {signoff tests extracted runs}
 
+    # Output folder of a specification's first sign-off run, after build/signoff/phase_shifter_NAME
+    variable first_run .first
+
     # Trial layouts whose extracted wiring the sizing takes in
     variable passes 2
 
@@ -31,7 +34,9 @@ steps:
   study     run the one-time compression study of every state at three corners into study/
   budget    split the output node's capacitance and conductance into its parts, studies/node_budget.md
   headroom  check the headroom of cells/vector_modulator.spice, or of the netlist given by -netlist FILE, with the
-            written sizing and control table at every state and drift point of the five process corners"
+            written sizing and control table at every state and drift point of the five process corners
+  pending   write signoff/pending, the open items of the specification's own sign-off, from the report of its
+            first run in build/signoff/phase_shifter_NAME.first/"
 }
 
 proc gomid::flow::root {} {
@@ -178,8 +183,58 @@ proc gomid::flow::size {specfile} {
     puts [gomid::filter::describe $design]
     puts [gomid::modulator::describe [dict get $design modulator]]
     write_design $specfile $design
+    puts [join [prediction_misses $specfile $spec $design] \n]
     puts "wrote [path $specfile design]"
     return [list $spec $design]
+}
+
+# Figures of a sizing that rows of the limits judge, a dict of corner to bench.figure to value: the modulator's
+# from its path gains behind the extracted filter, the filter's from its model loaded by filter_load
+proc gomid::flow::predictions {design} {
+    set figures {}
+    dict for {corner values} [dict get $design modulator predicted] {
+        foreach key {rms_phase_error_deg rms_gain_error_db mean_gain_10ghz_db supply_current_ma} {
+            dict set figures $corner states.$key [dict get $values $key]
+        }
+    }
+    dict for {corner values} [dict get $design predicted] {
+        dict set figures $corner filter.iq_phase_error_deg [dict get $values phase_error]
+        dict set figures $corner filter.iq_amplitude_error_db [dict get $values amplitude_error]
+    }
+    return $figures
+}
+
+# Each row of the specification's generated limits that a predicted figure misses, with its margin
+proc gomid::flow::prediction_misses {specfile spec design} {
+    set locked [gomid::config::read_locked [file join [root] signoff phase_shifter.limits.toml]]
+    set rows [gomid::config::rows [lindex $locked 0] [gomid::config::limits $locked $spec [label $specfile]]]
+    set misses [gomid::config::misses $rows [predictions $design]]
+    if {![llength $misses]} {
+        return [list "predicted against the limits: every predicted figure meets its row"]
+    }
+    return [concat [list "predicted against the limits, the rows missed:"] [lmap miss $misses {string cat "  " $miss}]]
+}
+
+# The list of open items of a specification's own sign-off, from the report of its first run (made without a
+# list) and the committed list's rows of the plan
+proc gomid::flow::pending {specfile} {
+    variable first_run
+    set name [name $specfile]
+    set source [label $specfile]
+    set where [file join build signoff phase_shifter_$name$first_run report.json]
+    set report [gomid::pending::read_report $where]
+    if {[dict get $report name] ne "phase_shifter_$name"} {
+        return -code error -errorcode {GOMID PENDING name} \
+            "$where is the report of [dict get $report name], not of phase_shifter_$name"
+    }
+    set committed [gomid::pending::read_list [file join signoff pending]]
+    lassign [gomid::pending::entries $report $committed $source $where] rows left measured
+    set file [path $specfile signoff pending]
+    gomid::netlist::write_file $file [gomid::pending::text $rows $left $source $where]
+    puts "wrote $file: [expr {[llength $rows] / 2}] rows, $measured of them measured misses of this design"
+    foreach item $left {
+        puts "left failing, with no row: $item"
+    }
 }
 
 # The written sizing. It is read as written even where the specification or the tool's sources are newer, so that
@@ -459,7 +514,7 @@ proc gomid::flow::budget {specfile} {
     set cell vector_modulator
     set inputs [dict create schematic [path $specfile cells $cell.spice] extraction [path $specfile extract $cell.spice]]
     set bank [path $specfile cells cap_bank.spice]
-    set modelfile [file join [root] [path $specfile models spiral.lib]]
+    set modelfile [file join [root] [path $specfile models spiral.inc]]
     foreach file [list {*}[dict values $inputs] $bank $modelfile [path $specfile gds $cell.gds] [path $specfile design $cell.json]] {
         if {![file exists $file]} {
             return -code error -errorcode {GOMID TOOL failed} "budget: $file is missing, run make extract first"
@@ -486,7 +541,7 @@ proc gomid::flow::budget {specfile} {
         {[library]} "cells = \[\"cap_bank\", \"$cell\"\]" "layout = \"[path $specfile gds {{cell}.gds}]\"" \
         "schematic = \"[path $specfile cells {{cell}.spice}]\"" "" \
         {[[cell]]} "name = \"$cell\"" "layout = \"$cut\"" "schematic = \"$schematic\"" "parasitics = \"c\"" "" \
-        {[spice]} "include = \[\"[path $specfile models spiral.lib]\"\]" ""] \n]
+        {[spice]} "include = \[\"[path $specfile models spiral.inc]\"\]" ""] \n]
     set written [file join build extracted $cell.spice]
     file delete $written
     tool budget signoff extract $config $cell
@@ -555,7 +610,7 @@ proc gomid::flow::check_headroom {specfile {netlist ""}} {
     set tag [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $netlist]] _]
     set folder [file join [root] [path $specfile headroom $tag]]
     set cellfile [file join $folder vector_modulator.spice]
-    set modelfile [file join $folder spiral.lib]
+    set modelfile [file join $folder spiral.inc]
     lassign [dict get $spec spiral_q] q frequency qtemp
     gomid::netlist::write_file $cellfile $cell
     gomid::netlist::write_file $modelfile [gomid::spiral::model_text $q $frequency $qtemp [label $specfile]]
@@ -722,7 +777,7 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study budget headroom}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study budget headroom pending}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }
