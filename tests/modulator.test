@@ -155,6 +155,123 @@ test modulator-node-1 {output node of a known stand-in against the hand values} 
     list [expr {abs([dict get $measured out_farad] - 50e-15) < 0.5e-15}] [expr {abs([dict get $measured out_siemens] - 10e-3) < 0.05e-3}]
 } -result {1 1}
 
+# Interpolation between the sampled codes
+
+test modulator-sampled-1 {sampled codes of the 6-bit DAC, every code of a small one, and a larger one scaled} -body {
+    set large [gomid::modulator::sampled_codes 128]
+    list [gomid::modulator::sampled_codes 64] [gomid::modulator::sampled_codes 4] \
+        [lrange $large 0 1] [lindex $large end] [expr {$large eq [lsort -integer -unique $large]}]
+} -result {{0 1 2 3 4 6 9 13 18 25 33 42 52 63} {0 1 2 3} {0 1} 127 1}
+
+# A monotone cubic holds a straight line exactly, and a step between its points without overshoot
+test modulator-monotone-1 {a line is held exactly and a step without overshoot} -body {
+    set line [gomid::modulator::Monotone {0.0 1.0 3.0 7.0} {1.0 3.0 7.0 15.0}]
+    set step [gomid::modulator::Monotone {0.0 1.0 2.0 3.0} {0.0 0.0 1.0 1.0}]
+    list [expr {abs([gomid::modulator::Evaluate $line 5.5] - 12.0) < 1e-12}] \
+        [gomid::modulator::Evaluate $step 0.5] [gomid::modulator::Evaluate $step 2.5] \
+        [expr {[gomid::modulator::Evaluate $step 1.5] > 0.0 && [gomid::modulator::Evaluate $step 1.5] < 1.0}]
+} -result {1 0.0 1.0 1}
+
+test modulator-monotone-2 {x that does not rise, a single point and a missing value fail} -body {
+    lmap case {{{0 1 1} {0 1 2}} {{0 2 1} {0 1 2}} {{0} {0}} {{0 1 2} {0 1}}} {
+        catch {gomid::modulator::Monotone {*}$case}
+    }
+} -result {1 1 1 1}
+
+# The slack is 1e-3 of the span each side: 0.9e-3 past an end takes the end, 1.1e-3 past fails
+test modulator-monotone-3 {x just inside the slack past either end takes the end, just outside fails} -body {
+    set curve [gomid::modulator::Monotone {0.0 1.0 2.0} {5.0 6.0 8.0}]
+    list [gomid::modulator::Evaluate $curve -0.0018] [gomid::modulator::Evaluate $curve 2.0018] \
+        [catch {gomid::modulator::Evaluate $curve -0.0022}] [catch {gomid::modulator::Evaluate $curve 2.0022}]
+} -result {5.0 8.0 1 1}
+
+test modulator-ladder-1 {a ladder table reads, and a missing code, a code out of order, text or a missing file fail} -body {
+    set header " v-sweep         ti              idd\n"
+    set good [makeFile "$header 0 1e-8 2e-4\n 1 1e-4 3e-4\n 2 2e-4 4e-4\n 3 3e-4 5e-4\n$header 0 2e-8 2e-4\n 1 1e-4 3e-4\n 2 2e-4 4e-4\n 3 3e-4 5e-4\n" ladder.txt]
+    set short [makeFile "$header 0 1e-8 2e-4\n 1 1e-4 3e-4\n 2 2e-4 4e-4\n" short.txt]
+    set order [makeFile "$header 0 1e-8 2e-4\n 2 2e-4 4e-4\n 1 1e-4 3e-4\n 3 3e-4 5e-4\n" order.txt]
+    set text [makeFile "$header 0 1e-8 2e-4\n 1 x 3e-4\n 2 2e-4 4e-4\n 3 3e-4 5e-4\n" text.txt]
+    set sweeps [gomid::modulator::read_ladder $good 4]
+    list [llength $sweeps] [lindex $sweeps 1 0] \
+        {*}[lmap path [list $short $order $text [file join $cases none.txt]] {catch {gomid::modulator::read_ladder $path 4}}]
+} -result {2 {2e-8 2e-4} 1 1 1 1}
+
+# Found copies of a made-up path whose log gain and phase are straight in tail current, so the cubic holds them
+# exactly: gain e^(2000 I) at -300 I rad, a load of e^(50 I) at 40 I rad from a Q code of tail current I, and an
+# admittance of (1 + 100 I) mS and (10 + 1000 I) mS at every frequency. Falling puts code 33 below code 25.
+proc made_up {partners {falling 0}} {
+    set tails {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend tails [expr {1e-8 + 7e-5 * $code}]
+    }
+    set copies [gomid::modulator::copies {dac {bits 6}} $partners]
+    set measured {}
+    foreach copy $copies {
+        set i [lindex $tails [dict get $copy dac_i]]
+        set q [lindex $tails [dict get $copy dac_q]]
+        set gain [gomid::modulator::Polar [expr {2000 * $i + 50 * $q}] [expr {-300 * $i + 40 * $q}]]
+        set admittance [list [expr {1e-3 + 0.1 * $i}] [expr {10e-3 + 1.0 * $i}]]
+        lappend measured [dict merge $copy [dict create gain [lrepeat 9 $gain] admittance [lrepeat 9 $admittance]]]
+    }
+    set ladder [lmap tail $tails {list $tail [expr {$tail + 2e-4}]}]
+    if {$falling} {
+        lset ladder 33 0 [lindex $tails 20]
+    }
+    return [list [dict create copies $measured ladder $ladder] $copies $tails]
+}
+
+test modulator-interpolate-1 {a code between samples, its partner's load and its admittance against the made-up path} -body {
+    set partners [lmap code [lsearch -all [lrepeat 64 0] *] {expr {63 - $code}}]
+    lassign [made_up $partners] found copies tails
+    set entry [lindex [dict get [gomid::modulator::interpolate $found $copies $partners] codes] 40]
+    set i [lindex $tails 40]
+    set q [lindex $tails 23]
+    set expected [gomid::modulator::Polar [expr {2000 * $i + 50 * $q}] [expr {-300 * $i + 40 * $q}]]
+    set ratio [gomid::filter::cdiv [lindex [dict get $entry gain] 4] $expected]
+    list [expr {abs([gomid::filter::cabs $ratio] - 1.0) < 1e-9 && abs([gomid::filter::carg $ratio]) < 1e-9}] \
+        [expr {abs([lindex [dict get $entry admittance] 4 1] - (10e-3 + $i)) < 1e-12}] \
+        [expr {abs([dict get $entry idd] - ($i + 2e-4)) < 1e-15}]
+} -result {1 1 1}
+
+test modulator-interpolate-2 {sampled tail currents that do not rise fail} -body {
+    lassign [made_up [lrepeat 64 0] 1] found copies tails
+    catch {gomid::modulator::interpolate $found $copies [lrepeat 64 0]} message
+    string match "*do not rise*" $message
+} -result 1
+
+# The interpolated path of a code between the sampled ones against its own run, one code after the other, at tt and
+# 27 C with the banks and the partners of the built control table. The measured difference over every code of
+# the nine points was at most 0.011 dB, 0.063 deg, 0.05 fF and 0.004 mS (tt, slow and fast with the design of
+# specs/xband.tcl); a factor of 2 is 6 dB and a wrong sign 180 deg.
+test modulator-direct-1 {interpolated gain, admittance and supply current of code 40 against its own run} -body {
+    set design [dict get [design_of $root] modulator]
+    set folder [file join $root build xband tune modulator]
+    set cellfile [file join $folder vector_modulator.spice]
+    set modelfile [file join $folder spiral.lib]
+    set partners [gomid::modulator::partners [dict get $design control] 64]
+    set point [lindex [gomid::modulator::points $spec] 1]
+    set interpolated [lindex [gomid::modulator::characterise $spec $design $cellfile $modelfile $partners 2 [list $point]] 0]
+    set direct [lindex [gomid::modulator::direct $spec $design $cellfile $modelfile $partners {40 63} [list $point]] 0]
+    set entry [lindex [dict get $interpolated codes] 40]
+    set own [dict get $direct codes 40]
+    set ratio [gomid::filter::cdiv [lindex [dict get $entry gain] 4] [lindex [dict get $own gain] 4]]
+    set db [expr {20.0 * log10([gomid::filter::cabs $ratio])}]
+    set deg [expr {[gomid::filter::carg $ratio] * 180.0 / acos(-1)}]
+    set omega [expr {2.0 * acos(-1) * 10e9}]
+    lassign [lindex [dict get $entry admittance] 4] g b
+    lassign [lindex [dict get $own admittance] 4] ownG ownB
+    set farad [expr {($b - $ownB) / $omega}]
+    set siemens [expr {$g - $ownG}]
+    set supply [expr {[dict get $entry idd] / [dict get $own idd] - 1.0}]
+    lassign [lindex [dict get $interpolated bank_step] 4] stepG stepB
+    lassign [lindex [dict get $direct bank_step] 4] ownStepG ownStepB
+    set step [expr {($stepB - $ownStepB) / $omega}]
+    puts [format "    code 40 at tt, 27 C, 10 GHz: gain %+.4f dB %+.3f deg, gate %+.3f fF %+.4f mS, supply %+.1e, bank unit %+.4f fF from its own run" \
+        $db $deg [expr {$farad * 1e15}] [expr {$siemens * 1e3}] $supply [expr {$step * 1e15}]]
+    list [expr {abs($db) < 0.02}] [expr {abs($deg) < 0.1}] [expr {abs($farad) < 0.1e-15}] [expr {abs($siemens) < 0.01e-3}] \
+        [expr {abs($supply) < 1e-4}] [expr {abs($step) < 0.01e-15}]
+} -result {1 1 1 1 1 1}
+
 # The port model from ngspice on the schematic filter against the sizing's nodal model without wiring, which
 # describes the same netlist: open-circuit output and the driving-point impedance of ip at tt, 27 C, 10 GHz
 test modulator-ports-1 {the filter's port model by ngspice against the nodal model} -body {

@@ -35,6 +35,13 @@ namespace eval gomid::modulator {
 
     # Points of the path characterisation and the states figures (Hz)
     variable points {8e9 8.5e9 9e9 9.5e9 10e9 10.5e9 11e9 11.5e9 12e9}
+
+    # DAC codes whose path the characterisation simulates (6 bits): every code to 4, then gaps that grow by about
+    # a code a step, because the gain bends most at low current
+    variable sampled {0 1 2 3 4 6 9 13 18 25 33 42 52 63}
+
+    # Q codes (6 bits) at which the I path at full code gives the load that the partner puts on the output
+    variable loads {2 4 9 18 33 63}
 }
 
 proc gomid::modulator::Fail {what message} {
@@ -181,23 +188,35 @@ proc gomid::modulator::transistors {sizing} {
 # port impedance through ideal DC blocks. drive names the path whose gates carry 1 V of differential AC, and
 # options are the deck's convergence options with the comment that gives their reason.
 proc gomid::modulator::harness {spec sizing point cellfile modelfile drive {options ""}} {
+    return [list {*}[Header $spec $point $cellfile $modelfile $options] {*}[Bench $spec $sizing $point $drive]]
+}
+
+# Title, corner sections, models, temperature and options of a characterisation deck
+proc gomid::modulator::Header {spec point cellfile modelfile {options ""}} {
     if {$options eq ""} {
         set options [list \
             "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
             "* node nearly floating; it moves the bank study's capacitances by under 1e-5" \
             ".options rshunt=1e12"]
     }
-    set bits [dict get $sizing dac bits]
-    set port [gomid::netlist::number [dict get $spec port_impedance]]
     dict with point {}
-    set lines [list "* Modulator characterisation at $process, $section, $vdd V, $temperature C" \
+    return [list "* Modulator characterisation at $process, $section, $vdd V, $temperature C" \
         ".lib [gomid::spec::corner_lib $spec mos] mos_$process" \
         ".lib [gomid::spec::corner_lib $spec res] res_$section" \
         ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
         ".include $modelfile" \
         ".include $cellfile" \
         ".temp $temperature" \
-        {*}$options \
+        {*}$options]
+}
+
+# The sources and load around the cell. Without controls the DAC and bank pins are left as nodes of those names
+# for the caller to drive.
+proc gomid::modulator::Bench {spec sizing point drive {controls 1}} {
+    set bits [dict get $sizing dac bits]
+    set port [gomid::netlist::number [dict get $spec port_impedance]]
+    set vdd [dict get $point vdd]
+    set lines [list \
         "Vdd vdd 0 dc $vdd" \
         "Iref vdd iref dc [gomid::netlist::number [dict get $sizing iref]]" \
         "* Stand-in for the bias generator's replica current: a PTAT voltage over an rppd like the replica's" \
@@ -214,11 +233,13 @@ proc gomid::modulator::harness {spec sizing point cellfile modelfile drive {opti
             lappend lines "V$p $p vcm dc 0" "V$n $n vcm dc 0"
         }
         lappend lines "Vsign_$path sign_$path 0 dc $vdd" "Vsign_${path}b sign_${path}b 0 dc 0"
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines "Vdac_$path$bit dac_$path$bit 0 dc 0"
+        if {$controls} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend lines "Vdac_$path$bit dac_$path$bit 0 dc 0"
+            }
         }
     }
-    if {[banked $sizing]} {
+    if {[banked $sizing] && $controls} {
         foreach pin [gomid::banks::pins] {
             lappend lines "V$pin $pin 0 dc $vdd"
         }
@@ -249,16 +270,16 @@ proc gomid::modulator::alters {bits vdd state} {
     return $lines
 }
 
-# Path characterisation: the I path at every DAC code, op with Q off for the supply current, then AC with the Q
-# path at its partner code for the gain from the gates to the load and the admittance of one gate under
-# differential drive. The partner's current changes the load that the I path sees at the output.
-proc gomid::modulator::path_deck {spec sizing point cellfile modelfile partners} {
+# Path characterisation, one code after the other: the I path at each code, op with Q off for the supply current,
+# then AC with the Q path at its partner code for the gain from the gates to the load and the admittance of one
+# gate under differential drive. The partner's current changes the load that the I path sees at the output.
+proc gomid::modulator::path_deck {spec sizing point cellfile modelfile partners codes} {
     variable points
     set bits [dict get $sizing dac bits]
     set vdd [dict get $point vdd]
     set lines [harness $spec $sizing $point $cellfile $modelfile i]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
+    foreach code $codes {
         lappend lines {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i $code dac_q 0]]
         lappend lines "op" "let idd$code = -i(vdd)" "print idd$code"
         lappend lines {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i $code dac_q [lindex $partners $code]]]
@@ -524,36 +545,455 @@ proc gomid::modulator::load_for {spec farad siemens centre} {
 }
 
 # Path gains: for each characterisation point the supply current of every code and, for every code and
-# frequency, the complex gain from the gates to the load and the admittance of one gate
-proc gomid::modulator::characterise {spec sizing cellfile modelfile {partners {}} {pass 1}} {
-    variable points
+# frequency, the complex gain from the gates to the load and the admittance of one gate. One run a corner holds
+# copies of the harness at the sampled codes, and each other code is interpolated at its own tail current.
+proc gomid::modulator::characterise {spec sizing cellfile modelfile {partners {}} {pass 1} {only ""}} {
     set codes [expr {1 << [dict get $sizing dac bits]}]
+    set chosen [expr {$only eq "" ? [points $spec] : $only}]
     if {![llength $partners]} {
         set partners [lrepeat $codes 0]
     }
+    set copies [copies $sizing $partners]
+
+    # One job a corner, its temperatures in the order of the points
+    set corners {}
+    foreach point $chosen {
+        dict lappend corners [dict get $point corner] $point
+    }
+    set jobs {}
+    dict for {corner group} $corners {
+        lappend jobs [dict create name modulator/path${pass}_$corner \
+            deck [copies_deck $spec $sizing $group $cellfile $modelfile $copies] \
+            files [dict create ladder.cir [ladder_deck $spec $sizing [lindex $group 0] $cellfile $modelfile]]]
+    }
+    set results [gomid::ngspice::run $jobs]
+
+    set paths {}
+    dict for {corner group} $corners {
+        set folder [dict get $results modulator/path${pass}_$corner folder]
+        set found [read_copies $folder [llength $group] $copies $codes]
+        foreach point $group sample $found {
+            lappend paths [dict merge $point [interpolate $sample $copies $partners]]
+        }
+    }
+    return $paths
+}
+
+# The copies of a characterisation: the I path at every sampled code with Q at its partner; with partners, the I
+# path at full code with Q off and at each load code; with banks, the I path at full code with every I bank unit on
+proc gomid::modulator::copies {sizing partners} {
+    variable loads
+    set codes [expr {1 << [dict get $sizing dac bits]}]
+    set full [expr {$codes - 1}]
+    set copies {}
+    foreach code [sampled_codes $codes] {
+        lappend copies [dict create kind path dac_i $code dac_q [lindex $partners $code] bank_i 0]
+    }
+    if {[tcl::mathfunc::max {*}$partners] > 0} {
+        foreach code [lsort -integer -unique [concat 0 [lmap code $loads {expr {round($code * $full / 63.0)}}]]] {
+            lappend copies [dict create kind load dac_i $full dac_q $code bank_i 0]
+        }
+    }
+    if {[banked $sizing]} {
+        lappend copies [dict create kind bank dac_i $full dac_q [lindex $partners $full] bank_i [expr {(1 << $gomid::banks::bits) - 1}]]
+    }
+    return $copies
+}
+
+# The sampled codes for a DAC of count codes, the 6-bit list scaled, or every code of a small DAC
+proc gomid::modulator::sampled_codes {count} {
+    variable sampled
+    if {$count <= [llength $sampled]} {
+        return [lsearch -all [lrepeat $count 0] *]
+    }
+    set top [lindex $sampled end]
+    return [lsort -integer -unique [concat 1 [lmap code $sampled {expr {round($code * ($count - 1) / double($top))}}]]]
+}
+
+# Copies deck of one corner: each copy is the harness in a subcircuit of its own, its DAC and bank pins on the
+# supply or ground. Each temperature runs one AC sweep, and then the ladder circuit sweeps the I code for the
+# tail and supply current of every code.
+proc gomid::modulator::copies_deck {spec sizing group cellfile modelfile copies} {
+    variable points
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get [lindex $group 0] vdd]
+    set temperatures [join [lmap point $group {dict get $point temperature}] ", "]
+    set lines [lreplace [Header $spec [lindex $group 0] $cellfile $modelfile] 0 0 \
+        "* Path copies at [dict get [lindex $group 0] process], [dict get [lindex $group 0] section], $vdd V, $temperatures C"]
+    set pins {}
+    foreach path {i q} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend pins dac_$path$bit
+        }
+    }
+    if {[banked $sizing]} {
+        lappend pins {*}[gomid::banks::pins]
+    }
+    lappend lines ".subckt path_copy [join $pins]" {*}[Bench $spec $sizing [lindex $group 0] i 0] ".ends path_copy"
+    lappend lines "Von on 0 dc $vdd"
+    foreach copy $copies index [lsearch -all $copies *] {
+        set nodes {}
+        foreach path {i q} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                lappend nodes [expr {([dict get $copy dac_$path] >> $bit) & 1 ? "on" : "0"}]
+            }
+        }
+        # a bank bit of 1 drives its pin low
+        if {[banked $sizing]} {
+            foreach path {i q} {
+                set units [expr {$path eq "i" ? [dict get $copy bank_i] : 0}]
+                for {set bit 0} {$bit < $gomid::banks::bits} {incr bit} {
+                    lappend nodes [expr {($units >> $bit) & 1 ? "0" : "on"}]
+                }
+            }
+        }
+        lappend lines "Xc$index [join $nodes] path_copy"
+    }
+
+    set sweep "ac lin [llength $points] [gomid::netlist::number [lindex $points 0]] [gomid::netlist::number [lindex $points end]]"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set appendwrite"
+    foreach point $group {
+        lappend lines "option temp = [dict get $point temperature]" $sweep
+        foreach index [lsearch -all $copies *] {
+            lappend lines "let vo = v(xc$index.loadp) - v(xc$index.loadn)" "let vg = v(xc$index.ip) - v(xc$index.in)" \
+                "let ig = -i(v.xc$index.vip)" "let vp = v(xc$index.ip)" "wrdata path.txt vo vg ig vp"
+        }
+    }
+
+    # The ladder: every I code from one DC sweep, each step starting from the last
+    set full [expr {(1 << $bits) - 1}]
+    set pair "@n.xdut.xpi%s.nsg13_lv_nmos\[ids\]"
+    lappend lines "source ladder.cir" "save [format $pair p] [format $pair n] vdd#branch"
+    foreach point $group {
+        lappend lines "option temp = [dict get $point temperature]" "dc vcode 0 $full 1" \
+            "let ti = [format $pair p] + [format $pair n]" "let idd = -i(vdd)" "wrdata ladder.txt ti idd"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The ladder: the harness with the I DAC's bits decoded from the voltage on vcode, Q off and the banks off
+proc gomid::modulator::ladder_deck {spec sizing point cellfile modelfile} {
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get $point vdd]
+    dict with point {}
+    set lines [lreplace [Header $spec $point $cellfile $modelfile] 0 0 "* Code ladder at $process, $section, $vdd V"]
+    # A step of the sweep starts from the last code's solution and stops after few iterations. At the default
+    # reltol an odd code's tail current came out up to 0.6 % off its own op, at 1e-5 within 2e-5.
+    lappend lines ".options reltol=1e-5"
+    lappend lines {*}[Bench $spec $sizing $point none 0] "Vcode code 0 dc 0"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        lappend lines "Bdac_i$bit dac_i$bit 0 v = $vdd * (floor((v(code) + 0.5) / $low) - 2 * floor((v(code) + 0.5) / $high))" \
+            "Vdac_q$bit dac_q$bit 0 dc 0"
+    }
+    if {[banked $sizing]} {
+        foreach pin [gomid::banks::pins] {
+            lappend lines "V$pin $pin 0 dc $vdd"
+        }
+    }
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# What a copies run found at each of its points: per copy the gain and admittance at every frequency, and per
+# code the ladder's tail and supply current
+proc gomid::modulator::read_copies {folder count copies codes} {
+    variable points
+    set blocks [read_blocks [file join $folder path.txt] {vo vg ig vp}]
+    if {[llength $blocks] != $count * [llength $copies]} {
+        Fail table "$folder/path.txt holds [llength $blocks] sweeps, not [expr {$count * [llength $copies]}]"
+    }
+    set ladders [read_ladder [file join $folder ladder.txt] $codes]
+    if {[llength $ladders] != $count} {
+        Fail table "$folder/ladder.txt holds [llength $ladders] sweeps, not $count"
+    }
+    set found {}
+    for {set step 0} {$step < $count} {incr step} {
+        set measured {}
+        foreach copy $copies index [lsearch -all $copies *] {
+            set entry $copy
+            set rows [lindex $blocks [expr {$step * [llength $copies] + $index}]]
+            if {[llength $rows] != [llength $points]} {
+                Fail table "$folder/path.txt sweep [expr {$step * [llength $copies] + $index}] has [llength $rows] frequencies, not [llength $points]"
+            }
+            set gains {}
+            set admittances {}
+            foreach row $rows {
+                lassign $row f vo vg ig vp
+                lappend gains [gomid::filter::cdiv $vo $vg]
+                lappend admittances [gomid::filter::cdiv $ig $vp]
+            }
+            dict set entry gain $gains
+            dict set entry admittance $admittances
+            lappend measured $entry
+        }
+        lappend found [dict create copies $measured ladder [lindex $ladders $step]]
+    }
+    return $found
+}
+
+# A ladder table: per sweep the rows of code, tail current and supply current, every code once and in order
+proc gomid::modulator::read_ladder {path codes} {
+    if {![file readable $path]} {
+        Fail table "ladder table $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sweeps {}
+    set rows {}
+    foreach line $lines number [lsearch -all $lines *] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {$fields eq {v-sweep ti idd}} {
+            if {[llength $rows]} {
+                lappend sweeps $rows
+            }
+            set rows {}
+            continue
+        }
+        if {[llength $fields] != 3 || [llength [lsearch -all -not -regexp $fields {^[-+]?[0-9.]+(e[-+]?[0-9]+)?$}]]} {
+            Fail table "ladder table $path line [expr {$number + 1}] is not a code, a tail current and a supply current"
+        }
+        lassign $fields code tail supply
+        if {abs($code - [llength $rows]) > 1e-6} {
+            Fail table "ladder table $path line [expr {$number + 1}] is at code $code, not [llength $rows]"
+        }
+        lappend rows [list $tail $supply]
+    }
+    if {[llength $rows]} {
+        lappend sweeps $rows
+    }
+    foreach rows $sweeps {
+        if {[llength $rows] != $codes} {
+            Fail table "ladder table $path holds a sweep of [llength $rows] codes, not $codes"
+        }
+    }
+    return $sweeps
+}
+
+# Every code of one point from its copies: the sampled codes as simulated, the others by the monotone cubic in
+# tail current through the sampled codes, the gain by its log magnitude and phase and the admittance by its parts.
+# The partner's current changes the load at the output, so with load copies the gain of each sampled code is
+# divided by the load of its own partner before the cubic and multiplied by that of the code's partner after it.
+# With a bank copy the admittance of one bank unit is the bank's all on less all off over the count.
+proc gomid::modulator::interpolate {found copies partners} {
+    variable points
+    set ladder [dict get $found ladder]
+    set measured [dict get $found copies]
+    set paths [Kind $measured path]
+    set full [expr {[llength $ladder] - 1}]
+    set tails [lmap row $ladder {lindex $row 0}]
+
+    # Sampled codes by the ladder's tail current, which must rise with the code
+    set currents [lmap entry $paths {lindex $tails [dict get $entry dac_i]}]
+    foreach low [lrange $currents 0 end-1] high [lrange $currents 1 end] {
+        if {!($high > $low)} {
+            Fail table "tail currents of the sampled codes do not rise: [join $currents {, }]"
+        }
+    }
+    set byCode {}
+    foreach entry $paths {
+        dict set byCode [dict get $entry dac_i] $entry
+    }
+    set load [Load [Kind $measured load] $tails]
+
+    # The gain without code 0, whose tail carries leakage alone; phases unwrapped along the codes
+    set gains {}
+    set admittances {}
+    foreach index [lsearch -all $points *] {
+        set magnitudes {}
+        set phases {}
+        set previous ""
+        foreach entry [lrange $paths 1 end] {
+            set value [gomid::filter::cdiv [lindex [dict get $entry gain] $index] [Loaded $load $index [lindex $tails [dict get $entry dac_q]]]]
+            lappend magnitudes [expr {log([gomid::filter::cabs $value])}]
+            set phase [gomid::filter::carg $value]
+            if {$previous ne ""} {
+                set phase [expr {$phase - 2.0 * acos(-1) * round(($phase - $previous) / (2.0 * acos(-1)))}]
+            }
+            lappend phases $phase
+            set previous $phase
+        }
+        lappend gains [list [Monotone [lrange $currents 1 end] $magnitudes] [Monotone [lrange $currents 1 end] $phases]]
+        set parts [lmap entry $paths {lindex [dict get $entry admittance] $index}]
+        lappend admittances [list [Monotone $currents [lmap part $parts {lindex $part 0}]] \
+            [Monotone $currents [lmap part $parts {lindex $part 1}]]]
+    }
+
+    set entries {}
+    foreach row $ladder code [lsearch -all $ladder *] {
+        lassign $row tail supply
+        if {[dict exists $byCode $code]} {
+            set entry [dict get $byCode $code]
+            set gain [dict get $entry gain]
+            set admittance [dict get $entry admittance]
+        } else {
+            set partner [lindex $tails [lindex $partners $code]]
+            set gain [lmap curves $gains index [lsearch -all $gains *] {
+                gomid::filter::cmul [Polar [Evaluate [lindex $curves 0] $tail] [Evaluate [lindex $curves 1] $tail]] \
+                    [Loaded $load $index $partner]
+            }]
+            set admittance [lmap curves $admittances {list [Evaluate [lindex $curves 0] $tail] [Evaluate [lindex $curves 1] $tail]}]
+        }
+        lappend entries [dict create idd $supply tail $tail gain $gain admittance $admittance]
+    }
+    set result [dict create codes $entries]
+
+    set banks [Kind $measured bank]
+    if {[llength $banks]} {
+        set bank [lindex $banks 0]
+        set count [dict get $bank bank_i]
+        set off [dict get [dict get $byCode $full] admittance]
+        dict set result bank_step [lmap on [dict get $bank admittance] plain $off {
+            set difference [gomid::filter::csub $on $plain]
+            list [expr {[lindex $difference 0] / $count}] [expr {[lindex $difference 1] / $count}]
+        }]
+    }
+    return $result
+}
+
+# The load of the partner at each frequency: the gain at full I code with Q at each load code over that with Q
+# off, as log magnitude and phase against the tail current of the Q code. Without load copies it is 1.
+proc gomid::modulator::Load {copies tails} {
+    if {![llength $copies]} {
+        return {}
+    }
+    set copies [lsort -command {apply {{a b} {expr {[dict get $a dac_q] - [dict get $b dac_q]}}}} $copies]
+    set plain [lindex $copies 0]
+    if {[dict get $plain dac_q] != 0} {
+        Fail table "no load copy with Q off"
+    }
+    set currents [lmap copy $copies {lindex $tails [dict get $copy dac_q]}]
+    set curves {}
+    foreach base [dict get $plain gain] index [lsearch -all [dict get $plain gain] *] {
+        set ratios [lmap copy $copies {gomid::filter::cdiv [lindex [dict get $copy gain] $index] $base}]
+        lappend curves [list [Monotone $currents [lmap ratio $ratios {expr {log([gomid::filter::cabs $ratio])}}]] \
+            [Monotone $currents [lmap ratio $ratios {gomid::filter::carg $ratio}]]]
+    }
+    return $curves
+}
+
+proc gomid::modulator::Loaded {load index tail} {
+    if {![llength $load]} {
+        return {1.0 0.0}
+    }
+    lassign [lindex $load $index] magnitude phase
+    return [Polar [Evaluate $magnitude $tail] [Evaluate $phase $tail]]
+}
+
+proc gomid::modulator::Kind {measured kind} {
+    return [lmap entry $measured {expr {[dict get $entry kind] eq $kind ? $entry : [continue]}}]
+}
+
+proc gomid::modulator::Polar {magnitude phase} {
+    set scale [expr {exp($magnitude)}]
+    return [list [expr {$scale * cos($phase)}] [expr {$scale * sin($phase)}]]
+}
+
+# Monotone cubic through points of rising x: the points and the slope at each, from the weighted harmonic mean of
+# the neighbouring secants, zero where they differ in sign, and the three-point estimate at the ends held to the
+# curve's sense
+proc gomid::modulator::Monotone {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 2} {
+        Fail table "a monotone cubic needs two or more points and a value for each: [llength $xs] and [llength $ys]"
+    }
+    set widths {}
+    set secants {}
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {!($x1 > $x0)} {
+            Fail table "a monotone cubic needs rising x: $x0 then $x1"
+        }
+        lappend widths [expr {double($x1 - $x0)}]
+        lappend secants [expr {($y1 - $y0) / double($x1 - $x0)}]
+    }
+    if {$count == 2} {
+        return [list $xs $ys [lrepeat 2 [lindex $secants 0]]]
+    }
+    set slopes [list [EndSlope [lindex $widths 0] [lindex $widths 1] [lindex $secants 0] [lindex $secants 1]]]
+    for {set k 1} {$k < $count - 1} {incr k} {
+        set before [lindex $secants [expr {$k - 1}]]
+        set after [lindex $secants $k]
+        if {$before * $after <= 0.0} {
+            lappend slopes 0.0
+            continue
+        }
+        set hb [lindex $widths [expr {$k - 1}]]
+        set ha [lindex $widths $k]
+        set w1 [expr {2.0 * $ha + $hb}]
+        set w2 [expr {$ha + 2.0 * $hb}]
+        lappend slopes [expr {($w1 + $w2) / ($w1 / $before + $w2 / $after)}]
+    }
+    lappend slopes [EndSlope [lindex $widths end] [lindex $widths end-1] [lindex $secants end] [lindex $secants end-1]]
+    return [list $xs $ys $slopes]
+}
+
+proc gomid::modulator::EndSlope {width next secant following} {
+    set slope [expr {((2.0 * $width + $next) * $secant - $width * $following) / ($width + $next)}]
+    if {$slope * $secant <= 0.0} {
+        return 0.0
+    }
+    if {$secant * $following <= 0.0 && abs($slope) > abs(3.0 * $secant)} {
+        return [expr {3.0 * $secant}]
+    }
+    return $slope
+}
+
+# The cubic's value at x, which must lie within its points. An end point of one run can differ from the same
+# code in another by the op's tolerance, so x within 1e-3 of the span outside an end takes that end.
+proc gomid::modulator::Evaluate {curve x} {
+    lassign $curve xs ys slopes
+    set slack [expr {1e-3 * ([lindex $xs end] - [lindex $xs 0])}]
+    if {$x < [lindex $xs 0] - $slack || $x > [lindex $xs end] + $slack} {
+        Fail table "tail current $x lies outside the sampled [lindex $xs 0] to [lindex $xs end]"
+    }
+    set x [expr {min(max($x, [lindex $xs 0]), [lindex $xs end])}]
+    set k [expr {max(0, min([llength $xs] - 2, [lsearch -real -sorted -bisect $xs $x]))}]
+    set x0 [lindex $xs $k]
+    set width [expr {[lindex $xs $k+1] - $x0}]
+    set t [expr {($x - $x0) / $width}]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys $k+1]
+    set m0 [expr {[lindex $slopes $k] * $width}]
+    set m1 [expr {[lindex $slopes $k+1] * $width}]
+    return [expr {(2*$t*$t*$t - 3*$t*$t + 1) * $y0 + ($t*$t*$t - 2*$t*$t + $t) * $m0
+        + (-2*$t*$t*$t + 3*$t*$t) * $y1 + ($t*$t*$t - $t*$t) * $m1}]
+}
+
+# The path gains of the given codes, one code after the other in one run a point, for the test of the
+# interpolated ones. Returns each point with its codes as a dictionary from code to entry.
+proc gomid::modulator::direct {spec sizing cellfile modelfile partners codes only} {
+    variable points
+    if {![llength $partners]} {
+        set partners [lrepeat [expr {1 << [dict get $sizing dac bits]}] 0]
+    }
     set jobs {}
     set names {}
-    foreach point [points $spec] {
-        dict with point {}
-        set name modulator/path${pass}_${corner}_$temperature
+    foreach point $only {
+        set name modulator/direct_[dict get $point corner]_[dict get $point temperature]
         lappend names $name
-        lappend jobs [dict create name $name deck [path_deck $spec $sizing $point $cellfile $modelfile $partners]]
+        lappend jobs [dict create name $name deck [path_deck $spec $sizing $point $cellfile $modelfile $partners $codes]]
     }
     set results [gomid::ngspice::run $jobs]
     set paths {}
-    foreach point [points $spec] name $names {
+    foreach point $only name $names {
         set folder [dict get $results $name folder]
         set blocks [read_blocks [file join $folder path.txt] {vo vg ig vp}]
-        if {[llength $blocks] != $codes} {
-            Fail table "$folder/path.txt holds [llength $blocks] codes, not $codes"
+        if {[llength $blocks] != [llength $codes]} {
+            Fail table "$folder/path.txt holds [llength $blocks] codes, not [llength $codes]"
         }
         set values [gomid::ngspice::measures [file join $folder run.log]]
         set entries {}
-        for {set code 0} {$code < $codes} {incr code} {
+        foreach code $codes index [lsearch -all $codes *] {
             if {![dict exists $values idd$code]} {
                 Fail table "$folder/run.log has no idd$code"
             }
-            set rows [lindex $blocks $code]
+            set rows [lindex $blocks $index]
             if {[llength $rows] != [llength $points]} {
                 Fail table "$folder/path.txt code $code has [llength $rows] frequencies, not [llength $points]"
             }
@@ -564,7 +1004,7 @@ proc gomid::modulator::characterise {spec sizing cellfile modelfile {partners {}
                 lappend gains [gomid::filter::cdiv $vo $vg]
                 lappend admittances [gomid::filter::cdiv $ig $vp]
             }
-            lappend entries [dict create idd [dict get $values idd$code] gain $gains admittance $admittances]
+            dict set entries $code [dict create idd [dict get $values idd$code] gain $gains admittance $admittances]
         }
         set path [dict merge $point [dict create codes $entries]]
 
