@@ -240,9 +240,9 @@ test modulator-interpolate-2 {sampled tail currents that do not rise fail} -body
 } -result 1
 
 # The interpolated path of a code between the sampled ones against its own run, one code after the other, at tt and
-# 27 C with the banks and the partners of the built control table. The measured difference over every code of
-# the nine points was at most 0.011 dB, 0.063 deg, 0.05 fF and 0.004 mS (tt, slow and fast with the design of
-# specs/xband.tcl); a factor of 2 is 6 dB and a wrong sign 180 deg.
+# 27 C with the banks and the partners of the built control table. Over every code, frequency and point of the
+# second characterisation of specs/xband.tcl the difference was at most 0.012 dB, 0.073 deg, 0.055 fF and
+# 0.006 mS, and a factor of 2 is 6 dB and a wrong sign 180 deg.
 test modulator-direct-1 {interpolated gain, admittance and supply current of code 40 against its own run} -body {
     set design [dict get [design_of $root] modulator]
     set folder [file join $root build xband tune modulator]

@@ -129,10 +129,19 @@ ngspice runs of its own netlist.
    the node to a 7 dB output return loss at the centre. The rest of the node's resistance goes
    to gain, which the slow corner's mean gain needs.
 4. ngspice gives each path's complex gain and gate admittance at every DAC code, at tt, slow and
-   fast process each at the three temperatures, over 8 to 12 GHz. The I path is measured with
-   the Q path at the code that goes with it, because the other path's current changes the
-   output's load. The filter's final layout is drawn and extracted under tune/final, and ngspice
-   gives its open-circuit outputs and 4 x 4 output impedance at the same points.
+   fast process each at the three temperatures, over 8 to 12 GHz. One run a corner holds copies
+   of the modulator, each between its own ideal sources, and steps through the temperatures. The
+   I path is simulated at 14 sampled codes (0 to 4, then gaps that grow to 11 codes) with the Q
+   path at the code that goes with it, because the other path's current changes the output's
+   load. Further copies at full I code, with the Q path off and at six codes, give that load
+   against the Q path's tail current. A DC sweep of the I code in the same run gives every code's
+   tail and supply current. The gain (log magnitude and phase) and admittance of every other code
+   come from a monotone cubic in tail current through the sampled codes, the gain taken without
+   its partner's load and then given the load of the code's own partner. Against a run of every
+   code one after the other, the interpolated codes were within 0.012 dB, 0.073 deg, 0.055 fF and
+   0.006 mS at the nine points and nine frequencies (the second characterisation of `gomid size`
+   on specs/xband.tcl at dd1c285, interpolated as at de3086b). The filter's final layout is drawn and extracted under tune/final, and
+   ngspice gives its open-circuit outputs and 4 x 4 output impedance at the same points.
 5. State 0 takes the full I code. Every other state takes the signs of its quadrant and, from
    the codes within three of the ideal magnitudes, the pair that gives the least worst vector
    error |S21(k)/S21(0) - exp(j k 11.25 deg)| over all those points. The figures of the three

@@ -537,6 +537,7 @@ above the 7 deg row at slow.
 | headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV (72.6 mV and 181 mV for the second test specification) | `make size`; `.ci/run` (5946477), flow-folder-3 |
 | `make tables` | | 15 s on 8 cores, from empty folders | `make banks` with a time stamp on each line, in a copy of the tree |
 | `make size` | | 4 min 38 s on 8 cores after the tables, from empty folders: the filter and its trials 26 s, the modulator 4 min 12 s. The same step ran one ngspice process at a time before the pool's count left OMP_NUM_THREADS out (20 min for `make banks`) | `make banks` with a time stamp on each line, in a copy of the tree |
+| `gomid size` on 2 cores | | 8 min 27 s (791 s of processor time) against 10 min 15 s (980 s) with the DAC-code search that ran every code after the other: the path characterisations 67 s against 173 s from their first deck to their last exit, the headroom check 257 s, the two bank studies 130 s | `gomid size -spec specs/xband.tcl` under `taskset -c 2-3` with the tables built, in copies of the tree at de3086b and dd1c285 run one after the other on two cores that another worker shared |
 | netlist to banks steps | | 3 min 8 s on 8 cores: the first layout and extraction 39 s, the retune step 44 s, the banks step 105 s | the same run |
 | `signoff run` | at most 25 min on 8 cores | 5 min 1 s on 8 cores: spec 165 to 178 s, faults 67 to 122 s (halved_device's redraw and its banks bench, equal_stages not built because the clean design misses its row), drc 26 s, lvs 12 s, pex 16 s | `signoff run` in the work tree; the group times of `.ci/run` (5946477) |
 | `make filter copy-views` (the equal_stages build) | | 60 s on 8 cores, where the earlier build sized the modulator again in 1,584 s | the fault's build in a copy of the tree |
