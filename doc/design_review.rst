@@ -596,3 +596,22 @@ run that made it.
        rshunt. Why the retune misread the drawing was not found.
      - Not fixed. The lanes stay 1.8 um apart.
      - The report's section Output gain attempts (attempt 4).
+   * - F7
+     - medium
+     - Three faults drawn at random on the committed schematic (seed 1222: XSQ1 halved, XSI5 and
+       XSI0 doubled) moved every sign-off row at tt, slow and fast by less than 0.01. On the sizing
+       of dd1c285 the headroom check stopped on the halved XSQ1, because one operating point where
+       XSQ1 is off (tt, 27 C, 1.20 V, state 22) did not converge under gmin 1e-15 without rshunt.
+     - Not fixed. `gomid headroom -netlist FILE` runs the check on any netlist. On this release's
+       sizing it converges at every point and passes all three (least margin 58.7 mV, XSQ1's drop
+       12.2 mV against 30 mV), so each stays on the pending list as a survivor. The convergence of
+       the check on other netlists is not proved.
+     - Tests headroom-* (tests/headroom.test); signoff/pending (gomid:survivor:*).
+   * - F8
+     - low
+     - ring-open-3 gave 'no closed p+ ring' under the system python3 with the KLayout 0.30.8 module,
+       against the corner-touch diagnosis under PYTHON_EXE with 0.30.12, because 0.30.8 returns a
+       copied region's merge without merging again when its coherence flag changes.
+     - Fixed. Every merge of the ring check names its coherence. .ci/run prints the Python and the
+       KLayout module it uses.
+     - Tests ring-* run under every python3 on PATH that imports klayout.

@@ -246,7 +246,7 @@ test filter-stagger-2 {equal stages are worse than staggered ones} -body {
 
 test filter-describe-1 {the sizing says what it chose and why} -body {
     set text [gomid::filter::describe $sizing]
-    list [regexp "stage resistance [format %.0f [dict get $sizing stage_resistance]] ohm" $text] [regexp {stretched to 6.5\d to 14.3\d GHz} $text] [regexp {inductor3} $text] \
+    list [regexp "stage resistance [format %.0f [dict get $sizing stage_resistance]] ohm" $text] [regexp {stretched to 6\.[5-7]\d to 14\.[2-4]\d GHz} $text] [regexp {inductor3} $text] \
         [regexp {model at slow} $text]
 } -result {1 1 1 1}
 

@@ -241,8 +241,8 @@ test headroom-survivor-xsq1_halved {XSQ1 at half its width is checked through an
     llength [dict get $room failures]
 } -result 0
 
-# A switch in triode at the same current drops in inverse proportion to its width. The ss runs are compared,
-# because the tt run of XSQ1 at half width stops at one point.
+# A switch in triode at the same current drops in inverse proportion to its width; the ss runs, where the drops are
+# greatest, are compared.
 test headroom-scale-1 {the faulted switches drop about half and twice what they drop in the clean design} -body {
     room clean $schematic
     room xsi5_doubled [fault xsi5_doubled]

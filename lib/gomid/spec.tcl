@@ -14,7 +14,7 @@ namespace eval ::gomid::spec {
         port_impedance   50
         corner_libraries {mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib}
         bits             5
-        filter_load      244e-15
+        filter_load      380e-15
         spiral_q         {10 10e9 27}
     }
     variable collected {}

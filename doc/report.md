@@ -319,13 +319,16 @@ commit 88f9f02 with the build of the default specification.
 | XSI5 doubled | 62.1 mV, XDI0 at ss, 125 C, 1.08 V, state 15 | 2.18 mV (4.34 mV) | 164 mV | passes |
 | XSI0 doubled | 62.1 mV, XDI1 at ss, 125 C, 1.08 V, state 15 | 6.35 mV (12.38 mV) | 164 mV | passes |
 | XSQ1 halved | 58.7 mV, XDQ1 at ss, 125 C, 1.08 V, state 7, over 1,439 points | 14.47 mV (7.41 mV) | 164 mV | stops |
+| XSQ1 halved, on this release's sizing (`make test` at the merge of dacfast) | 58.7 mV, XDQ1 at ss, 125 C, 1.08 V, state 7 | 12.2 mV at state 15 | 164 mV | passes |
 | XSQ1 at one finger | 45.3 mV, XDQ1 at ss, 125 C, 1.08 V, state 7 | 40.1 mV | 164 mV | fails, 17 cases |
 
 A doubled switch is a legal variant with less drop and more capacitance on its tail, so the check
-passes it. The halved XSQ1 stays well inside the 30 mV rule, but the check stops on it, because the
-operating point at tt, 27 C, 1.20 V and state 22 (where XSQ1 is off) does not converge under the
-check's gmin of 1e-15 without rshunt. The same point converges with rshunt, as the other modulator
-decks run. Each drop scales with the inverse of the switch's width, 0.503 for XSI5 doubled and
+passes it. The halved XSQ1 stays well inside the 30 mV rule. On the sizing of dd1c285 the check
+stopped on it, because the operating point at tt, 27 C, 1.20 V and state 22 (where XSQ1 is off)
+did not converge under the check's gmin of 1e-15 without rshunt; the same point converged with
+rshunt, as the other modulator decks run. On this release's sizing every point converges and the
+check passes it, so all three faults survive (pending rows gomid:survivor:*). A check that an
+off switch can stop is a weakness that stays open (design review F7). Each drop scales with the inverse of the switch's width, 0.503 for XSI5 doubled and
 1.953 for XSQ1 halved at ss. A cold run of the check took between 4.4 and 10.6 minutes on two cores, so the
 tests run each netlist once and reuse the ngspice runs while their inputs stay the same.
 
