@@ -713,16 +713,17 @@ above the 7 deg row at slow.
 
 | budget | plan | measured | run |
 |---|---|---|---|
-| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.84, 6.76 and 6.93 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | sign-off run of `.ci/run` (5946477), states on the extracted cells |
-| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | phase shifter -13.69, -15.87 and -12.39 dB at tt, slow and fast, against -7.58 dB at tt on the schematic | sign-off run of `.ci/run` (5946477), states on the extracted cells; `signoff sim --schematic` |
+| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.70, 6.62 and 6.79 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
+| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | phase shifter -11.51, -14.14 and -9.80 dB at tt, slow and fast (-13.69, -15.87 and -12.39 dB in the previous release) | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
 | input P1dB | -6 dBm with about 2 dB traded | -2.0 dBm or more at the three corners (the short form's top step), no degeneration | sign-off run of `.ci/run` (5946477), compression of state 3 on the extracted cells |
-| phase error | 7 deg (4 stretch) | 3.12, 3.20 and 3.56 deg rms | sign-off run of `.ci/run` (5946477), states on the extracted cells |
+| phase error | 7 deg (4 stretch) | 3.03, 2.45 and 3.44 deg rms | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
 | headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV (72.6 mV and 181 mV for the second test specification) | `make size`; `.ci/run` (5946477), flow-folder-3 |
+| `make` whole | | 8 min 16 s on 8 cores with the ngspice runs of the sizing kept from the run before, 14 min 24 s from a build whose sizing had to run again (after the merges, the machine shared with other workers) | `make` in the work tree |
 | `make tables` | | 15 s on 8 cores, from empty folders | `make banks` with a time stamp on each line, in a copy of the tree |
 | `make size` | | 4 min 38 s on 8 cores after the tables, from empty folders: the filter and its trials 26 s, the modulator 4 min 12 s. The same step ran one ngspice process at a time before the pool's count left OMP_NUM_THREADS out (20 min for `make banks`) | `make banks` with a time stamp on each line, in a copy of the tree |
 | `gomid size` on 2 cores | | 8 min 27 s (791 s of processor time) against 10 min 15 s (980 s) with the DAC-code search that ran every code after the other: the path characterisations 67 s against 173 s from their first deck to their last exit, the headroom check 257 s, the two bank studies 130 s | `gomid size -spec specs/xband.tcl` under `taskset -c 2-3` with the tables built, in copies of the tree at de3086b and dd1c285 run one after the other on two cores that another worker shared |
 | netlist to banks steps | | 3 min 8 s on 8 cores: the first layout and extraction 39 s, the retune step 44 s, the banks step 105 s | the same run |
 | `signoff run` | at most 25 min on 8 cores | 5 min 1 s on 8 cores: spec 165 to 178 s, faults 67 to 122 s (halved_device's redraw and its banks bench, equal_stages not built because the clean design misses its row), drc 26 s, lvs 12 s, pex 16 s | `signoff run` in the work tree; the group times of `.ci/run` (5946477) |
 | `make filter copy-views` (the equal_stages build) | | 60 s on 8 cores, where the earlier build sized the modulator again in 1,584 s | the fault's build in a copy of the tree |
-| `.ci/run` | at most 45 min on 8 cores | 22 min 58 s on the machine's 8 cores (71 min of processor time): `make` 782 s, `make test` 596 s; 458 passed, 0 failed, 2 listed misses | `.ci/run` on a clean clone of 5946477, empty HOME |
+| `.ci/run` | at most 45 min on 8 cores | 20 min 15 s on the machine's 8 cores (1,215 s, 63 min of processor time) for dd1c285; 458 passed, 0 failed, 2 listed misses. The merges of this release add tests/headroom.test, budget.test, finger.test, pending.test and the ring tests under a second Python: `make test` took 18 min 33 s on 8 cores that other workers shared (563 passed) | `.ci/run` on a clean clone of dd1c285, empty HOME; `make test` after the merges |
 | memory | at most 8 GB a step | 468 MB largest resident size for reading the five tables in one process, in 7.4 s | a Tcl process that reads them through gomid::gmid::read |
