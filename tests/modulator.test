@@ -284,7 +284,7 @@ test modulator-direct-1 {interpolated gain, admittance and supply current of cod
     set design [dict get [design_of $root] modulator]
     set folder [file join $root build xband tune modulator]
     set cellfile [file join $folder vector_modulator.spice]
-    set modelfile [file join $folder spiral.lib]
+    set modelfile [file join $folder spiral.inc]
     set partners [gomid::modulator::partners [dict get $design control] 64]
     set point [lindex [gomid::modulator::points $spec] 1]
     set interpolated [lindex [gomid::modulator::characterise $spec $design $cellfile $modelfile $partners 2 [list $point]] 0]
