@@ -1,7 +1,7 @@
 # Phase shifter benches
 
 namespace eval gomid::bench {
-    namespace export states compression compression_study banks filter available_emf
+    namespace export states compression compression_study banks filter filter_states available_emf
 
     # Ideal DC block at each port (F), 0.2 ohm at 8 GHz. With 10 nF the transient of the real modulator stalled
     # in its first 20 fs, with time steps of about 1e-19 s.
@@ -9,6 +9,9 @@ namespace eval gomid::bench {
 
     # States sweep: points over the band, an odd count so the band's middle lies on the grid
     variable band_points 9
+
+    # Filter bench: points over the band, again an odd count
+    variable filter_points 41
 
     # Compression bench, short form: the reference step, the -6 dBm row and two steps above it (dBm)
     variable compression_steps {-26 -6 -4 -2}
@@ -572,6 +575,7 @@ proc gomid::bench::banks {spec design controls source args} {
 # Filter bench: quad_filter from the input port, loaded by vector_modulator in one state with its bank bits, as in
 # the phase shifter. Writes VI and VQ at the modulator's gates, the port's voltage and current, and the EMF.
 proc gomid::bench::filter {spec design controls state source args} {
+    variable filter_points
     set options [Options {-include {}} $args]
     set bits [Design $design]
     Controls $spec $controls $bits
@@ -591,7 +595,7 @@ proc gomid::bench::filter {spec design controls state source args} {
         "* Control lines of the loading state" \
         {*}[Compose $controls [list $state] $bits $banks] \
         {*}[Alters $bits $banks 0] \
-        "ac lin 41 [Number $low] [Number $high]" \
+        "ac lin $filter_points [Number $low] [Number $high]" \
         "let vi = v(ip) - v(in)" \
         "let vq = v(qp) - v(qn)" \
         "let vin = v(portinp) - v(portinn)" \
@@ -602,6 +606,53 @@ proc gomid::bench::filter {spec design controls state source args} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata filter_ac.txt vi vq vin iin vs" \
+        ".endc" \
+        ".end"]
+    return "[join $lines \n]\n"
+}
+
+# Filter bench over every state: the filter bench's circuit and sweep, each state with its bank bits in turn,
+# appending a block of state, VI and VQ to filter_states.txt
+proc gomid::bench::filter_states {spec design controls source args} {
+    variable filter_points
+    set options [Options {-include {}} $args]
+    set bits [Design $design]
+    Controls $spec $controls $bits
+    set banks [Banks $design $controls]
+    lassign [dict get $spec band] low high
+    set port [Number [dict get $spec port_impedance]]
+    set count [llength $controls]
+    set all {}
+    for {set state 0} {$state < $count} {incr state} {
+        lappend all $state
+    }
+    set lines [list \
+        {*}[Head $spec $design $bits $banks \
+            "Filter bench over $count states: quad_filter from $port ohm per side, loaded by vector_modulator in each state" \
+            $source $options] \
+        "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
+        "Vsrcp srcp 0 dc 0 ac 0.5" \
+        "Vsrcn srcn 0 dc 0 ac 0.5 180" \
+        {*}[Ports $port] \
+        ".control" \
+        "* Control table, one value a state" \
+        {*}[Compose $controls $all $bits $banks] \
+        "" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "unset appendwrite" \
+        "let row = 0" \
+        "while row < $count" \
+        {*}[Alters $bits $banks row] \
+        "  ac lin $filter_points [Number $low] [Number $high]" \
+        "  let state = 0 * frequency + ctl_state\[row\]" \
+        "  let vi = v(ip) - v(in)" \
+        "  let vq = v(qp) - v(qn)" \
+        "  wrdata filter_states.txt state vi vq" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let row = row + 1" \
+        "end" \
         ".endc" \
         ".end"]
     return "[join $lines \n]\n"

@@ -28,7 +28,11 @@ steps:
   retune    size the output spiral again with the drawn output node, then netlist, layout and extract again
   banks     choose the bank table again with the extracted modulator's shift, and write the netlist step again
   filter    size the filter again over its trial layouts, keep the written modulator, and write the netlist step again
-  study     run the one-time compression study of every state at three corners into study/"
+  study     run the one-time compression study of every state at three corners into study/
+  load      the filter's I/Q balance and the modulator's input conductance in every state, into studies/filter_load/
+            (-cell FILE: another modulator netlist, -table FILE: another bank table, -corners LIST: of tt slow fast)
+  neutralise  the load study with neutralising cmim on the pairs, schematic and extracted copies with their own
+            bank tables, into studies/neutralise/ and studies/filter_load/ (-corners LIST, -scale X: of the pair's Cgd)"
 }
 
 proc gomid::flow::root {} {
@@ -391,6 +395,32 @@ proc gomid::flow::retune {specfile} {
     extract $specfile
 }
 
+# The bank table chosen again for a drawn cell: the schematic study of every state without banks at every point,
+# moved by the shift of each state's C_I - C_Q that the drawn cell shows at tt and the nominal temperature, then
+# checked on the drawn cell at that point. prefix leads the names of the runs.
+proc gomid::flow::choose_banks {spec modulator schematic drawn modelfile prefix} {
+    set nominal [lindex [dict get $spec temperature] 1]
+    set control [dict get $modulator control]
+    set plain [lmap state $control {dict merge $state {bank_i 0 bank_q 0}}]
+    set study [gomid::banks::study $spec $modulator $schematic $modelfile $plain ${prefix}plain]
+    set layout [lindex [gomid::banks::study $spec $modulator $drawn $modelfile $plain ${prefix}drawn {tt typ} [list $nominal]] 0]
+    set reference [lsearch -inline -not -exact [lmap point $study {expr {[dict get $point process] eq "tt" && [dict get $point temperature] == $nominal ? $point : "-"}}] -]
+    set shifts [lmap ci [dict get $layout ci] cq [dict get $layout cq] si [dict get $reference ci] sq [dict get $reference cq] {
+        expr {($ci - $cq) - ($si - $sq)}
+    }]
+    set stepScale [expr {[dict get $layout step] / [dict get $reference step]}]
+    set unitScale [expr {[dict get $layout unit] / [dict get $reference unit]}]
+    set moved [gomid::banks::shifted $study $shifts $stepScale $unitScale]
+    set chosen [gomid::banks::choose $moved]
+    set control [lmap state $control entry [dict get $chosen table] {
+        dict merge $state [dict create bank_i [lindex $entry 0] bank_q [lindex $entry 1]]
+    }]
+    set checked [gomid::banks::study $spec $modulator $drawn $modelfile $control ${prefix}checked {tt typ} [list $nominal]]
+    set worst [gomid::banks::residue [gomid::banks::applied $moved [dict get $chosen table]]]
+    set found [gomid::banks::residue $checked]
+    return [dict create control $control study $study chosen $chosen checked $checked worst $worst found $found shifts $shifts]
+}
+
 # Bank table again after extraction: the layout moves each state's C_I - C_Q, which the extracted modulator shows
 # at tt and the nominal temperature. That shift is added to the schematic study at every point, the table is
 # chosen again, checked on the extracted cell, and the sizing, table and benches are written again.
@@ -413,31 +443,17 @@ proc gomid::flow::banks {specfile} {
     close $channel
     gomid::netlist::write_file $drawn "$text[gomid::banks::netlist [dict get $modulator bank] [label $specfile]]"
 
-    set nominal [lindex [dict get $spec temperature] 1]
-    set control [dict get $modulator control]
-    set plain [lmap state $control {dict merge $state {bank_i 0 bank_q 0}}]
-    set study [gomid::banks::study $spec $modulator $schematic $modelfile $plain plain]
-    set layout [lindex [gomid::banks::study $spec $modulator $drawn $modelfile $plain drawn {tt typ} [list $nominal]] 0]
-    set reference [lsearch -inline -not -exact [lmap point $study {expr {[dict get $point process] eq "tt" && [dict get $point temperature] == $nominal ? $point : "-"}}] -]
-    set shifts [lmap ci [dict get $layout ci] cq [dict get $layout cq] si [dict get $reference ci] sq [dict get $reference cq] {
-        expr {($ci - $cq) - ($si - $sq)}
-    }]
-    set stepScale [expr {[dict get $layout step] / [dict get $reference step]}]
-    set unitScale [expr {[dict get $layout unit] / [dict get $reference unit]}]
-    set moved [gomid::banks::shifted $study $shifts $stepScale $unitScale]
-    set chosen [gomid::banks::choose $moved]
-    set control [lmap state $control entry [dict get $chosen table] {
-        dict merge $state [dict create bank_i [lindex $entry 0] bank_q [lindex $entry 1]]
-    }]
-    set checked [gomid::banks::study $spec $modulator $drawn $modelfile $control checked {tt typ} [list $nominal]]
-    set worst [gomid::banks::residue [gomid::banks::applied $moved [dict get $chosen table]]]
-    set found [gomid::banks::residue $checked]
+    set choice [choose_banks $spec $modulator $schematic $drawn $modelfile ""]
+    foreach key {control worst found checked shifts} {
+        set $key [dict get $choice $key]
+    }
     dict set modulator control $control
     dict set modulator bank worst_code [dict get $worst code]
     dict set modulator bank layout [dict create shifts $shifts predicted [dict get $worst worst] predicted_code [dict get $worst code] \
         residue [dict get $found worst] code [dict get $found code] unit_farad [dict get [lindex $checked 0] unit] \
         largest_shift [tcl::mathfunc::max {*}[lmap shift $shifts {expr {abs($shift)}}]]]
     dict set design modulator $modulator
+    set nominal [lindex [dict get $spec temperature] 1]
     puts [format "banks: the layout moves C_I - C_Q by up to %.1f fF a state at tt; with the new table the extracted cell holds %.2f units (state %d) at tt, %g C, and the schematic study moved by the layout %.2f units (state %d) over every point" \
         [expr {[dict get $modulator bank layout largest_shift] * 1e15}] [dict get $found worst] [dict get $found code] $nominal \
         [dict get $worst worst] [dict get $worst code]]
@@ -456,27 +472,54 @@ proc gomid::flow::tables {specfile args} {
 }
 
 # A bench deck made runnable outside the sign-off: the kit's corner sections, the temperature and the supply of
-# one corner, the spiral model and the built cells, the extracted filter among them
-proc gomid::flow::with_models {specfile spec corner deck} {
-    lassign [dict get $spec supply] low nominal high
-    lassign [dict get $spec temperature] cold room hot
-    set settings [dict create tt [list tt typ $nominal $room] slow [list ss wcs $low $hot] fast [list ff bcs $high $cold]]
-    lassign [dict get $settings $corner] process section vdd temperature
+# one corner, the spiral model and the cells, by default the built ones with the extracted filter
+proc gomid::flow::with_models {specfile spec corner deck {cells ""}} {
+    if {$cells eq ""} {
+        set cells [list [path $specfile extract quad_filter.spice] [path $specfile cells vector_modulator.spice] \
+            [path $specfile cells cap_bank.spice]]
+    }
+    lassign [corner_point $spec $corner] process section vdd temperature
     set lines [split $deck \n]
     set head [list [lindex $lines 0] \
         ".lib [gomid::spec::corner_lib $spec mos] mos_$process" \
         ".lib [gomid::spec::corner_lib $spec res] res_$section" \
         ".lib [gomid::spec::corner_lib $spec cap] cap_$section" \
         ".temp $temperature" \
-        ".include [file join [root] [path $specfile models spiral.lib]]" \
-        ".include [file join [root] [path $specfile extract quad_filter.spice]]" \
-        ".include [file join [root] [path $specfile cells vector_modulator.spice]]" \
-        ".include [file join [root] [path $specfile cells cap_bank.spice]]"]
+        ".include [file join [root] [path $specfile models spiral.lib]]"]
+    foreach cell $cells {
+        lappend head ".include [file join [root] $cell]"
+    }
     set body [join [lrange $lines 1 end] \n]
     if {![regsub -line {^\.param vdd = \S+$} $body ".param vdd = $vdd" body]} {
         return -code error -errorcode {GOMID FLOW deck} "the deck has no '.param vdd' line to set for $corner"
     }
     return "[join $head \n]\n$body"
+}
+
+# Process, rppd and cmim section, supply and temperature of a locked corner
+proc gomid::flow::corner_point {spec corner} {
+    lassign [dict get $spec supply] low nominal high
+    lassign [dict get $spec temperature] cold room hot
+    set settings [dict create tt [list tt typ $nominal $room] slow [list ss wcs $low $hot] fast [list ff bcs $high $cold]]
+    if {![dict exists $settings $corner]} {
+        return -code error -errorcode {GOMID FLOW corner} "corner '$corner' is not one of [join [dict keys $settings] {, }]"
+    }
+    return [dict get $settings $corner]
+}
+
+# A bench's post script run on the tables in a run folder, as the sign-off runs it; returns what it prints
+proc gomid::flow::post {folder script args} {
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        return [exec tclsh [file join [root] benches $script] {*}$args]
+    } finally {
+        if {$saved eq ""} {
+            unset ::env(SIGNOFF_DIR)
+        } else {
+            set ::env(SIGNOFF_DIR) $saved
+        }
+    }
 }
 
 # One-time compression study: every state at the three corners, on the schematic modulator behind the extracted
@@ -507,17 +550,7 @@ proc gomid::flow::study {specfile} {
     set port [gomid::netlist::number [dict get $spec port_impedance]]
     foreach corner {tt slow fast} {
         set folder [dict get $results study/compression_$corner folder]
-        set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
-        set ::env(SIGNOFF_DIR) $folder
-        try {
-            set output [exec tclsh [file join [root] benches compression_post.tcl] $tone $port {*}$states]
-        } finally {
-            if {$saved eq ""} {
-                unset ::env(SIGNOFF_DIR)
-            } else {
-                set ::env(SIGNOFF_DIR) $saved
-            }
-        }
+        set output [post $folder compression_post.tcl $tone $port {*}$states]
         set file [path $specfile study compression_$corner.txt]
         gomid::netlist::write_file $file "# Compression study at $corner, written by gomid study from $source.\n$output\n"
         set points {}
@@ -535,6 +568,171 @@ proc gomid::flow::study {specfile} {
     }
 }
 
+# The filter's load over the states: the filter bench with the modulator in each state as its load, for the I/Q
+# balance, and the banks bench for each path's input conductance and capacitance at the band's middle. The
+# modulator is the extracted one unless -cell names another netlist, with the DAC codes of design/control.txt and
+# the bank units of design/bank_table.txt or of -table. Writes one table a corner into studies/filter_load/.
+proc gomid::flow::load {specfile {options {}}} {
+    lassign [design $specfile] spec design
+    set source [label $specfile]
+    set modulator [dict get $design modulator]
+    set options [dict merge [dict create -cell "" -table "" -corners tt] $options]
+    set cell [dict get $options -cell]
+    set label extracted
+    if {$cell eq ""} {
+        set cell [path $specfile extract vector_modulator.spice]
+    } else {
+        set label [file rootname [file tail $cell]]
+    }
+    set table [dict get $options -table]
+    if {$table eq ""} {
+        set table [path $specfile design bank_table.txt]
+    }
+    set corners [dict get $options -corners]
+    if {[llength $corners] == 0} {
+        return -code error -errorcode {GOMID FLOW load} "load: no corner to run"
+    }
+    foreach corner $corners {
+        corner_point $spec $corner
+    }
+    set control [path $specfile design control.txt]
+    set cells [list [path $specfile extract quad_filter.spice] $cell [path $specfile cells cap_bank.spice]]
+    foreach needed [list {*}$cells $control $table [path $specfile models spiral.lib]] {
+        if {![file exists $needed]} {
+            return -code error -errorcode {GOMID FLOW load} "load: $needed is missing, run gomid netlist and gomid extract first"
+        }
+    }
+
+    # Both benches at each corner
+    set count [expr {1 << [dict get $spec bits]}]
+    set controls [gomid::load::controls $control $table $count [dict get $modulator dac bits]]
+    set bench [gomid::modulator::bench_design $modulator]
+    set decks [dict create filter [gomid::bench::filter_states $spec $bench $controls $source] \
+        banks [gomid::bench::banks $spec $bench $controls $source] \
+        states [gomid::bench::states $spec $bench $controls $source]]
+    set jobs {}
+    foreach corner $corners {
+        foreach kind {filter banks states} {
+            lappend jobs [dict create name studies/load_$label/${kind}_$corner \
+                deck [with_models $specfile $spec $corner [dict get $decks $kind] $cells]]
+        }
+    }
+    set results [gomid::ngspice::run $jobs]
+
+    # One table a corner
+    lassign [dict get $spec band] low high
+    set command [list gomid load -spec $source]
+    foreach {option value} $options {
+        if {$value ne "" && !($option eq "-corners" && $value eq "tt")} {
+            lappend command $option $value
+        }
+    }
+    foreach corner $corners {
+        set filterRun [dict get $results studies/load_$label/filter_$corner folder]
+        set banksRun [dict get $results studies/load_$label/banks_$corner folder]
+        set statesRun [dict get $results studies/load_$label/states_$corner folder]
+        set rows [gomid::load::rows [file join $filterRun filter_states.txt] [file join $banksRun banks_ac.txt] $low $high]
+        set figures [gomid::load::figures [post $statesRun states_post.tcl $low $high [dict get $spec port_impedance]] $gomid::load::states_figures]
+        lassign [corner_point $spec $corner] process section vdd temperature
+        set header [list \
+            "Filter balance and modulator input over the states, written by $command." \
+            "Corner $corner: $process, rppd and cmim $section, $vdd V, $temperature C. Modulator $cell, control $control, bank table $table." \
+            "Phase and amplitude: worst |arg(VQ/VI) - 90 deg| and |20 log|VQ/VI|| from [format %g $low] to [format %g $high] Hz, the filter bench in each state ([file tail $filterRun])." \
+            "G and C: Re(Y) and Im(Y)/omega of each gate at [format %g [expr {($low + $high) / 2.0}]] Hz, the mean of p and n, the banks bench ([file tail $banksRun])." \
+            "States bench ([file tail $statesRun]): [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]."]
+        set file [path $specfile studies filter_load ${label}_$corner.txt]
+        gomid::netlist::write_file $file [gomid::load::table_text $rows $controls $header]
+        set phase [gomid::load::worst $rows phase_deg]
+        set amplitude [gomid::load::worst $rows amplitude_db]
+        set spread [gomid::load::spread $rows]
+        puts [format "%s %s: phase error worst %.2f deg (state %d), amplitude %.3f dB (state %d); |G_I - G_Q| up to %.3f mS (state %d), |C_I - C_Q| up to %.1f fF (state %d)" \
+            $label $corner [dict get $phase phase_deg] [dict get $phase state] [dict get $amplitude amplitude_db] [dict get $amplitude state] \
+            [expr {[dict get $spread conductance value] * 1e3}] [dict get $spread conductance state] \
+            [expr {[dict get $spread capacitance value] * 1e15}] [dict get $spread capacitance state]]
+        puts "$label $corner: states bench [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]"
+        puts "wrote $file"
+    }
+}
+
+# Neutralisers on the pairs, as a study that changes no view: the sizing with a cmim from each pair gate to the
+# other side's drain, its schematic, and a copy of the extracted cell with the same capacitors between the drawn
+# nets. Each bank table is chosen again, as the size step chooses it for the schematic and the banks step for the
+# drawn cell, and the load study runs on both, and on the schematic without neutralisers for comparison. Writes
+# into studies/neutralise/ and studies/filter_load/.
+proc gomid::flow::neutralise {specfile {options {}}} {
+    lassign [design $specfile] spec design
+    set source [label $specfile]
+    set modulator [dict get $design modulator]
+    set options [dict merge [dict create -corners tt -scale 1] $options]
+    set scale [dict get $options -scale]
+    set suffix [expr {$scale == 1 ? "" : "_x$scale"}]
+    set folder [path $specfile tune modulator]
+    set sizingCells [file join [root] $folder vector_modulator.spice]
+    set modelfile [file join [root] $folder spiral.lib]
+    set extracted [path $specfile extract vector_modulator.spice]
+    foreach needed [list $sizingCells $modelfile $extracted] {
+        if {![file exists $needed]} {
+            return -code error -errorcode {GOMID FLOW neutralise} "neutralise: $needed is missing, run gomid size and gomid extract first"
+        }
+    }
+
+    # Neutralisers of the pair's Cgd at the nominal point
+    set nominal [lindex [dict get $spec temperature] 1]
+    foreach candidate [gomid::modulator::points $spec] {
+        if {[dict get $candidate corner] eq "tt" && [dict get $candidate temperature] == $nominal} {
+            set point $candidate
+        }
+    }
+    set neutraliser [gomid::modulator::neutraliser $spec $modulator $point $sizingCells $modelfile neutralise/pair_cgd $scale]
+    puts [format "neutralise: pair Cgd %.2f fF at tt, %g C and full code; x%g, cmim %.3f x %.3f um, %.2f fF" \
+        [expr {[dict get $neutraliser cgd] * 1e15}] $nominal $scale [dict get $neutraliser w] [dict get $neutraliser l] \
+        [expr {[dict get $neutraliser farad] * 1e15}]]
+    set neutralised [dict merge $modulator [dict create neutraliser $neutraliser]]
+
+    # The schematic, and the extracted cell with the same capacitors, each alone and with the banks' cell
+    set out [path $specfile studies neutralise]
+    set banksText [gomid::banks::netlist [dict get $modulator bank] $source]
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    set cards [lsearch -all -inline [split [gomid::modulator::netlist $neutralised $source] \n] XN*]
+    if {[llength $cards] != 4 || ![regsub -line {^\.ends vector_modulator\s*$} $text "* Neutralisers added by gomid neutralise, a study copy\n[join $cards \n]\n.ends vector_modulator" text]} {
+        return -code error -errorcode {GOMID FLOW neutralise} "neutralise: $extracted has no '.ends vector_modulator' line to add the neutralisers before"
+    }
+    set files [dict create \
+        schematic_neutralised$suffix.spice [gomid::modulator::netlist $neutralised $source] \
+        schematic_neutralised${suffix}_banks.spice [gomid::modulator::cells $neutralised $source] \
+        extracted_neutralised$suffix.spice $text \
+        extracted_neutralised${suffix}_banks.spice $text$banksText]
+    dict for {file content} $files {
+        gomid::netlist::write_file [file join $out $file] $content
+    }
+
+    # Bank tables: the schematics' own from their study, the drawn cell's moved by its shift
+    set unit [dict get $modulator bank unit_farad]
+    set plainStudy [gomid::banks::study $spec $modulator $sizingCells $modelfile \
+        [lmap state [dict get $modulator control] {dict merge $state {bank_i 0 bank_q 0}}] plain]
+    set choice [choose_banks $spec $neutralised [file join [root] $out schematic_neutralised${suffix}_banks.spice] \
+        [file join [root] $out extracted_neutralised${suffix}_banks.spice] $modelfile neutralise$suffix/]
+    set tables [dict create \
+        schematic [dict get [gomid::banks::choose $plainStudy] table] \
+        schematic_neutralised$suffix [dict get [gomid::banks::choose [dict get $choice study]] table] \
+        extracted_neutralised$suffix [lmap state [dict get $choice control] {list [dict get $state bank_i] [dict get $state bank_q]}]]
+    dict for {name table} $tables {
+        gomid::netlist::write_file [file join $out bank_table_$name.txt] \
+            "# Study copy for gomid neutralise, not a view\n[gomid::banks::table_text $table $unit $source]"
+    }
+    puts [format "neutralise: the extracted cell with neutralisers holds %.2f units (state %d) at tt with its table; the schematic study moved by the layout %.2f units (state %d)" \
+        [dict get $choice found worst] [dict get $choice found code] [dict get $choice worst worst] [dict get $choice worst code]]
+
+    # The load study of each
+    set corners [dict get $options -corners]
+    load $specfile [dict create -cell [path $specfile cells vector_modulator.spice] -table [file join $out bank_table_schematic.txt] -corners $corners]
+    foreach name [list schematic_neutralised$suffix extracted_neutralised$suffix] {
+        load $specfile [dict create -cell [file join $out $name.spice] -table [file join $out bank_table_$name.txt] -corners $corners]
+    }
+}
+
 proc gomid::flow::main {argv} {
     variable usage
     set step [lindex $argv 0]
@@ -548,10 +746,36 @@ proc gomid::flow::main {argv} {
         set argv [lreplace $argv $at $at]
         lappend flags -per-length
     }
+    if {[llength $argv] > 1 && [llength $argv] % 2 == 0} {
+        puts stderr "gomid: option '[lindex $argv end]' has no value\n$usage"
+        exit 2
+    }
+    set extra {}
     foreach {option value} [lrange $argv 1 end] {
         switch -- $option {
             -spec { set specfile [relative $value] }
             -j { set jobs $value }
+            -cell - -table {
+                if {$step ne "load"} {
+                    puts stderr "gomid: option '$option' belongs to the load step\n$usage"
+                    exit 2
+                }
+                dict set extra $option [relative $value]
+            }
+            -scale {
+                if {$step ne "neutralise"} {
+                    puts stderr "gomid: option '$option' belongs to the neutralise step\n$usage"
+                    exit 2
+                }
+                dict set extra $option $value
+            }
+            -corners {
+                if {$step ni {load neutralise}} {
+                    puts stderr "gomid: option '$option' belongs to the load and neutralise steps\n$usage"
+                    exit 2
+                }
+                dict set extra $option $value
+            }
             default {
                 puts stderr "gomid: unknown option '$option'\n$usage"
                 exit 2
@@ -565,9 +789,12 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study load neutralise}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
+    }
+    if {$step in {load neutralise}} {
+        lappend flags $extra
     }
     if {[catch {$step $specfile {*}$flags} message]} {
         puts stderr "gomid $step: $message"

@@ -759,9 +759,9 @@ proc gomid::measure::least_p1db {results} {
 
 # Banks
 
-# Per-side capacitance (F) of each gate in a row of frequency and, for each gate, its current's and voltage's
-# real and imaginary parts: Im(I / V) / omega
-proc gomid::measure::gate_capacitances {row} {
+# Admittance I / V of each gate, as pairs of real and imaginary part, and the frequency, from a row of frequency
+# and, for each gate, its current's and voltage's real and imaginary parts
+proc gomid::measure::Admittances {row} {
     set values [lassign $row f]
     if {![string is double -strict $f] || $f <= 0} {
         Fail garbled "bank row: frequency '$f' is not positive"
@@ -769,15 +769,28 @@ proc gomid::measure::gate_capacitances {row} {
     if {[llength $values] == 0 || [llength $values] % 4} {
         Fail garbled "bank row: [llength $values] values, not a current and a voltage a gate"
     }
-    set farads {}
+    set admittances {}
     foreach {ire iim vre vim} $values {
         set squared [expr {$vre * $vre + $vim * $vim}]
         if {$squared == 0.0} {
             Fail garbled "bank row: a gate voltage of zero"
         }
-        lappend farads [expr {($iim * $vre - $ire * $vim) / $squared / (2.0 * acos(-1) * $f)}]
+        lappend admittances [list [expr {($ire * $vre + $iim * $vim) / $squared}] [expr {($iim * $vre - $ire * $vim) / $squared}]]
     }
-    return $farads
+    return [list $f $admittances]
+}
+
+# Per-side capacitance (F) of each gate in a row of frequency and, for each gate, its current's and voltage's
+# real and imaginary parts: Im(I / V) / omega
+proc gomid::measure::gate_capacitances {row} {
+    lassign [Admittances $row] f admittances
+    return [lmap admittance $admittances {expr {[lindex $admittance 1] / (2.0 * acos(-1) * $f)}}]
+}
+
+# Per-side conductance (S) of each gate in the same row: Re(I / V)
+proc gomid::measure::gate_conductances {row} {
+    lassign [Admittances $row] f admittances
+    return [lmap admittance $admittances {lindex $admittance 0}]
 }
 
 # Smallest bank unit per side from a unit table of state 0 (off) and state 1 (on), each one row of the p and n

@@ -2,7 +2,7 @@
 
 namespace eval gomid::modulator {
     namespace export netlist pins points characterise filter_ports choose_codes choose_reference predict \
-        headroom size describe bench_design control_text
+        headroom size describe bench_design control_text read_control
 
     # Pins of the cell, the DAC bits appended per path
     variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
@@ -100,6 +100,12 @@ proc gomid::modulator::netlist {sizing source} {
         lappend lines "* $letter pair, drains d${path}p and d${path}n, tail t$path"
         lappend lines [Mos XP${letter}P d${path}p $p t$path vss $pair]
         lappend lines [Mos XP${letter}N d${path}n $n t$path vss $pair]
+        if {[dict exists $sizing neutraliser]} {
+            set side [gomid::netlist::um [dict get $sizing neutraliser w]]
+            lappend lines "* $letter neutralisers, each gate to the other side's drain"
+            lappend lines "XN${letter}P $p d${path}n cap_cmim w=$side l=$side"
+            lappend lines "XN${letter}N $n d${path}p cap_cmim w=$side l=$side"
+        }
 
         # Sign 1 sends the p drain to outn, so the path does not invert; sign 0 crosses the pair
         lappend lines "* $letter sign cascodes, straight on sign_$path and crossed on sign_${path}b"
@@ -456,6 +462,33 @@ proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency
         "let out_siemens = real(yout)" \
         "print out_farad out_siemens" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# Pair gate-drain capacitance at the nominal point and full code, PSP's intrinsic cgd with the overlap
+proc gomid::modulator::neutraliser_deck {spec sizing point cellfile modelfile} {
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get $point vdd]
+    set device @n.xdut.xpip.nsg13_lv_nmos
+    set lines [harness $spec $sizing $point $cellfile $modelfile none]
+    lappend lines ".control" {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]]
+    lappend lines "op" "let pair_cgd = $device\[cgd\] + $device\[cgdol\]" "print pair_cgd" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Neutralisers of the pair's gate-drain capacitance: a square cmim from each gate to the other side's drain, so the
+# drain's swing no longer reaches the gate through Cgd. The pair's input conductance then no longer follows its
+# current, and neither does the Miller part of its capacitance. The overlap of a 60-finger pair is about 10 % under
+# what the tables' 4-finger device gives, so the capacitance comes from an operating point of the cell.
+proc gomid::modulator::neutraliser {spec sizing point cellfile modelfile name {scale 1.0}} {
+    if {![string is double -strict $scale] || $scale <= 0} {
+        Fail neutraliser "neutraliser: scale '$scale' is not a positive number"
+    }
+    set result [gomid::ngspice::run [list [dict create name $name measures pair_cgd \
+        deck [neutraliser_deck $spec $sizing $point $cellfile $modelfile]]]]
+    set cgd [dict get $result $name measures pair_cgd]
+    set area [gomid::filter::lib_param [gomid::spec::corner_lib $spec cap] cap_typ cap_carea]
+    set side [gomid::filter::capacitor_side [expr {$cgd * $scale}] $area]
+    return [dict create w $side l $side farad [gomid::filter::capacitor_value $side $area] cgd $cgd scale $scale]
 }
 
 # Blocks of an appended wrdata table: for each block the rows of frequency and the complex vectors in order
@@ -1305,6 +1338,55 @@ proc gomid::modulator::control_text {control source} {
         lappend lines [format "%2d %d %d %2d %2d" $index [dict get $state sign_i] [dict get $state sign_q] [dict get $state dac_i] [dict get $state dac_q]]
     }
     return "[join $lines \n]\n"
+}
+
+# A control table file as control_text writes it: one line a state, in order, each sign 0 or 1 and each code a
+# whole number from 0 to 2^bits - 1
+proc gomid::modulator::read_control {path states bits} {
+    if {![file readable $path]} {
+        Fail control "control table $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set top [expr {(1 << $bits) - 1}]
+    set control {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            Fail control "control table $path line $number: '$line' is not a state, two signs and two codes"
+        }
+        foreach value $fields {
+            if {![string is integer -strict $value]} {
+                Fail control "control table $path line $number: '$value' is not a whole number"
+            }
+        }
+        lassign $fields state signI signQ codeI codeQ
+        if {$state != [llength $control]} {
+            Fail control "control table $path line $number: state $state where state [llength $control] is due"
+        }
+        foreach value [list $signI $signQ] {
+            if {$value ni {0 1}} {
+                Fail control "control table $path line $number: sign '$value' is not 0 or 1"
+            }
+        }
+        foreach value [list $codeI $codeQ] {
+            if {$value < 0 || $value > $top} {
+                Fail control "control table $path line $number: code '$value' lies outside 0 to $top"
+            }
+        }
+        lappend control [dict create sign_i [expr {$signI}] sign_q [expr {$signQ}] dac_i [expr {$codeI}] dac_q [expr {$codeQ}]]
+    }
+    if {[llength $control] != $states} {
+        Fail control "control table $path holds [llength $control] states, not $states"
+    }
+    return $control
 }
 
 # What the sizing chose, and what it predicts
