@@ -10,7 +10,7 @@ else
 CONFIG = build/$(NAME)/signoff/phase_shifter_$(NAME).toml
 endif
 
-.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study views copy-views test clean
+.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study load neutralise views copy-views test clean
 
 all: signoff
 
@@ -55,6 +55,17 @@ filter:
 # The one-time compression study over every state, outside the default flow
 study: banks
 	$(GOMID) study -spec $(SPEC)
+
+# The filter's balance and the modulator's input conductance in every state, at CORNERS (tt, slow, fast), outside
+# the default flow
+CORNERS ?= tt
+load: banks
+	$(GOMID) load -spec $(SPEC) -corners "$(CORNERS)"
+
+# The same study with neutralisers of SCALE times the pair's Cgd added to copies of the cells
+SCALE ?= 1
+neutralise: banks
+	$(GOMID) neutralise -spec $(SPEC) -corners "$(CORNERS)" -scale $(SCALE)
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:

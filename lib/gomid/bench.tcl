@@ -87,8 +87,26 @@ proc gomid::bench::Controls {spec controls bits} {
                 Fail controls "bench: state $state: $key is '$code', not a code from 0 to $top"
             }
         }
+        foreach key {dummy_i dummy_q} {
+            if {[dict exists $entry $key] && [dict get $entry $key] ni {0 1}} {
+                Fail controls "bench: state $state: $key is '[dict get $entry $key]', not 0 or 1"
+            }
+        }
         incr state
     }
+}
+
+# Whether any state runs a path as a dummy, with both its sign cascodes on, so that its current reaches both
+# outputs alike and adds no signal
+proc gomid::bench::Dummies {controls} {
+    foreach entry $controls {
+        foreach key {dummy_i dummy_q} {
+            if {[dict exists $entry $key] && [dict get $entry $key]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # States as given, each a state of the control table, none twice
@@ -264,6 +282,9 @@ proc gomid::bench::Compose {controls states bits banks} {
         dict lappend columns ctl_state $state
         foreach path {i q} {
             dict lappend columns ctl_sign_$path [dict get $entry sign_$path]
+            if {[Dummies $controls]} {
+                dict lappend columns ctl_dummy_$path [expr {[dict exists $entry dummy_$path] ? [dict get $entry dummy_$path] : 0}]
+            }
             set code [dict get $entry dac_$path]
             for {set bit 0} {$bit < $bits} {incr bit} {
                 dict lappend columns ctl_dac_$path$bit [expr {($code >> $bit) & 1}]
@@ -283,10 +304,17 @@ proc gomid::bench::Compose {controls states bits banks} {
     return $lines
 }
 
-# Gains of the control line sources for the state at position row
-proc gomid::bench::Alters {bits banks row} {
+# Gains of the control line sources for the state at position row; a dummy path has both sign lines high
+proc gomid::bench::Alters {bits banks row {dummies 0}} {
     set lines {}
     foreach path {i q} {
+        if {$dummies} {
+            set sign "ctl_sign_$path\[$row\]"
+            set dummy "ctl_dummy_$path\[$row\]"
+            lappend lines "  alter esign_$path gain = $sign + $dummy - $sign * $dummy"
+            lappend lines "  alter esign_${path}b gain = 1 - $sign + $dummy * $sign"
+            continue
+        }
         lappend lines "  alter esign_$path gain = ctl_sign_$path\[$row\]"
         lappend lines "  alter esign_${path}b gain = 1 - ctl_sign_$path\[$row\]"
     }
@@ -336,7 +364,7 @@ proc gomid::bench::states {spec design controls source args} {
         "let row = 0" \
         "while row < $count" \
         "  * Set the state" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "" \
         "  * Supply current at the operating point" \
         "  op" \
@@ -452,7 +480,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
         "unset appendwrite" \
         "let row = 0" \
         "while row < [llength $states]" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "  let step = 0" \
         "  while step < [llength $steps]" \
         "    alter esrcp gain = 0.5 * ctl_emf\[step\]" \
@@ -540,7 +568,7 @@ proc gomid::bench::banks {spec design controls source args} {
         "unset appendwrite" \
         "let row = 0" \
         "while row < $count" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "  ac lin 1 $middle $middle" \
         "  let state = 0 * frequency + ctl_state\[row\]" \
         "  let iip = -i(vip)" \
@@ -594,7 +622,7 @@ proc gomid::bench::filter {spec design controls state source args} {
         ".control" \
         "* Control lines of the loading state" \
         {*}[Compose $controls [list $state] $bits $banks] \
-        {*}[Alters $bits $banks 0] \
+        {*}[Alters $bits $banks 0 [Dummies $controls]] \
         "ac lin $filter_points [Number $low] [Number $high]" \
         "let vi = v(ip) - v(in)" \
         "let vq = v(qp) - v(qn)" \
@@ -643,7 +671,7 @@ proc gomid::bench::filter_states {spec design controls source args} {
         "unset appendwrite" \
         "let row = 0" \
         "while row < $count" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "  ac lin $filter_points [Number $low] [Number $high]" \
         "  let state = 0 * frequency + ctl_state\[row\]" \
         "  let vi = v(ip) - v(in)" \

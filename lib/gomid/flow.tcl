@@ -32,7 +32,9 @@ steps:
   load      the filter's I/Q balance and the modulator's input conductance in every state, into studies/filter_load/
             (-cell FILE: another modulator netlist, -table FILE: another bank table, -corners LIST: of tt slow fast)
   neutralise  the load study with neutralising cmim on the pairs, schematic and extracted copies with their own
-            bank tables, into studies/neutralise/ and studies/filter_load/ (-corners LIST, -scale X: of the pair's Cgd)"
+            bank tables, into studies/neutralise/ and studies/filter_load/ (-corners LIST, -scale X: of the pair's Cgd)
+  dummy     the load study with a dummy tail on every path at code 0, both its sign cascodes on, and bank units chosen
+            again at tt, into studies/dummy/ and studies/filter_load/ (-corners LIST, -code N: the dummy's code)"
 }
 
 proc gomid::flow::root {} {
@@ -603,9 +605,24 @@ proc gomid::flow::load {specfile {options {}}} {
         }
     }
 
-    # Both benches at each corner
     set count [expr {1 << [dict get $spec bits]}]
     set controls [gomid::load::controls $control $table $count [dict get $modulator dac bits]]
+    set command [list gomid load -spec $source]
+    foreach {option value} $options {
+        if {$value ne "" && !($option eq "-corners" && $value eq "tt")} {
+            lappend command $option $value
+        }
+    }
+    run_load $specfile $spec $modulator $controls $cell $label $corners $command "control $control, bank table $table"
+}
+
+# The load study's runs and tables for one modulator netlist and control table; inputs names where the controls
+# came from, for the header
+proc gomid::flow::run_load {specfile spec modulator controls cell label corners command inputs} {
+    set source [label $specfile]
+    set cells [list [path $specfile extract quad_filter.spice] $cell [path $specfile cells cap_bank.spice]]
+
+    # The three benches at each corner
     set bench [gomid::modulator::bench_design $modulator]
     set decks [dict create filter [gomid::bench::filter_states $spec $bench $controls $source] \
         banks [gomid::bench::banks $spec $bench $controls $source] \
@@ -621,25 +638,20 @@ proc gomid::flow::load {specfile {options {}}} {
 
     # One table a corner
     lassign [dict get $spec band] low high
-    set command [list gomid load -spec $source]
-    foreach {option value} $options {
-        if {$value ne "" && !($option eq "-corners" && $value eq "tt")} {
-            lappend command $option $value
-        }
-    }
     foreach corner $corners {
         set filterRun [dict get $results studies/load_$label/filter_$corner folder]
         set banksRun [dict get $results studies/load_$label/banks_$corner folder]
         set statesRun [dict get $results studies/load_$label/states_$corner folder]
         set rows [gomid::load::rows [file join $filterRun filter_states.txt] [file join $banksRun banks_ac.txt] $low $high]
         set figures [gomid::load::figures [post $statesRun states_post.tcl $low $high [dict get $spec port_impedance]] $gomid::load::states_figures]
+        set figures [dict merge $figures [gomid::load::figures [post $banksRun banks_post.tcl] cap_difference_units]]
         lassign [corner_point $spec $corner] process section vdd temperature
         set header [list \
             "Filter balance and modulator input over the states, written by $command." \
-            "Corner $corner: $process, rppd and cmim $section, $vdd V, $temperature C. Modulator $cell, control $control, bank table $table." \
+            "Corner $corner: $process, rppd and cmim $section, $vdd V, $temperature C. Modulator $cell, $inputs." \
             "Phase and amplitude: worst |arg(VQ/VI) - 90 deg| and |20 log|VQ/VI|| from [format %g $low] to [format %g $high] Hz, the filter bench in each state ([file tail $filterRun])." \
             "G and C: Re(Y) and Im(Y)/omega of each gate at [format %g [expr {($low + $high) / 2.0}]] Hz, the mean of p and n, the banks bench ([file tail $banksRun])." \
-            "States bench ([file tail $statesRun]): [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]."]
+            "States bench ([file tail $statesRun]) and banks bench: [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]."]
         set file [path $specfile studies filter_load ${label}_$corner.txt]
         gomid::netlist::write_file $file [gomid::load::table_text $rows $controls $header]
         set phase [gomid::load::worst $rows phase_deg]
@@ -649,7 +661,7 @@ proc gomid::flow::load {specfile {options {}}} {
             $label $corner [dict get $phase phase_deg] [dict get $phase state] [dict get $amplitude amplitude_db] [dict get $amplitude state] \
             [expr {[dict get $spread conductance value] * 1e3}] [dict get $spread conductance state] \
             [expr {[dict get $spread capacitance value] * 1e15}] [dict get $spread capacitance state]]
-        puts "$label $corner: states bench [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]"
+        puts "$label $corner: states and banks benches [join [lmap {name value} $figures {format "%s %.4g" $name $value}] {, }]"
         puts "wrote $file"
     }
 }
@@ -733,6 +745,53 @@ proc gomid::flow::neutralise {specfile {options {}}} {
     }
 }
 
+# A dummy tail as a study that changes no view: in every state, a path at code 0 runs at the dummy code with both
+# its sign cascodes on, so its pair loads the filter as a pair with current does while its current reaches both
+# outputs alike. The bank units are chosen again on the extracted cell at tt and the nominal temperature from a
+# banks bench run without banks, then the load study runs with them. Writes into studies/dummy/ and
+# studies/filter_load/.
+proc gomid::flow::dummy {specfile {options {}}} {
+    lassign [design $specfile] spec design
+    set source [label $specfile]
+    set modulator [dict get $design modulator]
+    set options [dict merge [dict create -corners tt -code 16] $options]
+    set code [dict get $options -code]
+    set cell [path $specfile extract vector_modulator.spice]
+    set control [path $specfile design control.txt]
+    set table [path $specfile design bank_table.txt]
+    foreach needed [list $cell $control $table] {
+        if {![file exists $needed]} {
+            return -code error -errorcode {GOMID FLOW dummy} "dummy: $needed is missing, run gomid netlist and gomid extract first"
+        }
+    }
+    set count [expr {1 << [dict get $spec bits]}]
+    set controls [gomid::load::dummied [gomid::load::controls $control $table $count [dict get $modulator dac bits]] $code]
+
+    # Bank units from the extracted cell without banks
+    set plain [lmap entry $controls {dict merge $entry {bank_i 0 bank_q 0}}]
+    set cells [list $cell [path $specfile cells cap_bank.spice]]
+    set deck [gomid::bench::banks $spec [gomid::modulator::bench_design $modulator] $plain $source]
+    set results [gomid::ngspice::run [list [dict create name studies/dummy$code/plain_tt deck [with_models $specfile $spec tt $deck $cells]]]]
+    set folder [dict get $results studies/dummy$code/plain_tt folder]
+    set step [dict get $modulator bank layout unit_farad]
+    set units [gomid::load::balanced [gomid::measure::read_states [file join $folder banks_ac.txt] {iip v(ip) iin v(in) iqp v(qp) iqn v(qn)}] $step]
+    set file [path $specfile studies dummy bank_table_dummy$code.txt]
+    gomid::netlist::write_file $file "# Study copy for gomid dummy, not a view\n[gomid::banks::table_text $units $step $source]"
+    puts "wrote $file"
+    set controls [lmap entry $controls unit $units {dict merge $entry [dict create bank_i [lindex $unit 0] bank_q [lindex $unit 1]]}]
+
+    set corners [dict get $options -corners]
+    foreach corner $corners {
+        corner_point $spec $corner
+    }
+    set command [list gomid dummy -spec $source -code $code]
+    if {$corners ne "tt"} {
+        lappend command -corners $corners
+    }
+    run_load $specfile $spec $modulator $controls $cell extracted_dummy$code $corners $command \
+        "control $control with the dummy code $code on every path at code 0, bank table $file"
+}
+
 proc gomid::flow::main {argv} {
     variable usage
     set step [lindex $argv 0]
@@ -769,9 +828,16 @@ proc gomid::flow::main {argv} {
                 }
                 dict set extra $option $value
             }
+            -code {
+                if {$step ne "dummy"} {
+                    puts stderr "gomid: option '$option' belongs to the dummy step\n$usage"
+                    exit 2
+                }
+                dict set extra $option $value
+            }
             -corners {
-                if {$step ni {load neutralise}} {
-                    puts stderr "gomid: option '$option' belongs to the load and neutralise steps\n$usage"
+                if {$step ni {load neutralise dummy}} {
+                    puts stderr "gomid: option '$option' belongs to the load, neutralise and dummy steps\n$usage"
                     exit 2
                 }
                 dict set extra $option $value
@@ -789,11 +855,11 @@ proc gomid::flow::main {argv} {
         }
         set gomid::ngspice::jobs $jobs
     }
-    if {$step ni {tables size netlist layout extract retune banks filter study load neutralise}} {
+    if {$step ni {tables size netlist layout extract retune banks filter study load neutralise dummy}} {
         puts stderr $usage
         exit [expr {$step in {help -h --help} ? 0 : 2}]
     }
-    if {$step in {load neutralise}} {
+    if {$step in {load neutralise dummy}} {
         lappend flags $extra
     }
     if {[catch {$step $specfile {*}$flags} message]} {

@@ -1,7 +1,7 @@
 # The filter's load over the states
 
 namespace eval gomid::load {
-    namespace export controls rows worst spread table_text figures
+    namespace export controls rows worst spread table_text figures dummied balanced
 
     # Figures of a row, each with its heading and its format
     # States bench figures that a table's header carries
@@ -95,7 +95,8 @@ proc gomid::load::spread {rows} {
     return $result
 }
 
-# The table as text: header lines, then one line a state with its signed codes and bank units
+# The table as text: header lines, then one line a state with its signed codes and bank units; a dummy path's code
+# is marked d
 proc gomid::load::table_text {rows controls header} {
     variable columns
     set lines [lmap line $header {string cat "# " $line}]
@@ -108,7 +109,11 @@ proc gomid::load::table_text {rows controls header} {
         set entry [lindex $controls [dict get $row state]]
         set fields [list [format %2d [dict get $row state]]]
         foreach path {i q} {
-            lappend fields [format %3s [expr {[dict get $entry sign_$path] ? "+" : "-"}][dict get $entry dac_$path]]
+            set sign [expr {[dict get $entry sign_$path] ? "+" : "-"}]
+            if {[dict exists $entry dummy_$path] && [dict get $entry dummy_$path]} {
+                set sign d
+            }
+            lappend fields [format %3s $sign[dict get $entry dac_$path]]
         }
         lappend fields [format %2d/%-2d [dict get $entry bank_i] [dict get $entry bank_q]]
         dict for {key column} $columns {
@@ -146,4 +151,35 @@ proc gomid::load::figures {text names} {
         dict set figures $name [dict get $found $name]
     }
     return $figures
+}
+
+# Controls with a dummy: each path at code 0 runs at code instead, with both sign cascodes on
+proc gomid::load::dummied {controls code} {
+    if {![string is integer -strict $code] || $code < 1} {
+        Fail dummy "dummy code '$code' is not a whole number above 0"
+    }
+    return [lmap entry $controls {
+        foreach path {i q} {
+            if {[dict get $entry dac_$path] == 0} {
+                dict set entry dac_$path $code
+                dict set entry dummy_$path 1
+            }
+        }
+        set entry
+    }]
+}
+
+# Bank units that balance each state's per-side C_I and C_Q, from one row a state of the banks bench run without
+# banks, in steps of step
+proc gomid::load::balanced {states step} {
+    set table {}
+    dict for {state gates} $states {
+        set farads [gomid::measure::gate_capacitances [lindex $gates 0]]
+        if {[llength $farads] != 4} {
+            Fail garbled "state $state: [llength $farads] gates, not ip, in, qp and qn"
+        }
+        lassign $farads ip in qp qn
+        lappend table [gomid::banks::balance [expr {($ip + $in) / 2.0}] [expr {($qp + $qn) / 2.0}] $step]
+    }
+    return $table
 }

@@ -953,6 +953,10 @@ namespace eval gomid::modulator {
     # Candidate DAC codes each side of the ideal magnitude, and the largest Q trim of state 0
     variable window 3
     variable reference_trim 6
+
+    # Neutralisers of the pair's Cgd, as a multiple of it; 0 leaves them out, because the layout does not draw
+    # them yet
+    variable neutraliser_scale 0
 }
 
 # The table point of a device of width w (m) that carries id, by bisection on VGS
@@ -1191,6 +1195,10 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     set bare [file normalize [file join $folder bare.spice]]
     gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
     set sizing [tune_tail $spec $sizing $plan $point $bare $modelfile]
+    variable neutraliser_scale
+    if {$neutraliser_scale > 0} {
+        dict set sizing neutraliser [neutraliser $spec $sizing $point $bare $modelfile modulator/neutraliser $neutraliser_scale]
+    }
     gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
     set centre [dict get $filter centre]
     set result [gomid::ngspice::run [list [dict create name modulator/node measures {out_farad out_siemens} \
@@ -1405,6 +1413,12 @@ proc gomid::modulator::describe {sizing} {
         [expr {[dict get $load node_farad] * 1e15}] [expr {[dict get $load node_siemens] * 1e3}] \
         [expr {[dict get $coil inductance] * 1e9}] [dict get $coil w] [dict get $coil d] [dict get $coil nr_r] \
         [expr {[dict exists $load ohm] ? [format "%.1f ohm" [dict get $load ohm]] : "none"}]]
+    if {[dict exists $sizing neutraliser]} {
+        set neutraliser [dict get $sizing neutraliser]
+        lappend lines [format "  neutralisers: cmim %.3f x %.3f um, %.2f fF, %g x the pair's Cgd of %.2f fF at tt, 27 C and full code" \
+            [dict get $neutraliser w] [dict get $neutraliser l] [expr {[dict get $neutraliser farad] * 1e15}] \
+            [dict get $neutraliser scale] [expr {[dict get $neutraliser cgd] * 1e15}]]
+    }
     set input [dict get $sizing input_farad]
     lappend lines [format "  input %.1f to %.1f fF a side over the codes in use, mean %.1f fF" \
         [expr {[dict get $input least] * 1e15}] [expr {[dict get $input greatest] * 1e15}] [expr {[dict get $input mean] * 1e15}]]
