@@ -37,6 +37,9 @@ the specification file (build/xband/ for specs/xband.tcl). That name may hold le
 | filter | `bin/gomid filter -spec FILE` | the filter sized again over its trial layouts, with the modulator of the written sizing kept as it is (its DAC codes and bank table too), then the netlist step. `make filter` adds the layout and extract steps |
 | redraw | `make redraw` | the netlist, layout and extract steps again from the written sizing, without sizing again |
 | study | `bin/gomid study -spec FILE` | the one-time compression study: every state at tt, slow and fast on the schematic modulator behind the extracted filter, into build/NAME/study/. `make study`, outside the default flow |
+| load | `bin/gomid load -spec FILE` | the filter's I/Q balance and the modulator's input conductance and capacitance in every state, with the states and banks figures, into build/NAME/studies/filter_load/. `make load CORNERS="tt slow fast"`, outside the default flow |
+| neutralise | `bin/gomid neutralise -spec FILE` | the load study with neutralising cmim on the pairs in copies of the schematic and the extracted modulator, each with its bank table chosen again, into build/NAME/studies/neutralise/ and filter_load/. `make neutralise SCALE=1.3` |
+| dummy | `bin/gomid dummy -spec FILE` | the load study with a dummy tail on every path at code 0, into build/NAME/studies/dummy/ and filter_load/ |
 | signoff | `signoff run CONFIG` | build/signoff/phase_shifter/ (phase_shifter_NAME/ for another specification) with report.json and spec/table.md |
 
 The netlist, layout and extract steps take the written sizing as it is. Where it is missing
@@ -286,6 +289,43 @@ LOW HIGH ZPORT`, reads the deck's table and prints four figures.
 Only the first two are judged by rows of the locked limits. The other two are printed for the
 design review.
 
+## Filter load study
+
+The filter bench loads the filter with one state, and each state loads it differently. A pair with
+current takes a real input conductance that an off pair does not, about 2 mS a side at 10 GHz on
+the schematic and 2.4 mS on the extracted cell, because the drain's swing reaches the gate through
+Cgd while the drain node's own capacitance turns the feedback's phase. The banks balance
+capacitance only. `gomid load` runs three benches over the 32 states at each corner that you name
+with -corners (tt, slow, fast): the filter bench in each state in turn (filter_states.txt), the
+banks bench for each gate's admittance at the band's middle, and the states bench. The modulator
+is the extracted one, with the DAC codes of design/control.txt and the bank units of
+design/bank_table.txt, unless -cell names another netlist or -table another bank table. It writes
+build/NAME/studies/filter_load/LABEL_CORNER.txt, LABEL being extracted or the root name of the
+-cell file. The header names the command, the inputs and the run folders, and carries the states
+and banks figures of the run. Each state's line holds:
+
+| column | meaning |
+|---|---|
+| I code, Q code | signed DAC codes; d marks a dummy path |
+| I/Q units | bank units of the state |
+| phase, amplitude | the filter bench's two figures with the modulator in that state as the load |
+| G_I, G_Q | Re(Y) of each path's gates at the band's middle, the mean of p and n (mS) |
+| C_I, C_Q | Im(Y)/omega of the same (fF) |
+
+`gomid neutralise` sizes a square cap_cmim of -scale times the pair's Cgd (PSP's cgd with the
+overlap, from an operating point of the sizing's cell at tt, the nominal temperature and full
+code) and puts one from each pair gate to the drain of the other side (ip to din, in to dip, qp
+to dqn, qn to dqp). It writes the schematic with them and a copy of the extracted cell with the
+same cards before its `.ends`, into build/NAME/studies/neutralise/, chooses the bank tables again
+(the schematic's from the study of every point, the drawn copy's as the banks step does), and
+runs the load study on both and on the schematic without them. The sizing writes the neutralisers
+into the cell when neutraliser_scale in lib/gomid/modulator.tcl is above 0. It is 0, because the
+layout does not draw them.
+
+`gomid dummy -code N` runs each path that a state leaves at code 0 at code N instead, with both
+its sign cascodes on, so the pair's current reaches both outputs alike. The bank units come from
+a banks bench run on the extracted cell without banks at tt, in steps of the drawn cell's unit.
+
 ## Specification
 
 The specification is a Tcl file of `key value` lines, in SI units.
@@ -340,7 +380,7 @@ unchanged.
 | folder | contents |
 |---|---|
 | bin/gomid | command line |
-| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, banks, netlist, bench, measure, config, flow) |
+| lib/gomid/ | the Tcl package (spec, ngspice, gmid, filter, spiral, modulator, banks, netlist, bench, measure, config, load, flow) |
 | specs/ | specifications, xband.tcl the default |
 | cells/, models/ | the filter, bank and modulator netlists and the spiral model, copies of the default specification's |
 | benches/ | the filter, states, compression and banks benches, copies of the default specification's, and their post scripts |

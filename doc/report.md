@@ -489,7 +489,7 @@ give:
 | states.supply_current_ma | 6.84 | 6.76 | 6.93 | 8 max |
 | compression.input_p1db_dbm (state 3) | -2.0 or more | -2.0 or more | -2.0 or more | -6 min |
 | banks.cap_difference_units | 0.54 | 0.74 | 0.44 | 1 max |
-| filter.iq_phase_error_deg (state 16 as load) | 7.92 | 5.94 | 8.15 | 4 max |
+| filter.iq_phase_error_deg (state 8 as load) | 7.92 | 5.94 | 8.15 | 4 max |
 | filter.iq_amplitude_error_db | 1.44 | 1.26 | 1.57 | 1 max |
 | states.input_return_loss_db | 6.46 | 6.56 | 6.36 | 10 min (stretch) |
 | states.output_return_loss_db | 2.70 | 3.04 | 2.44 | 10 min (stretch) |
@@ -497,10 +497,160 @@ give:
 The tail's Metal4 bridges now span the pair as they were meant to. The previous release placed
 them at the last DAC row's cell positions, which left them on the tail tracks but not where the
 pair's current leaves, and which met at a Via3 space error on the second specification's
-wider pair. The figures moved by under 0.05 deg, 0.02 mA and 0.02 units. The mean gain misses by 2.4 to 5.9 dB, and the filter's balance with state 16 as its load misses,
-because the I pair at full current takes about 2 mS a side that the Q pair, off, does not. No
+wider pair. The figures moved by under 0.05 deg, 0.02 mA and 0.02 units. The mean gain misses by 2.4 to 5.9 dB, and the filter's balance with state 8 as its load misses,
+because the Q pair at full current takes about 2.4 mS a side more than the I pair, off (see Filter
+load below). No
 power step of the short form compresses state 3 by 1 dB on the extracted cells, so its figure is
 the top step, a lower bound.
+
+## Filter load
+
+### Every state as the load
+
+The filter bench loads the filter with the extracted modulator in one state, state 8, the one that
+the banks step found worst for C_I - C_Q. Every state loads the filter differently, so `gomid load`
+runs the filter bench over all 32 states at each corner, each state with its DAC codes
+(design/control.txt) and bank units (design/bank_table.txt), and takes each path's input admittance
+at 10 GHz from the banks bench. G is Re(Y) and C is Im(Y)/omega of a gate, the mean of p and n, per
+side. The table below is
+`gomid load -spec specs/xband.tcl -corners "tt slow fast"` at tt, 27 C and 1.2 V
+(build/xband/studies/filter_load/extracted_tt.txt), on the build of dd1c285.
+
+| state | I, Q | units I/Q | phase error (deg) | amplitude error (dB) | G_I (mS) | G_Q (mS) | C_I (fF) | C_Q (fF) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | +63 -6 | 0/7 | 4.25 | 1.051 | 5.610 | 3.891 | 340.1 | 339.2 |
+| 1 | +59 +12 | 0/6 | 2.79 | 0.728 | 5.529 | 4.416 | 337.7 | 340.6 |
+| 2 | +55 +25 | 0/3 | 2.73 | 0.451 | 5.456 | 4.867 | 335.3 | 334.5 |
+| 3 | +48 +35 | 0/1 | 2.68 | 0.285 | 5.299 | 5.037 | 331.3 | 329.4 |
+| 4 | +40 +46 | 1/0 | 2.86 | 0.139 | 5.213 | 5.250 | 332.7 | 330.0 |
+| 5 | +31 +54 | 2/0 | 2.58 | 0.136 | 5.009 | 5.440 | 332.7 | 334.7 |
+| 6 | +23 +61 | 4/0 | 3.62 | 0.260 | 4.907 | 5.576 | 339.1 | 338.4 |
+| 7 | +14 +63 | 5/0 | 4.14 | 0.588 | 4.441 | 5.605 | 336.5 | 339.5 |
+| 8 | +0 +62 | 10/0 | 7.92 | 1.443 | 3.188 | 5.590 | 343.1 | 339.4 |
+| 9 | -13 +59 | 5/0 | 4.60 | 0.686 | 4.322 | 5.532 | 337.1 | 338.4 |
+| 10 | -25 +55 | 3/0 | 3.54 | 0.350 | 4.812 | 5.437 | 336.7 | 336.7 |
+| 11 | -35 +48 | 1/0 | 2.55 | 0.193 | 4.980 | 5.259 | 331.6 | 333.1 |
+| 12 | -46 +42 | 0/0 | 2.48 | 0.085 | 5.197 | 5.078 | 332.1 | 329.7 |
+| 13 | -54 +31 | 0/2 | 2.00 | 0.241 | 5.407 | 4.945 | 336.3 | 335.1 |
+| 14 | -61 +22 | 0/4 | 2.00 | 0.407 | 5.560 | 4.791 | 339.6 | 340.5 |
+| 15 | -63 +11 | 0/6 | 3.19 | 0.762 | 5.608 | 4.294 | 340.2 | 340.9 |
+| 16 | -63 +0 | 0/10 | 4.74 | 1.568 | 5.608 | 3.188 | 339.9 | 343.1 |
+| 17 | -59 -12 | 0/6 | 2.78 | 0.728 | 5.529 | 4.416 | 337.7 | 340.6 |
+| 18 | -55 -25 | 0/3 | 2.73 | 0.451 | 5.456 | 4.866 | 335.3 | 334.5 |
+| 19 | -48 -35 | 0/1 | 2.68 | 0.285 | 5.299 | 5.037 | 331.3 | 329.4 |
+| 20 | -40 -46 | 1/0 | 2.86 | 0.139 | 5.213 | 5.250 | 332.7 | 330.0 |
+| 21 | -31 -54 | 2/0 | 2.58 | 0.136 | 5.009 | 5.440 | 332.7 | 334.7 |
+| 22 | -23 -61 | 4/0 | 3.62 | 0.260 | 4.907 | 5.576 | 339.1 | 338.4 |
+| 23 | -14 -63 | 5/0 | 4.14 | 0.588 | 4.441 | 5.605 | 336.5 | 339.5 |
+| 24 | +1 -63 | 9/0 | 7.36 | 1.351 | 3.334 | 5.609 | 341.7 | 339.9 |
+| 25 | +13 -59 | 5/0 | 4.60 | 0.686 | 4.322 | 5.532 | 337.1 | 338.4 |
+| 26 | +25 -55 | 3/0 | 3.54 | 0.350 | 4.812 | 5.436 | 336.7 | 336.7 |
+| 27 | +35 -48 | 1/0 | 2.55 | 0.193 | 4.980 | 5.259 | 331.6 | 333.1 |
+| 28 | +46 -42 | 0/0 | 2.48 | 0.085 | 5.197 | 5.078 | 332.1 | 329.7 |
+| 29 | +54 -31 | 0/2 | 2.00 | 0.241 | 5.407 | 4.945 | 336.3 | 335.1 |
+| 30 | +61 -22 | 0/4 | 2.00 | 0.407 | 5.560 | 4.791 | 339.6 | 340.5 |
+| 31 | +63 -11 | 0/6 | 3.19 | 0.762 | 5.608 | 4.294 | 340.2 | 340.9 |
+
+The state-8 row gives 7.92 deg and 1.443 dB, and the filter bench itself at state 8 gives 7.9186 deg
+and 1.4432 dB, both in the sign-off run and in test load-bench-1, which runs both decks on the built
+cells and asks for 0.01 deg and 0.001 dB. The conductance reading is checked in test load-known-1:
+1 kohm from each gate to ground and 1 kohm across the pair read 3.0000 mS a side.
+
+The banks hold C_I and C_Q within 3.7 fF in every state, but G follows the pair's current. A pair
+at full current takes 5.6 mS a side and an off pair 3.2 mS, so the states on the axes (0, 8, 16 and
+24) and their neighbours, where one pair carries little current, leave the filter with up to
+2.4 mS more on one path. The filter's own error, with both paths alike, is 2.0 to 2.9 deg (states
+3, 4, 12 to 14). The worst states over the three corners are:
+
+| corner | phase error, worst state | amplitude error, worst state | largest G_I - G_Q |
+|---|---|---|---|
+| tt | 7.92 deg (8) | 1.568 dB (16) | 2.42 mS (16) |
+| slow | 7.17 deg (16) | 1.333 dB (16) | 2.18 mS (16) |
+| fast | 8.15 deg (8) | 1.742 dB (16) | 2.58 mS (16) |
+
+The sign-off row judges state 8 alone, so at slow it reads 5.94 deg where state 16 gives 7.17 deg,
+and the amplitude row reads 0.1 to 0.17 dB under state 16 at every corner.
+
+Most of the conductance is the pair's Cgd. The drain's swing reaches the gate through it, and the
+drain node's own capacitance turns the feedback's phase, which gives the gate a real part of
+omega Cgd gm omega Cd / (G_d^2 + (omega Cd)^2). From the operating point of the schematic's I pair
+at full code (tt, 27 C) that is Cgd 63.7 fF (PSP's cgd with the overlap), gm 26.1 mS, Cd 351 fF and
+G_d 34.5 mS (the on cascode's gm, gmb and gds with the pair's gds), so 1.4 mS by hand. The banks
+bench gives 1.94 mS between the on and the off pair of the schematic in state 16. The hand value
+is 30 % low, close enough to rule out a factor of 2 or a wrong sign, and neutralisers sized on that
+Cgd take the schematic's difference to 0.035 mS (below). The rest of the 2.4 mS on the extracted cell comes from the drawn
+gate's wiring resistance (about 31 ohm on each branch of the gate network), through which the on pair's larger
+capacitance takes more conductance.
+
+### Neutralisers
+
+`gomid neutralise` puts a cap_cmim from each pair gate to the drain of the other side (ip to din,
+in to dip, qp to dqn, qn to dqp) in copies of the schematic and the extracted cell, of -scale times
+the pair's Cgd, and chooses the bank tables again (the schematic's from the study of every point,
+the drawn copy's as the banks step does). The tables' Cgd of 70.7 fF for the 60-finger pair is
+11 % above the operating point's 63.7 fF, because the table's device has 4 fingers, so the step
+takes the operating point. On the schematic at tt, a scale of 1 (6.465 um square, 63.7 fF) leaves
+0.035 mS between the paths in every state, against 1.93 mS without:
+
+| schematic at tt (`gomid neutralise -spec specs/xband.tcl`) | without | scale 1 | limit |
+|---|---|---|---|
+| filter phase error, worst state | 8.82 deg (8) | 3.25 deg (2) | 4 max |
+| filter amplitude error, worst state | 1.633 dB (16) | 0.153 dB (2) | 1 max |
+| largest G_I - G_Q | 1.93 mS | 0.035 mS | |
+| states rms phase error | 2.55 deg | 3.17 deg | 7 max |
+| states rms gain error | 0.892 dB | 0.469 dB | 1.0 max |
+| states mean gain at 10 GHz | -8.60 dB | -8.38 dB | -10 min |
+
+On the extracted copy the drawn gate's resistance leaves 0.76 mS with a scale of 1, and the filter
+rows still miss at tt and fast. A larger scale overshoots the Cgd on purpose to take that up as
+well. The figures (`gomid neutralise -spec specs/xband.tcl -scale X`, then
+`gomid load -spec specs/xband.tcl -cell build/xband/studies/neutralise/extracted_neutralised_xX.spice
+-table build/xband/studies/neutralise/bank_table_extracted_neutralised_xX.txt -corners "tt slow fast"`;
+the suffix _xX is left out at scale 1):
+
+| extracted, tt / slow / fast | without | scale 1 (63.7 fF) | scale 1.3 (82.8 fF) | scale 1.45 (92.4 fF) | limit |
+|---|---|---|---|---|---|
+| filter phase error, worst state (deg) | 7.92 / 7.17 / 8.15 | 4.38 / 3.55 / 4.41 | 3.14 / 2.83 / 3.56 | 2.78 / 3.06 / 3.76 | 4 max |
+| filter amplitude error, worst state (dB) | 1.568 / 1.333 / 1.742 | 0.585 / 0.367 / 0.845 | 0.277 / 0.144 / 0.492 | 0.172 / 0.214 / 0.327 | 1 max |
+| largest G_I - G_Q (mS) | 2.42 / 2.18 / 2.58 | 0.76 / 0.49 / 1.06 | 0.30 / 0.14 / 0.54 | 0.21 / 0.28 / 0.36 | |
+| states rms phase error (deg) | 3.12 / 3.20 / 3.56 | 3.82 / 3.45 / 4.16 | 4.15 / 3.61 / 4.47 | 4.28 / 3.68 / 4.56 | 7 max (4 stretch) |
+| states rms gain error (dB) | 0.849 / 0.835 / 0.875 | 0.480 / 0.418 / 0.541 | 0.406 / 0.335 / 0.468 | 0.376 / 0.295 / 0.436 | 1.0 max |
+| states mean gain at 10 GHz (dB) | -13.69 / -15.87 / -12.39 | -15.04 / -17.56 / -13.55 | -15.52 / -18.11 / -13.96 | -15.76 / -18.39 / -14.17 | -10 min |
+| banks (units) | 0.51 / 0.70 / 0.42 | 0.81 / 0.80 / 0.56 | 0.49 / 0.48 / 0.42 | 0.67 / 0.63 / 0.47 | 1 max |
+
+The supply current (6.84, 6.76 and 6.93 mA) does not move, and the return losses move by under 0.05 dB. The banks
+figures of the load study take the schematic cap_bank for the unit, where the sign-off takes Magic's
+extraction of it, so they read about 6 % under the sign-off's (0.51 against 0.54 at tt). The DAC
+codes are those of the written sizing in every column, so the rms phase error column carries codes
+chosen without neutralisers.
+
+The neutralisers meet both filter rows at every corner on the extracted copy from a scale of 1.3,
+and they halve the rms gain error. They cost mean gain, 1.35 dB at scale 1 and 1.6 to 2.2 dB at
+1.3, on a row that misses already. About 0.5 dB of that is the filter, whose outputs now carry
+59 fF a side more than the 340 fF it was tuned with on the extracted cell, and the rest is the
+64 fF more on each drain node, which lowers the drain pole. On the schematic, where the
+conductance they remove is the larger part of the filter's loss, the mean gain rises by 0.22 dB.
+They do not help every row, so the product keeps them out: the netlist writer puts them in when
+the sizing holds a neutraliser (neutraliser_scale in lib/gomid/modulator.tcl, 0 in this release),
+and the sizing then chooses the DAC codes and bank table with them.
+
+To draw them, the layout needs four cap_cmim of the sized square, two a path, beside the pair inside
+the ring, with their gate plates on the pair's gate lane (ip, in, qp, qn on Metal5) and their other
+plates on the opposite pair drain strip, the four alike and mirrored between the I and Q halves.
+layout/vector_modulator.py must accept cap_cmim and the extraction's description must count them.
+The scale that balances the drawn cell depends on the drawn gate resistance and on the new routes,
+so it should be sized again on the extraction, as the retune step does for the output spiral.
+
+### Dummy tail
+
+`gomid dummy -spec specs/xband.tcl -code 16 -corners "tt slow fast"` runs every path that a state
+leaves at code 0 at code 16 instead, with both its sign cascodes on, so that its current reaches
+both outputs alike, and chooses the bank units again from the extracted cell at tt. In state 8 it
+takes G_I - G_Q from -2.40 to -1.05 mS and the filter's error from 7.92, 5.94 and 8.15 deg to
+4.58, 2.99 and 5.03 deg at tt, slow and fast, without moving the states rows (3.09, 3.19 and
+3.50 deg rms, -13.71, -15.90 and -12.42 dB of mean gain). It cannot reach the states whose weak
+path carries a small code: state 24 (I at 1) keeps 7.36, 5.37 and 7.67 deg, and states 9 and 25
+(codes 13) keep 4.60 and 5.66 deg at tt and fast. It stays a study.
 
 ## Planted faults
 
@@ -521,7 +671,7 @@ The equal_stages build sizes the filter again over its trial layouts and draws a
 about one minute on 8 cores, where the earlier build sized the modulator again (1,584 s). Built
 that way in a copy and run with `signoff run --only spec`, the fault gives a filter phase error
 of 3.66, 5.59 and 5.14 deg at tt, slow and fast, less than the clean design's 7.92, 5.94 and
-8.15 deg at tt and fast. With state 16 as the load, the equal stages' own error and the load's
+8.15 deg at tt and fast. With state 8 as the load, the equal stages' own error and the load's
 conductance imbalance partly cancel, so this row cannot catch the fault until the clean design
 balances the load's conductance. The same run gives 5.28, 8.36 and 3.68 deg of rms phase error,
 above the 7 deg row at slow.
