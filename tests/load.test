@@ -218,6 +218,21 @@ test load-balanced-1 {bank units for the lighter side of each state, either side
         [catch {gomid::load::balanced [dict create 0 [list [list 1e10 0 1 0.5 0]]] 7e-15}]
 } -result {{{3 0} {0 3}} 1}
 
+test load-neutraliser-3 {the pair's Cgd at the loaded cell's operating point, against the tables; an unloaded cell fails} -body {
+    set modulator [dict get [design_of $::root] modulator]
+    set folder [file join $::root build xband tune modulator]
+    set point [dict create corner tt process tt section typ vdd 1.2 temperature 27]
+    set sized [gomid::modulator::neutraliser $spec $modulator $point [file join $folder vector_modulator.spice] \
+        [file join $folder spiral.lib] neutraliser/loaded]
+    set table [gomid::gmid::read [file join $::root build xband gmid tt.tsv]]
+    set hand [dict get [gomid::modulator::at_current $table tt 27 0.13e-6 0.2 0.4 150e-6 2.4e-3] cgd]
+    set bare [catch {gomid::modulator::neutraliser $spec [dict remove $modulator bank] $point [file join $folder bare.spice] \
+        [file join $folder spiral.lib] neutraliser/bare} message]
+    puts [format "load-neutraliser-3: Cgd %.2f fF at the operating point, %.2f fF from the tables" [expr {[dict get $sized cgd] * 1e15}] [expr {$hand * 1e15}]]
+    list [expr {[dict get $sized cgd] > 55e-15 && [dict get $sized cgd] < 70e-15}] [expr {$hand / [dict get $sized cgd] > 1.0 && $hand / [dict get $sized cgd] < 1.2}] \
+        [expr {abs([dict get $sized farad] - [dict get $sized cgd]) < 0.02 * [dict get $sized cgd]}] $bare [string match "*is not 50 mV above its VDSAT*" $message]
+} -result {1 1 1 1 1}
+
 # Command line
 
 test load-cli-1 {the load step's options belong to it, and a corner outside tt, slow and fast fails} -body {

@@ -666,6 +666,12 @@ proc gomid::flow::run_load {specfile spec modulator controls cell label corners 
     }
 }
 
+# A bank table of a study, in the view's form under its own first line
+proc gomid::flow::study_table {table unit source step} {
+    set lines [lrange [split [gomid::banks::table_text $table $unit $source] \n] 1 end]
+    return [join [list "# Bank table of a study, written by gomid $step from $source. Not a view." {*}$lines] \n]
+}
+
 # Neutralisers on the pairs, as a study that changes no view: the sizing with a cmim from each pair gate to the
 # other side's drain, its schematic, and a copy of the extracted cell with the same capacitors between the drawn
 # nets. Each bank table is chosen again, as the size step chooses it for the schematic and the banks step for the
@@ -731,8 +737,7 @@ proc gomid::flow::neutralise {specfile {options {}}} {
         schematic_neutralised$suffix [dict get [gomid::banks::choose [dict get $choice study]] table] \
         extracted_neutralised$suffix [lmap state [dict get $choice control] {list [dict get $state bank_i] [dict get $state bank_q]}]]
     dict for {name table} $tables {
-        gomid::netlist::write_file [file join $out bank_table_$name.txt] \
-            "# Study copy for gomid neutralise, not a view\n[gomid::banks::table_text $table $unit $source]"
+        gomid::netlist::write_file [file join $out bank_table_$name.txt] [study_table $table $unit $source neutralise]
     }
     puts [format "neutralise: the extracted cell with neutralisers holds %.2f units (state %d) at tt with its table; the schematic study moved by the layout %.2f units (state %d)" \
         [dict get $choice found worst] [dict get $choice found code] [dict get $choice worst worst] [dict get $choice worst code]]
@@ -776,7 +781,7 @@ proc gomid::flow::dummy {specfile {options {}}} {
     set step [dict get $modulator bank layout unit_farad]
     set units [gomid::load::balanced [gomid::measure::read_states [file join $folder banks_ac.txt] {iip v(ip) iin v(in) iqp v(qp) iqn v(qn)}] $step]
     set file [path $specfile studies dummy bank_table_dummy$code.txt]
-    gomid::netlist::write_file $file "# Study copy for gomid dummy, not a view\n[gomid::banks::table_text $units $step $source]"
+    gomid::netlist::write_file $file [study_table $units $step $source dummy]
     puts "wrote $file"
     set controls [lmap entry $controls unit $units {dict merge $entry [dict create bank_i [lindex $unit 0] bank_q [lindex $unit 1]]}]
 

@@ -464,14 +464,16 @@ proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency
     return "[join $lines \n]\n"
 }
 
-# Pair gate-drain capacitance at the nominal point and full code, PSP's intrinsic cgd with the overlap
+# Pair gate-drain capacitance at the nominal point and full code, PSP's intrinsic cgd with the overlap, and the
+# pair's VDS and VDSAT
 proc gomid::modulator::neutraliser_deck {spec sizing point cellfile modelfile} {
     set bits [dict get $sizing dac bits]
     set vdd [dict get $point vdd]
     set device @n.xdut.xpip.nsg13_lv_nmos
     set lines [harness $spec $sizing $point $cellfile $modelfile none]
     lappend lines ".control" {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]]
-    lappend lines "op" "let pair_cgd = $device\[cgd\] + $device\[cgdol\]" "print pair_cgd" ".endc" ".end"
+    lappend lines "op" "let pair_cgd = $device\[cgd\] + $device\[cgdol\]" "let pair_vds = $device\[vds\]" \
+        "let pair_vdsat = $device\[vdss\]" "print pair_cgd pair_vds pair_vdsat" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -483,9 +485,17 @@ proc gomid::modulator::neutraliser {spec sizing point cellfile modelfile name {s
     if {![string is double -strict $scale] || $scale <= 0} {
         Fail neutraliser "neutraliser: scale '$scale' is not a positive number"
     }
-    set result [gomid::ngspice::run [list [dict create name $name measures pair_cgd \
+    variable margin
+    set result [gomid::ngspice::run [list [dict create name $name measures {pair_cgd pair_vds pair_vdsat} \
         deck [neutraliser_deck $spec $sizing $point $cellfile $modelfile]]]]
-    set cgd [dict get $result $name measures pair_cgd]
+    set measured [dict get $result $name measures]
+
+    # An unloaded cell leaves the pair's drains low and its Cgd that of a triode device
+    if {[dict get $measured pair_vds] < [dict get $measured pair_vdsat] + $margin} {
+        Fail neutraliser [format "neutraliser: the pair's VDS of %.3f V is not %.0f mV above its VDSAT of %.3f V in %s" \
+            [dict get $measured pair_vds] [expr {$margin * 1e3}] [dict get $measured pair_vdsat] $cellfile]
+    }
+    set cgd [dict get $measured pair_cgd]
     set area [gomid::filter::lib_param [gomid::spec::corner_lib $spec cap] cap_typ cap_carea]
     set side [gomid::filter::capacitor_side [expr {$cgd * $scale}] $area]
     return [dict create w $side l $side farad [gomid::filter::capacitor_value $side $area] cgd $cgd scale $scale]
@@ -1195,10 +1205,6 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     set bare [file normalize [file join $folder bare.spice]]
     gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
     set sizing [tune_tail $spec $sizing $plan $point $bare $modelfile]
-    variable neutraliser_scale
-    if {$neutraliser_scale > 0} {
-        dict set sizing neutraliser [neutraliser $spec $sizing $point $bare $modelfile modulator/neutraliser $neutraliser_scale]
-    }
     gomid::netlist::write_file $bare [netlist $sizing "the modulator sizing"]
     set centre [dict get $filter centre]
     set result [gomid::ngspice::run [list [dict create name modulator/node measures {out_farad out_siemens} \
@@ -1209,6 +1215,13 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     # Paths and codes without banks, for the spread of the input capacitance
     set cellfile [file normalize [file join $folder vector_modulator.spice]]
     gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
+
+    # Neutralisers where the sizing asks for them, at the operating point of the loaded cell
+    variable neutraliser_scale
+    if {$neutraliser_scale > 0} {
+        dict set sizing neutraliser [neutraliser $spec $sizing $point $cellfile $modelfile modulator/neutraliser $neutraliser_scale]
+        gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
+    }
     set paths [characterise $spec $sizing $cellfile $modelfile]
     set models [filter_ports $spec $paths $filternet $modelfile]
     lassign [choose_codes $spec $paths $models $window] control errors
