@@ -3,10 +3,10 @@
 namespace eval gomid::load {
     namespace export controls rows worst spread table_text figures dummied balanced
 
-    # Figures of a row, each with its heading and its format
     # States bench figures that a table's header carries
     variable states_figures {rms_phase_error_deg rms_gain_error_db mean_gain_10ghz_db supply_current_ma input_return_loss_db output_return_loss_db}
 
+    # Figures of a row, each with its heading, its format and its scale
     variable columns {
         phase_deg {"phase (deg)" %.2f}
         amplitude_db {"amplitude (dB)" %.3f}
