@@ -810,10 +810,6 @@ proc gomid::flow::main {argv} {
         set argv [lreplace $argv $at $at]
         lappend flags -per-length
     }
-    if {[llength $argv] > 1 && [llength $argv] % 2 == 0} {
-        puts stderr "gomid: option '[lindex $argv end]' has no value\n$usage"
-        exit 2
-    }
     set extra {}
     foreach {option value} [lrange $argv 1 end] {
         switch -- $option {

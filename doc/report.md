@@ -630,9 +630,27 @@ and they halve the rms gain error. They cost mean gain, 1.35 dB at scale 1 and 1
 59 fF a side more than the 340 fF it was tuned with on the extracted cell, and the rest is the
 64 fF more on each drain node, which lowers the drain pole. On the schematic, where the
 conductance they remove is the larger part of the filter's loss, the mean gain rises by 0.22 dB.
-They do not help every row, so the product keeps them out: the netlist writer puts them in when
-the sizing holds a neutraliser (neutraliser_scale in lib/gomid/modulator.tcl, 0 in this release),
-and the sizing then chooses the DAC codes and bank table with them.
+The size step sizes them when neutraliser_scale in lib/gomid/modulator.tcl is above 0 (0 in this
+release), at the operating point of the loaded cell, and then chooses the DAC codes, the bank unit
+and the bank table with them in the cell. Sized so at 1.3 (a copy of specs/xband.tcl as
+build/specs/xband_neutralised.tcl, and `set gomid::modulator::neutraliser_scale 1.3` before
+`gomid::flow::main {size -spec build/specs/xband_neutralised.tcl}` in tclsh), the sizing predicts
+better states rows on the schematic than the written sizing does:
+
+| sizing's prediction, tt / slow / fast | written sizing | neutralisers at 1.3 |
+|---|---|---|
+| rms phase error (deg) | 2.62 / 2.69 / 2.59 | 1.74 / 1.90 / 2.17 |
+| rms gain error (dB) | 0.879 / 0.876 / 0.924 | 0.385 / 0.354 / 0.475 |
+| mean gain at 10 GHz (dB) | -7.63 / -9.77 / -6.39 | -7.02 / -9.45 / -5.71 |
+| supply current (mA) | 6.94 / 6.86 / 7.02 | 6.93 / 6.85 / 7.02 |
+| bank unit, and the largest residue over the 15 study points | 7.22 fF, 1.54 units | 3.77 fF, 2.15 units |
+
+The bank unit halves because the capacitance spread that the banks cover halves (51.4 against
+98.7 fF), so the same residue in fF reads as more units, and the banks row may then miss. The
+mean input rises to 276 fF a side against the filter_load of 244 fF that the filter is sized for.
+The gain that the extracted copy loses and the prediction gains differ by the drawn drain and input
+nodes, and by the filter, which the copy does not size again. The neutralisers do not help every
+row on the drawn cell that this release signs off, so the product keeps them out of the netlists.
 
 To draw them, the layout needs four cap_cmim of the sized square, two a path, beside the pair inside
 the ring, with their gate plates on the pair's gate lane (ip, in, qp, qn on Metal5) and their other
