@@ -292,9 +292,9 @@ design review.
 ## Filter load study
 
 The filter bench loads the filter with one state, and each state loads it differently. A pair with
-current takes a real input conductance that an off pair does not, about 2 mS a side at 10 GHz on
-the schematic and 2.4 mS on the extracted cell, because the drain's swing reaches the gate through
-Cgd while the drain node's own capacitance turns the feedback's phase. The banks balance
+current takes a real input conductance that an off pair does not, about 2 mS a side at 10 GHz,
+because the drain's swing reaches the gate through Cgd while the drain node's own capacitance turns
+the feedback's phase. The banks balance
 capacitance only. `gomid load` runs three benches over the 32 states at each corner that you name
 with -corners (tt, slow, fast): the filter bench in each state in turn (filter_states.txt), the
 banks bench for each gate's admittance at the band's middle, and the states bench. The modulator

@@ -507,92 +507,94 @@ the top step, a lower bound.
 
 ### Every state as the load
 
-The filter bench loads the filter with the extracted modulator in one state, state 8, the one that
-the banks step found worst for C_I - C_Q. Every state loads the filter differently, so `gomid load`
-runs the filter bench over all 32 states at each corner, each state with its DAC codes
-(design/control.txt) and bank units (design/bank_table.txt), and takes each path's input admittance
-at 10 GHz from the banks bench. G is Re(Y) and C is Im(Y)/omega of a gate, the mean of p and n, per
-side. The table below is
-`gomid load -spec specs/xband.tcl -corners "tt slow fast"` at tt, 27 C and 1.2 V
-(build/xband/studies/filter_load/extracted_tt.txt), on the build of dd1c285.
+The filter bench loads the filter with the extracted modulator in one state, the one that the banks
+step finds worst for C_I - C_Q. Every state loads the filter differently, so `gomid load` runs the
+filter bench over all 32 states at each corner, each state with its DAC codes (design/control.txt)
+and bank units (design/bank_table.txt), and takes each path's input admittance at 10 GHz from the
+banks bench. G is Re(Y) and C is Im(Y)/omega of a gate, the mean of p and n, per side. The table is
+tt, 27 C and 1.2 V of `gomid load -corners "tt slow fast"` on the build of 04a6391 (copied into
+build/xband_main and run as build/specs/xband_main.tcl, a copy of specs/xband.tcl; the table is
+build/xband_main/studies/filter_load/extracted_tt.txt).
 
 | state | I, Q | units I/Q | phase error (deg) | amplitude error (dB) | G_I (mS) | G_Q (mS) | C_I (fF) | C_Q (fF) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | +63 -6 | 0/7 | 4.25 | 1.051 | 5.610 | 3.891 | 340.1 | 339.2 |
-| 1 | +59 +12 | 0/6 | 2.79 | 0.728 | 5.529 | 4.416 | 337.7 | 340.6 |
-| 2 | +55 +25 | 0/3 | 2.73 | 0.451 | 5.456 | 4.867 | 335.3 | 334.5 |
-| 3 | +48 +35 | 0/1 | 2.68 | 0.285 | 5.299 | 5.037 | 331.3 | 329.4 |
-| 4 | +40 +46 | 1/0 | 2.86 | 0.139 | 5.213 | 5.250 | 332.7 | 330.0 |
-| 5 | +31 +54 | 2/0 | 2.58 | 0.136 | 5.009 | 5.440 | 332.7 | 334.7 |
-| 6 | +23 +61 | 4/0 | 3.62 | 0.260 | 4.907 | 5.576 | 339.1 | 338.4 |
-| 7 | +14 +63 | 5/0 | 4.14 | 0.588 | 4.441 | 5.605 | 336.5 | 339.5 |
-| 8 | +0 +62 | 10/0 | 7.92 | 1.443 | 3.188 | 5.590 | 343.1 | 339.4 |
-| 9 | -13 +59 | 5/0 | 4.60 | 0.686 | 4.322 | 5.532 | 337.1 | 338.4 |
-| 10 | -25 +55 | 3/0 | 3.54 | 0.350 | 4.812 | 5.437 | 336.7 | 336.7 |
-| 11 | -35 +48 | 1/0 | 2.55 | 0.193 | 4.980 | 5.259 | 331.6 | 333.1 |
-| 12 | -46 +42 | 0/0 | 2.48 | 0.085 | 5.197 | 5.078 | 332.1 | 329.7 |
-| 13 | -54 +31 | 0/2 | 2.00 | 0.241 | 5.407 | 4.945 | 336.3 | 335.1 |
-| 14 | -61 +22 | 0/4 | 2.00 | 0.407 | 5.560 | 4.791 | 339.6 | 340.5 |
-| 15 | -63 +11 | 0/6 | 3.19 | 0.762 | 5.608 | 4.294 | 340.2 | 340.9 |
-| 16 | -63 +0 | 0/10 | 4.74 | 1.568 | 5.608 | 3.188 | 339.9 | 343.1 |
-| 17 | -59 -12 | 0/6 | 2.78 | 0.728 | 5.529 | 4.416 | 337.7 | 340.6 |
-| 18 | -55 -25 | 0/3 | 2.73 | 0.451 | 5.456 | 4.866 | 335.3 | 334.5 |
-| 19 | -48 -35 | 0/1 | 2.68 | 0.285 | 5.299 | 5.037 | 331.3 | 329.4 |
-| 20 | -40 -46 | 1/0 | 2.86 | 0.139 | 5.213 | 5.250 | 332.7 | 330.0 |
-| 21 | -31 -54 | 2/0 | 2.58 | 0.136 | 5.009 | 5.440 | 332.7 | 334.7 |
-| 22 | -23 -61 | 4/0 | 3.62 | 0.260 | 4.907 | 5.576 | 339.1 | 338.4 |
-| 23 | -14 -63 | 5/0 | 4.14 | 0.588 | 4.441 | 5.605 | 336.5 | 339.5 |
-| 24 | +1 -63 | 9/0 | 7.36 | 1.351 | 3.334 | 5.609 | 341.7 | 339.9 |
-| 25 | +13 -59 | 5/0 | 4.60 | 0.686 | 4.322 | 5.532 | 337.1 | 338.4 |
-| 26 | +25 -55 | 3/0 | 3.54 | 0.350 | 4.812 | 5.436 | 336.7 | 336.7 |
-| 27 | +35 -48 | 1/0 | 2.55 | 0.193 | 4.980 | 5.259 | 331.6 | 333.1 |
-| 28 | +46 -42 | 0/0 | 2.48 | 0.085 | 5.197 | 5.078 | 332.1 | 329.7 |
-| 29 | +54 -31 | 0/2 | 2.00 | 0.241 | 5.407 | 4.945 | 336.3 | 335.1 |
-| 30 | +61 -22 | 0/4 | 2.00 | 0.407 | 5.560 | 4.791 | 339.6 | 340.5 |
-| 31 | +63 -11 | 0/6 | 3.19 | 0.762 | 5.608 | 4.294 | 340.2 | 340.9 |
+| 0 | +61 -5 | 0/7 | 4.54 | 0.869 | 2.878 | 1.663 | 309.4 | 310.0 |
+| 1 | +59 +13 | 0/5 | 3.72 | 0.617 | 2.862 | 2.102 | 308.2 | 309.0 |
+| 2 | +55 +25 | 0/3 | 2.83 | 0.360 | 2.829 | 2.459 | 306.2 | 307.8 |
+| 3 | +48 +35 | 0/1 | 3.04 | 0.216 | 2.749 | 2.592 | 302.5 | 301.6 |
+| 4 | +40 +46 | 0/0 | 1.66 | 0.080 | 2.629 | 2.725 | 297.8 | 301.4 |
+| 5 | +32 +54 | 2/0 | 2.83 | 0.083 | 2.594 | 2.825 | 306.5 | 305.6 |
+| 6 | +24 +61 | 3/0 | 2.47 | 0.261 | 2.431 | 2.892 | 306.9 | 308.9 |
+| 7 | +14 +63 | 5/0 | 3.91 | 0.459 | 2.158 | 2.901 | 310.3 | 309.9 |
+| 8 | +0 +62 | 9/0 | 5.75 | 1.207 | 1.156 | 2.888 | 307.5 | 309.7 |
+| 9 | -13 +59 | 5/0 | 4.25 | 0.544 | 2.058 | 2.852 | 310.1 | 308.7 |
+| 10 | -25 +55 | 3/0 | 3.41 | 0.288 | 2.391 | 2.796 | 309.3 | 307.0 |
+| 11 | -35 +48 | 1/0 | 2.01 | 0.154 | 2.522 | 2.697 | 303.0 | 303.7 |
+| 12 | -46 +40 | 0/0 | 2.94 | 0.103 | 2.662 | 2.557 | 302.6 | 299.2 |
+| 13 | -54 +31 | 0/2 | 2.24 | 0.175 | 2.778 | 2.485 | 306.6 | 307.1 |
+| 14 | -61 +22 | 0/3 | 3.61 | 0.389 | 2.862 | 2.289 | 309.7 | 306.5 |
+| 15 | -63 +11 | 0/5 | 4.52 | 0.669 | 2.892 | 1.947 | 310.4 | 307.2 |
+| 16 | -63 +0 | 0/9 | 6.38 | 1.287 | 2.897 | 1.156 | 310.2 | 307.5 |
+| 17 | -59 -13 | 0/5 | 3.72 | 0.617 | 2.862 | 2.102 | 308.2 | 309.0 |
+| 18 | -55 -25 | 0/3 | 2.83 | 0.360 | 2.829 | 2.458 | 306.2 | 307.8 |
+| 19 | -48 -35 | 0/1 | 3.04 | 0.216 | 2.749 | 2.592 | 302.5 | 301.6 |
+| 20 | -40 -46 | 0/0 | 1.66 | 0.080 | 2.629 | 2.725 | 297.8 | 301.4 |
+| 21 | -32 -54 | 2/0 | 2.82 | 0.083 | 2.594 | 2.825 | 306.5 | 305.6 |
+| 22 | -24 -61 | 3/0 | 2.47 | 0.261 | 2.431 | 2.892 | 306.9 | 308.9 |
+| 23 | -14 -63 | 5/0 | 3.91 | 0.459 | 2.157 | 2.901 | 310.3 | 309.9 |
+| 24 | +3 -60 | 7/0 | 4.58 | 0.988 | 1.458 | 2.870 | 305.1 | 308.9 |
+| 25 | +13 -59 | 5/0 | 4.25 | 0.544 | 2.058 | 2.852 | 310.1 | 308.7 |
+| 26 | +25 -55 | 3/0 | 3.41 | 0.288 | 2.391 | 2.796 | 309.3 | 307.0 |
+| 27 | +35 -48 | 1/0 | 2.01 | 0.154 | 2.522 | 2.697 | 303.0 | 303.7 |
+| 28 | +46 -40 | 0/0 | 2.94 | 0.103 | 2.662 | 2.557 | 302.6 | 299.2 |
+| 29 | +54 -31 | 0/2 | 2.25 | 0.175 | 2.778 | 2.485 | 306.6 | 307.1 |
+| 30 | +61 -22 | 0/3 | 3.61 | 0.389 | 2.862 | 2.289 | 309.7 | 306.5 |
+| 31 | +63 -11 | 0/5 | 4.52 | 0.669 | 2.892 | 1.947 | 310.4 | 307.2 |
 
-The state-8 row gives 7.92 deg and 1.443 dB, and the filter bench itself at state 8 gives 7.9186 deg
-and 1.4432 dB, both in the sign-off run and in test load-bench-1, which runs both decks on the built
-cells and asks for 0.01 deg and 0.001 dB. The conductance reading is checked in test load-known-1:
-1 kohm from each gate to ground and 1 kohm across the pair read 3.0000 mS a side.
+The state-16 row, the state that the filter bench of 04a6391 drives, gives 6.38 deg and 1.287 dB,
+and that build's sign-off run gives 6.383 deg and 1.2874 dB. On the build of dd1c285 the bench
+drives state 8, and test load-bench-1 runs both decks on the built cells: 7.9186 deg and 1.4432 dB
+from each, where it asks for 0.01 deg and 0.001 dB. Test load-known-1 checks the conductance
+reading: 1 kohm from each gate to ground and 1 kohm across the pair read 3.0000 mS a side.
 
-The banks hold C_I and C_Q within 3.7 fF in every state, but G follows the pair's current. A pair
-at full current takes 5.6 mS a side and an off pair 3.2 mS, so the states on the axes (0, 8, 16 and
-24) and their neighbours, where one pair carries little current, leave the filter with up to
-2.4 mS more on one path. The filter's own error, with both paths alike, is 2.0 to 2.9 deg (states
-3, 4, 12 to 14). The worst states over the three corners are:
+The banks hold C_I and C_Q within 3.8 fF in every state, but G follows the pair's current. A pair
+at full current takes 2.9 mS a side and an off pair 1.2 mS, so the states on the axes and their
+neighbours, where one pair carries little current, leave up to 1.7 mS more on one path. With both
+paths alike the filter's own error is 1.7 to 3.0 deg (states 3, 4, 11, 12, 19, 20). The worst states are:
 
-| corner | phase error, worst state | amplitude error, worst state | largest G_I - G_Q |
-|---|---|---|---|
-| tt | 7.92 deg (8) | 1.568 dB (16) | 2.42 mS (16) |
-| slow | 7.17 deg (16) | 1.333 dB (16) | 2.18 mS (16) |
-| fast | 8.15 deg (8) | 1.742 dB (16) | 2.58 mS (16) |
+| corner (04a6391) | phase error, worst state | amplitude error, worst state | largest G_I - G_Q | the bench's state 16 |
+|---|---|---|---|---|
+| tt | 6.38 deg (16) | 1.287 dB (16) | 1.74 mS (16) | 6.38 deg, 1.287 dB |
+| slow | 5.84 deg (16) | 1.067 dB (16) | 1.57 mS (16) | 5.84 deg, 1.067 dB |
+| fast | 7.32 deg (8) | 1.466 dB (16) | 1.86 mS (16) | 5.49 deg, 1.466 dB |
 
-The sign-off row judges state 8 alone, so at slow it reads 5.94 deg where state 16 gives 7.17 deg,
-and the amplitude row reads 0.1 to 0.17 dB under state 16 at every corner.
+At fast the sign-off row reads 5.49 deg where state 8 gives 7.32 deg. On dd1c285 the worst were
+7.92 (state 8), 7.17 (16) and 8.15 deg (8), and 1.568, 1.333 and 1.742 dB (16), with up to 2.4 mS
+between the paths (`gomid load -spec specs/xband.tcl -corners "tt slow fast"` on that build).
 
 Most of the conductance is the pair's Cgd. The drain's swing reaches the gate through it, and the
 drain node's own capacitance turns the feedback's phase, which gives the gate a real part of
 omega Cgd gm omega Cd / (G_d^2 + (omega Cd)^2). From the operating point of the schematic's I pair
-at full code (tt, 27 C) that is Cgd 63.7 fF (PSP's cgd with the overlap), gm 26.1 mS, Cd 351 fF and
-G_d 34.5 mS (the on cascode's gm, gmb and gds with the pair's gds), so 1.4 mS by hand. The banks
-bench gives 1.94 mS between the on and the off pair of the schematic in state 16. The hand value
-is 30 % low, close enough to rule out a factor of 2 or a wrong sign, and neutralisers sized on that
-Cgd take the schematic's difference to 0.035 mS (below). The rest of the 2.4 mS on the extracted cell comes from the drawn
-gate's wiring resistance (about 31 ohm on each branch of the gate network), through which the on pair's larger
-capacitance takes more conductance.
+at full code (tt, 27 C, dd1c285) that is Cgd 63.7 fF (PSP's cgd with the overlap), gm 26.1 mS,
+Cd 351 fF and G_d 34.5 mS (the on cascode's gm, gmb and gds with the pair's gds), so 1.4 mS by
+hand. The banks bench gives 1.94 mS between the on and the off pair of the schematic in state 16.
+The hand value is 30 % low, close enough to rule out a factor of 2 or a wrong sign, and
+neutralisers sized on that Cgd take the schematic's difference to 0.035 mS (below). The rest of
+the difference on the extracted cell comes from the drawn gate's wiring resistance, through which
+the on pair's larger capacitance takes more conductance.
 
 ### Neutralisers
 
-`gomid neutralise` puts a cap_cmim from each pair gate to the drain of the other side (ip to din,
-in to dip, qp to dqn, qn to dqp) in copies of the schematic and the extracted cell, of -scale times
-the pair's Cgd, and chooses the bank tables again (the schematic's from the study of every point,
-the drawn copy's as the banks step does). The tables' Cgd of 70.7 fF for the 60-finger pair is
+`gomid neutralise -scale X` puts a cap_cmim from each pair gate to the drain of the other side (ip
+to din, in to dip, qp to dqn, qn to dqp) in copies of the schematic and the extracted cell, of X
+times the pair's Cgd, and chooses the bank tables again (the schematic's from the study of every
+point, the drawn copy's as the banks step does). The tables give 70.7 fF for the 60-finger pair,
 11 % above the operating point's 63.7 fF, because the table's device has 4 fingers, so the step
-takes the operating point. On the schematic at tt, a scale of 1 (6.465 um square, 63.7 fF) leaves
-0.035 mS between the paths in every state, against 1.93 mS without:
+takes the operating point. On the schematic of dd1c285 at tt a scale of 1 (6.465 um square,
+63.7 fF) leaves 0.035 mS between the paths in every state, against 1.93 mS without
+(`gomid neutralise -spec specs/xband.tcl`):
 
-| schematic at tt (`gomid neutralise -spec specs/xband.tcl`) | without | scale 1 | limit |
+| schematic at tt (dd1c285) | without | scale 1 | limit |
 |---|---|---|---|
 | filter phase error, worst state | 8.82 deg (8) | 3.25 deg (2) | 4 max |
 | filter amplitude error, worst state | 1.633 dB (16) | 0.153 dB (2) | 1 max |
@@ -601,43 +603,58 @@ takes the operating point. On the schematic at tt, a scale of 1 (6.465 um square
 | states rms gain error | 0.892 dB | 0.469 dB | 1.0 max |
 | states mean gain at 10 GHz | -8.60 dB | -8.38 dB | -10 min |
 
-On the extracted copy the drawn gate's resistance leaves 0.76 mS with a scale of 1, and the filter
-rows still miss at tt and fast. A larger scale overshoots the Cgd on purpose to take that up as
-well. The figures (`gomid neutralise -spec specs/xband.tcl -scale X`, then
-`gomid load -spec specs/xband.tcl -cell build/xband/studies/neutralise/extracted_neutralised_xX.spice
--table build/xband/studies/neutralise/bank_table_extracted_neutralised_xX.txt -corners "tt slow fast"`;
-the suffix _xX is left out at scale 1):
+On the extracted copies the drawn gate's resistance leaves some conductance at a scale of 1, and a
+larger scale overshoots the Cgd on purpose to take it up as well. On the build of 04a6391, with
+the written DAC codes (`gomid neutralise -spec build/specs/xband_main.tcl -scale 1.3 -corners "tt
+slow fast"`, 7.375 um square, 82.8 fF):
 
-| extracted, tt / slow / fast | without | scale 1 (63.7 fF) | scale 1.3 (82.8 fF) | scale 1.45 (92.4 fF) | limit |
-|---|---|---|---|---|---|
-| filter phase error, worst state (deg) | 7.92 / 7.17 / 8.15 | 4.38 / 3.55 / 4.41 | 3.14 / 2.83 / 3.56 | 2.78 / 3.06 / 3.76 | 4 max |
-| filter amplitude error, worst state (dB) | 1.568 / 1.333 / 1.742 | 0.585 / 0.367 / 0.845 | 0.277 / 0.144 / 0.492 | 0.172 / 0.214 / 0.327 | 1 max |
-| largest G_I - G_Q (mS) | 2.42 / 2.18 / 2.58 | 0.76 / 0.49 / 1.06 | 0.30 / 0.14 / 0.54 | 0.21 / 0.28 / 0.36 | |
-| states rms phase error (deg) | 3.12 / 3.20 / 3.56 | 3.82 / 3.45 / 4.16 | 4.15 / 3.61 / 4.47 | 4.28 / 3.68 / 4.56 | 7 max (4 stretch) |
-| states rms gain error (dB) | 0.849 / 0.835 / 0.875 | 0.480 / 0.418 / 0.541 | 0.406 / 0.335 / 0.468 | 0.376 / 0.295 / 0.436 | 1.0 max |
-| states mean gain at 10 GHz (dB) | -13.69 / -15.87 / -12.39 | -15.04 / -17.56 / -13.55 | -15.52 / -18.11 / -13.96 | -15.76 / -18.39 / -14.17 | -10 min |
-| banks (units) | 0.51 / 0.70 / 0.42 | 0.81 / 0.80 / 0.56 | 0.49 / 0.48 / 0.42 | 0.67 / 0.63 / 0.47 | 1 max |
+| extracted, 04a6391, tt / slow / fast | without | scale 1.3 | limit |
+|---|---|---|---|
+| filter phase error, worst state (deg) | 6.38 / 5.84 / 7.32 | 3.64 / 3.88 / 3.79 | 4 max |
+| filter amplitude error, worst state (dB) | 1.287 / 1.067 / 1.466 | 0.355 / 0.411 / 0.249 | 1 max |
+| largest G_I - G_Q (mS) | 1.74 / 1.57 / 1.86 | 0.41 / 0.57 / 0.16 | |
+| states rms phase error (deg) | 3.03 / 2.45 / 3.44 | 4.19 / 3.52 / 4.48 | 7 max (4 stretch) |
+| states rms gain error (dB) | 0.690 / 0.677 / 0.733 | 0.301 / 0.250 / 0.367 | 1.0 max |
+| states mean gain at 10 GHz (dB) | -11.51 / -14.14 / -9.80 | -10.97 / -13.90 / -9.19 | -10 min |
+| states input return loss (dB) | 6.36 / 6.44 / 6.27 | 6.48 / 6.58 / 6.41 | 10 min (stretch) |
+| states output return loss (dB) | 2.75 / 3.08 / 2.49 | 2.74 / 3.08 / 2.48 | 10 min (stretch) |
+| banks (units) | 0.52 / 0.49 / 0.68 | 0.46 / 0.57 / 0.73 | 1 max |
 
-The supply current (6.84, 6.76 and 6.93 mA) does not move, and the return losses move by under 0.05 dB. The banks
-figures of the load study take the schematic cap_bank for the unit, where the sign-off takes Magic's
-extraction of it, so they read about 6 % under the sign-off's (0.51 against 0.54 at tt). The DAC
-codes are those of the written sizing in every column, so the rms phase error column carries codes
-chosen without neutralisers.
+The supply current (6.70, 6.62 and 6.79 mA) does not move. The banks figures of the load study
+take the schematic cap_bank for the unit, where the sign-off takes Magic's extraction of it, so
+they read a few percent under the sign-off's. The neutralisers meet both filter rows at every
+corner, by 0.1 to 0.4 deg, halve the rms gain error and raise the mean gain by 0.24 to 0.61 dB.
+The rms phase error rises by 1.0 to 1.2 deg, because the DAC codes were chosen without them, and
+passes the 4 deg stretch row no longer at tt and fast.
 
-The neutralisers meet both filter rows at every corner on the extracted copy from a scale of 1.3,
-and they halve the rms gain error. They cost mean gain, 1.35 dB at scale 1 and 1.6 to 2.2 dB at
-1.3, on a row that misses already. About 0.5 dB of that is the filter, whose outputs now carry
-59 fF a side more than the 340 fF it was tuned with on the extracted cell, and the rest is the
-64 fF more on each drain node, which lowers the drain pole. On the schematic, where the
-conductance they remove is the larger part of the filter's loss, the mean gain rises by 0.22 dB.
-The size step sizes them when neutraliser_scale in lib/gomid/modulator.tcl is above 0 (0 in this
-release), at the operating point of the loaded cell, and then chooses the DAC codes, the bank unit
-and the bank table with them in the cell. Sized so at 1.3 (a copy of specs/xband.tcl as
-build/specs/xband_neutralised.tcl, and `set gomid::modulator::neutraliser_scale 1.3` before
+The build of dd1c285 (`gomid neutralise -spec specs/xband.tcl -scale X`, then `gomid load -spec
+specs/xband.tcl -cell build/xband/studies/neutralise/extracted_neutralised_xX.spice -table
+build/xband/studies/neutralise/bank_table_extracted_neutralised_xX.txt -corners "tt slow fast"`,
+the suffix _xX left out at scale 1) gave a sweep of the scale:
+
+| extracted, dd1c285, tt / slow / fast | without | scale 1 (63.7 fF) | scale 1.3 (82.8 fF) | scale 1.45 (92.4 fF) |
+|---|---|---|---|---|
+| filter phase error, worst state (deg) | 7.92 / 7.17 / 8.15 | 4.38 / 3.55 / 4.41 | 3.14 / 2.83 / 3.56 | 2.78 / 3.06 / 3.76 |
+| filter amplitude error, worst state (dB) | 1.568 / 1.333 / 1.742 | 0.585 / 0.367 / 0.845 | 0.277 / 0.144 / 0.492 | 0.172 / 0.214 / 0.327 |
+| largest G_I - G_Q (mS) | 2.42 / 2.18 / 2.58 | 0.76 / 0.49 / 1.06 | 0.30 / 0.14 / 0.54 | 0.21 / 0.28 / 0.36 |
+| states rms phase error (deg) | 3.12 / 3.20 / 3.56 | 3.82 / 3.45 / 4.16 | 4.15 / 3.61 / 4.47 | 4.28 / 3.68 / 4.56 |
+| states rms gain error (dB) | 0.849 / 0.835 / 0.875 | 0.480 / 0.418 / 0.541 | 0.406 / 0.335 / 0.468 | 0.376 / 0.295 / 0.436 |
+| states mean gain at 10 GHz (dB) | -13.69 / -15.87 / -12.39 | -15.04 / -17.56 / -13.55 | -15.52 / -18.11 / -13.96 | -15.76 / -18.39 / -14.17 |
+| banks (units) | 0.51 / 0.70 / 0.42 | 0.81 / 0.80 / 0.56 | 0.49 / 0.48 / 0.42 | 0.67 / 0.63 / 0.47 |
+
+On that build they cost 1.35 to 2.2 dB of mean gain. About 0.5 dB of it was the filter, sized
+then for 244 fF and loaded with 59 fF a side more than the 340 fF of the drawn input, and the
+rest the 64 fF or more on each drain node. The filter of 04a6391, sized for the drawn input, and
+its extraction turn that into a gain.
+
+The size step sizes neutralisers when neutraliser_scale in lib/gomid/modulator.tcl is above 0 (0 in
+this release), at the operating point of the loaded cell, and then chooses the DAC codes, the bank
+unit and the bank table with them in the cell. Sized so at 1.3 on dd1c285 (a copy of specs/xband.tcl
+as build/specs/xband_neutralised.tcl, and `set gomid::modulator::neutraliser_scale 1.3` before
 `gomid::flow::main {size -spec build/specs/xband_neutralised.tcl}` in tclsh), the sizing predicts
 better states rows on the schematic than the written sizing does:
 
-| sizing's prediction, tt / slow / fast | written sizing | neutralisers at 1.3 |
+| sizing's prediction, dd1c285, tt / slow / fast | written sizing | neutralisers at 1.3 |
 |---|---|---|
 | rms phase error (deg) | 2.62 / 2.69 / 2.59 | 1.74 / 1.90 / 2.17 |
 | rms gain error (dB) | 0.879 / 0.876 / 0.924 | 0.385 / 0.354 / 0.475 |
@@ -645,30 +662,30 @@ better states rows on the schematic than the written sizing does:
 | supply current (mA) | 6.94 / 6.86 / 7.02 | 6.93 / 6.85 / 7.02 |
 | bank unit, and the largest residue over the 15 study points | 7.22 fF, 1.54 units | 3.77 fF, 2.15 units |
 
-The bank unit halves because the capacitance spread that the banks cover halves (51.4 against
-98.7 fF), so the same residue in fF reads as more units, and the banks row may then miss. The
-mean input rises to 276 fF a side against the filter_load of 244 fF that the filter is sized for.
-The gain that the extracted copy loses and the prediction gains differ by the drawn drain and input
-nodes, and by the filter, which the copy does not size again. The neutralisers do not help every
-row on the drawn cell that this release signs off, so the product keeps them out of the netlists.
+The bank unit halves because the spread that the banks cover halves (51.4 against 98.7 fF), so
+the same residue in fF reads as more units, and the banks row may then miss. The mean input rises
+to 276 fF a side from 244 fF.
 
-To draw them, the layout needs four cap_cmim of the sized square, two a path, beside the pair inside
-the ring, with their gate plates on the pair's gate lane (ip, in, qp, qn on Metal5) and their other
-plates on the opposite pair drain strip, the four alike and mirrored between the I and Q halves.
-layout/vector_modulator.py must accept cap_cmim and the extraction's description must count them.
-The scale that balances the drawn cell depends on the drawn gate resistance and on the new routes,
-so it should be sized again on the extraction, as the retune step does for the output spiral.
+The neutralisers are not in the product's netlists. With the written codes they cost the rms phase
+error on the build of 04a6391 and the mean gain on dd1c285, the sizing's prediction with them is
+a schematic figure, and the layout does not draw them. To draw them, the layout needs four cap_cmim
+of the sized square, two a path, beside the pair inside the ring, with one plate on the pair's gate
+lane (ip, in, qp, qn on Metal5) and the other on the opposite pair drain strip, the four alike and
+mirrored between the I and Q halves. layout/vector_modulator.py must accept cap_cmim, and the
+extraction's description must count them. The scale that balances the drawn cell depends on the
+drawn gate resistance and on the new routes, so it should be sized again on the extraction, as the
+retune step does for the output spiral, and the filter sized for the larger input.
 
 ### Dummy tail
 
-`gomid dummy -spec specs/xband.tcl -code 16 -corners "tt slow fast"` runs every path that a state
-leaves at code 0 at code 16 instead, with both its sign cascodes on, so that its current reaches
-both outputs alike, and chooses the bank units again from the extracted cell at tt. In state 8 it
-takes G_I - G_Q from -2.40 to -1.05 mS and the filter's error from 7.92, 5.94 and 8.15 deg to
-4.58, 2.99 and 5.03 deg at tt, slow and fast, without moving the states rows (3.09, 3.19 and
-3.50 deg rms, -13.71, -15.90 and -12.42 dB of mean gain). It cannot reach the states whose weak
-path carries a small code: state 24 (I at 1) keeps 7.36, 5.37 and 7.67 deg, and states 9 and 25
-(codes 13) keep 4.60 and 5.66 deg at tt and fast. It stays a study.
+`gomid dummy -spec specs/xband.tcl -code 16 -corners "tt slow fast"` on dd1c285 runs every path that
+a state leaves at code 0 at code 16 instead, with both its sign cascodes on, so that its current
+reaches both outputs alike, and chooses the bank units again from the extracted cell at tt. In
+state 8 it takes G_I - G_Q from -2.40 to -1.05 mS and the filter's error from 7.92, 5.94 and
+8.15 deg to 4.58, 2.99 and 5.03 deg at tt, slow and fast, without moving the states rows (3.09,
+3.19 and 3.50 deg rms, -13.71, -15.90 and -12.42 dB of mean gain). It cannot reach the states whose
+weak path carries a small code: state 24 (I at 1) keeps 7.36, 5.37 and 7.67 deg, and states 9 and
+25 (codes 13) keep 4.60 and 5.66 deg at tt and fast. It stays a study.
 
 ## Planted faults
 
