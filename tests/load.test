@@ -235,13 +235,15 @@ test load-neutraliser-3 {the pair's Cgd at the loaded cell's operating point, ag
 
 # Command line
 
-test load-cli-1 {the load step's options belong to it, and a corner outside tt, slow and fast fails} -body {
+test load-cli-1 {the load step's options belong to it; a corner outside tt, slow and fast, or a scale that is no number, fails} -body {
     set gomid [file join $root bin gomid]
     set size [catch {exec tclsh $gomid size -cell x.spice} sizeMessage]
     set corner [catch {exec tclsh $gomid load -corners typical} cornerMessage]
+    set scale [catch {exec tclsh $gomid neutralise -scale none} scaleMessage]
     list $size [string match "*'-cell' belongs to the load step*" $sizeMessage] $corner \
-        [string match "*corner 'typical' is not one of tt, slow, fast*" $cornerMessage]
-} -result {1 1 1 1}
+        [string match "*corner 'typical' is not one of tt, slow, fast*" $cornerMessage] \
+        $scale [string match "*scale 'none' is not a positive number*" $scaleMessage]
+} -result {1 1 1 1 1 1}
 
 gomid::ngspice::root $saved_root
 cleanupTests

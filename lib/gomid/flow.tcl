@@ -683,6 +683,12 @@ proc gomid::flow::neutralise {specfile {options {}}} {
     set modulator [dict get $design modulator]
     set options [dict merge [dict create -corners tt -scale 1] $options]
     set scale [dict get $options -scale]
+    if {![string is double -strict $scale] || $scale <= 0} {
+        return -code error -errorcode {GOMID FLOW neutralise} "neutralise: scale '$scale' is not a positive number"
+    }
+    foreach corner [dict get $options -corners] {
+        corner_point $spec $corner
+    }
     set suffix [expr {$scale == 1 ? "" : "_x$scale"}]
     set folder [path $specfile tune modulator]
     set sizingCells [file join [root] $folder vector_modulator.spice]
