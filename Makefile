@@ -8,7 +8,7 @@ ifeq ($(abspath $(SPEC)),$(abspath specs/xband.tcl))
 DEFAULT = yes
 endif
 
-.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study node-budget headroom views copy-views test clean
+.PHONY: all tables size netlist layout extract retune banks filter redraw signoff study node-budget headroom load neutralise views copy-views test clean
 
 all: signoff
 
@@ -72,6 +72,17 @@ node-budget:
 # The sizing's headroom check on the built modulator, or on the netlist NETLIST=FILE
 headroom:
 	$(GOMID) headroom -spec $(SPEC) $(if $(NETLIST),-netlist $(NETLIST))
+
+# The filter's balance and the modulator's input conductance in every state, at CORNERS (tt, slow, fast), outside
+# the default flow
+CORNERS ?= tt
+load: banks
+	$(GOMID) load -spec $(SPEC) -corners "$(CORNERS)"
+
+# The same study with neutralisers of SCALE times the pair's Cgd added to copies of the cells
+SCALE ?= 1
+neutralise: banks
+	$(GOMID) neutralise -spec $(SPEC) -corners "$(CORNERS)" -scale $(SCALE)
 
 # Copy the default specification's views over the committed ones, for a commit after a design change
 views:

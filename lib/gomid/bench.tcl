@@ -1,7 +1,7 @@
 # Phase shifter benches
 
 namespace eval gomid::bench {
-    namespace export states compression compression_study banks filter available_emf
+    namespace export states compression compression_study banks filter filter_states available_emf
 
     # Ideal DC block at each port (F), 0.2 ohm at 8 GHz. With 10 nF the transient of the real modulator stalled
     # in its first 20 fs, with time steps of about 1e-19 s.
@@ -9,6 +9,9 @@ namespace eval gomid::bench {
 
     # States sweep: points over the band, an odd count so the band's middle lies on the grid
     variable band_points 9
+
+    # Filter bench: points over the band, again an odd count
+    variable filter_points 41
 
     # Compression bench, short form: the reference step, the -6 dBm row and two steps above it (dBm)
     variable compression_steps {-26 -6 -4 -2}
@@ -84,8 +87,26 @@ proc gomid::bench::Controls {spec controls bits} {
                 Fail controls "bench: state $state: $key is '$code', not a code from 0 to $top"
             }
         }
+        foreach key {dummy_i dummy_q} {
+            if {[dict exists $entry $key] && [dict get $entry $key] ni {0 1}} {
+                Fail controls "bench: state $state: $key is '[dict get $entry $key]', not 0 or 1"
+            }
+        }
         incr state
     }
+}
+
+# Whether any state runs a path as a dummy, with both its sign cascodes on, so that its current reaches both
+# outputs alike and adds no signal
+proc gomid::bench::Dummies {controls} {
+    foreach entry $controls {
+        foreach key {dummy_i dummy_q} {
+            if {[dict exists $entry $key] && [dict get $entry $key]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # States as given, each a state of the control table, none twice
@@ -261,6 +282,9 @@ proc gomid::bench::Compose {controls states bits banks} {
         dict lappend columns ctl_state $state
         foreach path {i q} {
             dict lappend columns ctl_sign_$path [dict get $entry sign_$path]
+            if {[Dummies $controls]} {
+                dict lappend columns ctl_dummy_$path [expr {[dict exists $entry dummy_$path] ? [dict get $entry dummy_$path] : 0}]
+            }
             set code [dict get $entry dac_$path]
             for {set bit 0} {$bit < $bits} {incr bit} {
                 dict lappend columns ctl_dac_$path$bit [expr {($code >> $bit) & 1}]
@@ -280,10 +304,17 @@ proc gomid::bench::Compose {controls states bits banks} {
     return $lines
 }
 
-# Gains of the control line sources for the state at position row
-proc gomid::bench::Alters {bits banks row} {
+# Gains of the control line sources for the state at position row; a dummy path has both sign lines high
+proc gomid::bench::Alters {bits banks row {dummies 0}} {
     set lines {}
     foreach path {i q} {
+        if {$dummies} {
+            set sign "ctl_sign_$path\[$row\]"
+            set dummy "ctl_dummy_$path\[$row\]"
+            lappend lines "  alter esign_$path gain = $sign + $dummy - $sign * $dummy"
+            lappend lines "  alter esign_${path}b gain = 1 - $sign + $dummy * $sign"
+            continue
+        }
         lappend lines "  alter esign_$path gain = ctl_sign_$path\[$row\]"
         lappend lines "  alter esign_${path}b gain = 1 - ctl_sign_$path\[$row\]"
     }
@@ -333,7 +364,7 @@ proc gomid::bench::states {spec design controls source args} {
         "let row = 0" \
         "while row < $count" \
         "  * Set the state" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "" \
         "  * Supply current at the operating point" \
         "  op" \
@@ -449,7 +480,7 @@ proc gomid::bench::Compression {spec design controls states steps most source op
         "unset appendwrite" \
         "let row = 0" \
         "while row < [llength $states]" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "  let step = 0" \
         "  while step < [llength $steps]" \
         "    alter esrcp gain = 0.5 * ctl_emf\[step\]" \
@@ -537,7 +568,7 @@ proc gomid::bench::banks {spec design controls source args} {
         "unset appendwrite" \
         "let row = 0" \
         "while row < $count" \
-        {*}[Alters $bits $banks row] \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
         "  ac lin 1 $middle $middle" \
         "  let state = 0 * frequency + ctl_state\[row\]" \
         "  let iip = -i(vip)" \
@@ -572,6 +603,7 @@ proc gomid::bench::banks {spec design controls source args} {
 # Filter bench: quad_filter from the input port, loaded by vector_modulator in one state with its bank bits, as in
 # the phase shifter. Writes VI and VQ at the modulator's gates, the port's voltage and current, and the EMF.
 proc gomid::bench::filter {spec design controls state source args} {
+    variable filter_points
     set options [Options {-include {}} $args]
     set bits [Design $design]
     Controls $spec $controls $bits
@@ -590,8 +622,8 @@ proc gomid::bench::filter {spec design controls state source args} {
         ".control" \
         "* Control lines of the loading state" \
         {*}[Compose $controls [list $state] $bits $banks] \
-        {*}[Alters $bits $banks 0] \
-        "ac lin 41 [Number $low] [Number $high]" \
+        {*}[Alters $bits $banks 0 [Dummies $controls]] \
+        "ac lin $filter_points [Number $low] [Number $high]" \
         "let vi = v(ip) - v(in)" \
         "let vq = v(qp) - v(qn)" \
         "let vin = v(portinp) - v(portinn)" \
@@ -602,6 +634,53 @@ proc gomid::bench::filter {spec design controls state source args} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata filter_ac.txt vi vq vin iin vs" \
+        ".endc" \
+        ".end"]
+    return "[join $lines \n]\n"
+}
+
+# Filter bench over every state: the filter bench's circuit and sweep, each state with its bank bits in turn,
+# appending a block of state, VI and VQ to filter_states.txt
+proc gomid::bench::filter_states {spec design controls source args} {
+    variable filter_points
+    set options [Options {-include {}} $args]
+    set bits [Design $design]
+    Controls $spec $controls $bits
+    set banks [Banks $design $controls]
+    lassign [dict get $spec band] low high
+    set port [Number [dict get $spec port_impedance]]
+    set count [llength $controls]
+    set all {}
+    for {set state 0} {$state < $count} {incr state} {
+        lappend all $state
+    }
+    set lines [list \
+        {*}[Head $spec $design $bits $banks \
+            "Filter bench over $count states: quad_filter from $port ohm per side, loaded by vector_modulator in each state" \
+            $source $options] \
+        "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
+        "Vsrcp srcp 0 dc 0 ac 0.5" \
+        "Vsrcn srcn 0 dc 0 ac 0.5 180" \
+        {*}[Ports $port] \
+        ".control" \
+        "* Control table, one value a state" \
+        {*}[Compose $controls $all $bits $banks] \
+        "" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "unset appendwrite" \
+        "let row = 0" \
+        "while row < $count" \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
+        "  ac lin $filter_points [Number $low] [Number $high]" \
+        "  let state = 0 * frequency + ctl_state\[row\]" \
+        "  let vi = v(ip) - v(in)" \
+        "  let vq = v(qp) - v(qn)" \
+        "  wrdata filter_states.txt state vi vq" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let row = row + 1" \
+        "end" \
         ".endc" \
         ".end"]
     return "[join $lines \n]\n"

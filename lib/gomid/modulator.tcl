@@ -2,7 +2,7 @@
 
 namespace eval gomid::modulator {
     namespace export netlist pins points characterise filter_ports choose_codes choose_reference predict \
-        headroom cell_text size describe bench_design control_text
+        headroom cell_text size describe bench_design control_text read_control
 
     # Pins of the cell, the DAC bits appended per path
     variable ports {ip in qp qn outp outn vdd vss vcm iref irep sign_i sign_ib sign_q sign_qb}
@@ -107,6 +107,12 @@ proc gomid::modulator::netlist {sizing source} {
         lappend lines "* $letter pair, drains d${path}p and d${path}n, tail t$path"
         lappend lines [Mos XP${letter}P d${path}p $p t$path vss $pair]
         lappend lines [Mos XP${letter}N d${path}n $n t$path vss $pair]
+        if {[dict exists $sizing neutraliser]} {
+            set side [gomid::netlist::um [dict get $sizing neutraliser w]]
+            lappend lines "* $letter neutralisers, each gate to the other side's drain"
+            lappend lines "XN${letter}P $p d${path}n cap_cmim w=$side l=$side"
+            lappend lines "XN${letter}N $n d${path}p cap_cmim w=$side l=$side"
+        }
 
         # Sign 1 sends the p drain to outn, so the path does not invert; sign 0 crosses the pair
         lappend lines "* $letter sign cascodes, straight on sign_$path and crossed on sign_${path}b"
@@ -489,6 +495,43 @@ proc gomid::modulator::node_deck {spec sizing point cellfile modelfile frequency
         "let out_siemens = real(yout)" \
         "print out_farad out_siemens" {*}$probes ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# Pair gate-drain capacitance at the nominal point and full code, PSP's intrinsic cgd with the overlap, and the
+# pair's VDS and VDSAT
+proc gomid::modulator::neutraliser_deck {spec sizing point cellfile modelfile} {
+    set bits [dict get $sizing dac bits]
+    set vdd [dict get $point vdd]
+    set device @n.xdut.xpip.nsg13_lv_nmos
+    set lines [harness $spec $sizing $point $cellfile $modelfile none]
+    lappend lines ".control" {*}[alters $bits $vdd [dict create sign_i 1 sign_q 1 dac_i [expr {(1 << $bits) - 1}] dac_q 0]]
+    lappend lines "op" "let pair_cgd = $device\[cgd\] + $device\[cgdol\]" "let pair_vds = $device\[vds\]" \
+        "let pair_vdsat = $device\[vdss\]" "print pair_cgd pair_vds pair_vdsat" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Neutralisers of the pair's gate-drain capacitance: a square cmim from each gate to the other side's drain, so the
+# drain's swing no longer reaches the gate through Cgd. The pair's input conductance then no longer follows its
+# current, and neither does the Miller part of its capacitance. The overlap of a 60-finger pair is about 10 % under
+# what the tables' 4-finger device gives, so the capacitance comes from an operating point of the cell.
+proc gomid::modulator::neutraliser {spec sizing point cellfile modelfile name {scale 1.0}} {
+    if {![string is double -strict $scale] || $scale <= 0} {
+        Fail neutraliser "neutraliser: scale '$scale' is not a positive number"
+    }
+    variable margin
+    set result [gomid::ngspice::run [list [dict create name $name measures {pair_cgd pair_vds pair_vdsat} \
+        deck [neutraliser_deck $spec $sizing $point $cellfile $modelfile]]]]
+    set measured [dict get $result $name measures]
+
+    # An unloaded cell leaves the pair's drains low and its Cgd that of a triode device
+    if {[dict get $measured pair_vds] < [dict get $measured pair_vdsat] + $margin} {
+        Fail neutraliser [format "neutraliser: the pair's VDS of %.3f V is not %.0f mV above its VDSAT of %.3f V in %s" \
+            [dict get $measured pair_vds] [expr {$margin * 1e3}] [dict get $measured pair_vdsat] $cellfile]
+    }
+    set cgd [dict get $measured pair_cgd]
+    set area [gomid::filter::lib_param [gomid::spec::corner_lib $spec cap] cap_typ cap_carea]
+    set side [gomid::filter::capacitor_side [expr {$cgd * $scale}] $area]
+    return [dict create w $side l $side farad [gomid::filter::capacitor_value $side $area] cgd $cgd scale $scale]
 }
 
 # Blocks of an appended wrdata table: for each block the rows of frequency and the complex vectors in order
@@ -1372,6 +1415,10 @@ namespace eval gomid::modulator {
     # Candidate DAC codes each side of the ideal magnitude, and the largest Q trim of state 0
     variable window 3
     variable reference_trim 6
+
+    # Neutralisers of the pair's Cgd, as a multiple of it; 0 leaves them out, because the layout does not draw
+    # them yet
+    variable neutraliser_scale 0
 }
 
 # The table point of a device of width w (m) that carries id, by bisection on VGS
@@ -1625,6 +1672,13 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     # Paths and codes without banks, for the spread of the input capacitance
     set cellfile [file normalize [file join $folder vector_modulator.spice]]
     gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
+
+    # Neutralisers where the sizing asks for them, at the operating point of the loaded cell
+    variable neutraliser_scale
+    if {$neutraliser_scale > 0} {
+        dict set sizing neutraliser [neutraliser $spec $sizing $point $cellfile $modelfile modulator/neutraliser $neutraliser_scale]
+        gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
+    }
     set paths [characterise $spec $sizing $cellfile $modelfile]
     set models [filter_ports $spec $paths $filternet $modelfile]
     lassign [choose_codes $spec $paths $models $window] control errors
@@ -1811,6 +1865,55 @@ proc gomid::modulator::control_text {control source} {
     return "[join $lines \n]\n"
 }
 
+# A control table file as control_text writes it: one line a state, in order, each sign 0 or 1 and each code a
+# whole number from 0 to 2^bits - 1
+proc gomid::modulator::read_control {path states bits} {
+    if {![file readable $path]} {
+        Fail control "control table $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set top [expr {(1 << $bits) - 1}]
+    set control {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            Fail control "control table $path line $number: '$line' is not a state, two signs and two codes"
+        }
+        foreach value $fields {
+            if {![string is integer -strict $value]} {
+                Fail control "control table $path line $number: '$value' is not a whole number"
+            }
+        }
+        lassign $fields state signI signQ codeI codeQ
+        if {$state != [llength $control]} {
+            Fail control "control table $path line $number: state $state where state [llength $control] is due"
+        }
+        foreach value [list $signI $signQ] {
+            if {$value ni {0 1}} {
+                Fail control "control table $path line $number: sign '$value' is not 0 or 1"
+            }
+        }
+        foreach value [list $codeI $codeQ] {
+            if {$value < 0 || $value > $top} {
+                Fail control "control table $path line $number: code '$value' lies outside 0 to $top"
+            }
+        }
+        lappend control [dict create sign_i [expr {$signI}] sign_q [expr {$signQ}] dac_i [expr {$codeI}] dac_q [expr {$codeQ}]]
+    }
+    if {[llength $control] != $states} {
+        Fail control "control table $path holds [llength $control] states, not $states"
+    }
+    return $control
+}
+
 # What the sizing chose, and what it predicts
 proc gomid::modulator::describe {sizing} {
     set plan [dict get $sizing plan]
@@ -1827,6 +1930,12 @@ proc gomid::modulator::describe {sizing} {
         [expr {[dict get $load node_farad] * 1e15}] [expr {[dict get $load node_siemens] * 1e3}] \
         [expr {[dict get $coil inductance] * 1e9}] [dict get $coil w] [dict get $coil d] [dict get $coil nr_r] \
         [expr {[dict exists $load ohm] ? [format "%.1f ohm" [dict get $load ohm]] : "none"}]]
+    if {[dict exists $sizing neutraliser]} {
+        set neutraliser [dict get $sizing neutraliser]
+        lappend lines [format "  neutralisers: cmim %.3f x %.3f um, %.2f fF, %g x the pair's Cgd of %.2f fF at tt, 27 C and full code" \
+            [dict get $neutraliser w] [dict get $neutraliser l] [expr {[dict get $neutraliser farad] * 1e15}] \
+            [dict get $neutraliser scale] [expr {[dict get $neutraliser cgd] * 1e15}]]
+    }
     set input [dict get $sizing input_farad]
     lappend lines [format "  input %.1f to %.1f fF a side over the codes in use, mean %.1f fF" \
         [expr {[dict get $input least] * 1e15}] [expr {[dict get $input greatest] * 1e15}] [expr {[dict get $input mean] * 1e15}]]
