@@ -245,21 +245,33 @@ def run_magic(cell, source, folder, kept):
     # different decks in seven runs, and one of them stopped the banks bench's operating point at tt
     if shutil.which("setarch") is None:
         raise SystemExit("extract: setarch is not installed, and Magic is run under it without address randomisation")
-    command = ["setarch", platform.machine(), "--addr-no-randomize", "magic", "-dnull", "-noconsole", "-rcfile",
+    # Tcl copies the environment onto the heap, so the environment's strings move the addresses too: Magic gets one
+    # of its own, the same on every machine
+    magic = Path(shutil.which("magic"))
+    environment = {"PATH": f"{magic.parent}:/usr/bin:/bin", "HOME": "/nonexistent", "LC_ALL": "C",
+                   "PDK_ROOT": os.environ["PDK_ROOT"], "PDK": "ihp-sg13g2"}
+    command = ["setarch", platform.machine(), "--addr-no-randomize", str(magic), "-dnull", "-noconsole", "-rcfile",
                str(rcfile), "extract.tcl"]
     for name, resistance in (("capacitance", False), ("resistance", True)):
         run = folder / name
         shutil.rmtree(run, ignore_errors=True)
         run.mkdir(parents=True)
-        count = cut_spirals(cell, source, run / "cut.gds", probes=resistance)
-        (run / "extract.tcl").write_text(magic_script(cell, "cut.gds", f"{name}.spice", resistance))
-        say(f"running Magic for {name} on the layout without its {counted(count, 'spiral')}")
         log = f"see {run / 'magic.log'}" if kept else "run again with --keep FOLDER to keep its log"
         start = time.monotonic()
-        try:
-            done = subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=1800)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"extract: Magic's {name} run did not finish in 1800 s; {log}")
+        # Magic works in a folder of its own in /tmp, whose path is as long in every run, and its files are copied
+        # into the run folder afterwards
+        with tempfile.TemporaryDirectory(prefix="magic_", dir="/tmp") as scratch:
+            work = Path(scratch)
+            count = cut_spirals(cell, source, work / "cut.gds", probes=resistance)
+            (work / "extract.tcl").write_text(magic_script(cell, "cut.gds", f"{name}.spice", resistance))
+            say(f"running Magic for {name} on the layout without its {counted(count, 'spiral')}")
+            try:
+                done = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True,
+                                      timeout=1800)
+            except subprocess.TimeoutExpired:
+                raise SystemExit(f"extract: Magic's {name} run did not finish in 1800 s; {log}")
+            finally:
+                shutil.copytree(work, run, dirs_exist_ok=True)
         (run / "magic.log").write_text(done.stdout + done.stderr)
         if "EXTRACTION FINISHED" not in done.stdout or not (run / f"{name}.spice").exists():
             raise SystemExit(f"extract: Magic's {name} run stopped early; {log}")

@@ -574,7 +574,7 @@ include = ["models/spiral.inc"]}
 } -result {1 1 1}
 
 # The flow's modulator, which CI draws and extracts before the tests
-test layout-repeat-1 {two extractions of the flow's modulator drawing give one deck} -body {
+test layout-repeat-1 {two extractions of the flow's modulator drawing at once, in unlike environments and folders, give one deck} -body {
     set gds [file join $root build xband gds vector_modulator.gds]
     set description [file join $root build xband design vector_modulator.json]
     foreach file [list $gds $description] {
@@ -585,19 +585,23 @@ test layout-repeat-1 {two extractions of the flow's modulator drawing give one d
     set folder [makeDirectory layout_repeat]
     set ::env(PDK) ihp-sg13g2
     set channels {}
-    foreach run {1 2} {
-        file mkdir [file join $folder run$run]
-        lappend channels [open |[list [python] [file join $root layout extract.py] $gds $description \
-            [file join $folder run$run vector_modulator.spice] --keep [file join $folder run$run magic] 2>@1]]
+    # the second run with a long variable more, another TMPDIR and a longer folder name, which moved Magic's heap
+    # and its deck before it ran in an environment and a folder of its own
+    set runs {run1 run2_in_a_longer_folder}
+    set settings [list {} [list FOO=[string repeat y 3000] TMPDIR=/var/tmp]]
+    foreach run $runs setting $settings {
+        file mkdir [file join $folder $run]
+        lappend channels [open |[list env {*}$setting [python] [file join $root layout extract.py] $gds $description \
+            [file join $folder $run vector_modulator.spice] --keep [file join $folder $run magic] 2>@1]]
     }
     puts "layout: extracting the modulator twice at once"
-    foreach channel $channels run {1 2} {
+    foreach channel $channels run $runs {
         set output [read $channel]
         if {[catch {close $channel} message]} {
             error "extraction $run failed: $output $message"
         }
     }
-    set decks [lmap run {1 2} {read_text [file join $folder run$run vector_modulator.spice]}]
+    set decks [lmap run $runs {read_text [file join $folder $run vector_modulator.spice]}]
     list [expr {[lindex $decks 0] eq [lindex $decks 1]}] [regexp -all -line {^R} [lindex $decks 0]]
 } -match regexp -result {^1 [1-9]\d+$}
 

@@ -1082,8 +1082,11 @@ proc gomid::flow::main {argv} {
     if {$step in {load neutralise dummy}} {
         lappend flags $extra
     }
+    # The step's time closes its output, so that a log of the flow gives the time of each step
+    set started [clock milliseconds]
     if {[catch {$step $specfile {*}$flags} message]} {
         puts stderr "gomid $step: $message"
         exit 1
     }
+    puts [format "gomid %s took %.0f s" $step [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
