@@ -4,9 +4,10 @@
 * Nominal supply, which the sign-off overrides for each corner with a later .param
 .param vdd = 1.2
 
-* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a
-* node nearly floating
-.options rshunt=1e12
+* 1e9 ohm from every node to ground lets the operating point converge where an off branch leaves a
+* node nearly floating; under 1e12 ohm the banks bench's state 7 failed every stepping method on two
+* extractions, where 1e9 and 1e10 ohm and none converged in every state
+.options rshunt=1e9
 
 * Devices under test
 Xfilter inp inn ip qp in qn vcm vcm 0 quad_filter
@@ -72,16 +73,16 @@ Vloadn loadn 0 dc 0 ac 0 180
 * Driven states and the EMF amplitude of each step (V)
 compose ctl_state values 3 0
 compose ctl_sign_i values 1 0
-compose ctl_dac_i0 values 0 0
+compose ctl_dac_i0 values 1 0
 compose ctl_dac_i1 values 0 0
 compose ctl_dac_i2 values 0 0
 compose ctl_dac_i3 values 0 0
 compose ctl_dac_i4 values 1 0
 compose ctl_dac_i5 values 1 0
 compose ctl_sign_q values 1 0
-compose ctl_dac_q0 values 1 0
+compose ctl_dac_q0 values 0 0
 compose ctl_dac_q1 values 1 0
-compose ctl_dac_q2 values 0 0
+compose ctl_dac_q2 values 1 0
 compose ctl_dac_q3 values 0 0
 compose ctl_dac_q4 values 0 0
 compose ctl_dac_q5 values 1 0

@@ -6,6 +6,9 @@ XBI ip in bank_ib0 bank_ib1 bank_ib2 bank_ib3 vss cap_bank
 * I pair, drains dip and din, tail ti
 XPIP dip ip ti vss sg13_lv_nmos w=150u l=0.13u ng=60
 XPIN din in ti vss sg13_lv_nmos w=150u l=0.13u ng=60
+* I neutralisers, each gate to the other side's drain
+XNIP din ip cap_cmim w=7.375u l=7.375u
+XNIN dip in cap_cmim w=7.375u l=7.375u
 * I sign cascodes, straight on sign_i and crossed on sign_ib
 XCISP outn sign_i dip vss sg13_lv_nmos w=220u l=0.13u ng=88
 XCISN outp sign_i din vss sg13_lv_nmos w=220u l=0.13u ng=88
@@ -29,6 +32,9 @@ XBQ qp qn bank_qb0 bank_qb1 bank_qb2 bank_qb3 vss cap_bank
 * Q pair, drains dqp and dqn, tail tq
 XPQP dqp qp tq vss sg13_lv_nmos w=150u l=0.13u ng=60
 XPQN dqn qn tq vss sg13_lv_nmos w=150u l=0.13u ng=60
+* Q neutralisers, each gate to the other side's drain
+XNQP dqn qp cap_cmim w=7.375u l=7.375u
+XNQN dqp qn cap_cmim w=7.375u l=7.375u
 * Q sign cascodes, straight on sign_q and crossed on sign_qb
 XCQSP outn sign_q dqp vss sg13_lv_nmos w=220u l=0.13u ng=88
 XCQSN outp sign_q dqn vss sg13_lv_nmos w=220u l=0.13u ng=88
@@ -58,7 +64,7 @@ XREP irep irep rep vss sg13_lv_nmos w=5u l=0.13u ng=2
 XRREP rep vss vss rppd w=1u l=9.97u b=0
 XRISO irep vcm vss rppd w=1u l=10u b=0
 * Output spiral, centre tap at vdd, and rppd to vdd for the match
-XLOUT outp vdd outn vss inductor3 w=4u s=2.1u d=74.09u nr_r=2
-XRLP outp vdd vss rppd w=4u l=10.435u b=0
-XRLN outn vdd vss rppd w=4u l=10.435u b=0
+XLOUT outp vdd outn vss inductor3 w=4u s=2.1u d=74.17u nr_r=2
+XRLP outp vdd vss rppd w=4u l=9.975u b=0
+XRLN outn vdd vss rppd w=4u l=9.975u b=0
 .ends vector_modulator

@@ -76,6 +76,14 @@ PIN_REACH = 3.0
 # load resistors and supply bars beside the spiral's feeds
 BAR = 3.0
 
+# neutralisers: Metal5 plate beyond the MIM, TopMetal1 top plate inside it, the TopMetal1 leads to the drains, their
+# least space, and the room between a plate and the next
+PLATE_MARGIN = 0.6
+TOP_INSET = 0.275
+LEAD = 2.0
+TOP_LEAD_SPACE = 1.64
+PLATE_GAP = 1.0
+
 PATHS = (
     ("I", ("ip", "in"), ("sign_i", "sign_ib"), "dac_i", "bank_ib"),
     ("Q", ("qp", "qn"), ("sign_q", "sign_qb"), "dac_q", "bank_qb"),
@@ -304,8 +312,27 @@ class Path:
         if sorted(self.bank.nodes[2:-1]) != sorted(self.bank_bits):
             fail(self.bank.where, f"{self.bank.name} has the bit lines {self.bank.nodes[2:-1]}, not {self.bank_bits}")
 
+        # neutralisers, none or one on each input, from that input's gate to the other side's drain
+        self.neutralisers = {}
+        for item in devices:
+            if item.model != "cap_cmim" or not set(item.nodes) & set(inputs):
+                continue
+            for side, other in (("p", "n"), ("n", "p")):
+                if set(item.nodes) == {self.pair[side].nodes[1], self.drains[other]}:
+                    if side in self.neutralisers:
+                        fail(item.where, f"the {name} path has a second neutraliser on {self.pair[side].nodes[1]}")
+                    self.neutralisers[side] = item
+                    break
+            else:
+                fail(item.where, f"{item.name} joins {item.nodes}, not a gate of the {name} pair and the other drain")
+        if len(self.neutralisers) == 1:
+            raise NetlistError(f"the {name} path has a neutraliser on one input only")
+        sizes = {(item.params["w"], item.params["l"]) for item in self.neutralisers.values()}
+        if len(sizes) > 1:
+            raise NetlistError(f"the {name} path's neutralisers differ in size")
+
     def members(self):
-        found = list(self.pair.values()) + list(self.cascodes.values())
+        found = list(self.pair.values()) + list(self.cascodes.values()) + list(self.neutralisers.values())
         for bit in self.switches:
             found += self.switches[bit] + self.units[bit]
         return found + [self.bank]
@@ -327,7 +354,7 @@ class Modulator:
                 if len(item.nodes) != 7 or item.nodes[-1] != "vss":
                     fail(item.where, f"{item.name} is no cap_bank on the ports p n bb0 bb1 bb2 bb3 vss")
             else:
-                check_device(item, {"sg13_lv_nmos", "rppd", "inductor3"})
+                check_device(item, {"sg13_lv_nmos", "rppd", "inductor3", "cap_cmim"})
                 if item.model == "sg13_lv_nmos" and item.nodes[3] != "vss":
                     fail(item.where, f"{item.name} has its bulk on {item.nodes[3]}; every nmos here sits in the substrate")
                 if item.model == "rppd" and item.nodes[2] != "vss":
@@ -340,6 +367,8 @@ class Modulator:
             self.paths.append(path_devices)
         if self.paths[0].gate != self.paths[1].gate:
             raise NetlistError("the I and Q DACs sit on two gate lines")
+        if len({len(path.neutralisers) for path in self.paths}) != 1:
+            raise NetlistError("one path has neutralisers and the other has none")
         self.gate = self.paths[0].gate
 
         # spiral and loads at the outputs
@@ -656,13 +685,19 @@ class Modulator:
         self.left = min(row.left for row in rows)
         self.right = max(row.right for row in rows)
 
-        # gate tracks from the inputs' via stacks, just left of the rows
+        # gate tracks from the inputs' via stacks, just left of the rows, and with neutralisers the cascode side's
+        # drain tracks to stacks in the same column
         self.input_x = self.left - 1.0
         for half in self.halves:
             for net in half.path.inputs:
                 track = half.stack.track(net)[0]
                 track.reach(self.input_x - INPUT_STACK)
                 half.inputs.append((net, track.y, track.width))
+            if half.path.neutralisers:
+                for net in half.path.drains.values():
+                    track = min(half.stack.track(net), key=lambda track: track.x1)
+                    track.reach(self.input_x - INPUT_STACK)
+                    half.drain_ends[net] = track
         self.place_left_risers(self.input_x - INPUT_STACK - 1.5)
         slots = self.right_slots(self.right + 1.5)
         self.place_outputs()
@@ -867,6 +902,8 @@ class Modulator:
                 draw.stack("Metal3", "Metal5", self.input_x - INPUT_STACK, y - width / 2, self.input_x + 0.2,
                            y + width / 2)
                 draw.box("Metal5", self.input_x - INPUT_STACK, y - INPUT_LINE / 2, self.input_x + 0.2, y + INPUT_LINE / 2)
+            if half.path.neutralisers:
+                self.neutralise(half, draw)
 
         # ring around everything drawn, and the spiral's keep-out
         coil, marker = self.coil
@@ -923,6 +960,52 @@ class Modulator:
                 riser.draw_stack(canvas, "Metal1", near, far)
         self.check_keepout(zone)
 
+    def neutralise(self, half, draw):
+        """The path's neutralisers left of the input stacks, over the risers: each Metal5 plate hangs from its input's
+        line, the lower line's below it and the upper line's above it, and each TopMetal1 top plate is led down to a
+        via stack at the left end of the other side's drain track, in the input stacks' column. The upper line's
+        neutraliser lies further left, and its lead passes below the other's to the drain track nearer the axis."""
+        path = half.path
+        lower, upper = sorted(half.inputs, key=lambda entry: entry[1])
+        side_of = {path.pair[side].nodes[1]: side for side in "pn"}
+        other = {"p": "n", "n": "p"}
+        drains = sorted(half.drain_ends.values(), key=lambda track: track.y)
+        stack_left, stack_right = self.input_x - INPUT_STACK, self.input_x
+        # the upper line's lead goes to the nearer drain track, under the lower one's
+        targets = {}
+        for (net, _, _), track in zip((upper, lower), drains):
+            wanted = path.drains[other[side_of[net]]]
+            if track.net != wanted:
+                raise ValueError(f"the {path.name} drain tracks lie in the wrong order for the neutralisers: "
+                                 f"{track.net} where {wanted} was wanted")
+            targets[net] = track
+        if lower[1] - lower[2] / 2 - drains[-1].y < 2 * LEAD + TOP_LEAD_SPACE:
+            raise ValueError(f"the {path.name} input lines lie too close to the drain tracks for the neutralisers' leads")
+        right = stack_left - RISER_SPACE
+        for (net, y, _), below in ((lower, True), (upper, False)):
+            item = path.neutralisers[side_of[net]]
+            w, l = item.params["w"] * 1e6, item.params["l"] * 1e6
+            plate_w, plate_l = w + 2 * PLATE_MARGIN, l + 2 * PLATE_MARGIN
+            left = snap(right - plate_w)
+            if below:
+                bottom = snap(y + INPUT_LINE / 2 - plate_l)
+            else:
+                bottom = snap(y - INPUT_LINE / 2)
+            draw.box("Metal5", left, bottom, right, bottom + plate_l)
+            draw.place(self.parts.make("cmim", w=um(w), l=um(l)), left + PLATE_MARGIN, bottom + PLATE_MARGIN)
+            top_left, top_right = left + PLATE_MARGIN + TOP_INSET, right - PLATE_MARGIN - TOP_INSET
+            top_bottom = bottom + PLATE_MARGIN + TOP_INSET
+            if top_right - top_left < LEAD:
+                raise ValueError(f"{item.name}'s top plate is narrower than its {LEAD} um lead")
+            # the lead down from the top plate's right side, then right along the drain track to its stack
+            track = targets[net]
+            lead_left = snap(top_right - LEAD)
+            draw.box("TopMetal1", lead_left, track.y - LEAD / 2, top_right, top_bottom + LEAD)
+            draw.box("TopMetal1", lead_left, track.y - LEAD / 2, stack_right, track.y + LEAD / 2)
+            draw.stack("Metal3", "TopMetal1", stack_left, track.y - track.width / 2, stack_right,
+                       track.y + track.width / 2)
+            right = snap(left - PLATE_GAP - max(0.0, TOP_LEAD_SPACE - PLATE_MARGIN - TOP_INSET))
+
     def ring(self, inner, outer):
         """A closed p+ ring: Activ, pSD, a contact row and Metal1, with the vss label."""
         canvas = self.canvas
@@ -970,6 +1053,7 @@ class Half:
         self.flip = flip
         self.extra = []
         self.inputs = []
+        self.drain_ends = {}
 
 
 class Riser:

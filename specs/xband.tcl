@@ -24,3 +24,7 @@ filter_load      380e-15
 
 # Spiral quality factor, frequency (Hz) and temperature (C) it is stated at
 spiral_q         {10 10e9 27}
+
+# Neutralising cmim from each pair gate to the other side's drain, as a multiple of the pair's Cgd at tt, 27 C and
+# full code (0 for none): they cancel the Miller conductance that an on pair shows the filter and an off pair does not
+neutraliser      1.3

@@ -186,6 +186,24 @@ test headroom-clean-2 {a switch's drop equals its drain less its source node in 
     expr {$read > 1e-3 && abs($read - $nodes) < 1e-5}
 } -result 1
 
+# The deck takes the cells inline without their cap_cmim, whose 55 mohm beside the gmin of 1e-15 S stopped a point
+test headroom-deck-1 {the deck holds the cells inline without their cap_cmim; a missing cell file fails} -body {
+    set spec [gomid::spec::read [file join $root specs xband.tcl]]
+    set modulator [written_modulator $root]
+    set point [dict create corner tt process tt section typ vdd 1.2 temperature 27]
+    set cellfile [file join $scratch deck_cells.spice]
+    set channel [open $cellfile w]
+    puts $channel ".subckt cell a b c\nXNA a b cap_cmim w=7u l=7u\nXM1 a b c c sg13_lv_nmos w=1u l=0.13u ng=1\nXnb c b CAP_CMIM w=7u l=7u\nRkeep a c 1k\n.ends cell"
+    close $channel
+    set control [lrange [dict get $modulator control] 0 0]
+    set deck [gomid::modulator::headroom_deck $spec $modulator $point $cellfile [file join $root models spiral.inc] $control]
+    set missing [catch {gomid::modulator::headroom_deck $spec $modulator $point [file join $scratch none.spice] \
+        [file join $root models spiral.inc] $control} message]
+    list [regexp -nocase -line {^X\S+ .*cap_cmim} $deck] [string match "*deck_cells.spice inline, without its 2 cap_cmim*" $deck] \
+        [regexp -line {^XM1 a b c c sg13_lv_nmos} $deck] [regexp -line {^Rkeep a c 1k$} $deck] \
+        [regexp -line {^\.include .*deck_cells} $deck] $missing [string match "*cannot read*none.spice*" $message]
+} -result {0 1 1 1 0 1 1}
+
 test headroom-command-1 {the step on the built cell prints its figures and passes} -body {
     set output [exec tclsh $gomid headroom -spec specs/xband.tcl]
     list [regexp {least VDS - VDSAT [0-9.]+ mV} $output] [regexp {greatest switch drop [0-9.]+ mV} $output] \

@@ -683,4 +683,48 @@ test layout-pair-3 {a pair device of an odd finger count, or of another finger w
     set result
 } -result {1 1 0 1 1 0}
 
+# The committed modulator with its neutraliser lines edited, drawn by the layout script
+proc modulator_lines {name edits} {
+    set folder [makeDirectory layout_neutraliser_$name]
+    file mkdir [file join $folder cells] [file join $folder build gds]
+    set text [read_text [file join $::root cells vector_modulator.spice]]
+    foreach {pattern to} $edits {
+        if {[regsub -line $pattern $text $to text] != 1} {
+            error "'$pattern' is not one line of cells/vector_modulator.spice"
+        }
+    }
+    set netlist [file join $folder cells vector_modulator.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel $text
+    close $channel
+    file copy -force [file join $::root cells cap_bank.spice] [file join $folder cells cap_bank.spice]
+    lassign [run_tool $folder klayout -zz -r [file join $::root layout vector_modulator.py] -rd netlist=$netlist \
+        -rd bank=[file join $folder cells cap_bank.spice] -rd out=[file join $folder build gds vector_modulator.gds]] \
+        status output
+    return [list $folder $status $output]
+}
+
+test layout-neutraliser-1 {the committed modulator's four neutralisers are drawn, each a cmim of the netlist's size} -body {
+    lassign [modulator_lines drawn {}] folder status output
+    if {$status} {
+        error "the modulator was not drawn: $output"
+    }
+    set sizes [regexp -all -inline -line {^XN\S+ \S+ \S+ cap_cmim w=(\S+)u l=\S+$} [read_text [file join $::root cells vector_modulator.spice]]]
+    set gds [file join $folder build gds vector_modulator.gds]
+    list [llength $sizes] [exec [python] -c "import klayout.db as db\nl = db.Layout()\nl.read('$gds')\nm = l.find_layer(36, 0)\nprint(sum(1 for s in l.top_cell().begin_shapes_rec(m)))"]
+} -result {8 4}
+
+test layout-neutraliser-2 {a neutraliser on one input only, one on its own side's drain, or one of another size is refused} -body {
+    set result {}
+    foreach {name edits pattern} {
+        one {{^XNIN .*\n} {}} {the I path has a neutraliser on one input only}
+        own {{^XNIP din ip } {XNIP dip ip }} {XNIP joins .*, not a gate of the I pair and the other drain}
+        size {{^(XNQN \S+ \S+ cap_cmim) w=\S+ l=\S+$} {\1 w=5u l=5u}} {the Q path's neutralisers differ in size}
+    } {
+        lassign [modulator_lines $name $edits] folder status output
+        lappend result $status [regexp $pattern $output] [file exists [file join $folder build gds vector_modulator.gds]]
+    }
+    set result
+} -result {1 1 0 1 1 0 1 1 0}
+
 cleanupTests

@@ -183,7 +183,7 @@ test load-neutraliser-1 {the netlist writer puts a cmim from each pair gate to t
     set plain [gomid::modulator::netlist $modulator test]
     set text [gomid::modulator::netlist [dict merge $modulator [dict create neutraliser {w 6.465 l 6.465 farad 63.73e-15}]] test]
     list [regexp -all -line {^XN} $plain] [lsearch -all -inline [split $text \n] XN*]
-} -result {0 {{XNIP ip din cap_cmim w=6.465u l=6.465u} {XNIN in dip cap_cmim w=6.465u l=6.465u} {XNQP qp dqn cap_cmim w=6.465u l=6.465u} {XNQN qn dqp cap_cmim w=6.465u l=6.465u}}}
+} -result {0 {{XNIP din ip cap_cmim w=6.465u l=6.465u} {XNIN dip in cap_cmim w=6.465u l=6.465u} {XNQP dqn qp cap_cmim w=6.465u l=6.465u} {XNQN dqp qn cap_cmim w=6.465u l=6.465u}}}
 
 test load-neutraliser-2 {a scale that is not a positive number fails before any run} -body {
     list [catch {gomid::modulator::neutraliser $spec {} {} none none none 0} message] $message

@@ -49,7 +49,7 @@ apply {{} {
             }
         }
         list [dict keys $spec] $differences
-    } -result {{kit band supply temperature current_budget port_impedance corner_libraries bits filter_load spiral_q} {}}
+    } -result {{kit band supply temperature current_budget port_impedance corner_libraries bits filter_load spiral_q neutraliser} {}}
 
     test spec-1.2 {read without a file takes the default file} -body {
         expr {[gomid::spec::read] eq [gomid::spec::defaults]}
@@ -58,6 +58,14 @@ apply {{} {
     test spec-1.3 {defaults pass the checks unchanged} -body {
         expr {[gomid::spec::check [gomid::spec::defaults]] eq [gomid::spec::defaults]}
     } -result 1
+
+    test spec-1.4 {no neutralisers, and the bounds of their scale, pass the checks} -body {
+        lmap value {0 0.5 2} {
+            set spec [gomid::spec::defaults]
+            dict set spec neutraliser $value
+            dict get [gomid::spec::check $spec] neutraliser
+        }
+    } -result {0 0.5 2}
 
     test spec-1.4 {corner libraries resolve to kit files} -body {
         set spec [gomid::spec::defaults]
@@ -126,6 +134,9 @@ apply {{} {
         spiral_q         {50 10e9 27}       "Q 50 lies outside 2..40"
         spiral_q         {10 50e9 27}       "frequency 50e9 lies outside 1e9..40e9 Hz"
         spiral_q         {10 10e9 27 1}     "is not a list of 3 numbers"
+        neutraliser      2.01               "scale 2.01 lies outside 0.5..2"
+        neutraliser      0.49               "scale 0.49 lies outside 0.5..2"
+        neutraliser      none               "'none' is not a number"
         kit              {ihp sg13g2}       "is not a kit name"
     } {
         incr number

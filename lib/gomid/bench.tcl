@@ -238,9 +238,10 @@ proc gomid::bench::Head {spec design bits banks title source options {filter 1}}
         "* Nominal supply, which the sign-off overrides for each corner with a later .param" \
         ".param vdd = [Supply $spec]" \
         "" \
-        "* 1e12 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
-        "* node nearly floating" \
-        ".options rshunt=1e12" \
+        "* 1e9 ohm from every node to ground lets the operating point converge where an off branch leaves a" \
+        "* node nearly floating; under 1e12 ohm the banks bench's state 7 failed every stepping method on two" \
+        "* extractions, where 1e9 and 1e10 ohm and none converged in every state" \
+        ".options rshunt=1e9" \
         "" \
         {*}[Core $design $bits $banks $filter] \
         ""]

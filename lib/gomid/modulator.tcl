@@ -109,9 +109,10 @@ proc gomid::modulator::netlist {sizing source} {
         lappend lines [Mos XP${letter}N d${path}n $n t$path vss $pair]
         if {[dict exists $sizing neutraliser]} {
             set side [gomid::netlist::um [dict get $sizing neutraliser w]]
+            # the top plate first, as the kit's cmim takes its nodes; the layout puts the gate on the Metal5 plate
             lappend lines "* $letter neutralisers, each gate to the other side's drain"
-            lappend lines "XN${letter}P $p d${path}n cap_cmim w=$side l=$side"
-            lappend lines "XN${letter}N $n d${path}p cap_cmim w=$side l=$side"
+            lappend lines "XN${letter}P d${path}n $p cap_cmim w=$side l=$side"
+            lappend lines "XN${letter}N d${path}p $n cap_cmim w=$side l=$side"
         }
 
         # Sign 1 sends the p drain to outn, so the path does not invert; sign 0 crosses the pair
@@ -315,6 +316,27 @@ proc gomid::modulator::headroom_deck {spec sizing point cellfile modelfile contr
     # tests/cases/spec/nine_to_eleven.tcl failed every stepping method (fs, 27 C, 1.14 V, state 14); on the default
     # specification the two set-ups agree within 40 uV at every node and device of tt and fs
     set lines [harness $spec $sizing $point $cellfile $modelfile none [list ".options gmin=1e-15"]]
+    # The cells inline without their cap_cmim, which carry no direct current: the kit's card puts 55 mohm in series
+    # with each, and its 18 S beside the gmin of 1e-15 S spans more than a double's precision, under which one point
+    # of the default specification's neutralised cell failed every stepping method (sf, 125 C, 1.20 V, state 16)
+    set at [lsearch -exact $lines ".include $cellfile"]
+    if {$at < 0} {
+        Fail headroom "the headroom deck has no '.include $cellfile' line to put the cells in place of"
+    }
+    if {[catch {open $cellfile} channel]} {
+        Fail headroom "cannot read $cellfile: $channel"
+    }
+    set cells {}
+    set dropped 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^X\S+\s+\S+\s+\S+\s+cap_cmim(\s|$)} $line]} {
+            incr dropped
+            continue
+        }
+        lappend cells $line
+    }
+    close $channel
+    set lines [lreplace $lines $at $at "* $cellfile inline, without its $dropped cap_cmim" {*}$cells]
     lappend lines ".control"
     set names [dict keys [transistors $sizing]]
     foreach temperature [dict get $spec temperature] {
@@ -1415,10 +1437,6 @@ namespace eval gomid::modulator {
     # Candidate DAC codes each side of the ideal magnitude, and the largest Q trim of state 0
     variable window 3
     variable reference_trim 6
-
-    # Neutralisers of the pair's Cgd, as a multiple of it; 0 leaves them out, because the layout does not draw
-    # them yet
-    variable neutraliser_scale 0
 }
 
 # The table point of a device of width w (m) that carries id, by bisection on VGS
@@ -1674,9 +1692,9 @@ proc gomid::modulator::size {spec filter tables folder filternet} {
     gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
 
     # Neutralisers where the sizing asks for them, at the operating point of the loaded cell
-    variable neutraliser_scale
-    if {$neutraliser_scale > 0} {
-        dict set sizing neutraliser [neutraliser $spec $sizing $point $cellfile $modelfile modulator/neutraliser $neutraliser_scale]
+    set scale [dict get $spec neutraliser]
+    if {$scale > 0} {
+        dict set sizing neutraliser [neutraliser $spec $sizing $point $cellfile $modelfile modulator/neutraliser $scale]
         gomid::netlist::write_file $cellfile [netlist $sizing "the modulator sizing"]
     }
     set paths [characterise $spec $sizing $cellfile $modelfile]
@@ -1820,7 +1838,7 @@ proc gomid::modulator::description {sizing} {
             if {$ng > 1 && $side ne ""} {
                 lappend whole [json::write object gate [json::write string $gate] net [json::write string $side] fingers $ng]
             }
-        } elseif {[regexp {^X\S+ .* rppd } $line]} {
+        } elseif {[regexp {^X\S+ .* (rppd|cap_cmim) } $line]} {
             incr fingers
         } elseif {[regexp {^X\S+ .* cap_bank$} $line]} {
             incr banks

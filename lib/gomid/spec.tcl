@@ -3,7 +3,7 @@
 namespace eval ::gomid::spec {
     variable keys {
         kit band supply temperature current_budget port_impedance
-        corner_libraries bits filter_load spiral_q
+        corner_libraries bits filter_load spiral_q neutraliser
     }
     variable defaults {
         kit              ihp-sg13g2
@@ -16,6 +16,7 @@ namespace eval ::gomid::spec {
         bits             5
         filter_load      380e-15
         spiral_q         {10 10e9 27}
+        neutraliser      1.3
     }
     variable collected {}
     variable location {}
@@ -300,6 +301,13 @@ proc ::gomid::spec::Check_bits {value spec} {
 proc ::gomid::spec::Check_filter_load {value spec} {
     Number filter_load $value F
     Within filter_load "load" $value 10e-15 1e-12 F
+}
+
+proc ::gomid::spec::Check_neutraliser {value spec} {
+    Number neutraliser $value "times the pair's Cgd"
+    if {[Double $value] != 0} {
+        Within neutraliser "scale" $value 0.5 2 "times the pair's Cgd, or 0 for none"
+    }
 }
 
 proc ::gomid::spec::Check_spiral_q {value spec} {

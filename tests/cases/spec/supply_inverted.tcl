@@ -23,3 +23,6 @@ filter_load      130e-15
 
 # Spiral quality factor, frequency (Hz) and temperature (C) it is stated at
 spiral_q         {10 10e9 27}
+
+# Neutralisers, times the pair's Cgd (0 for none)
+neutraliser      1.3

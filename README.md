@@ -402,9 +402,10 @@ code) and puts one from each pair gate to the drain of the other side (ip to din
 to dqn, qn to dqp). It writes the schematic with them and a copy of the extracted cell with the
 same cards before its `.ends`, into build/NAME/studies/neutralise/, chooses the bank tables again
 (the schematic's from the study of every point, the drawn copy's as the banks step does), and
-runs the load study on both and on the schematic without them. The sizing writes the neutralisers
-into the cell when neutraliser_scale in lib/gomid/modulator.tcl is above 0. It is 0, because the
-layout does not draw them.
+runs the load study on both and on the schematic without them. The sizing writes the same
+neutralisers into the cell when the specification's neutraliser is above 0 (1.3 in specs/xband.tcl),
+and the layout draws them left of the input stacks: each Metal5 plate hangs from its input's
+line, and each TopMetal1 top plate is led down to a stack on the other side's drain track.
 
 `gomid dummy -code N` runs each path that a state leaves at code 0 at code N instead, with both
 its sign cascodes on, so the pair's current reaches both outputs alike. The bank units come from
@@ -424,8 +425,9 @@ The specification is a Tcl file of `key value` lines, in SI units.
 | port_impedance | 50 | port impedance per side (ohm) |
 | corner_libraries | mos cornerMOSlv.lib res cornerRES.lib cap cornerCAP.lib | the kit's corner libraries |
 | bits | 5 | phase bits |
-| filter_load | 244e-15 | load of each filter output per side (F), the mean input capacitance of the modulator with its banks |
+| filter_load | 380e-15 | load of each filter output per side (F), the mean input capacitance of the drawn modulator with its banks |
 | spiral_q | 10 10e9 27 | spiral quality factor, the frequency (Hz) and temperature (C) at which it holds |
+| neutraliser | 1.3 | neutralising cmim from each pair gate to the other side's drain, as a multiple of the pair's Cgd at tt, the nominal temperature and full code, from 0.5 to 2; 0 draws none |
 
 Every key is checked. In this release the keys change the following.
 
@@ -438,6 +440,7 @@ Every key is checked. In this release the keys change the following.
 | current_budget | the maximum of the supply_current row of the generated limits, and the modulator's path current (0.6 of it at full code) |
 | port_impedance | the filter's source and benches, the modulator's output match, and the reference of every return loss |
 | corner_libraries | the libraries of every ngspice run of the sizing |
+| neutraliser | the four cmim of the modulator's netlist and layout, sized before the DAC codes and banks are chosen |
 | bits | the number of states of the control table and the benches |
 | filter_load | the study's model and the spiral's sizing, and the load per side of the filter bench; the sizing warns when it differs from the modulator's mean input by more than 10 % |
 | spiral_q | the series resistance of the spiral model, checked against the metal-only Q |
