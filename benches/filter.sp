@@ -1,4 +1,4 @@
-* Filter bench: quad_filter from 50 ohm per side, loaded by vector_modulator in state 8
+* Filter bench: quad_filter from 50 ohm per side, loaded by vector_modulator in each of its 32 states, and in state 8 for the match and gain
 * Written by gomid (lib/gomid/bench.tcl) from specs/xband.tcl. Do not edit.
 
 * Nominal supply, which the sign-off overrides for each corner with a later .param
@@ -66,54 +66,97 @@ Vloadp loadp 0 dc 0 ac 0
 Vloadn loadn 0 dc 0 ac 0 180
 
 .control
-* Control lines of the loading state
-compose ctl_state values 8 0
-compose ctl_sign_i values 1 0
-compose ctl_dac_i0 values 0 0
-compose ctl_dac_i1 values 0 0
-compose ctl_dac_i2 values 0 0
-compose ctl_dac_i3 values 0 0
-compose ctl_dac_i4 values 0 0
-compose ctl_dac_i5 values 0 0
-compose ctl_sign_q values 1 0
-compose ctl_dac_q0 values 1 0
-compose ctl_dac_q1 values 1 0
-compose ctl_dac_q2 values 1 0
-compose ctl_dac_q3 values 1 0
-compose ctl_dac_q4 values 1 0
-compose ctl_dac_q5 values 1 0
-compose ctl_bank_ib0 values 1 0
-compose ctl_bank_ib1 values 1 0
-compose ctl_bank_ib2 values 0 0
-compose ctl_bank_ib3 values 0 0
-compose ctl_bank_qb0 values 1 0
-compose ctl_bank_qb1 values 1 0
-compose ctl_bank_qb2 values 1 0
-compose ctl_bank_qb3 values 1 0
-  alter esign_i gain = ctl_sign_i[0]
-  alter esign_ib gain = 1 - ctl_sign_i[0]
-  alter esign_q gain = ctl_sign_q[0]
-  alter esign_qb gain = 1 - ctl_sign_q[0]
-  alter edac_i0 gain = ctl_dac_i0[0]
-  alter edac_i1 gain = ctl_dac_i1[0]
-  alter edac_i2 gain = ctl_dac_i2[0]
-  alter edac_i3 gain = ctl_dac_i3[0]
-  alter edac_i4 gain = ctl_dac_i4[0]
-  alter edac_i5 gain = ctl_dac_i5[0]
-  alter edac_q0 gain = ctl_dac_q0[0]
-  alter edac_q1 gain = ctl_dac_q1[0]
-  alter edac_q2 gain = ctl_dac_q2[0]
-  alter edac_q3 gain = ctl_dac_q3[0]
-  alter edac_q4 gain = ctl_dac_q4[0]
-  alter edac_q5 gain = ctl_dac_q5[0]
-  alter ebank_ib0 gain = ctl_bank_ib0[0]
-  alter ebank_ib1 gain = ctl_bank_ib1[0]
-  alter ebank_ib2 gain = ctl_bank_ib2[0]
-  alter ebank_ib3 gain = ctl_bank_ib3[0]
-  alter ebank_qb0 gain = ctl_bank_qb0[0]
-  alter ebank_qb1 gain = ctl_bank_qb1[0]
-  alter ebank_qb2 gain = ctl_bank_qb2[0]
-  alter ebank_qb3 gain = ctl_bank_qb3[0]
+* Control table, one value a state
+compose ctl_state values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
+compose ctl_sign_i values 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0
+compose ctl_dac_i0 values 0 1 1 1 1 0 1 1 0 0 1 0 1 1 1 1 1 1 1 1 1 0 1 1 0 0 1 0 1 1 1 1 0
+compose ctl_dac_i1 values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 0
+compose ctl_dac_i2 values 1 0 1 0 0 0 1 1 0 1 0 1 1 1 1 1 1 0 1 0 0 0 1 1 0 1 0 1 1 1 1 1 0
+compose ctl_dac_i3 values 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 0
+compose ctl_dac_i4 values 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 0
+compose ctl_dac_i5 values 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0
+compose ctl_sign_q values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose ctl_dac_q0 values 0 1 0 0 1 1 1 1 1 1 1 1 1 0 1 0 0 1 0 0 1 1 1 1 1 1 1 1 1 0 1 0 0
+compose ctl_dac_q1 values 1 0 1 1 1 1 0 1 1 1 1 0 0 0 1 0 0 0 1 1 1 1 0 1 1 1 1 0 0 0 1 0 0
+compose ctl_dac_q2 values 0 1 0 1 1 1 1 1 1 0 1 0 0 0 1 1 0 1 0 1 1 1 1 1 1 0 1 0 0 0 1 1 0
+compose ctl_dac_q3 values 0 1 1 0 1 0 1 1 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 1 1 1 0 0 1 0 0 1 0
+compose ctl_dac_q4 values 0 0 1 0 0 1 1 1 1 1 1 1 0 0 1 0 0 0 1 0 0 1 1 1 1 1 1 1 0 0 1 0 0
+compose ctl_dac_q5 values 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0
+compose ctl_bank_ib0 values 1 1 1 1 1 0 0 1 1 1 1 0 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 0 1 1 1 1 0
+compose ctl_bank_ib1 values 1 1 1 1 1 1 0 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 0 1 1 1 1 1 0
+compose ctl_bank_ib2 values 1 1 1 1 1 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 1 1 1 1 1 1 0
+compose ctl_bank_ib3 values 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 0
+compose ctl_bank_qb0 values 1 1 1 0 1 1 1 1 1 1 1 1 1 0 0 0 1 1 1 0 1 1 1 1 1 1 1 1 1 0 0 0 0
+compose ctl_bank_qb1 values 0 1 0 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 0 1 0
+compose ctl_bank_qb2 values 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0
+compose ctl_bank_qb3 values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
+
+* Every state in turn as the load, its VI and VQ appended to filter_states.txt
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+let row = 0
+while row < 32
+  alter esign_i gain = ctl_sign_i[row]
+  alter esign_ib gain = 1 - ctl_sign_i[row]
+  alter esign_q gain = ctl_sign_q[row]
+  alter esign_qb gain = 1 - ctl_sign_q[row]
+  alter edac_i0 gain = ctl_dac_i0[row]
+  alter edac_i1 gain = ctl_dac_i1[row]
+  alter edac_i2 gain = ctl_dac_i2[row]
+  alter edac_i3 gain = ctl_dac_i3[row]
+  alter edac_i4 gain = ctl_dac_i4[row]
+  alter edac_i5 gain = ctl_dac_i5[row]
+  alter edac_q0 gain = ctl_dac_q0[row]
+  alter edac_q1 gain = ctl_dac_q1[row]
+  alter edac_q2 gain = ctl_dac_q2[row]
+  alter edac_q3 gain = ctl_dac_q3[row]
+  alter edac_q4 gain = ctl_dac_q4[row]
+  alter edac_q5 gain = ctl_dac_q5[row]
+  alter ebank_ib0 gain = ctl_bank_ib0[row]
+  alter ebank_ib1 gain = ctl_bank_ib1[row]
+  alter ebank_ib2 gain = ctl_bank_ib2[row]
+  alter ebank_ib3 gain = ctl_bank_ib3[row]
+  alter ebank_qb0 gain = ctl_bank_qb0[row]
+  alter ebank_qb1 gain = ctl_bank_qb1[row]
+  alter ebank_qb2 gain = ctl_bank_qb2[row]
+  alter ebank_qb3 gain = ctl_bank_qb3[row]
+  ac lin 41 8e9 12e9
+  let state = 0 * frequency + ctl_state[row]
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  wrdata filter_states.txt state vi vq
+  destroy all
+  set appendwrite
+  let row = row + 1
+end
+
+* State 8, the banks step's worst, again for the input match and the gain
+unset appendwrite
+  alter esign_i gain = ctl_sign_i[8]
+  alter esign_ib gain = 1 - ctl_sign_i[8]
+  alter esign_q gain = ctl_sign_q[8]
+  alter esign_qb gain = 1 - ctl_sign_q[8]
+  alter edac_i0 gain = ctl_dac_i0[8]
+  alter edac_i1 gain = ctl_dac_i1[8]
+  alter edac_i2 gain = ctl_dac_i2[8]
+  alter edac_i3 gain = ctl_dac_i3[8]
+  alter edac_i4 gain = ctl_dac_i4[8]
+  alter edac_i5 gain = ctl_dac_i5[8]
+  alter edac_q0 gain = ctl_dac_q0[8]
+  alter edac_q1 gain = ctl_dac_q1[8]
+  alter edac_q2 gain = ctl_dac_q2[8]
+  alter edac_q3 gain = ctl_dac_q3[8]
+  alter edac_q4 gain = ctl_dac_q4[8]
+  alter edac_q5 gain = ctl_dac_q5[8]
+  alter ebank_ib0 gain = ctl_bank_ib0[8]
+  alter ebank_ib1 gain = ctl_bank_ib1[8]
+  alter ebank_ib2 gain = ctl_bank_ib2[8]
+  alter ebank_ib3 gain = ctl_bank_ib3[8]
+  alter ebank_qb0 gain = ctl_bank_qb0[8]
+  alter ebank_qb1 gain = ctl_bank_qb1[8]
+  alter ebank_qb2 gain = ctl_bank_qb2[8]
+  alter ebank_qb3 gain = ctl_bank_qb3[8]
 ac lin 41 8e9 12e9
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
@@ -122,8 +165,6 @@ let vin = v(portinp) - v(portinn)
 * node, so the current that Vsrcp drives into the port is -i(vsrcp)
 let iin = -i(vsrcp)
 let vs = v(srcp) - v(srcn)
-set wr_singlescale
-set wr_vecnames
 wrdata filter_ac.txt vi vq vin iin vs
 .endc
 .end

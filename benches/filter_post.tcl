@@ -1,4 +1,4 @@
-# Filter figures from the bench's AC table
+# Filter figures from the bench's AC tables: the balance over every state, the match and gain in one
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib gomid measure.tcl]
 
@@ -17,7 +17,9 @@ foreach value $argv {
 }
 set table [file join $folder filter_ac.txt]
 if {[catch {
-    set balance [gomid::measure::iq_balance [gomid::measure::read_vectors $table {vi vq}] $low $high]
+    # the balance is the worst over every state as the load; the one state of filter_ac.txt gives the match and gain
+    set balance [gomid::measure::worst_balance \
+        [gomid::measure::read_states [file join $folder filter_states.txt] {vi vq}] $low $high]
     set match [gomid::measure::return_loss [gomid::measure::read_vectors $table {vin iin}] $low $high $port]
     set gain [gomid::measure::mid_gain [gomid::measure::read_vectors $table {vi vs}] $low $high]
 } result]} {
@@ -30,3 +32,5 @@ puts [format "iq_phase_error_deg = %.4f" [dict get $balance phase_error_deg]]
 puts [format "iq_amplitude_error_db = %.4f" [dict get $balance amplitude_error_db]]
 puts [format "input_return_loss_db = %.4f" [dict get $match return_loss_db]]
 puts [format "mid_gain_db = %.4f" [dict get $gain gain_db]]
+puts [format "note: %d states as the load; phase error worst in state %d, amplitude error in state %d" \
+    [dict get $balance states] [dict get $balance phase_state] [dict get $balance amplitude_state]]

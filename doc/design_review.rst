@@ -557,10 +557,12 @@ run that made it.
      - high
      - The clean design misses filter_phase_balance with state 16 as the filter's load, so the
        equal_stages fault, aimed at that row, cannot catch.
-     - Not met. The filter sized for the drawn modulator's input moved the row from 7.92, 5.94 and
-       8.15 deg to 6.38, 5.84 and 5.49 deg at tt, slow and fast (876f376). The fault stays aimed
-       at filter_phase_balance and stays on the pending list with its figures.
-     - signoff/pending (spec:filter_phase_balance, faults:equal_stages).
+     - Fixed. The filter sized for the drawn modulator's input moved the row from 7.92, 5.94 and
+       8.15 deg to 6.38, 5.84 and 5.49 deg at tt, slow and fast (876f376), and the neutralisers
+       of F10 to 2.89, 3.58 and 2.36 deg with the bank study's worst state as the load (sign-off
+       run of c38a10a), 3.01, 3.58 and 3.10 deg over every state. The equal_stages fault now
+       turns the row from pass to fail, and both left the pending list.
+     - The [[fault]] entry equal_stages; the filter bench over every state.
    * - F3 (R4-5)
      - high
      - CI took 67 min 38 s on 8 cores, 1,175 to 1,584 s of it the equal_stages fault sizing the
@@ -634,3 +636,28 @@ run that made it.
        now carry rshunt of 1e9 ohm, 1 nS a node against the mS of the ports.
      - Test layout-repeat-1 (two extractions at once, the second with the long variable, another
        TMPDIR and a longer folder); the sign-off run of `.ci/run`.
+   * - F10 (E6, R4-4)
+     - high
+     - A pair at full current takes about 2 mS a side more input conductance at 10 GHz than an off
+       pair, mostly through its Cgd, and the banks balance capacitance only; the filter's balance
+       missed with the modulator as its load.
+     - Fixed. The specification's neutraliser (1.3) puts a cmim of 1.3 times the pair's Cgd from
+       each pair gate to the other side's drain, in the sizing, the netlist, the layout and the
+       extraction. The largest G_I - G_Q falls to 0.40, 0.56 and 0.16 mS at tt, slow and fast
+       (`gomid load` on c38a10a), both filter rows hold, and the mean gain rises by 0.47 to
+       0.84 dB.
+     - Tests layout-neutraliser-1 and -2, load-neutraliser-*, headroom-deck-1; the sign-off run.
+   * - F11
+     - medium
+     - The filter bench judged one state, the bank study's worst, which read up to 0.74 deg under
+       the worst state of the 32 (fast, c38a10a).
+     - Fixed. The bench runs every state as the load and its post script judges the worst.
+     - Tests measure-worst-1, measure-post-1, -4 and -5.
+   * - F12
+     - medium
+     - With the neutralisers in the cell, the sizing's headroom check failed to converge at one
+       point (sf, 125 C, 1.20 V, state 16): the kit's cmim card puts 55 mohm in series with each
+       capacitor, 18 S beside the check's gmin of 1e-15 S.
+     - Fixed. The check's decks take the cells without their cap_cmim, which carry no direct
+       current.
+     - Test headroom-deck-1.

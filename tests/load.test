@@ -180,7 +180,7 @@ test load-bench-1 {the study's row of the filter bench's state against the filte
 
 test load-neutraliser-1 {the netlist writer puts a cmim from each pair gate to the other side's drain, only when sized} -body {
     set modulator [dict get [design_of $root] modulator]
-    set plain [gomid::modulator::netlist $modulator test]
+    set plain [gomid::modulator::netlist [dict remove $modulator neutraliser] test]
     set text [gomid::modulator::netlist [dict merge $modulator [dict create neutraliser {w 6.465 l 6.465 farad 63.73e-15}]] test]
     list [regexp -all -line {^XN} $plain] [lsearch -all -inline [split $text \n] XN*]
 } -result {0 {{XNIP din ip cap_cmim w=6.465u l=6.465u} {XNIN dip in cap_cmim w=6.465u l=6.465u} {XNQP dqn qp cap_cmim w=6.465u l=6.465u} {XNQN dqp qn cap_cmim w=6.465u l=6.465u}}}
@@ -191,13 +191,13 @@ test load-neutraliser-2 {a scale that is not a positive number fails before any 
 
 # Dummy tail
 
-test load-dummy-1 {a path at code 0 runs at the dummy code with both sign lines high; others are left as they are} -body {
+test load-dummy-1 {a path at code 0 runs at the dummy code with both sign lines high, in the loop over the states and in the single state; others are left as they are} -body {
     set controls [gomid::load::dummied [list [dict create sign_i 1 sign_q 1 dac_i 0 dac_q 62] [dict create sign_i 0 sign_q 1 dac_i 13 dac_q 59]] 16]
     set design [dict create dac_bits 6 iref 76e-6 irep 80e-6]
     set spec4 [dict merge $spec {bits 1}]
     set deck [gomid::bench::filter $spec4 $design $controls 0 test]
     list $controls [lsearch -all -inline [split $deck \n] "*esign_i*"] [lsearch -inline [split $deck \n] "compose ctl_dummy_i*"]
-} -result {{{sign_i 1 sign_q 1 dac_i 16 dac_q 62 dummy_i 1} {sign_i 0 sign_q 1 dac_i 13 dac_q 59}} {{  alter esign_i gain = ctl_sign_i[0] + ctl_dummy_i[0] - ctl_sign_i[0] * ctl_dummy_i[0]} {  alter esign_ib gain = 1 - ctl_sign_i[0] + ctl_dummy_i[0] * ctl_sign_i[0]}} {compose ctl_dummy_i values 1 0}}
+} -result {{{sign_i 1 sign_q 1 dac_i 16 dac_q 62 dummy_i 1} {sign_i 0 sign_q 1 dac_i 13 dac_q 59}} {{  alter esign_i gain = ctl_sign_i[row] + ctl_dummy_i[row] - ctl_sign_i[row] * ctl_dummy_i[row]} {  alter esign_ib gain = 1 - ctl_sign_i[row] + ctl_dummy_i[row] * ctl_sign_i[row]} {  alter esign_i gain = ctl_sign_i[0] + ctl_dummy_i[0] - ctl_sign_i[0] * ctl_dummy_i[0]} {  alter esign_ib gain = 1 - ctl_sign_i[0] + ctl_dummy_i[0] * ctl_sign_i[0]}} {compose ctl_dummy_i values 1 0 0}}
 
 test load-dummy-2 {without a dummy the deck's sign lines are as before; a dummy flag other than 0 or 1 and a code of 0 fail} -body {
     set design [dict create dac_bits 6 iref 76e-6 irep 80e-6]
@@ -207,7 +207,7 @@ test load-dummy-2 {without a dummy the deck's sign lines are as before; a dummy 
     set bad [list [dict create sign_i 1 sign_q 1 dac_i 0 dac_q 62 dummy_i 2] [lindex $controls 1]]
     list [lsearch -all -inline [split $deck \n] "  alter esign_i*"] [llength [lsearch -all [split $deck \n] "*dummy*"]] \
         [catch {gomid::bench::filter $spec4 $design $bad 0 test} message] $message [catch {gomid::load::dummied $controls 0}]
-} -result {{{  alter esign_i gain = ctl_sign_i[0]} {  alter esign_ib gain = 1 - ctl_sign_i[0]}} 0 1 {bench: state 0: dummy_i is '2', not 0 or 1} 1}
+} -result {{{  alter esign_i gain = ctl_sign_i[row]} {  alter esign_ib gain = 1 - ctl_sign_i[row]} {  alter esign_i gain = ctl_sign_i[0]} {  alter esign_ib gain = 1 - ctl_sign_i[0]}} 0 1 {bench: state 0: dummy_i is '2', not 0 or 1} 1}
 
 test load-balanced-1 {bank units for the lighter side of each state, either side lighter} -body {
     set pi [expr {acos(-1)}]

@@ -235,13 +235,27 @@ test measure-post-1 {the bench's post script prints the four figures} -body {
     set output [exec tclsh [file join $root benches filter_post.tcl] 8e9 12e9 50]
     unset env(SIGNOFF_DIR)
     set output
-} -result "iq_phase_error_deg = 3.0000\niq_amplitude_error_db = 0.8279\ninput_return_loss_db = 9.5424\nmid_gain_db = -12.0412"
+} -result "iq_phase_error_deg = 3.0000\niq_amplitude_error_db = 0.8279\ninput_return_loss_db = 9.5424\nmid_gain_db = -12.0412\nnote: 2 states as the load; phase error worst in state 0, amplitude error in state 0"
 
 test measure-post-2 {the post script exits non-zero without its table} -body {
     set env(SIGNOFF_DIR) [file join $cases post_empty]
     set code [catch {exec tclsh [file join $root benches filter_post.tcl] 8e9 12e9 50} message]
     unset env(SIGNOFF_DIR)
     list $code [string match {*is missing*} $message]
+} -result {1 1}
+
+test measure-post-4 {the balance is the worst over the states, each figure with its own state} -body {
+    set env(SIGNOFF_DIR) [file join $cases post_worst_second]
+    set output [exec tclsh [file join $root benches filter_post.tcl] 8e9 12e9 50]
+    unset env(SIGNOFF_DIR)
+    list [lindex [split $output \n] 0] [lindex [split $output \n] 1] [lindex [split $output \n] end]
+} -result {{iq_phase_error_deg = 3.5000} {iq_amplitude_error_db = 0.9000} {note: 2 states as the load; phase error worst in state 1, amplitude error in state 0}}
+
+test measure-post-5 {the post script fails without the table of every state} -body {
+    set env(SIGNOFF_DIR) [file join $cases post_no_states]
+    set code [catch {exec tclsh [file join $root benches filter_post.tcl] 8e9 12e9 50} message]
+    unset env(SIGNOFF_DIR)
+    list $code [string match {*filter_states.txt*missing*} $message]
 } -result {1 1}
 
 test measure-post-3 {the post script refuses a missing port impedance} -body {
@@ -859,5 +873,18 @@ test p1db-post-bad-args {the compression post script wants the driven states} -b
     lassign [run_post compression_post.tcl [makeDirectory p1db_args] 10e9 50] code output
     list $code [string match usage:* $output]
 } -result {1 1}
+
+# The worst of the states, in either order, a tie kept at the lower state, and no state at all
+test measure-worst-1 {the worst phase and amplitude errors over the states, in both orders} -body {
+    set good [list [list 1e10 1.0 0.0 {*}[polar 0.2 91.0]]]
+    set bad [list [list 1e10 1.0 0.0 {*}[polar 0.5 94.0]]]
+    set first [gomid::measure::worst_balance [dict create 0 $bad 1 $good] 8e9 12e9]
+    set second [gomid::measure::worst_balance [dict create 0 $good 1 $bad] 8e9 12e9]
+    set tie [gomid::measure::worst_balance [dict create 0 $bad 1 $bad] 8e9 12e9]
+    set none [catch {gomid::measure::worst_balance {} 8e9 12e9} message]
+    list [format %.4f [dict get $first phase_error_deg]] [dict get $first phase_state] [dict get $second phase_state] \
+        [format %.4f [dict get $second amplitude_error_db]] [dict get $second amplitude_state] [dict get $tie phase_state] \
+        $none $message
+} -result {4.0000 0 1 0.5000 1 0 1 {no state to judge the filter's balance in}}
 
 cleanupTests

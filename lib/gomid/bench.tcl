@@ -612,18 +612,43 @@ proc gomid::bench::filter {spec design controls state source args} {
     set state [Driven $controls [list $state]]
     lassign [dict get $spec band] low high
     set port [Number [dict get $spec port_impedance]]
+    set count [llength $controls]
+    set all {}
+    for {set each 0} {$each < $count} {incr each} {
+        lappend all $each
+    }
     set lines [list \
         {*}[Head $spec $design $bits $banks \
-            "Filter bench: quad_filter from $port ohm per side, loaded by vector_modulator in state $state" \
+            "Filter bench: quad_filter from $port ohm per side, loaded by vector_modulator in each of its $count states, and in state $state for the match and gain" \
             $source $options] \
         "* Input port: differential source of 1 V EMF, $port ohm per side, ideal DC blocks" \
         "Vsrcp srcp 0 dc 0 ac 0.5" \
         "Vsrcn srcn 0 dc 0 ac 0.5 180" \
         {*}[Ports $port] \
         ".control" \
-        "* Control lines of the loading state" \
-        {*}[Compose $controls [list $state] $bits $banks] \
-        {*}[Alters $bits $banks 0 [Dummies $controls]] \
+        "* Control table, one value a state" \
+        {*}[Compose $controls $all $bits $banks] \
+        "" \
+        "* Every state in turn as the load, its VI and VQ appended to filter_states.txt" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "unset appendwrite" \
+        "let row = 0" \
+        "while row < $count" \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
+        "  ac lin $filter_points [Number $low] [Number $high]" \
+        "  let state = 0 * frequency + ctl_state\[row\]" \
+        "  let vi = v(ip) - v(in)" \
+        "  let vq = v(qp) - v(qn)" \
+        "  wrdata filter_states.txt state vi vq" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let row = row + 1" \
+        "end" \
+        "" \
+        "* State $state, the banks step's worst, again for the input match and the gain" \
+        "unset appendwrite" \
+        {*}[Alters $bits $banks $state [Dummies $controls]] \
         "ac lin $filter_points [Number $low] [Number $high]" \
         "let vi = v(ip) - v(in)" \
         "let vq = v(qp) - v(qn)" \
@@ -632,8 +657,6 @@ proc gomid::bench::filter {spec design controls state source args} {
         "* node, so the current that Vsrcp drives into the port is -i(vsrcp)" \
         "let iin = -i(vsrcp)" \
         "let vs = v(srcp) - v(srcn)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
         "wrdata filter_ac.txt vi vq vin iin vs" \
         ".endc" \
         ".end"]

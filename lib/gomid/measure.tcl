@@ -155,6 +155,26 @@ proc gomid::measure::iq_balance {rows low high} {
         amplitude_error_db $amplitude_worst amplitude_at $amplitude_at points $counted]
 }
 
+# The filter's balance with the load in each state of a states table of VI and VQ (read_states): the worst phase
+# error and the worst amplitude error over the band and the states, each with its state; a tie keeps the lower state
+proc gomid::measure::worst_balance {states low high} {
+    if {[dict size $states] == 0} {
+        Fail states "no state to judge the filter's balance in"
+    }
+    set worst [dict create phase_error_deg -1.0 phase_state {} amplitude_error_db -1.0 amplitude_state {}]
+    foreach state [lsort -integer [dict keys $states]] {
+        set balance [iq_balance [dict get $states $state] $low $high]
+        foreach figure {phase_error_deg amplitude_error_db} key {phase_state amplitude_state} {
+            if {[dict get $balance $figure] > [dict get $worst $figure]} {
+                dict set worst $figure [dict get $balance $figure]
+                dict set worst $key $state
+            }
+        }
+    }
+    dict set worst states [dict size $states]
+    return $worst
+}
+
 # Least input return loss -20 log|S11| (dB) over a band, S11 = (Zin - 2 Zport)/(Zin + 2 Zport) of the
 # differential input impedance Zin = VIN/IIN. Rows hold frequency, VIN and IIN.
 proc gomid::measure::return_loss {rows low high zport} {

@@ -358,24 +358,26 @@ Your own specification).
 benches/filter.sp (for a specification, build/NAME/benches/filter.sp) drives quad_filter from a
 differential source of 1 V EMF with port_impedance per side behind ideal DC blocks, loads its
 outputs with vector_modulator, whose vcm holds the centre taps, and sweeps `ac lin 41` over the
-band. The modulator is set to the state that the bank study finds worst, with its bank bits, so
-the filter sees the modulator's own input, its conductance included. The odd count
-puts the band's arithmetic middle on the grid. The post script, `tclsh benches/filter_post.tcl
-LOW HIGH ZPORT`, reads the deck's table and prints four figures.
+band. The modulator takes each of its states in turn, with its DAC codes and bank bits, so the
+filter sees the modulator's own input, its conductance included, and the deck appends each
+state's VI and VQ to filter_states.txt. It then runs the state that the bank study finds worst
+once more and writes filter_ac.txt, for the match and the gain. The odd count puts the band's
+arithmetic middle on the grid. The post script, `tclsh benches/filter_post.tcl LOW HIGH ZPORT`,
+reads both tables and prints four figures and a note that names the worst states.
 
 | figure | definition |
 |---|---|
-| iq_phase_error_deg | worst \|arg(VQ/VI) - 90 deg\| over the band |
-| iq_amplitude_error_db | worst \|20 log\|VQ/VI\|\| over the band |
-| input_return_loss_db | least -20 log\|S11\| over the band, S11 = (Zin - 2 ZPORT)/(Zin + 2 ZPORT) with Zin the differential input impedance, at most 120 dB |
-| mid_gain_db | 20 log(2\|VI\|/\|VS\|) at the band's arithmetic middle, the transducer gain S21 from the source EMF |
+| iq_phase_error_deg | worst \|arg(VQ/VI) - 90 deg\| over the band and every state as the load |
+| iq_amplitude_error_db | worst \|20 log\|VQ/VI\|\| over the band and every state as the load |
+| input_return_loss_db | least -20 log\|S11\| over the band, S11 = (Zin - 2 ZPORT)/(Zin + 2 ZPORT) with Zin the differential input impedance, at most 120 dB, in the bank study's worst state |
+| mid_gain_db | 20 log(2\|VI\|/\|VS\|) at the band's arithmetic middle, the transducer gain S21 from the source EMF, in that state |
 
 Only the first two are judged by rows of the locked limits. The other two are printed for the
 design review.
 
 ## Filter load study
 
-The filter bench loads the filter with one state, and each state loads it differently. A pair with
+Each state loads the filter differently. A pair with
 current takes a real input conductance that an off pair does not, about 2 mS a side at 10 GHz,
 because the drain's swing reaches the gate through Cgd while the drain node's own capacitance turns
 the feedback's phase. The banks balance

@@ -306,6 +306,14 @@ that carries current has VDS at least 50 mV over PSP's VDSAT, every switch that 
 with current has its tail at 0.12 V or more. The least margin is 61.5 mV (a Q DAC source at ss, 125 C and
 1.08 V), and the least tail 164 mV (`make size`).
 
+The check's decks take the cells inline without their cap_cmim, which carry no direct current.
+With the neutralisers in the cell, one point (sf, 125 C, 1.20 V, state 16) failed every stepping
+method: the kit's cmim card puts 55 mohm in series with each capacitor, and its 18 S beside the
+check's gmin of 1e-15 S spans more than a double's precision. The same point converged with the
+four cmim taken out, with gmin of 1e-16 and with rshunt of 1e12 ohm, and not with gmin of 1e-14 or
+1e-12 or with itl1 of 500 (a deck of that one point, cut from the size step's sf deck on
+c38a10a's sizing). Test headroom-deck-1 holds the deck's form.
+
 `gomid headroom -netlist FILE` runs the same check on another modulator netlist under the written
 sizing and control table. It was run on the committed schematic and on three faults drawn at random
 on the committed schematics (seed 1222), each one switch of the DAC scaled in width and fingers,
@@ -510,23 +518,25 @@ The schematic column takes the released spiral, which the retune step sized for 
 so its own gain and output match read low. On the extracted cells at the three corners the rows
 give:
 
-| figure (`make` and `signoff run` at 876f376, extracted) | tt | slow | fast | limit |
-|---|---|---|---|---|
-| states.rms_phase_error_deg | 3.03 | 2.45 | 3.44 | 7 max (4 stretch) |
-| states.rms_gain_error_db | 0.690 | 0.677 | 0.733 | 1.0 max |
-| states.mean_gain_10ghz_db | -11.51 | -14.14 | -9.80 | -10 min |
-| states.supply_current_ma | 6.70 | 6.62 | 6.79 | 8 max |
-| compression.input_p1db_dbm (state 3) | -2.0 or more | -2.0 or more | -2.0 or more | -6 min |
-| banks.cap_difference_units | 0.55 | 0.52 | 0.72 | 1 max |
-| filter.iq_phase_error_deg (state 16 as load) | 6.38 | 5.84 | 5.49 | 4 max |
-| filter.iq_amplitude_error_db | 1.29 | 1.07 | 1.47 | 1 max |
-| states.input_return_loss_db | 6.36 | 6.44 | 6.27 | 10 min (stretch) |
-| states.output_return_loss_db | 2.75 | 3.07 | 2.49 | 10 min (stretch) |
+| figure (extracted) | 876f376: tt | slow | fast | c38a10a, neutralisers: tt | slow | fast | limit |
+|---|---|---|---|---|---|---|---|
+| states.rms_phase_error_deg | 3.03 | 2.45 | 3.44 | 2.94 | 2.37 | 3.33 | 7 max (4 stretch) |
+| states.rms_gain_error_db | 0.690 | 0.677 | 0.733 | 0.273 | 0.227 | 0.368 | 1.0 max |
+| states.mean_gain_10ghz_db | -11.51 | -14.14 | -9.80 | -10.75 | -13.67 | -8.96 | -10 min |
+| states.supply_current_ma | 6.70 | 6.62 | 6.79 | 6.84 | 6.75 | 6.93 | 8 max |
+| compression.input_p1db_dbm (state 3) | -2.0 or more | -2.0 or more | -2.0 or more | -2.34 | -2.0 or more | -3.03 | -6 min |
+| banks.cap_difference_units | 0.55 | 0.52 | 0.72 | 0.69 | 0.87 | 0.77 | 1 max |
+| filter.iq_phase_error_deg (state 16 as load) | 6.38 | 5.84 | 5.49 | 2.89 | 3.58 | 2.36 | 4 max |
+| filter.iq_amplitude_error_db | 1.29 | 1.07 | 1.47 | 0.355 | 0.410 | 0.207 | 1 max |
+| states.input_return_loss_db | 6.36 | 6.44 | 6.27 | 6.49 | 6.59 | 6.42 | 10 min (stretch) |
+| states.output_return_loss_db | 2.75 | 3.07 | 2.49 | 2.77 | 3.10 | 2.51 | 10 min (stretch) |
 
-The mean gain misses at tt and slow by 1.5 and 4.1 dB and holds at fast, and the filter's
-balance with state 16 as its load misses, because the I pair at full current takes about 2 mS a
-side that the Q pair, off, does not. No power step of the short form compresses state 3 by 1 dB
-on the extracted cells, so its figure is the top step, a lower bound.
+The columns are `make` and `signoff run signoff/phase_shifter.toml` on each commit. With the
+neutralisers of c38a10a (section Filter load), the filter rows hold at every corner and the
+equal_stages fault turns filter_phase_balance from pass to fail, so both leave the pending list.
+The mean gain still misses at tt and slow, by 0.75 and 3.67 dB, and holds at fast. In the slow
+corner state 3 does not compress by 1 dB up to the top power step of the short form, so that
+figure is the top step, a lower bound; at tt and fast it compresses.
 
 ### Output node budget
 
@@ -662,6 +672,7 @@ Each attempt below was run through the flow and the sign-off's spec group on the
 | 1 and 2 with the extraction's shares form (`make` and `signoff run` at 876f376) | -11.51 | -14.14 | -9.80 | yes |
 | 3. the cascode at its least width with a 10 mV guard instead of 20 mV: 180 um, 54.0 mV of headroom | -11.30 | -13.84 | -9.70 | no |
 | 4. the output lanes 6 um apart instead of 1.8 um, the cascode rows 2.1 um further out | -13.38 | -15.74 | -11.88 | no |
+| 5. neutralisers of 1.3 x the pair's Cgd, drawn (`make` and `signoff run` at c38a10a) | -10.75 | -13.67 | -8.96 | yes |
 
 Attempt 1 took the input conductance at state 0 from 5.6 to 4.3 mS on ip and from 5.4 to 3.1 mS
 on qp, with 27 fF more capacitance from the wider tracks. For attempt 2 the filter was sized for
@@ -675,7 +686,9 @@ characterisation needed gmin of 1e-15 instead of rshunt to converge at fast, -40
 kept. Attempt 4 passed drc and lvs, but the retune step then read the drawn output node 33 fF
 below the schematic's, sized a 1.13 nH spiral, and the gain fell; the banks bench's operating
 point at tt also failed on that extraction. Why the retune misread that drawing was not found, and
-the attempt is not kept.
+the attempt is not kept. Attempt 5 draws the neutralisers of the section Filter load: each pair
+then takes the same conductance on and off, which balances the filter (its rows hold), and the
+DAC codes and bank table chosen with them raise the mean gain by 0.47 to 0.84 dB.
 
 The outputs on the inner drain strips and short output lanes with the I and Q cascodes beside one
 axis were not drawn. The output node budget shows what is left: two thirds of the schematic's node
@@ -689,8 +702,9 @@ halves the cascode overlap on each output at the cost of a second pair's gate on
 
 ### Every state as the load
 
-The filter bench loads the filter with the extracted modulator in one state, the one that the banks
-step finds worst for C_I - C_Q. Every state loads the filter differently, so `gomid load` runs the
+Up to c38a10a the filter bench loaded the filter with the extracted modulator in one state, the one
+that the banks step finds worst for C_I - C_Q; since then it runs every state and judges the worst
+(section The filter bench over every state, below). Every state loads the filter differently, so `gomid load` runs the
 filter bench over all 32 states at each corner, each state with its DAC codes (design/control.txt)
 and bank units (design/bank_table.txt), and takes each path's input admittance at 10 GHz from the
 banks bench. G is Re(Y) and C is Im(Y)/omega of a gate, the mean of p and n, per side. The table is
@@ -829,12 +843,10 @@ then for 244 fF and loaded with 59 fF a side more than the 340 fF of the drawn i
 rest the 64 fF or more on each drain node. The filter of 04a6391, sized for the drawn input, and
 its extraction turn that into a gain.
 
-The size step sizes neutralisers when neutraliser_scale in lib/gomid/modulator.tcl is above 0 (0 in
-this release), at the operating point of the loaded cell, and then chooses the DAC codes, the bank
-unit and the bank table with them in the cell. Sized so at 1.3 on dd1c285 (a copy of specs/xband.tcl
-as build/specs/xband_neutralised.tcl, and `set gomid::modulator::neutraliser_scale 1.3` before
-`gomid::flow::main {size -spec build/specs/xband_neutralised.tcl}` in tclsh), the sizing predicts
-better states rows on the schematic than the written sizing does:
+Before this release the size step sized neutralisers only when a variable in the code was set.
+Sized so at 1.3 on dd1c285 (a copy of specs/xband.tcl as build/specs/xband_neutralised.tcl, with
+that variable set before `gomid::flow::main {size -spec build/specs/xband_neutralised.tcl}` in
+tclsh), the sizing predicted better states rows on the schematic than the written sizing did:
 
 | sizing's prediction, dd1c285, tt / slow / fast | written sizing | neutralisers at 1.3 |
 |---|---|---|
@@ -845,18 +857,54 @@ better states rows on the schematic than the written sizing does:
 | bank unit, and the largest residue over the 15 study points | 7.22 fF, 1.54 units | 3.77 fF, 2.15 units |
 
 The bank unit halves because the spread that the banks cover halves (51.4 against 98.7 fF), so
-the same residue in fF reads as more units, and the banks row may then miss. The mean input rises
-to 276 fF a side from 244 fF.
+the same residue in fF reads as more units.
 
-The neutralisers are not in the product's netlists. With the written codes they cost the rms phase
-error on the build of 04a6391 and the mean gain on dd1c285, the sizing's prediction with them is
-a schematic figure, and the layout does not draw them. To draw them, the layout needs four cap_cmim
-of the sized square, two a path, beside the pair inside the ring, with one plate on the pair's gate
-lane (ip, in, qp, qn on Metal5) and the other on the opposite pair drain strip, the four alike and
-mirrored between the I and Q halves. layout/vector_modulator.py must accept cap_cmim, and the
-extraction's description must count them. The scale that balances the drawn cell depends on the
-drawn gate resistance and on the new routes, so it should be sized again on the extraction, as the
-retune step does for the output spiral, and the filter sized for the larger input.
+### Neutralisers in the product
+
+From c38a10a the specification's key neutraliser (1.3 in specs/xband.tcl, 0 for none) sizes them in
+the size step, before the DAC codes, the bank unit and the bank table are chosen, and the
+netlist, layout and extraction carry them. Each cmim is 7.375 um square (82.77 fF, 1.3 times the
+pair's 63.70 fF at tt, 27 C and full code). layout/vector_modulator.py draws the two of each path
+left of the input stacks, over the risers: each Metal5 plate hangs from its input's Metal5 line,
+the lower line's below it and the upper line's above it, and each TopMetal1 top plate is led down
+to a Metal3-to-TopMetal1 stack at the left end of the other side's drain track, which reaches the
+input stacks' column. The netlist names the top plate first, as the kit's cmim does, so the drain
+is on the top plate. drc and lvs pass (sign-off run of c38a10a), the extraction finds the four
+(7,368 devices and fingers), and tests layout-neutraliser-1 and -2 check the drawing and the
+refusals. The sizing's prediction on c38a10a: rms phase 2.05, 1.95 and 2.24 deg, rms gain 0.395,
+0.359 and 0.493 dB, mean gain -7.95, -10.37 and -6.44 dB at tt, slow and fast; the bank unit is
+3.77 fF and the bank table leaves 2.15 units on the schematic study, 0.66 units on the extracted
+cell at tt (`make`).
+
+The figures after extraction are in the table of the section Vector modulator layout: both filter
+rows hold at every corner, the rms gain error falls to 0.23 to 0.37 dB, the mean gain rises by
+0.47 to 0.84 dB, and the equal_stages fault now turns filter_phase_balance from pass to fail. The
+banks row keeps 0.13 to 0.31 units of margin with the halved unit. The sizing's headroom check
+takes the cells without their cap_cmim (section Headroom).
+
+`gomid load -spec specs/xband.tcl -corners "tt slow fast"` on c38a10a gives the filter's worst
+over the 32 states:
+
+| c38a10a, extracted | tt | slow | fast | limit |
+|---|---|---|---|---|
+| phase error, worst state (deg) | 3.01 (1) | 3.58 (8) | 3.10 (16) | 4 max |
+| amplitude error, worst state (dB) | 0.355 (8) | 0.410 (8) | 0.207 (8) | 1 max |
+| largest G_I - G_Q (mS) | 0.40 (8) | 0.56 (8) | 0.16 (8) | |
+| the bench's state 8 in the sign-off run: phase (deg), amplitude (dB) | 2.89, 0.355 | 3.58, 0.410 | 2.36, 0.207 | |
+
+The bench's one state read the phase error up to 0.74 deg under the worst state (fast), so the
+bench now runs them all.
+
+### The filter bench over every state
+
+benches/filter.sp runs the filter with each of the 32 states as the load, appending VI and VQ to
+filter_states.txt, and the post script judges the worst state (gomid::measure::worst_balance, a
+tie kept at the lower state) and names it in a note. The bank study's worst state runs once more
+for the input match and the mid-band gain. A run of the deck on the extracted cells of c38a10a at
+the three corners (56 s on three cores) gives 3.0053, 3.5814 and 3.1022 deg and 0.3550, 0.4102
+and 0.2067 dB, the load study's worst states within 0.01; its match and gain are those of the
+one-state deck. Tests measure-worst-1 (both orders, a tie, no state) and measure-post-1, -4 and
+-5 (the note, the worst in the second state, no table of the states) hold the post script.
 
 ### Dummy tail
 
