@@ -363,7 +363,7 @@ test modulator-netlist-1 {the built cell holds kit devices and its banks only, n
     close $channel
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp {^[Xx]\S+\s} $line] && ![regexp {\s(sg13_lv_nmos|rppd|inductor3)\s|\scap_bank$} $line]} {
+        if {[regexp {^[Xx]\S+\s} $line] && ![regexp {\s(sg13_lv_nmos|rppd|inductor3|cap_cmim)\s|\scap_bank$} $line]} {
             lappend bad $line
         }
         if {[regexp -nocase {^[^*].*\sm\s*=} $line] || [regexp -nocase {^[rcldegfbvi]} $line]} {

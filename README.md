@@ -21,7 +21,8 @@ Two commands take a fresh checkout to a result:
     make test   # the tcltest suite (tests/all.tcl)
 
 Each flow step is a Makefile target and a `gomid` subcommand, so you can stop after any step and
-look at what it wrote. Every step writes under build/NAME/ only, where NAME is the root name of
+look at what it wrote. Each step ends with a line `gomid STEP took N s`, and `.ci/run` prints the
+time of each step, of each sign-off group and of `make test` at its end. Every step writes under build/NAME/ only, where NAME is the root name of
 the specification file (build/xband/ for specs/xband.tcl). That name may hold letters, digits,
 '_', '.' and '-', and may not be signoff, tests, extracted or runs, which other tools use.
 

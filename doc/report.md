@@ -922,40 +922,41 @@ weak path carries a small code: state 24 (I at 1) keeps 7.36, 5.37 and 7.67 deg,
 Each fault's build remakes what its patch feeds and keeps the clean design's DAC codes and bank
 table, as a chip built from the fault's netlist would carry them.
 
-| fault | build | must fail | result (sign-off run of `.ci/run`, 5946477) |
+| fault | build | must fail | result (`signoff run` on 220309e) |
 |---|---|---|---|
-| halved_device: XPIP, the I path's p input device, at half its width (75/0.13 um, 30 fingers) | `make redraw copy-views` | bank_balance | caught: 9.62, 10.11 and 9.32 units at tt, slow and fast |
-| equal_stages: stage 2 takes stage 1's R and C | `make filter copy-views` | filter_phase_balance | not judged: the clean design misses the row |
+| halved_device: XPIP, the I path's p input device, at half its width (75/0.13 um, 30 fingers) | `make redraw copy-views` | bank_balance | caught: 15.87, 16.10 and 15.42 units at tt, slow and fast (the bank unit is half the previous release's) |
+| equal_stages: stage 2 takes stage 1's R and C | `make filter copy-views` | filter_phase_balance | caught: 6.64, 12.29 and 2.73 deg at tt, slow and fast, worst over the 32 states, against the clean 3.01, 3.58 and 3.10 deg |
 
 The halved device is drawn in the place of the clean one, with its 15 free pairs of fingers as
-dummies on the tail, so the drawing around it does not move. The extraction finds 7,334 fingers
-and leaves 80 dummy fingers out (50 in the clean cell) (the fault's build in the sign-off run),
-and drc and lvs of the same drawing pass (test layout-pair-1 in `.ci/run`).
+dummies on the tail, so the drawing around it does not move. The extraction leaves its free
+fingers out as dummies, and drc and lvs of the same drawing pass (test layout-pair-1 in
+`make test`).
 
 The equal_stages build sizes the filter again over its trial layouts and draws and extracts it,
-about one minute on 8 cores, where the earlier build sized the modulator again (1,584 s). Built
-that way in a copy and run with `signoff run --only spec`, the fault gives a filter phase error
-of 3.66, 5.59 and 5.14 deg at tt, slow and fast, less than the clean design's 7.92, 5.94 and
-8.15 deg at tt and fast. With state 8 as the load, the equal stages' own error and the load's
-conductance imbalance partly cancel, so this row cannot catch the fault until the clean design
-balances the load's conductance. The same run gives 5.28, 8.36 and 3.68 deg of rms phase error,
-above the 7 deg row at slow.
+about one minute on 8 cores, where an earlier build sized the modulator again (1,584 s). Before
+the neutralisers the clean design missed filter_phase_balance, and the fault could not turn it:
+on the build of 5946477 it gave 3.66, 5.59 and 5.14 deg at tt, slow and fast, less than the clean
+7.92, 5.94 and 8.15 deg at tt and fast, because the equal stages' own error and the load's
+conductance imbalance partly cancelled. With the load's conductance balanced (c38a10a on), the
+fault reads 12.29 deg at slow and is caught; at fast it reads 2.73 deg, under the clean design's
+3.10 deg, so only tt and slow see it.
 
 ## Budgets
 
 | budget | plan | measured | run |
 |---|---|---|---|
-| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.70, 6.62 and 6.79 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
-| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | phase shifter -11.51, -14.14 and -9.80 dB at tt, slow and fast (-13.69, -15.87 and -12.39 dB in the previous release) | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
-| input P1dB | -6 dBm with about 2 dB traded | -2.0 dBm or more at the three corners (the short form's top step), no degeneration | sign-off run of `.ci/run` (5946477), compression of state 3 on the extracted cells |
-| phase error | 7 deg (4 stretch) | 3.03, 2.45 and 3.44 deg rms | `make` at 876f376 and again after the merges of this release, states on the extracted cells |
-| headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV (72.6 mV and 181 mV for the second test specification) | `make size`; `.ci/run` (5946477), flow-folder-3 |
-| `make` whole | | 8 min 16 s on 8 cores with the ngspice runs of the sizing kept from the run before, 14 min 24 s from a build whose sizing had to run again (after the merges, the machine shared with other workers) | `make` in the work tree |
-| `make tables` | | 15 s on 8 cores, from empty folders | `make banks` with a time stamp on each line, in a copy of the tree |
-| `make size` | | 4 min 38 s on 8 cores after the tables, from empty folders: the filter and its trials 26 s, the modulator 4 min 12 s. The same step ran one ngspice process at a time before the pool's count left OMP_NUM_THREADS out (20 min for `make banks`) | `make banks` with a time stamp on each line, in a copy of the tree |
-| `gomid size` on 2 cores | | 8 min 27 s (791 s of processor time) against 10 min 15 s (980 s) with the DAC-code search that ran every code after the other: the path characterisations 67 s against 173 s from their first deck to their last exit, the headroom check 257 s, the two bank studies 130 s | `gomid size -spec specs/xband.tcl` under `taskset -c 2-3` with the tables built, in copies of the tree at de3086b and dd1c285 run one after the other on two cores that another worker shared |
-| netlist to banks steps | | 3 min 8 s on 8 cores: the first layout and extraction 39 s, the retune step 44 s, the banks step 105 s | the same run |
-| `signoff run` | at most 25 min on 8 cores | 5 min 1 s on 8 cores: spec 165 to 178 s, faults 67 to 122 s (halved_device's redraw and its banks bench, equal_stages not built because the clean design misses its row), drc 26 s, lvs 12 s, pex 16 s | `signoff run` in the work tree; the group times of `.ci/run` (5946477) |
-| `make filter copy-views` (the equal_stages build) | | 60 s on 8 cores, where the earlier build sized the modulator again in 1,584 s | the fault's build in a copy of the tree |
-| `.ci/run` | at most 45 min on 8 cores | 20 min 15 s on the machine's 8 cores (1,215 s, 63 min of processor time) for dd1c285; 458 passed, 0 failed, 2 listed misses. The merges of this release add tests/headroom.test, budget.test, finger.test, pending.test and the ring tests under a second Python: `make test` took 18 min 33 s on 8 cores that other workers shared (563 passed) | `.ci/run` on a clean clone of dd1c285, empty HOME; `make test` after the merges |
+| current | modulator about 6.4 mA at tt and 7.1 mA at fast, bias at most 0.3 mA, 8 mA in all | 6.84, 6.75 and 6.93 mA at tt, slow and fast, the stand-in references (0.16 mA) included, no bias generator | `signoff run` on 220309e, states on the extracted cells |
+| gain at 10 GHz | filter -3 dB, modulator -5 to -6 dB | phase shifter -10.75, -13.67 and -8.96 dB at tt, slow and fast (-11.51, -14.14 and -9.80 dB at 876f376, -13.69, -15.87 and -12.39 dB in the previous release) | `signoff run` on 220309e, states on the extracted cells |
+| input P1dB | -6 dBm with about 2 dB traded | -2.34 dBm at tt, -2.0 dBm or more at slow (the short form's top step), -3.03 dBm at fast; no degeneration | `signoff run` on 220309e, compression of state 3 on the extracted cells |
+| phase error | 7 deg (4 stretch) | 2.94, 2.37 and 3.33 deg rms | `signoff run` on 220309e, states on the extracted cells |
+| headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV (72.6 mV and 181 mV for the second test specification) | `make size` in `.ci/run` on a clean clone of 220309e; flow-folder-3 |
+| `.ci/run` whole | at most 45 min on 8 cores | 32 min 19 s (1,939 s) on the machine's 8 cores: `make` 803 s, `make test` about 1,136 s; 602 passed, 1 failed (modulator-netlist-1, which listed the kit devices without cap_cmim and is mended since), 2 listed misses | `.ci/run` on a clean clone of 220309e at /check/work/main, empty HOME |
+| tables step | | 21 s | the same run, `gomid tables took` |
+| size step | | 250 s (the filter and its trials, the neutralisers, the DAC codes by copies, the banks, the headroom check) | the same run |
+| netlist, layout, extract steps | | 0, 12 and 30 s | the same run |
+| retune and banks steps | | 45 and 126 s | the same run |
+| sign-off groups | at most 25 min on 8 cores for `signoff run` | spec 200 s (the filter bench now runs all 32 states), faults 117 s (both faults built and judged), drc 25 s, pex 13 s, lvs 11 s, rebuilt 1 s | the same run, each group's line |
+| `make test` | | about 1,136 s (18 min 56 s): from the end of `make` at 803 s to the end of the run | the same run |
+| `make filter copy-views` (the equal_stages build) | | 60 s on 8 cores, where an earlier build sized the modulator again in 1,584 s | the fault's build in a copy of the tree |
+| `gomid size` on 2 cores | | 8 min 27 s (791 s of processor time) against 10 min 15 s (980 s) with the DAC-code search that ran every code after the other | `gomid size -spec specs/xband.tcl` under `taskset -c 2-3`, copies of the tree at de3086b and dd1c285 |
 | memory | at most 8 GB a step | 468 MB largest resident size for reading the five tables in one process, in 7.4 s | a Tcl process that reads them through gomid::gmid::read |
