@@ -620,17 +620,17 @@ run that made it.
    * - F9
      - high
      - The project's CI failed on 733a173 after 911 s: the banks bench's operating point at tt
-       failed every stepping method under the halved_device fault. A clone at the CI's path,
-       /check/work/main, failed the same way in the clean design (state 7: dynamic and true gmin
-       stepping, source stepping and the transient fallback), where clones at /work/ci-check had
-       passed. Under `setarch -R` Magic's heap still followed the environment, which Tcl copies
-       onto it, and the length of the project's path: the old extraction of one GDS gave two
-       decks when run with and without a 3,000-character variable. The failing deck converged
+       failed every stepping method under the halved_device fault. A clone at the CI's own path
+       failed the same way in the clean design (state 7: dynamic and true gmin stepping, source
+       stepping and the transient fallback), where clean clones at another path had passed. Under
+       `setarch -R` Magic's heap still followed the environment, which Tcl copies onto it: the
+       old extraction of one GDS gave two decks when run from two folders with a one-character
+       and a 3,000-character variable. The failing deck (state 7 at tt) converged
        with no rshunt and with rshunt of 1e9 ohm, and not with itl1 of 500 or gminsteps and
        srcsteps of 100.
      - Fixed. Magic runs in an environment of its own (PATH, HOME, LC_ALL, PDK_ROOT and PDK) in a
        folder of fixed length in /tmp, and its files are copied to the run folder afterwards; the
-       same two runs then gave one deck. On that extraction (`.ci/run` at /check/work/main on
+       same two runs then gave one deck. On that extraction (`.ci/run` at the CI's path on
        0cd31df) the banks bench failed again, at slow and in state 7 again, under rshunt of 1e12
        ohm; with 1e9, 1e10 ohm or none every state converged (116, 125 and 130 s). The benches
        now carry rshunt of 1e9 ohm, 1 nS a node against the mS of the ports.

@@ -601,8 +601,32 @@ proc gomid::bench::banks {spec design controls source args} {
     return "[join $lines \n]\n"
 }
 
-# Filter bench: quad_filter from the input port, loaded by vector_modulator in one state with its bank bits, as in
-# the phase shifter. Writes VI and VQ at the modulator's gates, the port's voltage and current, and the EMF.
+# The filter's sweep with each state of the control table in turn as the load, appending a block of state, VI and
+# VQ to filter_states.txt; the table's vectors come from Compose over every state
+proc gomid::bench::StatesLoop {spec controls bits banks} {
+    variable filter_points
+    lassign [dict get $spec band] low high
+    return [list \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "unset appendwrite" \
+        "let row = 0" \
+        "while row < [llength $controls]" \
+        {*}[Alters $bits $banks row [Dummies $controls]] \
+        "  ac lin $filter_points [Number $low] [Number $high]" \
+        "  let state = 0 * frequency + ctl_state\[row\]" \
+        "  let vi = v(ip) - v(in)" \
+        "  let vq = v(qp) - v(qn)" \
+        "  wrdata filter_states.txt state vi vq" \
+        "  destroy all" \
+        "  set appendwrite" \
+        "  let row = row + 1" \
+        "end"]
+}
+
+# Filter bench: quad_filter from the input port, loaded by vector_modulator in every state with its bank bits, as
+# in the phase shifter, then in the bank study's worst state once more. Writes VI and VQ at the modulator's gates
+# for every state, and for that state also the port's voltage and current and the EMF.
 proc gomid::bench::filter {spec design controls state source args} {
     variable filter_points
     set options [Options {-include {}} $args]
@@ -613,10 +637,6 @@ proc gomid::bench::filter {spec design controls state source args} {
     lassign [dict get $spec band] low high
     set port [Number [dict get $spec port_impedance]]
     set count [llength $controls]
-    set all {}
-    for {set each 0} {$each < $count} {incr each} {
-        lappend all $each
-    }
     set lines [list \
         {*}[Head $spec $design $bits $banks \
             "Filter bench: quad_filter from $port ohm per side, loaded by vector_modulator in each of its $count states, and in state $state for the match and gain" \
@@ -627,24 +647,10 @@ proc gomid::bench::filter {spec design controls state source args} {
         {*}[Ports $port] \
         ".control" \
         "* Control table, one value a state" \
-        {*}[Compose $controls $all $bits $banks] \
+        {*}[Compose $controls [lsearch -all $controls *] $bits $banks] \
         "" \
         "* Every state in turn as the load, its VI and VQ appended to filter_states.txt" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "unset appendwrite" \
-        "let row = 0" \
-        "while row < $count" \
-        {*}[Alters $bits $banks row [Dummies $controls]] \
-        "  ac lin $filter_points [Number $low] [Number $high]" \
-        "  let state = 0 * frequency + ctl_state\[row\]" \
-        "  let vi = v(ip) - v(in)" \
-        "  let vq = v(qp) - v(qn)" \
-        "  wrdata filter_states.txt state vi vq" \
-        "  destroy all" \
-        "  set appendwrite" \
-        "  let row = row + 1" \
-        "end" \
+        {*}[StatesLoop $spec $controls $bits $banks] \
         "" \
         "* State $state, the banks step's worst, again for the input match and the gain" \
         "unset appendwrite" \
@@ -666,18 +672,12 @@ proc gomid::bench::filter {spec design controls state source args} {
 # Filter bench over every state: the filter bench's circuit and sweep, each state with its bank bits in turn,
 # appending a block of state, VI and VQ to filter_states.txt
 proc gomid::bench::filter_states {spec design controls source args} {
-    variable filter_points
     set options [Options {-include {}} $args]
     set bits [Design $design]
     Controls $spec $controls $bits
     set banks [Banks $design $controls]
-    lassign [dict get $spec band] low high
     set port [Number [dict get $spec port_impedance]]
     set count [llength $controls]
-    set all {}
-    for {set state 0} {$state < $count} {incr state} {
-        lappend all $state
-    }
     set lines [list \
         {*}[Head $spec $design $bits $banks \
             "Filter bench over $count states: quad_filter from $port ohm per side, loaded by vector_modulator in each state" \
@@ -688,23 +688,9 @@ proc gomid::bench::filter_states {spec design controls source args} {
         {*}[Ports $port] \
         ".control" \
         "* Control table, one value a state" \
-        {*}[Compose $controls $all $bits $banks] \
+        {*}[Compose $controls [lsearch -all $controls *] $bits $banks] \
         "" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "unset appendwrite" \
-        "let row = 0" \
-        "while row < $count" \
-        {*}[Alters $bits $banks row [Dummies $controls]] \
-        "  ac lin $filter_points [Number $low] [Number $high]" \
-        "  let state = 0 * frequency + ctl_state\[row\]" \
-        "  let vi = v(ip) - v(in)" \
-        "  let vq = v(qp) - v(qn)" \
-        "  wrdata filter_states.txt state vi vq" \
-        "  destroy all" \
-        "  set appendwrite" \
-        "  let row = row + 1" \
-        "end" \
+        {*}[StatesLoop $spec $controls $bits $banks] \
         ".endc" \
         ".end"]
     return "[join $lines \n]\n"

@@ -950,7 +950,7 @@ fault reads 12.29 deg at slow and is caught; at fast it reads 2.73 deg, under th
 | input P1dB | -6 dBm with about 2 dB traded | -2.34 dBm at tt, -2.0 dBm or more at slow (the short form's top step), -3.03 dBm at fast; no degeneration | `signoff run` on 220309e, compression of state 3 on the extracted cells |
 | phase error | 7 deg (4 stretch) | 2.94, 2.37 and 3.33 deg rms | `signoff run` on 220309e, states on the extracted cells |
 | headroom | 50 mV over VDSAT at every drift point | least 62.1 mV, least tail 164 mV (72.6 mV and 181 mV for the second test specification) | `make size` in `.ci/run` on a clean clone of 220309e; flow-folder-3 |
-| `.ci/run` whole | at most 45 min on 8 cores | 32 min 19 s (1,939 s) on the machine's 8 cores: `make` 803 s, `make test` about 1,136 s; 602 passed, 1 failed (modulator-netlist-1, which listed the kit devices without cap_cmim and is mended since), 2 listed misses | `.ci/run` on a clean clone of 220309e at /check/work/main, empty HOME |
+| `.ci/run` whole | at most 45 min on 8 cores | 32 min 19 s (1,939 s) on the machine's 8 cores: `make` 803 s, `make test` about 1,136 s; 602 passed, 1 failed (modulator-netlist-1, which listed the kit devices without cap_cmim and is mended since), 2 listed misses | `.ci/run` on a clean clone of 220309e at the CI's path, empty HOME |
 | tables step | | 21 s | the same run, `gomid tables took` |
 | size step | | 250 s (the filter and its trials, the neutralisers, the DAC codes by copies, the banks, the headroom check) | the same run |
 | netlist, layout, extract steps | | 0, 12 and 30 s | the same run |
