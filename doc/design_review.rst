@@ -108,7 +108,9 @@ First round
        process specification, so Q is 10 at 27 C, about 13.4 at -40 C and 7.3 at 125 C. The DAC
        reference part is not built yet.
      - Test spiral-model-2 (ngspice: Q 10.00 at 27 C, R x0.7454 at -40 C and x1.3724 at 125 C).
-       The drift bench is not built yet.
+       The built filter and modulator with the benches' stand-in bias already miss gain_drift,
+       failing: state 0 loses more than 3 dB of gain at 10 GHz between -40 and 125 C. The drift
+       bench is not built yet; the row stays pending.
    * - 10
      - medium
      - The compression bench with no step count took 30 to 55 min on 2 cores.

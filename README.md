@@ -171,10 +171,14 @@ ngspice runs of its own netlist.
    ss and the lowest supply leaves the pair its VDSAT and 50 mV above that tail.
 2. The replica (a pair-density device over rppd) sets the pair gate bias, vcm, which reaches the
    filter's centre taps. Its current must rise with temperature, so until the bias generator
-   exists the benches feed it from a stand-in: a PTAT voltage over an rppd like the replica's,
-   copied into irep. The sizing moves that line until the simulated tail meets the plan at both
-   temperature ends. The DAC reference copies one DAC branch (pair-density cascode on vcm, an on
-   switch, the unit) and drives the gate line through a follower.
+   exists the benches feed it from a stand-in: a voltage across an rppd like the replica's,
+   copied into irep. For the default specification that line is 211.7 mV at 27 C, rising
+   0.125 %/K, across an rppd of w 1 um, l 9.97 um (80.0 uA at 27 C). The bias generator must
+   deliver that line, and so must a user who drives irep in this release: a voltage proportional
+   to absolute temperature in its place fails invariant 4 at the slow corner. The sizing moves
+   the line until the simulated tail meets the plan at both temperature ends. The DAC reference
+   copies one DAC branch (pair-density cascode on vcm, an on switch, the unit) and drives the
+   gate line through a follower.
 3. The output node's capacitance is measured without the load, and an inductor3 spiral with its
    centre tap at vdd resonates it at the band's centre. An rppd from each output to vdd brings
    the node to a 7 dB output return loss at the centre. The rest of the node's resistance goes

@@ -267,7 +267,7 @@ m= (test modulator-netlist-1).
 | vdd, vss | supply |
 | vcm | pair gate bias out, to the filter's centre taps bias_i and bias_q |
 | iref | DAC reference current in (76.2 uA) |
-| irep | replica current in (80.0 uA at 27 C, rising with temperature) |
+| irep | replica current in, 80.0 uA at 27 C: the benches' stand-in drives 211.7 mV at 27 C, rising 0.125 %/K, across an rppd of w 1 um, l 9.97 um. A voltage proportional to absolute temperature in its place fails invariant 4 at the slow corner |
 | sign_i, sign_ib, sign_q, sign_qb | sign cascode gates, 0 or vdd |
 | dac_i0 to dac_i5, dac_q0 to dac_q5 | DAC bits, LSB first, 0 or vdd |
 
@@ -291,11 +291,15 @@ VDSAT at gm/ID 10 is about 0.21 V, and the cascode, the pair and the DAC unit (w
 go below about 0.16 V at 125 C) each need 50 mV over theirs, so the pair runs at 11 with a wider
 cascode. The tail voltage must rise with temperature, because the unit's VDSAT rises from 0.10 V
 at -40 C to 0.16 V at 125 C while the pair's drains rise with it. The replica current therefore
-comes from a PTAT source, which is an ideal stand-in in the benches until the bias generator
-exists: a PTAT voltage over an rppd like the replica's, copied into irep, so the tail does not
-move with the rppd corner. The replica's own VGS follows that current while the pair's current
-does not, so the sizing moves the PTAT line in three passes until the simulated tail meets the
-planned 167 mV at -40 C and 224 mV at 125 C.
+rises with temperature. Until the bias generator exists, the benches take it from an ideal
+stand-in: a voltage over an rppd like the replica's (w 1 um, l 9.97 um), copied into irep, so
+the tail does not move with the rppd corner. For the default specification that voltage is
+211.7 mV at 27 C and rises 0.125 %/K, 0.375 of the slope of a voltage proportional to absolute
+temperature (1/300.15 K at 27 C). The bias generator must deliver that line, and so must a user
+who drives irep in this release: a voltage proportional to absolute temperature in its place
+fails invariant 4 at the slow corner. The replica's own VGS follows that current while the
+pair's current does not, so the sizing moves the line in three passes until the simulated tail
+meets the planned 167 mV at -40 C and 224 mV at 125 C.
 
 ### Headroom
 
@@ -358,21 +362,21 @@ vector error |S21(k)/S21(0) - exp(j k 11.25 deg)| over the nine points and nine 
 State 0 is the reference of every relative phase, and with Q off it loads the filter unlike the
 others, which left every other state about 2 to 5 deg behind it. The sizing therefore tries a Q
 trim of up to 6 codes of either sign and one or two codes less on I for state 0, and keeps the
-one with the least worst rms phase error over the nine points. It chose I 62 and Q -3.
+one with the least worst rms phase error over the nine points. It chose I 62 and Q -2.
 
-The table of the default specification (`make size`, written by `gomid netlist` to
+The table of the default specification (`make` at 5c5d55f, written by `gomid netlist` to
 build/xband/design/control.txt) gives each state's signed I and Q codes, + for a sign bit of 1:
 
 | k | I, Q | k | I, Q | k | I, Q | k | I, Q |
 |---|---|---|---|---|---|---|---|
-| 0 | +62 -3 | 8 | +0 +63 | 16 | -63 +0 | 24 | +2 -62 |
+| 0 | +62 -2 | 8 | +0 +63 | 16 | -63 +0 | 24 | +0 -63 |
 | 1 | +59 +13 | 9 | -14 +59 | 17 | -59 -13 | 25 | +14 -59 |
-| 2 | +55 +25 | 10 | -25 +55 | 18 | -55 -25 | 26 | +25 -55 |
-| 3 | +48 +35 | 11 | -35 +48 | 19 | -48 -35 | 27 | +35 -48 |
-| 4 | +40 +46 | 12 | -46 +40 | 20 | -40 -46 | 28 | +46 -40 |
-| 5 | +32 +54 | 13 | -54 +30 | 21 | -32 -54 | 29 | +54 -30 |
-| 6 | +23 +61 | 14 | -61 +22 | 22 | -23 -61 | 30 | +61 -22 |
-| 7 | +12 +63 | 15 | -63 +11 | 23 | -12 -63 | 31 | +63 -11 |
+| 2 | +55 +26 | 10 | -25 +55 | 18 | -55 -26 | 26 | +25 -55 |
+| 3 | +49 +38 | 11 | -36 +49 | 19 | -49 -38 | 27 | +36 -49 |
+| 4 | +41 +47 | 12 | -47 +41 | 20 | -41 -47 | 28 | +47 -41 |
+| 5 | +32 +55 | 13 | -55 +32 | 21 | -32 -55 | 29 | +55 -32 |
+| 6 | +23 +61 | 14 | -61 +23 | 22 | -23 -61 | 30 | +61 -23 |
+| 7 | +13 +63 | 15 | -63 +12 | 23 | -13 -63 | 31 | +63 -12 |
 
 ### Figures on the schematic
 
@@ -435,39 +439,35 @@ costs P1dB.
 ## Capacitor banks
 
 The banks hold the filter's I and Q loads equal while the pairs' input capacitance follows their
-DAC currents. Without banks, C_I and C_Q differ by up to 98.7 fF a side over the codes in use and
-the nine characterisation points (`make size`, first pass), 13.5 units over the bank study's
-points. A unit is one sg13_lv_nmos of 1.52/0.5 um, ng 1, on each side; bit k holds 2^k of them.
-The tables put it at 7.08 fF on less off, and the bank study simulates **7.22 fF** a side at tt
-and 27 C, the unit that every figure below is counted in (`make size`). Over the fifteen points it
-spreads from 6.79 fF (ss, 125 C) to 7.65 fF (ff, -40 C). No cmim trims it.
+DAC currents. A unit is one sg13_lv_nmos of 0.79/0.5 um, ng 1, on each side; bit k holds 2^k of
+them. The tables put it at 3.68 fF on less off, and the bank study simulates **3.77 fF** a side
+at tt and 27 C, the unit that the study's figures below are counted in. No cmim trims it. Without
+banks C_I and C_Q differ by up to 13.26 units over the codes in use and the study's points; the
+size step's table leaves 2.15 units on the schematic study (state 8). Test invariant-4 runs that
+study at its fifteen points with the committed table and is a listed miss. The banks step then chooses the table again with the shift of each state's C_I - C_Q
+that the extracted modulator shows at tt: the layout moves it by up to 2.1 fF a state, and the
+new table leaves 0.66 units (state 7) on the extracted cell at tt and 27 C (`make` at 5c5d55f).
 
-The table, state to I and Q units (`make size`, design/bank_table.txt):
+The table, state to I and Q units (`make` at 5c5d55f, design/bank_table.txt, the one the banks
+step writes):
 
 | states | I/Q units |
 |---|---|
-| 0 to 7 | 0/9, 0/6, 0/3, 0/1, 1/0, 2/0, 4/0, 6/0 |
-| 8 to 15 | 12/0, 6/0, 3/0, 1/0, 0/0, 0/2, 0/4, 0/7 |
-| 16 to 23 | 0/12, 0/6, 0/3, 0/1, 1/0, 2/0, 4/0, 6/0 |
-| 24 to 31 | 11/0, 6/0, 3/0, 1/0, 0/0, 0/2, 0/4, 0/7 |
+| 0 to 7 | 0/10, 0/4, 0/2, 0/1, 0/0, 1/0, 3/0, 4/0 |
+| 8 to 15 | 12/0, 4/0, 2/0, 1/0, 0/0, 0/1, 0/3, 0/5 |
+| 16 to 23 | 0/12, 0/4, 0/2, 0/1, 0/0, 1/0, 3/0, 4/0 |
+| 24 to 31 | 12/0, 4/0, 2/0, 1/0, 0/0, 0/1, 0/3, 0/5 |
 
-With the table applied, the study gives this largest |C_I - C_Q| over the states, in units of each
-point's own unit (`make size`, nominal supply):
+The banks row of the sign-off run of `make` at 5c5d55f (benches/banks.sp on the extracted cells,
+each corner's own smallest unit from a lone cap_bank) reads 0.69, 0.87 and 0.77 units at tt,
+slow and fast against its limit of 1, worst in state 7 at each; its smallest units are 3.56,
+3.34 and 3.79 fF a side.
 
-| process | -40 C | 27 C | 125 C |
-|---|---|---|---|
-| tt | 1.06 (state 16) | 0.69 (1) | 0.95 (8) |
-| ss | 1.54 (16) | 0.81 (16) | 0.64 (1) |
-| ff | 0.82 (16) | 0.73 (1) | 1.21 (8) |
-| sf | 1.31 (16) | 0.65 (1) | 0.70 (8) |
-| fs | 0.95 (16) | 0.71 (1) | 1.07 (8) |
-
-The residue peaks on the axes (states 8 and 16), where one pair carries full current and the
-other none. There the units track the pair over process but not over temperature. The pair's
-input capacitance at full current falls about 8 % from -40 to 125 C, because at a fixed current
-it moves toward weak inversion as it warms, while a bank unit, strongly inverted, falls about 4 %.
-One table therefore leaves six of the fifteen points above one unit, which invariant 4 lists as a
-miss. The locked corners sit inside that spread (tt at 27 C, slow at 125 C and fast at -40 C).
+The residue peaks on the axes (states 8 and 16) in the schematic study, where one pair carries
+full current and the other none. There the units track the pair over process but not over
+temperature: at a fixed current the pair moves toward weak inversion as it warms, so its input
+capacitance falls faster than that of a bank unit, which is strongly inverted. One table
+therefore cannot hold every temperature of every corner to one unit.
 
 ## Vector modulator layout
 
@@ -879,8 +879,8 @@ cell at tt (`make`).
 The figures after extraction are in the table of the section Vector modulator layout: both filter
 rows hold at every corner, the rms gain error falls to 0.23 to 0.37 dB, the mean gain rises by
 0.47 to 0.84 dB, and the equal_stages fault now turns filter_phase_balance from pass to fail. The
-banks row keeps 0.13 to 0.31 units of margin with the halved unit. The sizing's headroom check
-takes the cells without their cap_cmim (section Headroom).
+banks row reads 0.69, 0.87 and 0.77 units with the halved unit (section Capacitor banks). The
+sizing's headroom check takes the cells without their cap_cmim (section Headroom).
 
 `gomid load -spec specs/xband.tcl -corners "tt slow fast"` on c38a10a gives the filter's worst
 over the 32 states:
