@@ -292,14 +292,11 @@ go below about 0.16 V at 125 C) each need 50 mV over theirs, so the pair runs at
 cascode. The tail voltage must rise with temperature, because the unit's VDSAT rises from 0.10 V
 at -40 C to 0.16 V at 125 C while the pair's drains rise with it. The replica current therefore
 rises with temperature. Until the bias generator exists, the benches take it from an ideal
-stand-in: a voltage over an rppd like the replica's (w 1 um, l 9.97 um), copied into irep, so
-the tail does not move with the rppd corner. For the default specification that voltage is
-211.7 mV at 27 C and rises 0.125 %/K, 0.375 of the slope of a voltage proportional to absolute
-temperature (1/300.15 K at 27 C). The bias generator must deliver that line, and so must a user
-who drives irep in this release: a voltage proportional to absolute temperature in its place
-fails invariant 4 at the slow corner. The replica's own VGS follows that current while the
-pair's current does not, so the sizing moves the line in three passes until the simulated tail
-meets the planned 167 mV at -40 C and 224 mV at 125 C.
+stand-in, a voltage across an rppd like the replica's, copied into irep, so the tail does not
+move with the rppd corner; the pin table's irep row gives the line. Its 0.125 %/K is 0.375 of
+the slope of a voltage proportional to absolute temperature (1/300.15 K at 27 C). The replica's
+own VGS follows that current while the pair's current does not, so the sizing moves the line in
+three passes until the simulated tail meets the planned 167 mV at -40 C and 224 mV at 125 C.
 
 ### Headroom
 
@@ -444,9 +441,10 @@ them. The tables put it at 3.68 fF on less off, and the bank study simulates **3
 at tt and 27 C, the unit that the study's figures below are counted in. No cmim trims it. Without
 banks C_I and C_Q differ by up to 13.26 units over the codes in use and the study's points; the
 size step's table leaves 2.15 units on the schematic study (state 8). Test invariant-4 runs that
-study at its fifteen points with the committed table and is a listed miss. The banks step then chooses the table again with the shift of each state's C_I - C_Q
-that the extracted modulator shows at tt: the layout moves it by up to 2.1 fF a state, and the
-new table leaves 0.66 units (state 7) on the extracted cell at tt and 27 C (`make` at 5c5d55f).
+study at its fifteen points with the committed table and is a listed miss. The banks step then
+chooses the table again with the shift of each state's C_I - C_Q that the extracted modulator
+shows at tt: the layout moves it by up to 2.1 fF a state, and the new table leaves 0.66 units
+(state 7) on the extracted cell at tt and 27 C (`make` at 5c5d55f).
 
 The table, state to I and Q units (`make` at 5c5d55f, design/bank_table.txt, the one the banks
 step writes):
@@ -879,8 +877,8 @@ cell at tt (`make`).
 The figures after extraction are in the table of the section Vector modulator layout: both filter
 rows hold at every corner, the rms gain error falls to 0.23 to 0.37 dB, the mean gain rises by
 0.47 to 0.84 dB, and the equal_stages fault now turns filter_phase_balance from pass to fail. The
-banks row reads 0.69, 0.87 and 0.77 units with the halved unit (section Capacitor banks). The
-sizing's headroom check takes the cells without their cap_cmim (section Headroom).
+banks row holds at every corner with the halved unit (section Capacitor banks). The sizing's
+headroom check takes the cells without their cap_cmim (section Headroom).
 
 `gomid load -spec specs/xband.tcl -corners "tt slow fast"` on c38a10a gives the filter's worst
 over the 32 states:
